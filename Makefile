@@ -1,0 +1,41 @@
+CONFIG := signoff/sram16x16.toml
+PYTHON ?= python3
+BENCHES := checkerboard read power sleep wake
+CORNER ?= tt
+
+.PHONY: all benches fresh test checkerboard sim check corners clean
+
+all: benches
+
+benches:
+	$(PYTHON) tools/macro_bench.py --out benches
+
+# generated decks must equal what the generator writes now
+fresh:
+	mkdir -p build/fresh
+	$(PYTHON) tools/macro_bench.py --out build/fresh
+	for bench in $(BENCHES); do cmp benches/$$bench.sp build/fresh/$$bench.sp || exit 1; done
+
+test: fresh
+	$(PYTHON) -m pytest -q tests
+
+checkerboard:
+	signoff sim $(CONFIG) checkerboard --corner tt
+	$(PYTHON) tools/plot_checkerboard.py build/signoff/sram16x16.sim.checkerboard/spec/checkerboard/tt/waves.txt doc/checkerboard.png
+
+# one bench at one corner, for example make sim BENCH=write CORNER=sf
+sim:
+	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
+
+check: test
+	signoff run $(CONFIG)
+
+# the crossings of the range outside the locked corners, recorded in doc/notes/crossings.md
+corners:
+	for bench in write column decoder control header latch; do \
+	  signoff sim $(CONFIG) $$bench --corner ss --at temp=85 || exit 1; \
+	  signoff sim $(CONFIG) $$bench --corner ff --at vdd=1.08 || exit 1; \
+	done
+
+clean:
+	rm -rf build

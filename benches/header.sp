@@ -1,0 +1,58 @@
+* power header: wake ramp, on-resistance and off-current
+vdd vdd 0 {vdd}
+vsleep sleep 0 pwl(0 {vdd} 2n {vdd} 2.05n 0)
+
+xh sleep vdd vddp 0 power_header
+
+* estimated periphery capacitance on vddp
+cvddp vddp 0 2p
+
+* peak periphery current, ramped in well after the wake so it reads as dc
+iload vddp 0 pwl(0 0 40n 0 41n 6m)
+
+* second header, off, with its rail held at 0 V for the off-current
+xhoff vdd vdd vddp_off 0 power_header
+voff vddp_off 0 0
+
+.ic v(vddp)=0 v(xh.gate)={vdd}
+
+.control
+set num_threads=1
+tran 10p 50n
+
+let supply = v(vdd)[0]
+let half = supply / 2
+let target = 0.95 * supply
+
+let t_ramp = -1
+meas tran t_ramp trig v(sleep) val=$&half fall=1 targ v(vddp) val=$&target rise=1
+let inrush = 1
+meas tran inrush min i(vdd) from=2n to=38n
+let v_idle = -1
+meas tran v_idle avg v(vddp) from=37n to=39n
+let v_load = -1
+meas tran v_load avg v(vddp) from=47n to=49n
+let i_off = -1
+meas tran i_off avg i(voff) from=20n to=50n
+
+if t_ramp > 0
+  let t_ramp_ns = 1e9 * t_ramp
+  echo "t_ramp_ns = $&t_ramp_ns"
+end
+if inrush < 1
+  let inrush_ma = -1e3 * inrush
+  echo "inrush_ma = $&inrush_ma"
+end
+if (v_idle > 0) & (v_load > 0)
+  let droop_mv = 1e3 * (supply - v_load)
+  let r_on_ohm = (v_idle - v_load) / 6m
+  echo "droop_mv = $&droop_mv"
+  echo "r_on_ohm = $&r_on_ohm"
+end
+if i_off > -1
+  let ioff_na = 1e9 * i_off
+  echo "ioff_na = $&ioff_na"
+end
+.endc
+
+.end

@@ -1,0 +1,93 @@
+* sense amplifier input offset, one mismatch sample
+.include sg13g2_stdcell.spice
+
+vddp vddp 0 {vdd}
+vdd vdd 0 {vdd}
+
+* bitline sources, common mode at the 200 mV read split
+vcm cm 0 {vdd-0.1}
+vdbl bls cm dc 0
+vdblb blbs cm dc 0
+rbl bls bl 5k
+rblb blbs blb 5k
+
+* estimated bitline load, 16 cells and wire
+cbl bl 0 30f
+cblb blb 0 30f
+
+* enable and isolation rise together
+vsae sae 0 pwl(0 0 100p 0 150p {vdd})
+vsai sai 0 pwl(0 0 100p 0 150p {vdd})
+
+xsa bl blb sae sai so sob vddp 0 sense_amp
+
+* output latch inputs
+xlso  so_load  so  vdd 0 sg13g2_inv_1
+xlsob sob_load sob vdd 0 sg13g2_inv_1
+
+.control
+set num_threads=1
+
+* bisection over +-100 mV; an edge never moved means no crossing was found
+let lo = -0.1
+let hi = 0.1
+let lo_moved = 0
+let hi_moved = 0
+let broken = 0
+let step = 0
+while step < 7
+  let mid = (lo + hi) / 2
+  let half = mid / 2
+  let nhalf = -half
+  alter vdbl dc = $&half
+  alter vdblb dc = $&nhalf
+  tran 2p 3n
+  let last = length(v(so)) - 1
+  let supply = v(vddp)[0]
+  let so_end = v(so)[last]
+  let sob_end = v(sob)[last]
+  let decision = -1
+  if (so_end > 0.8 * supply) & (sob_end < 0.2 * supply)
+    let decision = 1
+  end
+  if (sob_end > 0.8 * supply) & (so_end < 0.2 * supply)
+    let decision = 0
+  end
+  if (so_end > 0.8 * supply) & (sob_end > 0.8 * supply)
+    let decision = 2
+  end
+  set decision = "$&decision"
+
+* search state lives in the const plot, so drop each tran plot first
+  destroy all
+  setplot const
+  if $decision = 1
+    let hi = mid
+    let hi_moved = 1
+  end
+  if $decision = 0
+    let lo = mid
+    let lo_moved = 1
+  end
+  if $decision < 0
+    let broken = 1
+  end
+
+* a latch still balanced at the end of the run sits at its offset, so the search stops there
+  if $decision = 2
+    let lo = mid
+    let hi = mid
+    let step = 7
+  end
+  let step = step + 1
+end
+
+if (lo_moved = 1) & (hi_moved = 1) & (broken = 0)
+  let offset_mv = 1000 * (lo + hi) / 2
+  echo "offset_mv = $&offset_mv"
+else
+  echo "offset search found no decision crossing within +-100 mV"
+end
+.endc
+
+.end

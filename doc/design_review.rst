@@ -1,0 +1,110 @@
+Design review
+=============
+
+The plan of sram16x16 was reviewed twice by reading only, before any circuit existed. Each row
+below is a case that held for the plan, with its fix and the test or run that covers it. Results
+name the run that made them and say schematic, model or extracted.
+
+Findings of the first review
+----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 30 20
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - R1
+     - Replica cells switched from WLEN skip the decoder and wordline delay, so SAE fires with
+       almost no bitline split.
+     - serious
+     - A seventeenth decoder row drives RWL through a dummy wordline of 32 access gates
+       (row_decoder.sp), and the replica bitline in control.sp takes RWL.
+     - read bench prints split_mv at the SAE edge; checkerboard bench.
+   * - R2
+     - The boost ratio ignores the unisolated sense amplifier and the drain of the written cell,
+       so fs overshoots -200 mV and sf stays above -100 mV.
+     - serious
+     - PMOS isolation on SAI in writes; plate fall behind the footer inside write_driver.sp;
+       Cb set from transistor runs with the written cell attached.
+     - write bench (vneg_mv, vpg_max_v, plate_fall_ps), flipping and non-flipping writes.
+   * - R3
+     - A cell that has not flipped feeds the floating boosted node, so a DC margin of 50 mV
+       leaves a sample almost no time to flip.
+     - serious
+     - wmargin also runs a transient write of the same sample with the real footer, capacitor
+       and plate edge.
+     - wmargin bench (flip_time_ps, flip_ok) and the row write_flip.
+   * - R4
+     - ISO rising just after a legal edge cuts that cycle short.
+     - serious
+     - ISO is sampled at CLK in control.sp; the wake sequence ends the last cycle one edge before
+       ISO rises.
+     - wake bench writes a word at the last ready edge and reads it after wake.
+   * - R5
+     - A short sleep never powers the periphery down, so wake and leakage benches pass on a
+       periphery that kept its state.
+     - serious
+     - The wake bench starts from VDDP and every periphery node at 0 V; ISO resets every state
+       element of control.sp; sleep leakage is taken with VDDP at its settled level.
+     - wake bench (bits_ok, t_wake_ns); sleep bench (ileak_ua, vddp_settled_v).
+   * - R6
+     - The whole macro is about 2,900 devices, and a 64-cycle run can exceed the CPU budget.
+     - serious
+     - Only macro benches run the macro; write, wmargin and saoffset run the column or a block.
+     - CPU time of every bench in doc/notes/cpu_time.md.
+   * - R7
+     - A 100 um header droops VDDP by 90 to 120 mV at the 6 mA peak.
+     - moderate
+     - Header about 200 um, sized at ss 85 C (power_header.sp).
+     - header bench (r_on_ohm, droop_mv) at ss, -40 and 85 C.
+   * - R8
+     - Isolation devices and layout imbalance take the sense-amplifier offset past its 6 mV
+       share.
+     - moderate
+     - Budget of 9 mV sigma, latch devices at L 0.3 um or more (sense_amp.sp).
+     - saoffset bench, 100 samples at tt, ss and sf.
+
+Cases of the second review
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 30 20
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - S1
+     - A controller that registers CS presents a cycle at the edge after READY fell, where ISO
+       is still low, and ISO then cuts it short.
+     - serious
+     - The wake-up sequencer gates CS with READY and holds a request until an edge where READY
+       is high.
+     - not built yet: the sequencer and its bench are on the pending list.
+   * - S2
+     - Read stability is never run with mismatch, so a weak access device and a strong
+       pull-down can flip a cell on read at fs.
+     - serious
+     - readstab bench, one bitcell with mismatch at fs 85 C, at 1.08 and 1.32 V; the rows
+       read_margin_mean and read_margin_sigma and the goal read_margin_4sigma_mv.
+     - readstab bench.
+   * - S3
+     - The write mismatch run sets its own wordline pulse and level, and a sample that fails
+       its transient write can still report a good DC margin.
+     - serious
+     - wmargin takes the wordline at VDDP less its 60 mV droop budget, and its pulse widths are
+       parameters set to the macro's own at sf; the row write_flip fails on any sample that has
+       not flipped when the wordline falls.
+     - wmargin bench (flip_ok) and the row write_flip.
+   * - S4
+     - At first power-on nothing resets the control block unless ISO is high.
+     - serious
+     - The sequencer resets to SLEEP 0, ISO 1, READY 0, and releases ISO only after VDDP has had
+       a full clock period; until it exists, every macro bench starts with ISO high.
+     - not built yet: the sequencer reset row is on the pending list.

@@ -1,0 +1,91 @@
+import pathlib
+import re
+import subprocess
+import sys
+
+import pytest
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1] / "tools"))
+import macro_bench  # noqa: E402
+
+VDD = 1.2
+
+
+def run(tmp_path, sources, control):
+    deck = f"measurement test\n{sources}\nvdd vdd 0 {VDD}\n.control\nset num_threads=1\n{control}\n.endc\n.end\n"
+    path = tmp_path / "test.sp"
+    path.write_text(deck)
+    result = subprocess.run(["ngspice", "-b", str(path)], capture_output=True, text=True, timeout=60)
+    figures = dict(re.findall(r"^(\w+) = (\S+)$", result.stdout, re.M))
+    return {name: float(value) for name, value in figures.items()}, result
+
+
+def step(name, time, rising, node=None):
+    low, high = (0, VDD) if rising else (VDD, 0)
+    node = node or name
+    return f"v{name} {node} 0 pwl(0 {low} {time}n {low} {time + 0.1}n {high})"
+
+
+def test_bits_counted_and_a_wrong_bit_is_not(tmp_path):
+    sources = "\n".join([step("q0", 1, True), step("q1", 1, False), step("q2", 1, True)])
+    checks = [(3e-9, 0, 1), (3e-9, 1, 0), (3e-9, 2, 0), (0.5e-9, 1, 1)]
+    control = "tran 10p 4n\n" + macro_bench.check_lines(checks) + '\necho "bits_ok = $&ok"'
+    figures, _ = run(tmp_path, sources, control)
+    assert figures["bits_ok"] == 3
+
+
+def test_bits_missing_node_fails(tmp_path):
+    sources = step("q0", 1, True)
+    control = "tran 10p 4n\n" + macro_bench.check_lines([(3e-9, 5, 1)]) + '\necho "bits_ok = $&ok"'
+    figures, result = run(tmp_path, sources, control)
+    assert figures.get("bits_ok", 0) == 0
+
+
+@pytest.mark.parametrize("delays", [(1.0, 1.7), (1.7, 1.0)])
+def test_access_takes_the_slowest_output(tmp_path, delays):
+    edge = 2.0
+    sources = "\n".join([step("clk", edge - 0.05, True),
+                         step("q0", edge + delays[0] - 0.05, True),
+                         step("q1", edge + delays[1] - 0.05, False)])
+    control = f"tran 10p 8n\nlet vhalf = {VDD / 2}\n" + macro_bench.access_lines(edge * 1e-9, 5e-9, bits=2)
+    figures, _ = run(tmp_path, sources, control)
+    assert figures["tacc_ns"] == pytest.approx(max(delays), abs=0.02)
+
+
+def test_access_ignores_a_falling_clock(tmp_path):
+    sources = "\n".join(["vclk clk 0 pwl(0 1.2 1.95n 1.2 2.05n 0 3.95n 0 4.05n 1.2)",
+                         step("q0", 4.95, True)])
+    control = f"tran 10p 8n\nlet vhalf = {VDD / 2}\n" + macro_bench.access_lines(2e-9, 5e-9, bits=1)
+    figures, _ = run(tmp_path, sources, control)
+    assert figures["tacc_ns"] == pytest.approx(1.0, abs=0.02)
+
+
+def test_access_missing_output_prints_nothing(tmp_path):
+    sources = "\n".join([step("clk", 1.95, True), step("q0", 3, True), "vq1 q1 0 0"])
+    control = f"tran 10p 8n\nlet vhalf = {VDD / 2}\n" + macro_bench.access_lines(2e-9, 5e-9, bits=2)
+    figures, _ = run(tmp_path, sources, control)
+    assert "tacc_ns" not in figures
+
+
+def test_settle_takes_the_last_crossing(tmp_path):
+    sources = "\n".join([
+        "vq0 q0 0 pwl(0 0 10n 0 10.1n 1.2 11n 1.2 11.1n 0 12n 0 12.1n 1.2)",
+        step("q1", 10.5, False)])
+    control = (f"tran 10p 20n\nlet vhalf = {VDD / 2}\n"
+               + macro_bench.settle_lines(9e-9, 6e-9, 2e-9, "t_wake_ns", bits=2))
+    figures, _ = run(tmp_path, sources, control)
+    assert figures["t_wake_ns"] == pytest.approx(12.05 - 2.0, abs=0.02)
+
+
+def test_checkerboard_words():
+    assert macro_bench.checkerboard(0) == 0xAAAA
+    assert macro_bench.checkerboard(1) == 0x5555
+    assert macro_bench.checkerboard(1, inverse=True) == 0xAAAA
+
+
+def test_pwl_moves_half_a_period_before_the_edge():
+    stimulus = macro_bench.Stimulus(period=10e-9, first_edge=10e-9)
+    stimulus.add("idle")
+    stimulus.add("write", 3, 0)
+    text = stimulus.pwl("a0", "a0", stimulus.levels("A0"))
+    assert "14.9500n {0} 15.0500n {vdd}" in text
