@@ -244,6 +244,25 @@ if isomax < 0.1 & saeiso < 0.1 & rwliso < 0.1
   let iso_ok = 1
 end
 
+* registers: data and address after the write edge, all cleared while iso is high
+let reg_ok = 1
+foreach i 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+  meas tran dwv find v(dw$i) at=35n
+  meas tran dwi find v(dw$i) at=55n
+  let want = vsup*($i - 2*floor($i/2))
+  if abs(dwv - want) > 0.1 | dwi > 0.1
+    let reg_ok = 0
+  end
+end
+foreach i 0 1 2 3
+  meas tran arv find v(ar$i) at=35n
+  meas tran ari find v(ar$i) at=55n
+  let want = vsup*(1 - $i + 2*floor($i/2))
+  if abs(arv - want) > 0.1 | ari > 0.1
+    let reg_ok = 0
+  end
+end
+
 * contract order
 let seq_ok = 1
 if tclk1 < 0 | tpre_r1 < tclk1 | twl_r1 < tpre_r1 | twl_f1 < twl_r1 | tpre_f1 < twl_f1 | tpre_f1 > 29e-9 | trwl_r1 < tpre_r1
@@ -295,5 +314,6 @@ echo "split_mv = $&split_mv"
 echo "split_back_mv = $&split_back_mv"
 echo "bl_at_boost_mv = $&bl_at_boost_mv"
 echo "write_ok = $&write_ok"
+echo "reg_ok = $&reg_ok"
 .endc
 .end

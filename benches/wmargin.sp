@@ -7,28 +7,30 @@
 * bitline ramp of the dc run, slow across the flip region
 .param vramp_hi=0.7 vramp_lo=-0.4 tramp=1n tslow=22n
 .param mode=0
-.csparam tstart={tstart} twl={twl} twlw={twlw} tboost={tboost} tend={tend} tedge={tedge} vsup={vdd} tramp={tramp} tslow={tslow}
+* periphery and wordline at VDDP less its 60 mV droop budget, cell on VDD
+.param droop=0.06
+.csparam tstart={tstart} twl={twl} twlw={twlw} tboost={tboost} tend={tend} tedge={tedge} vsup={vdd-droop} tramp={tramp} tslow={tslow}
 
 xcol bl blb wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15
 + pre_n dw wen boost sae sai so sob vdd vddp 0 column
 
 * supplies
 vdd  vdd  0 {vdd}
-vddp vddp 0 {vdd}
+vddp vddp 0 {vdd-droop}
 
 * bitline forcing for the dc run, opened for the transient write
-vbl_s  bl_s  0 {vdd}
-vblb_s blb_s 0 pwl(0 {vdd} {tramp} {vramp_hi} {tramp+tslow} {vramp_lo})
+vbl_s  bl_s  0 {vdd-droop}
+vblb_s blb_s 0 pwl(0 {vdd-droop} {tramp} {vramp_hi} {tramp+tslow} {vramp_lo})
 rbl_s  bl_s  bl  {mode == 0 ? 10 : 1e12}
 rblb_s blb_s blb {mode == 0 ? 10 : 1e12}
 
 * control; in the dc run precharge is off, the driver idle and the wordline held high
-vpre   pre_n_s 0 pulse(0 {vdd} {mode == 0 ? 0 : tstart} {tedge} {tedge} {mode == 0 ? 100n : twl+twlw+tpre-tedge} 200n)
-vwen   wen_s   0 pulse(0 {mode == 0 ? 0 : vdd} {tstart+twen} {tedge} {tedge} {twl+twlw+tend-twen-tedge} 200n)
-vboost boost_s 0 pulse(0 {mode == 0 ? 0 : vdd} {tstart+twl+tboost} {tedge} {tedge} {twlw+tend-tboost-tedge} 200n)
-vwl3   wl3_s   0 pulse(0 {vdd} {mode == 0 ? 0 : tstart+twl} {tedge} {tedge} {mode == 0 ? 100n : twlw-tedge} 200n)
-vdw    dw_s    0 {vdd}
-vsai   sai_s   0 {vdd}
+vpre   pre_n_s 0 pulse(0 {vdd-droop} {mode == 0 ? 0 : tstart} {tedge} {tedge} {mode == 0 ? 100n : twl+twlw+tpre-tedge} 200n)
+vwen   wen_s   0 pulse(0 {mode == 0 ? 0 : vdd-droop} {tstart+twen} {tedge} {tedge} {twl+twlw+tend-twen-tedge} 200n)
+vboost boost_s 0 pulse(0 {mode == 0 ? 0 : vdd-droop} {tstart+twl+tboost} {tedge} {tedge} {twlw+tend-tboost-tedge} 200n)
+vwl3   wl3_s   0 pulse(0 {vdd-droop} {mode == 0 ? 0 : tstart+twl} {tedge} {tedge} {mode == 0 ? 100n : twlw-tedge} 200n)
+vdw    dw_s    0 {vdd-droop}
+vsai   sai_s   0 {vdd-droop}
 vsae   sae_s   0 0
 rpre   pre_n_s pre_n 1k
 rwen   wen_s   wen   1k

@@ -1,6 +1,6 @@
 .subckt control CLK CS WE A0 A1 A2 A3 D0 D1 D2 D3 D4 D5 D6 D7 D8 D9 D10 D11 D12 D13 D14 D15 ISO RWL AR0 AR1 AR2 AR3 DW0 DW1 DW2 DW3 DW4 DW5 DW6 DW7 DW8 DW9 DW10 DW11 DW12 DW13 DW14 DW15 WLEN PRE_N WEN BOOST SAE SAI QLE VDDP VDD VSS
 
-* clock buffer for 22 flip-flops
+* clock buffer, 6 um pull-up for about 60 fF of flip-flop clock gates
 xck1 CLK clkb VDDP VSS control_inv wn=0.9u wp=1.8u
 xck2 clkb ck VDDP VSS control_inv wn=3u wp=6u
 
@@ -34,6 +34,7 @@ xiso ISO isob VDDP VSS control_inv
 xgon csb ISO start VDDP VSS control_nor2
 xrgo isob doneb rgo VDDP VSS control_nand2
 xgff start ck rgo goq VDDP VSS control_dff
+* flag buffer, the flag fans out to seven gates
 xgb1 goq gob VDDP VSS control_inv wn=0.45u wp=0.9u
 xgb2 gob go VDDP VSS control_inv wn=1.2u wp=2.4u
 xiwr wr wrb VDDP VSS control_inv
@@ -46,6 +47,7 @@ xgd4 god3 god VDDP VSS control_inv
 
 * precharge release
 xpr1 go god pren_b VDDP VSS control_nor2 wn=0.6u wp=2.4u
+* 4 um pull-up for an estimated 60 fF of precharge gates and wire
 xpr2 pren_b PRE_N VDDP VSS control_inv wn=2u wp=4u
 
 * wordline enable, ended by the replica in a read and by the write delay in a write
@@ -56,6 +58,7 @@ xwl2 wlen_b WLEN VDDP VSS control_inv wn=0.6u wp=1.2u
 
 * write driver enable and boost
 xwe1 go wr wen_b VDDP VSS control_nand2
+* both drivers sized for an estimated 60 fF over 16 columns
 xwe2 wen_b WEN VDDP VSS control_inv wn=2u wp=4u
 xbo1 go wr tripd boost_b VDDP VSS control_nand3
 xbo2 boost_b BOOST VDDP VSS control_inv wn=2u wp=4u
@@ -64,34 +67,34 @@ xbo2 boost_b BOOST VDDP VSS control_inv wn=2u wp=4u
 xrg1 go wrb rdgo_b VDDP VSS control_nand2
 xrg2 rdgo_b rdgo VDDP VSS control_inv
 xse1 rdgo trip sae_b VDDP VSS control_nand2 wn=1.5u wp=1.5u
+* 8 um pull-up, the trip to SAE delay sets most of the split, so this path gets the largest driver
 xse2 sae_b SAE VDDP VSS control_inv wn=4u wp=8u
 xsi1 wr tripd go sai_b VDDP VSS control_oai21
 xsi2 sai_b SAI VDDP VSS control_inv wn=2u wp=4u
 
 * replica bitline
+* 1 um precharge restores the line in well under a nanosecond
 xrpre RBL PRE_N VDDP VDDP sg13_lv_pmos w=1u l=0.13u ad=0.29p as=0.29p pd=2.58u ps=2.58u
-* 12 cells on RWL holding 0, so they discharge the replica line like a read of 0
-* Their state is set by .ic, because the bitcell has no port that could tie it.
-xrc0 RBL VDD RWL VDD VSS bitcell
-xrc1 RBL VDD RWL VDD VSS bitcell
-xrc2 RBL VDD RWL VDD VSS bitcell
-xrc3 RBL VDD RWL VDD VSS bitcell
-xrc4 RBL VDD RWL VDD VSS bitcell
-xrc5 RBL VDD RWL VDD VSS bitcell
-xrc6 RBL VDD RWL VDD VSS bitcell
-xrc7 RBL VDD RWL VDD VSS bitcell
-xrc8 RBL VDD RWL VDD VSS bitcell
-xrc9 RBL VDD RWL VDD VSS bitcell
-xrc10 RBL VDD RWL VDD VSS bitcell
-xrc11 RBL VDD RWL VDD VSS bitcell
-xrc12 RBL VDD VSS VDD VSS bitcell
-xrc13 RBL VDD VSS VDD VSS bitcell
-xrc14 RBL VDD VSS VDD VSS bitcell
-xrc15 RBL VDD VSS VDD VSS bitcell
-.ic v(xrc0.q)=0 v(xrc1.q)=0 v(xrc2.q)=0 v(xrc3.q)=0 v(xrc4.q)=0 v(xrc5.q)=0 v(xrc6.q)=0 v(xrc7.q)=0 v(xrc8.q)=0 v(xrc9.q)=0 v(xrc10.q)=0 v(xrc11.q)=0 v(xrc12.q)=0 v(xrc13.q)=0 v(xrc14.q)=0 v(xrc15.q)=0
+* 12 cells on RWL with Q tied to 0, so they discharge the replica line like a read of 0
+xrc0 RBL VDD RWL VDD VSS replica_cell
+xrc1 RBL VDD RWL VDD VSS replica_cell
+xrc2 RBL VDD RWL VDD VSS replica_cell
+xrc3 RBL VDD RWL VDD VSS replica_cell
+xrc4 RBL VDD RWL VDD VSS replica_cell
+xrc5 RBL VDD RWL VDD VSS replica_cell
+xrc6 RBL VDD RWL VDD VSS replica_cell
+xrc7 RBL VDD RWL VDD VSS replica_cell
+xrc8 RBL VDD RWL VDD VSS replica_cell
+xrc9 RBL VDD RWL VDD VSS replica_cell
+xrc10 RBL VDD RWL VDD VSS replica_cell
+xrc11 RBL VDD RWL VDD VSS replica_cell
+xrc12 RBL VDD VSS VDD VSS replica_cell
+xrc13 RBL VDD VSS VDD VSS replica_cell
+xrc14 RBL VDD VSS VDD VSS replica_cell
+xrc15 RBL VDD VSS VDD VSS replica_cell
 * estimated wire and periphery load of a column (precharge, write driver, sense-amplifier inputs)
 crbl RBL VSS 22f
-* high switching point, so the trip comes early on the falling line
+* sense inverter 2.4/0.45 for a high switching point, so the trip comes early on the falling line
 xsen RBL trip VDDP VSS control_inv wn=0.45u wp=2.4u
 xtb1 trip tripb VDDP VSS control_inv wn=0.3u wp=0.6u
 xtb2 tripb tripd VDDP VSS control_inv wn=0.9u wp=1.8u
@@ -112,7 +115,7 @@ xc12 c11 c12 VDDP VSS control_inv
 xql1 SAE c9 qle_b VDDP VSS control_nand2
 xql2 qle_b QLE VDDP VSS control_inv wn=1u wp=2u
 
-* write delay from the trip, long-channel inverters
+* write delay from the trip, long-channel inverters of about 140 ps a stage at tt
 xl1 tripd l1 VDDP VSS control_slow
 xl2 l1 l2 VDDP VSS control_slow
 xl3 l2 l3 VDDP VSS control_slow
@@ -136,7 +139,7 @@ xn Y A VSS VSS sg13_lv_nmos w={wn} l=0.13u ad={wn*0.29e-6} as={wn*0.29e-6} pd={2
 xp Y A VDDP VDDP sg13_lv_pmos w={wp} l=0.13u ad={wp*0.29e-6} as={wp*0.29e-6} pd={2*(wp+0.29e-6)} ps={2*(wp+0.29e-6)}
 .ends control_inv
 
-* long channel for about 80 ps a stage
+* l = 0.5 um for a long stage delay with few devices
 .subckt control_slow A Y VDDP VSS
 xn Y A VSS VSS sg13_lv_nmos w=0.3u l=0.5u ad=0.087p as=0.087p pd=1.18u ps=1.18u
 xp Y A VDDP VDDP sg13_lv_pmos w=0.6u l=0.5u ad=0.174p as=0.174p pd=1.78u ps=1.78u
@@ -190,6 +193,7 @@ xpb Y B VDDP VDDP sg13_lv_pmos w={wp/2} l=0.13u ad={wp/2*0.29e-6} as={wp/2*0.29e
 * rising-edge flip-flop, asynchronous reset to 0
 * The master resets to the state of a captured 0 as well, so Q stays low when R falls while CK is still high.
 .subckt control_dff D CK R Q VDDP VSS
+* minimum transfer gates, output nor with 0.9 um series pull-up for a fanout of a few gates
 xckn ckb CK VSS VSS sg13_lv_nmos w={0.3u} l=0.13u ad={0.3u*0.29e-6} as={0.3u*0.29e-6} pd={2*(0.3u+0.29e-6)} ps={2*(0.3u+0.29e-6)}
 xckp ckb CK VDDP VDDP sg13_lv_pmos w={0.45u} l=0.13u ad={0.45u*0.29e-6} as={0.45u*0.29e-6} pd={2*(0.45u+0.29e-6)} ps={2*(0.45u+0.29e-6)}
 xrn rb R VSS VSS sg13_lv_nmos w={0.3u} l=0.13u ad={0.3u*0.29e-6} as={0.3u*0.29e-6} pd={2*(0.3u+0.29e-6)} ps={2*(0.3u+0.29e-6)}

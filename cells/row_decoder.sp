@@ -56,24 +56,23 @@ xdh1 VDDP hir dh1 VDDP VSS row_decoder_nor2
 xdh2 VDDP hir dh2 VDDP VSS row_decoder_nor2
 xdh3 VDDP hir dh3 VDDP VSS row_decoder_nor2
 
-* dummy wordline, 16 cells with their bitlines held at VDD, state set so the latch does not start balanced
-xrc0  VDD VDD RWL VDD VSS bitcell
-xrc1  VDD VDD RWL VDD VSS bitcell
-xrc2  VDD VDD RWL VDD VSS bitcell
-xrc3  VDD VDD RWL VDD VSS bitcell
-xrc4  VDD VDD RWL VDD VSS bitcell
-xrc5  VDD VDD RWL VDD VSS bitcell
-xrc6  VDD VDD RWL VDD VSS bitcell
-xrc7  VDD VDD RWL VDD VSS bitcell
-xrc8  VDD VDD RWL VDD VSS bitcell
-xrc9  VDD VDD RWL VDD VSS bitcell
-xrc10 VDD VDD RWL VDD VSS bitcell
-xrc11 VDD VDD RWL VDD VSS bitcell
-xrc12 VDD VDD RWL VDD VSS bitcell
-xrc13 VDD VDD RWL VDD VSS bitcell
-xrc14 VDD VDD RWL VDD VSS bitcell
-xrc15 VDD VDD RWL VDD VSS bitcell
-.ic v(xrc0.q)=0 v(xrc1.q)=0 v(xrc2.q)=0 v(xrc3.q)=0 v(xrc4.q)=0 v(xrc5.q)=0 v(xrc6.q)=0 v(xrc7.q)=0 v(xrc8.q)=0 v(xrc9.q)=0 v(xrc10.q)=0 v(xrc11.q)=0 v(xrc12.q)=0 v(xrc13.q)=0 v(xrc14.q)=0 v(xrc15.q)=0
+* dummy wordline, 16 tied cells with their bitlines held at VDD
+xrc0  VDD VDD RWL VDD VSS replica_cell
+xrc1  VDD VDD RWL VDD VSS replica_cell
+xrc2  VDD VDD RWL VDD VSS replica_cell
+xrc3  VDD VDD RWL VDD VSS replica_cell
+xrc4  VDD VDD RWL VDD VSS replica_cell
+xrc5  VDD VDD RWL VDD VSS replica_cell
+xrc6  VDD VDD RWL VDD VSS replica_cell
+xrc7  VDD VDD RWL VDD VSS replica_cell
+xrc8  VDD VDD RWL VDD VSS replica_cell
+xrc9  VDD VDD RWL VDD VSS replica_cell
+xrc10 VDD VDD RWL VDD VSS replica_cell
+xrc11 VDD VDD RWL VDD VSS replica_cell
+xrc12 VDD VDD RWL VDD VSS replica_cell
+xrc13 VDD VDD RWL VDD VSS replica_cell
+xrc14 VDD VDD RWL VDD VSS replica_cell
+xrc15 VDD VDD RWL VDD VSS replica_cell
 .ends row_decoder
 
 * nor2 into a two-inverter driver for 32 access gates and 16 cells of wire

@@ -85,7 +85,8 @@ def macro_instance():
 
 
 def preload(words):
-    lines = []
+    """Initial state of the array and of the output latches (Q low), so no latch starts balanced."""
+    lines = [f".ic v(xsram.xlatch{bit}.qn)={{vdd}} v(xsram.xlatch{bit}.qp)=0" for bit in range(BITS)]
     for word, value in words.items():
         for bit in range(BITS):
             one = value >> bit & 1
@@ -120,8 +121,9 @@ def deck(title, body, control):
 
 
 def supplies(sleep="0", iso=None):
-    """Bench supplies; by default ISO is held for the first 4 ns, which resets the control block."""
-    iso = iso or "pwl(0 {vdd} 4n {vdd} 4.1n 0)"
+    """Bench supplies. The run starts from 0 V on every node without an initial condition, with
+    ISO held for the first 15 ns, which resets the control block while VDDP ramps up."""
+    iso = iso or "pwl(0 {vdd} 15n {vdd} 15.1n 0)"
     return ("vdd vdd 0 {vdd}\nvload vload 0 {vdd}\n"
             f"vsleep sleep_src 0 {sleep}\nrsleep sleep_src sleep {R_SOURCE}\n"
             f"viso iso_src 0 {iso}\nriso iso_src iso {R_SOURCE}")
@@ -138,9 +140,11 @@ def build_checkerboard():
             cycle = stimulus.add("read", word)
             checks += read_checks(stimulus, cycle, checkerboard(word, inverse), 0.5e-9)
     stop = stimulus.edge(len(stimulus.cycles))
-    body = "\n".join([supplies(), stimulus.clock(stop), stimulus.inputs(), macro_instance()])
+    start = {word: checkerboard(word, inverse=True) for word in range(WORDS)}
+    body = "\n".join([supplies(), stimulus.clock(stop), stimulus.inputs(), macro_instance(),
+                      preload(start)])
     waves = ["v(clk)", "v(xsram.wl0)", "v(xsram.bl0)", "v(xsram.blb0)", "v(xsram.sae)", "v(q0)"]
-    control = "\n".join([save_lines(waves[1:]), f"tran 500p {seconds(stop)}", check_lines(checks),
+    control = "\n".join([save_lines(waves[1:]), f"tran 500p {seconds(stop)} uic", check_lines(checks),
                          'echo "bits_ok = $&ok"',
                          "* waveforms for the datasheet plot", "set wr_singlescale",
                          "wrdata waves.txt " + " ".join(waves)])
@@ -196,11 +200,11 @@ def build_read():
     stimulus.add("idle")
     reads = [stimulus.add("read", word) for word in (10, 5, 10)]
     stop = stimulus.edge(len(stimulus.cycles))
-    words = {5: checkerboard(1), 10: checkerboard(0)}
+    words = {word: checkerboard(word) for word in range(WORDS)}
     body = "\n".join([supplies(), stimulus.clock(stop), stimulus.inputs(), macro_instance(),
                       preload(words)])
     sense = ["v(xsram.sae)"] + [f"v(xsram.bl{bit}) v(xsram.blb{bit})" for bit in range(BITS)]
-    lines = [save_lines(sense), f"tran 500p {seconds(stop)}", "let vhalf = v(vdd)[0] / 2"]
+    lines = [save_lines(sense), f"tran 500p {seconds(stop)} uic", "let vhalf = v(vdd)[0] / 2"]
     for cycle in reads[1:]:
         edge = stimulus.edge(cycle)
         lines.append(f"* read of word {stimulus.cycles[cycle][1]}")
@@ -218,9 +222,10 @@ def build_power():
         stimulus.add("write", word, checkerboard(index % 2))
         stimulus.add("read", word)
     start, stop = stimulus.edge(5), stimulus.edge(5 + 8)
-    body = "\n".join([supplies(), stimulus.clock(stop), stimulus.inputs(), macro_instance()])
+    body = "\n".join([supplies(), stimulus.clock(stop), stimulus.inputs(), macro_instance(),
+                      preload({word: checkerboard(word) for word in range(WORDS)})])
     control = "\n".join([
-        save_lines(), f"tran 500p {seconds(stop)}",
+        save_lines(), f"tran 500p {seconds(stop)} uic",
         "let iavg = -1",
         f"meas tran iavg avg i(vdd) from={seconds(start)} to={seconds(stop)}",
         "if iavg < 0\n  let idd = -iavg * 1e6\n  echo \"idd_ua = $&idd\"\nend"])
