@@ -23,50 +23,59 @@ Findings of the first review
      - serious
      - A seventeenth decoder row drives RWL through a dummy wordline of 32 access gates
        (row_decoder.sp), and the replica bitline in control.sp takes RWL.
-     - read bench prints split_mv at the SAE edge; checkerboard bench.
+     - read bench prints split_mv at the SAE edge: 424 mV at ss -40 C and 416 mV at ss 85 C;
+       checkerboard bench: 512 bits at tt, ss, ff, sf and fs (schematic).
    * - R2
      - The boost ratio ignores the unisolated sense amplifier and the drain of the written cell,
        so fs overshoots -200 mV and sf stays above -100 mV.
      - serious
      - PMOS isolation on SAI in writes; plate fall behind the footer inside write_driver.sp;
        Cb set from transistor runs with the written cell attached.
-     - write bench (vneg_mv, vpg_max_v, plate_fall_ps), flipping and non-flipping writes.
+     - write bench (vneg_mv, vpg_max_v, plate_fall_ps), flipping and non-flipping writes:
+       vneg_mv -129.1 (sf) to -176.9 (fs), vpg_max_v 1.497 at fs, plate fall 19 to 34 ps, at
+       all five corners (schematic).
    * - R3
      - A cell that has not flipped feeds the floating boosted node, so a DC margin of 50 mV
        leaves a sample almost no time to flip.
      - serious
      - wmargin also runs a transient write of the same sample with the real footer, capacitor
        and plate edge.
-     - wmargin bench (flip_time_ps, flip_ok) and the row write_flip.
+     - wmargin bench (flip_time_ps, flip_ok) and the row write_flip: 100 samples at sf all
+       flip, 201 to 266 ps after the wordline rises (schematic).
    * - R4
      - ISO rising just after a legal edge cuts that cycle short.
      - serious
      - ISO is sampled at CLK in control.sp; the wake sequence ends the last cycle one edge before
        ISO rises.
-     - wake bench writes a word at the last ready edge and reads it after wake.
+     - wake bench writes a word at the last ready edge and reads it after wake: 256 bits at tt, ss, ff, sf and fs
+       (schematic).
    * - R5
      - A short sleep never powers the periphery down, so wake and leakage benches pass on a
        periphery that kept its state.
      - serious
      - The wake bench starts from VDDP and every periphery node at 0 V; ISO resets every state
        element of control.sp; sleep leakage is taken with VDDP at its settled level.
-     - wake bench (bits_ok, t_wake_ns); sleep bench (ileak_ua, vddp_settled_v).
+     - wake bench (bits_ok, t_wake_ns): 256 bits and t_wake_ns 61.3 (tt), 62.2 (ss), 60.8 (ff), 61.7 (sf), 61.1 (fs); sleep bench at ff: 1.078 uA with VDDP
+       settled at 77 mV (schematic).
    * - R6
      - The whole macro is about 2,900 devices, and a 64-cycle run can exceed the CPU budget.
      - serious
      - Only macro benches run the macro; write, wmargin and saoffset run the column or a block.
-     - CPU time of every bench in doc/notes/cpu_time.md.
+     - CPU time of every bench in doc/notes/cpu_time.md: the checkerboard takes 32 to 38
+       CPU minutes a corner against the 15-minute budget, and the whole run about 330 CPU
+       minutes against 200; still open, on the pending list as cpu_budget.
    * - R7
      - A 100 um header droops VDDP by 90 to 120 mV at the 6 mA peak.
      - moderate
      - Header about 200 um, sized at ss 85 C (power_header.sp).
-     - header bench (r_on_ohm, droop_mv) at ss, -40 and 85 C.
+     - header bench (r_on_ohm, droop_mv): 10.4 ohm at ss 85 C; its off-current is 392 nA at
+       ff (schematic).
    * - R8
      - Isolation devices and layout imbalance take the sense-amplifier offset past its 6 mV
        share.
      - moderate
      - Budget of 9 mV sigma, latch devices at L 0.3 um or more (sense_amp.sp).
-     - saoffset bench, 100 samples at tt, ss and sf.
+     - saoffset bench, 100 samples: sigma 5.32 mV at tt, 5.12 at ss, 5.27 at sf (schematic).
 
 Cases of the second review
 --------------------------
@@ -93,15 +102,18 @@ Cases of the second review
      - serious
      - readstab bench, one bitcell with mismatch at fs 85 C, at 1.08 and 1.32 V; the rows
        read_margin_mean and read_margin_sigma and the goal read_margin_4sigma_mv.
-     - readstab bench.
+     - readstab bench, 100 samples at fs 85 C: 181.8 mV mean and 13.0 mV sigma at 1.08 V
+       (129.7 mV at mean minus 4 sigma), 201.4 mV and 13.4 mV at 1.32 V (schematic).
    * - S3
      - The write mismatch run sets its own wordline pulse and level, and a sample that fails
        its transient write can still report a good DC margin.
      - serious
-     - wmargin takes the wordline at VDDP less its 60 mV droop budget, and its pulse widths are
-       parameters set to the macro's own at sf; the row write_flip fails on any sample that has
-       not flipped when the wordline falls.
-     - wmargin bench (flip_ok) and the row write_flip.
+     - wmargin takes the wordline at VDDP less its 60 mV droop budget, and the wordline width
+       (1.61 ns) and wordline-to-BOOST delay (0.50 ns) that the checkerboard bench prints for
+       the macro's first write at sf; the row write_flip fails on any sample that has not
+       flipped when the wordline falls.
+     - wmargin bench (flip_ok) and the row write_flip: 100 of 100 samples flip at sf; write
+       margin 291.0 mV mean, 17.8 mV sigma, 219.9 mV at mean minus 4 sigma (schematic).
    * - S4
      - At first power-on nothing resets the control block unless ISO is high.
      - serious

@@ -89,3 +89,37 @@ def test_pwl_moves_half_a_period_before_the_edge():
     stimulus.add("write", 3, 0)
     text = stimulus.pwl("a0", "a0", stimulus.levels("A0"))
     assert "14.9500n {0} 15.0500n {vdd}" in text
+
+
+def write_sources(wl_rise, wl_fall, boost_rise, droop=0.05):
+    wl = f"vwl xsram.wl0 0 pwl(0 0 {wl_rise}n 0 {wl_rise + 0.1}n {VDD} {wl_fall}n {VDD} {wl_fall + 0.1}n 0)"
+    boost = (f"vboost xsram.boost 0 pwl(0 0 {boost_rise}n 0 {boost_rise + 0.1}n {VDD})"
+             if boost_rise else "vboost xsram.boost 0 0")
+    vddp = f"vvddp xsram.vddp 0 pwl(0 {VDD} 23n {VDD} 23.5n {VDD - droop} 24n {VDD})"
+    return "\n".join([wl, boost, vddp])
+
+
+def test_write_timing_known_answer(tmp_path):
+    sources = write_sources(21.0, 22.6, 21.45)
+    control = (f"tran 10p 30n\nlet vhalf = {VDD / 2}\n"
+               + macro_bench.write_timing_lines(20e-9, 10e-9))
+    figures, _ = run(tmp_path, sources, control)
+    assert figures["t_wl_high_ns"] == pytest.approx(1.6, abs=0.02)
+    assert figures["t_wl_boost_ns"] == pytest.approx(0.45, abs=0.02)
+    assert figures["vddp_min_v"] == pytest.approx(VDD - 0.05, abs=0.002)
+
+
+def test_write_timing_boost_before_wordline_prints_nothing(tmp_path):
+    sources = write_sources(21.5, 22.6, 21.0)
+    control = (f"tran 10p 30n\nlet vhalf = {VDD / 2}\n"
+               + macro_bench.write_timing_lines(20e-9, 10e-9))
+    figures, _ = run(tmp_path, sources, control)
+    assert "t_wl_boost_ns" not in figures
+
+
+def test_write_timing_missing_boost_prints_nothing(tmp_path):
+    sources = write_sources(21.0, 22.6, None)
+    control = (f"tran 10p 30n\nlet vhalf = {VDD / 2}\n"
+               + macro_bench.write_timing_lines(20e-9, 10e-9))
+    figures, _ = run(tmp_path, sources, control)
+    assert "t_wl_high_ns" not in figures

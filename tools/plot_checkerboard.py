@@ -21,10 +21,10 @@ def main(source, target, start_ns=155.0, stop_ns=200.0):
     figure, axes = plt.subplots(len(NAMES), 1, sharex=True, figsize=(6, 5), dpi=80)
     for axis, name, column in zip(axes, NAMES, data.T[1:]):
         axis.plot(time[window], column[window], linewidth=1)
-        axis.set_ylabel(name, rotation=0, labelpad=18)
+        axis.set_ylabel(f"{name} (V)", rotation=0, labelpad=28)
         axis.set_ylim(-0.3, 1.4)
     axes[-1].set_xlabel("time (ns)")
-    figure.suptitle("checkerboard bench at tt, schematic")
+    figure.suptitle("checkerboard bench at tt, schematic: writes to words 14 and 15, reads of words 0 and 1", fontsize=9)
     figure.tight_layout()
     figure.savefig(target)
 
