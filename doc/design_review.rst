@@ -62,14 +62,16 @@ Findings of the first review
      - serious
      - Only macro benches run the macro; write, wmargin and saoffset run the column or a block.
      - CPU time of every bench in doc/notes/cpu_time.md: the checkerboard takes 32 to 38
-       CPU minutes a corner against the 15-minute budget, and the whole run about 330 CPU
-       minutes against 200; still open, on the pending list as cpu_budget.
+       CPU minutes a corner against the 15-minute budget, and the whole CI run took 46.5
+       minutes on 8 cores against 25; still open, on the pending list as cpu_budget.
    * - R7
      - A 100 um header droops VDDP by 90 to 120 mV at the 6 mA peak.
      - moderate
      - Header about 200 um, sized at ss 85 C (power_header.sp).
-     - header bench (r_on_ohm, droop_mv): 10.4 ohm at ss 85 C; its off-current is 392 nA at
-       ff (schematic).
+     - header bench (r_on_ohm, droop_mv), by `signoff sim` (no row of `signoff run` reads
+       it): 10.4 ohm and 62.6 mV droop at a 6 mA load at ss 85 C, 8.6 ohm at ss -40 C, off-current
+       392 nA at ff (schematic). In the macro's first checkerboard write VDDP stays 27 to 53 mV
+       below VDD across the corners.
    * - R8
      - Isolation devices and layout imbalance take the sense-amplifier offset past its 6 mV
        share.

@@ -32,8 +32,10 @@ the 0-side bitline to ground and then couples it below ground through a cap_cmim
 
 Every figure below is from the schematic (transistors with junction areas and estimated wire
 loads; no layout is drawn yet), from `signoff sim signoff/sram16x16.toml BENCH --corner C` on
-this revision, and `signoff run signoff/sram16x16.toml` repeats them at every corner of each row.
-Limits are the specification's.
+this revision, and `signoff run signoff/sram16x16.toml` repeats them at every corner of each row:
+`.ci/run` on a clean clone of commit aedf4e2, whose circuits, benches and configuration are this
+revision's, printed the same figures and ended SIGNOFF OPEN, in 46.5 minutes on 8 cores. Limits
+are the specification's.
 
 | row | limit | result (schematic) | corners | bench |
 |---|---|---|---|---|
@@ -44,7 +46,7 @@ Limits are the specification's.
 | boost_level | -200 to -100 mV | -129.1 mV (sf) to -176.9 mV (fs) | all five | write |
 | access_stress | 1.52 V or less | 1.497 V at fs | all five | write |
 | write_margin_mean | 50 mV or more | 291.0 mV, 100 samples | sf | wmargin |
-| write_margin_sigma | (goal) | 17.8 mV; mean minus 4 sigma 219.9 mV against 50 | sf | wmargin |
+| write_margin_sigma and goal write_margin_4sigma_mv | mean minus 4 sigma 50 mV or more | sigma 17.8 mV; mean minus 4 sigma 219.9 mV | sf | wmargin |
 | write_flip (own row) | every sample flips | 100 of 100, 201 to 266 ps after the wordline rises | sf | wmargin |
 | read_margin_mean, _sigma (own rows) | mean minus 4 sigma above 0 | 1.08 V: 181.8 and 13.0 mV (129.7 mV); 1.32 V: 201.4 and 13.4 mV (147.9 mV), 100 samples | fs | readstab |
 | wake_time | 80 ns or less | 61.3 ns tt, 62.2 ss, 60.8 ff, 61.7 sf, 61.1 fs | all five | wake |

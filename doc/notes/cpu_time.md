@@ -1,25 +1,25 @@
 # CPU time of the benches
 
 The plan's budget is 15 CPU minutes a corner for the checkerboard and 200 CPU minutes, 25 minutes
-on 8 cores, for the whole of CI. Times below are CPU seconds of one ngspice thread at tt, from
-`signoff sim signoff/sram16x16.toml BENCH --corner tt`, on a machine of 8 cores that ran up to
-nine such runs side by side, so they are upper figures.
+on 8 cores, for the whole of CI. Times below are of one ngspice thread from its deck to its log,
+in `signoff sim signoff/sram16x16.toml BENCH --corner C` runs on a machine of 8 cores that ran up
+to nine such runs side by side, so CPU time is at most that.
 
-| bench | circuit | CPU at tt | runs in `signoff run` |
+| bench | circuit | time of one run | runs in `signoff run` |
 |---|---|---|---|
 | checkerboard | macro, 64 cycles, 660 ns | 36.4 min (tt), 36.7 (ss), 38.3 (sf), 36.8 (fs), 32.0 (ff) | 5 corners |
 | wake | macro, 530 ns | 19.1 min (tt), 18.9 (ss), 15.4 (sf), 13.9 (ff), 14.0 (fs) | 5 corners |
-| power | macro, 270 ns | 9.4 min | tt |
-| read | macro, 90 ns | about 3.5 min | ss at -40 and 85 C |
-| sleep | macro, operating point and 40 ns | about 2 min | ff |
-| control | control block and decoder, 90 ns | 84 s | 5 corners |
-| decoder | row decoder, 100 ns | 23 s | 5 corners |
-| column | one column, read and write | 12 s | 5 corners |
+| power | macro, 270 ns | 9.4 min (tt) | tt |
+| read | macro, 90 ns | 3.6 min | ss at -40 and 85 C |
+| sleep | macro, operating point and 40 ns | 1.0 min | ff |
+| control | control block and decoder, 90 ns | 84 s | none: no row reads it; `signoff sim` and `make corners` |
+| decoder | row decoder, 100 ns | 23 s | none: no row reads it; `signoff sim` and `make corners` |
+| column | one column, read and write | 12 s | none: no row reads it; `signoff sim` and `make corners` |
 | wmargin | bitcell with write driver and boost | 11.5 s a sample | 100 samples at sf |
 | write | column, boosted writes | 6 s | 5 corners, and the planted fault at 5 |
 | saoffset | sense amplifier, offset search | 1.8 s a sample | 100 samples at tt, ss, sf |
 | readstab | one bitcell, dc butterfly | 0.4 s a sample | 100 samples at fs, 1.08 and 1.32 V |
-| header, latch | one block each | under 10 s | 5 corners |
+| header, latch | one block each | under 10 s | none: no row reads it; `signoff sim` and `make corners` |
 
 ## Tolerance of the checkerboard
 
@@ -52,8 +52,11 @@ whole bench then took 32 to 38 minutes a corner against 51 minutes at tt with ng
 control and largest step, and gave 512 bits at every corner, as that run did at tt.
 The macro's wake, read and power benches keep ngspice's step control.
 
-Against the plan: the checkerboard takes 32 to 38 CPU minutes a corner, not 15, and the whole of
-`signoff run` about 330 CPU minutes by the sum of the times above, not 200 (about 180 of them the
-five checkerboards). Both stay on the pending list (cpu_budget). The next step is the time points
-of a cycle: in the reltol 1e-3 trial, 83 of the 110 time points of a 10 ns cycle fell in its
-first half, where the self-timed pulses follow each other.
+Against the plan: the checkerboard takes 32 to 38 CPU minutes a corner, not 15. In the whole
+`.ci/run` on a clean clone (commit aedf4e2, SIGNOFF OPEN), `signoff run` spent 2511 s on its spec
+check and the whole script took 46.5 minutes on 8 cores, not 25; its runs add up to 293.6
+minutes, each counted from its deck to its log with eight runs side by side, so CPU time is at
+most that (checkerboard 170.9, wake 73.9, wmargin 18.1, saoffset 10.7, power 9.6, read 7.2,
+readstab 1.7, sleep 1.0, write 0.6), against 200. Both stay on the pending list (cpu_budget).
+The next step is the time points of a cycle: in the reltol 1e-3 trial, 83 of the 110 time points
+of a 10 ns cycle fell in its first half, where the self-timed pulses follow each other.
