@@ -27,8 +27,11 @@ checkerboard:
 sim:
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
+# the tests, then signoff run on every configuration in signoff/
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
 check: test
-	signoff run $(CONFIG)
+	for config in $(CONFIGS); do signoff run $$config || exit 1; done
 
 # the crossings of the range outside the locked corners, recorded in doc/notes/crossings.md
 corners:

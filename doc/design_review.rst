@@ -70,8 +70,8 @@ Findings of the first review
      - Header about 200 um, sized at ss 85 C (power_header.sp).
      - header bench (r_on_ohm, droop_mv), by `signoff sim` (no row of `signoff run` reads
        it): 10.4 ohm and 62.6 mV droop at a 6 mA load at ss 85 C, 8.6 ohm at ss -40 C, off-current
-       392 nA at ff (schematic). In the macro's first checkerboard write VDDP stays 27 to 53 mV
-       below VDD across the corners.
+       392 nA at ff (schematic). In the macro's first write VDDP stays 27 to 53 mV below VDD
+       across the corners (checkerboard bench, vddp_min_v, schematic).
    * - R8
      - Isolation devices and layout imbalance take the sense-amplifier offset past its 6 mV
        share.

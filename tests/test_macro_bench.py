@@ -20,6 +20,11 @@ def run(tmp_path, sources, control):
     return {name: float(value) for name, value in figures.items()}, result
 
 
+def measure(tmp_path, sources, stop_ns, lines):
+    """Runs the measurement lines after a transient of stop_ns, with vhalf set as the benches set it."""
+    return run(tmp_path, sources, f"tran 10p {stop_ns}n\nlet vhalf = {VDD / 2}\n" + lines)
+
+
 def step(name, time, rising, node=None):
     low, high = (0, VDD) if rising else (VDD, 0)
     node = node or name
@@ -47,23 +52,20 @@ def test_access_takes_the_slowest_output(tmp_path, delays):
     sources = "\n".join([step("clk", edge - 0.05, True),
                          step("q0", edge + delays[0] - 0.05, True),
                          step("q1", edge + delays[1] - 0.05, False)])
-    control = f"tran 10p 8n\nlet vhalf = {VDD / 2}\n" + macro_bench.access_lines(edge * 1e-9, 5e-9, bits=2)
-    figures, _ = run(tmp_path, sources, control)
+    figures, _ = measure(tmp_path, sources, 8, macro_bench.access_lines(edge * 1e-9, 5e-9, bits=2))
     assert figures["tacc_ns"] == pytest.approx(max(delays), abs=0.02)
 
 
 def test_access_ignores_a_falling_clock(tmp_path):
     sources = "\n".join(["vclk clk 0 pwl(0 1.2 1.95n 1.2 2.05n 0 3.95n 0 4.05n 1.2)",
                          step("q0", 4.95, True)])
-    control = f"tran 10p 8n\nlet vhalf = {VDD / 2}\n" + macro_bench.access_lines(2e-9, 5e-9, bits=1)
-    figures, _ = run(tmp_path, sources, control)
+    figures, _ = measure(tmp_path, sources, 8, macro_bench.access_lines(2e-9, 5e-9, bits=1))
     assert figures["tacc_ns"] == pytest.approx(1.0, abs=0.02)
 
 
 def test_access_missing_output_prints_nothing(tmp_path):
     sources = "\n".join([step("clk", 1.95, True), step("q0", 3, True), "vq1 q1 0 0"])
-    control = f"tran 10p 8n\nlet vhalf = {VDD / 2}\n" + macro_bench.access_lines(2e-9, 5e-9, bits=2)
-    figures, _ = run(tmp_path, sources, control)
+    figures, _ = measure(tmp_path, sources, 8, macro_bench.access_lines(2e-9, 5e-9, bits=2))
     assert "tacc_ns" not in figures
 
 
@@ -71,9 +73,7 @@ def test_settle_takes_the_last_crossing(tmp_path):
     sources = "\n".join([
         "vq0 q0 0 pwl(0 0 10n 0 10.1n 1.2 11n 1.2 11.1n 0 12n 0 12.1n 1.2)",
         step("q1", 10.5, False)])
-    control = (f"tran 10p 20n\nlet vhalf = {VDD / 2}\n"
-               + macro_bench.settle_lines(9e-9, 6e-9, 2e-9, "t_wake_ns", bits=2))
-    figures, _ = run(tmp_path, sources, control)
+    figures, _ = measure(tmp_path, sources, 20, macro_bench.settle_lines(9e-9, 6e-9, 2e-9, "t_wake_ns", bits=2))
     assert figures["t_wake_ns"] == pytest.approx(12.05 - 2.0, abs=0.02)
 
 
@@ -101,9 +101,7 @@ def write_sources(wl_rise, wl_fall, boost_rise, droop=0.05):
 
 def test_write_timing_known_answer(tmp_path):
     sources = write_sources(21.0, 22.6, 21.45)
-    control = (f"tran 10p 30n\nlet vhalf = {VDD / 2}\n"
-               + macro_bench.write_timing_lines(20e-9, 10e-9))
-    figures, _ = run(tmp_path, sources, control)
+    figures, _ = measure(tmp_path, sources, 30, macro_bench.write_timing_lines(20e-9, 10e-9))
     assert figures["t_wl_high_ns"] == pytest.approx(1.6, abs=0.02)
     assert figures["t_wl_boost_ns"] == pytest.approx(0.45, abs=0.02)
     assert figures["vddp_min_v"] == pytest.approx(VDD - 0.05, abs=0.002)
@@ -111,15 +109,11 @@ def test_write_timing_known_answer(tmp_path):
 
 def test_write_timing_boost_before_wordline_prints_nothing(tmp_path):
     sources = write_sources(21.5, 22.6, 21.0)
-    control = (f"tran 10p 30n\nlet vhalf = {VDD / 2}\n"
-               + macro_bench.write_timing_lines(20e-9, 10e-9))
-    figures, _ = run(tmp_path, sources, control)
+    figures, _ = measure(tmp_path, sources, 30, macro_bench.write_timing_lines(20e-9, 10e-9))
     assert "t_wl_boost_ns" not in figures
 
 
 def test_write_timing_missing_boost_prints_nothing(tmp_path):
     sources = write_sources(21.0, 22.6, None)
-    control = (f"tran 10p 30n\nlet vhalf = {VDD / 2}\n"
-               + macro_bench.write_timing_lines(20e-9, 10e-9))
-    figures, _ = run(tmp_path, sources, control)
+    figures, _ = measure(tmp_path, sources, 30, macro_bench.write_timing_lines(20e-9, 10e-9))
     assert "t_wl_high_ns" not in figures

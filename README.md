@@ -33,7 +33,7 @@ the 0-side bitline to ground and then couples it below ground through a cap_cmim
 Every figure below is from the schematic (transistors with junction areas and estimated wire
 loads; no layout is drawn yet), from `signoff sim signoff/sram16x16.toml BENCH --corner C` on
 this revision, and `signoff run signoff/sram16x16.toml` repeats them at every corner of each row:
-`.ci/run` on a clean clone of commit aedf4e2, whose circuits, benches and configuration are this
+`.ci/run` on a clean clone of commit aedf4e2, whose circuits, benches and limits are this
 revision's, printed the same figures and ended SIGNOFF OPEN, in 46.5 minutes on 8 cores. Limits
 are the specification's.
 
@@ -108,6 +108,7 @@ On a fresh machine, from the project's root:
     python3 -m pip install -r requirements.txt && make checkerboard   # main job: whole macro at tt, doc/checkerboard.png
     python3 -m pip install -r requirements.txt && make check          # tests, then signoff run signoff/sram16x16.toml
 
-`make check` is what `.ci/run` calls, after it has installed what it uses; `.ci/run` then fails
-unless the verdict is SIGNOFF PASS or SIGNOFF OPEN and checkerboard_tt is met. One bench at one
-corner runs with `make sim BENCH=write CORNER=sf`.
+`make check` runs the tests, then `signoff run` on every configuration in signoff/. `.ci/run`
+installs what it uses and runs those two steps itself, and fails unless each verdict is SIGNOFF
+PASS or SIGNOFF OPEN and checkerboard_tt is met. One bench at one corner runs with
+`make sim BENCH=write CORNER=sf`.

@@ -21,6 +21,14 @@ to nine such runs side by side, so CPU time is at most that.
 | readstab | one bitcell, dc butterfly | 0.4 s a sample | 100 samples at fs, 1.08 and 1.32 V |
 | header, latch | one block each | under 10 s | none: no row reads it; `signoff sim` and `make corners` |
 
+## The checkerboard over signoff's time-out
+
+The first checkerboard run at tt did not end within signoff's default time-out of 30 minutes a
+run. Cause: 64 cycles of a 2,900-device macro at reltol 1e-4 take about 51 minutes of one thread
+with ngspice's own step control. Fix: the checkerboard bench has `minutes = 90` in
+signoff/sram16x16.toml and runs at trtol 15 (below), which brings it to 32 to 38 minutes; the
+plan's 15 minutes are still missed.
+
 ## Tolerance of the checkerboard
 
 Every bench runs with the sign-off's `method=gear reltol=1e-4`. The first 120 ns of the
@@ -38,11 +46,8 @@ Each iteration costs about 25 ms, almost all of it in the PSP model evaluation o
 devices (ngspice's matrix load time), so CPU time follows the iteration count. reltol 1e-3 with
 trtol 50 takes 19 time points a cycle, too few to follow a write, and was not used.
 
-reltol 1e-3 failed: the full checkerboard stopped with 'Timestep too small ... trouble with node
-"sleep"' at tt (141.8 ns), ss (3.6 ns), sf (274.1 ns) and fs (61.6 ns), and the wake bench at tt
-(71.8 ns); the same deck cut to 30 ns ran through at ss, since the first step is taken from the
-stop time. The failure moves with the first step, so it was not traced to one device; reltol
-1e-4 is kept, the sign-off's setting against 'timestep too small' with this kit's MOS models.
+reltol 1e-3 failed: the full checkerboard stopped with 'timestep too small' at four of the five
+corners (doc/notes/timestep_too_small.md), so reltol 1e-4 is kept.
 
 ngspice takes a largest step of tstop/50 unless told, 13 ns for the checkerboard, longer than a
 cycle; the macro benches set it to 500 ps (tools/macro_bench.py, tran_line).
@@ -52,7 +57,7 @@ whole bench then took 32 to 38 minutes a corner against 51 minutes at tt with ng
 control and largest step, and gave 512 bits at every corner, as that run did at tt.
 The macro's wake, read and power benches keep ngspice's step control.
 
-Against the plan: the checkerboard takes 32 to 38 CPU minutes a corner, not 15. In the whole
+Against the plan: the checkerboard takes 32 to 38 minutes of one thread a corner, not 15. In the whole
 `.ci/run` on a clean clone (commit aedf4e2, SIGNOFF OPEN), `signoff run` spent 2511 s on its spec
 check and the whole script took 46.5 minutes on 8 cores, not 25; its runs add up to 293.6
 minutes, each counted from its deck to its log with eight runs side by side, so CPU time is at
