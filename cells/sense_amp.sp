@@ -4,13 +4,13 @@
 xiso_bl  BL  SAI SN  VDDP sg13_lv_pmos w=0.50u l=0.13u ad=0.145p as=0.145p pd=1.58u ps=1.58u
 xiso_blb BLB SAI SNB VDDP sg13_lv_pmos w=0.50u l=0.13u ad=0.145p as=0.145p pd=1.58u ps=1.58u
 
-* latch pair, 1.2 um2 each for 5 mV sigma on the nmos pair
-xn_sn    SN  SNB TAIL VSS sg13_lv_nmos w=4.00u l=0.30u ad=1.16p as=1.16p pd=8.58u ps=8.58u
-xn_snb   SNB SN  TAIL VSS sg13_lv_nmos w=4.00u l=0.30u ad=1.16p as=1.16p pd=8.58u ps=8.58u
+* latch pair, 0.6 um2 each: 7.8 mV offset sigma at tt against 12 mV, at half the node charge of 1.2 um2
+xn_sn    SN  SNB TAIL VSS sg13_lv_nmos w=2.00u l=0.30u ad=0.58p as=0.58p pd=4.58u ps=4.58u
+xn_snb   SNB SN  TAIL VSS sg13_lv_nmos w=2.00u l=0.30u ad=0.58p as=0.58p pd=4.58u ps=4.58u
 
-* restoring pair, 1.2 um2 each, short and wide so it joins the regeneration early
-xp_sn    SN  SNB VDDP VDDP sg13_lv_pmos w=4.00u l=0.30u ad=1.16p as=1.16p pd=8.58u ps=8.58u
-xp_snb   SNB SN  VDDP VDDP sg13_lv_pmos w=4.00u l=0.30u ad=1.16p as=1.16p pd=8.58u ps=8.58u
+* restoring pair, 0.6 um2 each, matched to the latch pair
+xp_sn    SN  SNB VDDP VDDP sg13_lv_pmos w=2.00u l=0.30u ad=0.58p as=0.58p pd=4.58u ps=4.58u
+xp_snb   SNB SN  VDDP VDDP sg13_lv_pmos w=2.00u l=0.30u ad=0.58p as=0.58p pd=4.58u ps=4.58u
 
 * tail, sized for a 160 ps decision at ss with 200 mV of split
 xtail    TAIL SAE VSS VSS sg13_lv_nmos w=2.00u l=0.13u ad=0.58p as=0.58p pd=4.58u ps=4.58u
