@@ -214,6 +214,190 @@ def draw_array(drawing, bitcell):
     drawing.box("nwell", 1.03, bottom, CELL_WIDTH - 1.03, top)
 
 
+NMOS_LEFT = 0.65
+GAP_MIDDLE = 1.96
+PMOS_LEFT = 2.27
+WELL_LEFT = 1.96
+TAIL_X = 1.15
+SNB_X = 1.57
+SN_X = 1.98
+
+
+def inverter(drawing, y, wn, wp, input_x):
+    """Output inverter across the well edge, devices upright; returns the output strip's y."""
+    draw = drawing.box
+    nmos = drawing.mos("nmos", wn, 0.13, 1.65 - 0.81, y)
+    pmos = drawing.mos("pmos", wp, 0.13, PMOS_LEFT, y, rotation=180, mirror=True)
+    top = y + max(wn, wp)
+    bridge = top + 0.30
+    ngate, pgate = nmos.gate(), pmos.gate()
+    draw("gatpoly", ngate.left, ngate.top - 0.05, ngate.right, bridge + 0.065)
+    draw("gatpoly", pgate.left, pgate.top - 0.05, pgate.right, bridge + 0.065)
+    draw("gatpoly", ngate.left, bridge - 0.065, pgate.right, bridge + 0.065)
+    drawing.poly_contact(GAP_MIDDLE, bridge)
+    draw("metal1", min(GAP_MIDDLE, input_x) - 0.13, bridge - 0.08, max(GAP_MIDDLE, input_x) + 0.13, bridge + 0.08)
+    drawing.via1(input_x, bridge, vertical=True, metal1=(0.30, 0.32))
+
+    # output strip at mid height of the n device
+    out = y + wn / 2
+    drain_n, drain_p = nmos.contact(1), pmos.contact(1)
+    draw("metal1", drain_n.x - 0.08, out - 0.08, drain_p.x + 0.08, out + 0.08)
+    source_n, source_p = nmos.contact(0), pmos.contact(0)
+    draw("metal1", -0.145, out - 0.08, source_n.x + 0.08, out + 0.08)
+    drawing.via1(0.0, out, vertical=True)
+    draw("metal1", source_p.x - 0.08, out - 0.08, CELL_WIDTH + 0.145, out + 0.08)
+    drawing.via1(CELL_WIDTH, out, vertical=True)
+    return out, bridge
+
+
+def dummy_pair(drawing, y):
+    """Shorted dummies at one end of the latch: n side tied to VSS on the left, p side to VDDP on the right."""
+    draw = drawing.box
+    n = drawing.mos("nmos", 1.0, 0.3, NMOS_LEFT, y, rotation=90)
+    p = drawing.mos("pmos", 1.0, 0.3, PMOS_LEFT, y, rotation=90)
+    gate = n.gate().center().y
+    draw("gatpoly", 0.19, gate - 0.15, NMOS_LEFT, gate + 0.15)
+    drawing.poly_contact(0.34, gate)
+    draw("metal1", -0.145, y + 0.07, NMOS_LEFT + 0.1, y + 1.05)
+    drawing.via1(0.0, gate, vertical=True)
+    draw("gatpoly", PMOS_LEFT + 1.0, gate - 0.15, 3.73, gate + 0.15)
+    drawing.poly_contact(3.58, gate)
+    draw("metal1", PMOS_LEFT + 0.9, y + 0.07, CELL_WIDTH + 0.145, y + 1.05)
+    drawing.via1(CELL_WIDTH, gate, vertical=True)
+    return n, p
+
+
+def draw_sense_amp(drawing):
+    draw = drawing.box
+
+    # output inverters: SO from SNB, SOB from SN
+    y_so = 0.10
+    so, so_input = inverter(drawing, y_so, 0.5, 1.0, SNB_X)
+    drawing.via1(SN_X, so, vertical=True)
+    draw("metal2", SN_X - 0.1, 0.0, SN_X + 0.1, y_so + 0.9)
+    y_sob = y_so + 1.85
+    sob, sob_input = inverter(drawing, y_sob, 0.5, 1.0, SN_X)
+    drawing.via1(2.40, sob, vertical=True)
+    draw("metal2", 2.30, 0.0, 2.50, sob + 0.1)
+    draw("psd", PMOS_LEFT - 0.18, y_so + 0.9, PMOS_LEFT + 0.99, y_sob + 0.1)
+
+    # tail, enabled by SAE
+    y_tail = y_sob + 1.75
+    tail = drawing.mos("nmos", 2.0, 0.13, NMOS_LEFT, y_tail, rotation=90, ng=2)
+    for index in (0, 2):
+        c = tail.contact(index)
+        draw("metal1", -0.145, c.y - 0.08, NMOS_LEFT, c.y + 0.08)
+        drawing.via1(0.0, c.y, vertical=True)
+    drawing.via1(TAIL_X, tail.contact(1).y, vertical=True)
+    g1, g2 = tail.gate(0), tail.gate(1)
+    sae_y = y_tail + 1.57
+    draw("gatpoly", 1.83, g1.bottom, 2.13, sae_y + 0.15)
+    drawing.poly_contact(1.98, sae_y)
+    draw("metal1", 1.85, sae_y - 0.08, 2.945, sae_y + 0.08)
+    drawing.via1(2.80, sae_y, metal2=(0.40, 0.40))
+    drawing.via2(2.80, sae_y)
+    draw("metal3", 0.0, sae_y - 0.1, CELL_WIDTH, sae_y + 0.1)
+    well_tie = drawing.pcell("ntap1", w="1u", l="0.78u")
+    drawing.place(well_tie, 2.93, y_tail + 0.05)
+    draw("metal1", 3.5, y_tail + 0.29, CELL_WIDTH + 0.145, y_tail + 0.59)
+    drawing.via1(CELL_WIDTH, y_tail + 0.44, vertical=True)
+
+    # latch between its dummies, both pairs ABBA: A drains SN and takes SNB, B the reverse
+    y_dummy = y_tail + 1.80
+    dummy_pair(drawing, y_dummy)
+    y_latch = y_dummy + 1.33
+    n = drawing.mos("nmos", 4.0, 0.3, NMOS_LEFT, y_latch, rotation=90, ng=4)
+    p = drawing.mos("pmos", 4.0, 0.3, PMOS_LEFT, y_latch, rotation=90, ng=4)
+    levels = [n.contact(index).y for index in range(5)]
+    gates = [n.gate(index).center().y for index in range(4)]
+    for gate in gates:
+        draw("gatpoly", 1.80, gate - 0.15, 2.12, gate + 0.15)
+    for level in (levels[0], levels[2], levels[4]):
+        draw("metal1", NMOS_LEFT, level - 0.08, PMOS_LEFT + 1.0, level + 0.08)
+
+    # SNB on the left: gates of A, middle drains
+    for gate in (gates[0], gates[3]):
+        draw("gatpoly", 0.19, gate - 0.15, NMOS_LEFT, gate + 0.15)
+        drawing.poly_contact(0.34, gate)
+    draw("metal1", 0.21, gates[0] - 0.08, 0.47, gates[3] + 0.08)
+    draw("metal1", 0.21, levels[2] - 0.08, NMOS_LEFT, levels[2] + 0.08)
+    drawing.via1(SNB_X, levels[2], vertical=True)
+
+    # SN on the right: gates of B, outer drains
+    for gate in (gates[1], gates[2]):
+        draw("gatpoly", PMOS_LEFT + 1.0, gate - 0.15, 3.73, gate + 0.15)
+        drawing.poly_contact(3.58, gate)
+    draw("metal1", 3.45, levels[0] - 0.08, 3.71, levels[4] + 0.08)
+    for level in (levels[0], levels[4]):
+        draw("metal1", PMOS_LEFT + 1.0, level - 0.08, 3.71, level + 0.08)
+        drawing.via1(SN_X, level, vertical=True)
+
+    # tail and supply of the pairs
+    for level in (levels[1], levels[3]):
+        drawing.via1(TAIL_X, level, vertical=True)
+        drawing.via1(2.77, level, vertical=True)
+    draw("metal2", TAIL_X - 0.1, tail.contact(1).y, TAIL_X + 0.1, levels[3])
+    draw("metal2", 2.67, levels[1], 2.87, levels[3])
+    draw("metal2", 2.67, levels[1] - 0.1, CELL_WIDTH + 0.1, levels[1] + 0.1)
+
+    y_dummy2 = y_latch + 3.58 + 0.21
+    dummy_pair(drawing, y_dummy2)
+
+    # isolation, same orientation: bitline below, latch node above, SAI on the right
+    y_iso = y_dummy2 + 1.33
+    iso_bl = drawing.mos("pmos", 0.5, 0.13, PMOS_LEFT, y_iso, rotation=90)
+    iso_blb = drawing.mos("pmos", 0.5, 0.13, PMOS_LEFT, y_iso + 1.02, rotation=90)
+    top = y_iso + 1.02 + 0.81 + 0.70
+    blb_x = 1.05
+    for device, line_x, node_x in ((iso_bl, 0.495, SN_X), (iso_blb, blb_x, SNB_X)):
+        source, drain, gate = device.contact(0), device.contact(1), device.gate()
+        draw("metal1", line_x - 0.105, source.y - 0.08, PMOS_LEFT, source.y + 0.08)
+        drawing.via1(line_x, source.y, vertical=True)
+        drawing.via1(2.52, drain.y)
+        draw("metal2", node_x - 0.1, drain.y - 0.1, 2.665, drain.y + 0.1)
+        draw("gatpoly", PMOS_LEFT + 0.5, gate.bottom, 3.30, gate.top)
+        drawing.poly_contact(3.15, gate.center().y)
+    substrate_tie = drawing.pcell("ptap1", w="0.78u", l="0.78u")
+    drawing.place(substrate_tie, 0.0, y_iso + 1.62)
+    draw("metal1", -0.145, y_iso + 1.85, 0.30, y_iso + 2.15)
+    drawing.via1(0.0, y_iso + 2.0, vertical=True)
+    sai_low, sai_high = iso_bl.gate().center().y, iso_blb.gate().center().y
+    draw("metal1", 3.05, sai_low - 0.08, 3.25, sai_high + 0.08)
+    sai_y = (sai_low + sai_high) / 2
+    drawing.via1(3.15, sai_y, vertical=True, metal2=(0.20, 0.76))
+    drawing.via2(3.15, sai_y, vertical=True)
+    draw("metal3", 0.0, sai_y - 0.1, CELL_WIDTH, sai_y + 0.1)
+
+    # latch nodes and bitlines
+    draw("metal2", SN_X - 0.1, sob_input, SN_X + 0.1, iso_bl.contact(1).y + 0.1)
+    draw("metal2", SNB_X - 0.1, so_input, SNB_X + 0.1, iso_blb.contact(1).y + 0.1)
+    draw("metal2", 0.395, iso_bl.contact(0).y - 0.145, 0.595, top)
+    draw("metal2", blb_x - 0.1, iso_blb.contact(0).y - 0.145, blb_x + 0.1, top - 0.25)
+    draw("metal2", blb_x - 0.1, top - 0.45, CELL_WIDTH - 0.395, top - 0.25)
+    draw("metal2", CELL_WIDTH - 0.595, top - 0.45, CELL_WIDTH - 0.395, top)
+
+    # rails and wells
+    draw("metal2", -0.10, 0.0, 0.10, top)
+    draw("metal2", CELL_WIDTH - 0.10, 0.0, CELL_WIDTH + 0.10, top)
+    draw("nwell", WELL_LEFT, 0.0, CELL_WIDTH, top)
+    return top, {"SAE": sae_y, "SAI": sai_y}
+
+
+def make_sense_amp(layout):
+    cell = layout.create_cell("sense_amp")
+    drawing = Drawing(layout, cell)
+    top, lines = draw_sense_amp(drawing)
+    drawing.label("metal2", "BL", 0.495, top - 0.1)
+    drawing.label("metal2", "BLB", CELL_WIDTH - 0.495, top - 0.1)
+    drawing.label("metal3", "SAE", 0.1, lines["SAE"])
+    drawing.label("metal3", "SAI", 0.1, lines["SAI"])
+    drawing.label("metal2", "SO", SN_X, 0.1)
+    drawing.label("metal2", "SOB", 2.40, 0.1)
+    drawing.label("metal2", "VDDP", CELL_WIDTH, 0.2)
+    drawing.label("metal2", "VSS", 0.0, 0.2)
+    return cell, top
+
+
 def scratch_array(path):
     layout = db.Layout()
     layout.technology_name = "sg13g2"
@@ -233,5 +417,14 @@ def scratch_array(path):
     layout.write(path)
 
 
+def scratch_sense_amp(path):
+    layout = db.Layout()
+    layout.technology_name = "sg13g2"
+    layout.dbu = 0.001
+    make_sense_amp(layout)
+    layout.write(path)
+
+
 if __name__ == "__main__":
     scratch_array(sys.argv[1])
+    scratch_sense_amp(sys.argv[2])
