@@ -72,7 +72,8 @@ class Drawing:
             for shape in contacts[key]:
                 column += shape
             columns.append(column.transformed(placed))
-        gates = [shape.transformed(placed) for shape in sorted(self.shapes_of(pcell, "gatpoly"), key=lambda s: s.left)]
+        unique = {(round(s.left, 3), round(s.bottom, 3)): s for s in self.shapes_of(pcell, "gatpoly")}
+        gates = [unique[key].transformed(placed) for key in sorted(unique)]
         return Device(activ.transformed(placed), columns, gates)
 
     def via(self, bottom, top, x, y, columns=1, rows=1):
@@ -398,6 +399,297 @@ def make_sense_amp(layout):
     return cell, top
 
 
+TRACKS = (1.15, 1.57, 1.98, 2.40, 2.82)
+BL_X = 0.495
+BLB_X = CELL_WIDTH - 0.495
+CAP_SIDE = 1.50
+
+
+class Rows:
+    """Placing helpers for the periphery, n devices left of the well edge, p devices right of it."""
+
+    def __init__(self, drawing):
+        self.drawing = drawing
+        self.draw = drawing.box
+
+    def pair(self, y, wn, wp, ng_n=1, ng_p=1):
+        n = p = None
+        if wn:
+            n = self.drawing.mos("nmos", wn, 0.13, 1.65 - (0.30 + 0.51 * ng_n), y, ng=ng_n)
+        if wp:
+            p = self.drawing.mos("pmos", wp, 0.13, PMOS_LEFT, y, rotation=180, mirror=True, ng=ng_p)
+        return n, p
+
+    def contact_via(self, x, y, track):
+        """Poly contact at (x, y), Metal1 over to the track and Via1 there."""
+        self.drawing.poly_contact(x, y)
+        self.draw("metal1", min(x, track) - 0.13, y - 0.08, max(x, track) + 0.13, y + 0.08)
+        self.drawing.via1(track, y, vertical=True, metal1=(0.30, 0.32))
+
+    def bridge(self, gates, y):
+        """Join gate fingers with poly above them at y."""
+        left = min(g.left for g in gates)
+        right = max(g.right for g in gates)
+        for g in gates:
+            self.draw("gatpoly", g.left, g.top - 0.05, g.right, y + 0.065)
+        self.draw("gatpoly", left, y - 0.065, right, y + 0.065)
+
+    def to_vss(self, point, height=0.16):
+        self.draw("metal1", -0.145, point.y - height / 2, point.x + 0.08, point.y + height / 2)
+        self.drawing.via1(0.0, point.y, vertical=True)
+
+    def to_vddp(self, point, height=0.16):
+        self.draw("metal1", point.x - 0.08, point.y - height / 2, CELL_WIDTH + 0.145, point.y + height / 2)
+        self.drawing.via1(CELL_WIDTH, point.y, vertical=True)
+
+    def join_below(self, first, second, bottom):
+        """Tie two contact columns of one device under its diffusion."""
+        y = bottom - 0.26
+        self.draw("metal1", first.x - 0.08, y - 0.08, first.x + 0.08, bottom + 0.05)
+        self.draw("metal1", second.x - 0.08, y - 0.08, second.x + 0.08, bottom + 0.05)
+        self.draw("metal1", min(first.x, second.x) - 0.08, y - 0.08, max(first.x, second.x) + 0.08, y + 0.08)
+
+    def inverter(self, y, wn, wp, input_track, output_track):
+        n, p = self.pair(y, wn, wp)
+        top = y + max(wn, wp)
+        bridge = top + 0.38
+        self.bridge([n.gate(), p.gate()], bridge)
+        self.contact_via(GAP_MIDDLE, bridge, input_track)
+        out = y + min(wn, wp) / 2
+        self.draw("metal1", n.contact(1).x - 0.08, out - 0.08, p.contact(1).x + 0.08, out + 0.08)
+        self.drawing.via1(output_track, out, vertical=True)
+        self.to_vss(db.DPoint(n.contact(0).x, out))
+        self.to_vddp(db.DPoint(p.contact(0).x, out))
+        return bridge + 0.45
+
+    def nand(self, y, wn, wp, inner_track, outer_track, output_track):
+        """Series n pair (inner input next to the output), parallel p pair with its drain in the middle."""
+        n, p = self.pair(y, 2 * wn, 2 * wp, 2, 2)
+        top = y + max(wn, wp)
+        self.to_vss(db.DPoint(n.contact(0).x, y + wn / 2))
+        self.to_vddp(db.DPoint(p.contact(0).x, y + wp / 2))
+        self.join_below(p.contact(0), p.contact(2), y)
+
+        # output over the devices, clear of the gate bridges
+        out = top + 0.36
+        drain_n, drain_p = n.contact(2), p.contact(1)
+        self.draw("metal1", drain_n.x - 0.08, y + 0.1, drain_n.x + 0.08, out + 0.08)
+        self.draw("metal1", drain_p.x - 0.08, y + 0.1, drain_p.x + 0.08, out + 0.08)
+        self.draw("metal1", drain_n.x - 0.08, out - 0.08, drain_p.x + 0.08, out + 0.08)
+        self.drawing.via1(output_track, out, vertical=True, metal1=(0.30, 0.32))
+
+        inner = out + 0.50
+        outer = inner + 0.55
+        self.bridge([n.gate(1), p.gate(1)], inner)
+        self.bridge([n.gate(0), p.gate(0)], outer)
+        self.contact_via(GAP_MIDDLE, inner, inner_track)
+        self.drawing.poly_contact(outer_track, outer)
+        self.drawing.via1(outer_track, outer, vertical=True, metal1=(0.30, 0.32))
+        return outer + 0.45
+
+
+def draw_write_driver(drawing):
+    rows = Rows(drawing)
+    draw = drawing.box
+    t1, t2, t3, t4, t5 = TRACKS
+    spans = {}
+
+    def track(name, x, y):
+        low, high, _ = spans.get(name, (y, y, x))
+        spans[name] = (min(low, y), max(high, y), x)
+
+    # boost chain: BOOST_N, BOOST_D, then the plate driver
+    y = 0.15
+    top = rows.inverter(y, 0.60, 1.20, t1, t3)
+    boost_y = top - 0.45
+    drawing.via2(t1, boost_y, vertical=True)
+    draw("metal2", t1 - 0.1, boost_y - 0.38, t1 + 0.1, boost_y + 0.38)
+    lines = {"BOOST": boost_y}
+    track("BOOST_N", t3, y + 0.30)
+    y = top + 0.25
+    top = rows.inverter(y, 0.60, 1.20, t3, t4)
+    track("BOOST_N", t3, top - 0.45)
+    track("BOOST_D", t4, y + 0.30)
+    y = top + 0.25
+    n, p = rows.pair(y, 2.0, 2.0, 2, 2)
+    mid = y + 0.5
+    rows.to_vss(db.DPoint(n.contact(0).x, mid))
+    rows.join_below(n.contact(0), n.contact(2), y)
+    rows.to_vddp(db.DPoint(p.contact(0).x, mid))
+    rows.join_below(p.contact(0), p.contact(2), y)
+    bridge = y + 1.0 + 0.38
+    rows.bridge([n.gate(0), n.gate(1), p.gate(0), p.gate(1)], bridge)
+    rows.contact_via(GAP_MIDDLE, bridge, t4)
+    track("BOOST_D", t4, bridge)
+    plate = []
+    for device in (n, p):
+        c = device.contact(1)
+        drawing.via1(c.x, mid, vertical=True, metal2=(0.20, 0.76))
+        drawing.via2(c.x, mid, vertical=True)
+        plate.append(c.x)
+    plate_y = mid
+    draw("metal3", plate[0] - 0.1, plate_y - 0.1, plate[1] + 0.1, plate_y + 0.1)
+    y = bridge + 0.45
+
+    # footer, n only, gate from BOOST_N
+    y += 0.25
+    n, _ = rows.pair(y, 2.0, 0, 2)
+    mid = y + 0.5
+    rows.to_vss(db.DPoint(n.contact(0).x, mid))
+    rows.join_below(n.contact(0), n.contact(2), y)
+    bridge = y + 1.0 + 0.30
+    rows.bridge([n.gate(0), n.gate(1)], bridge)
+    draw("gatpoly", n.gate(1).right - 0.05, bridge - 0.065, GAP_MIDDLE, bridge + 0.065)
+    rows.contact_via(GAP_MIDDLE, bridge, t3)
+    track("BOOST_N", t3, bridge)
+    footer_nbl = n.contact(1)
+    drawing.via1(footer_nbl.x, mid, vertical=True)
+    substrate_tie = drawing.pcell("ptap1", w="0.78u", l="0.78u")
+    drawing.place(substrate_tie, -0.39, 2.35)
+    well_tie = drawing.pcell("ntap1", w="1u", l="0.78u")
+    drawing.place(well_tie, 2.93, y + 0.11)
+    draw("metal1", 3.5, mid - 0.15, CELL_WIDTH + 0.145, mid + 0.15)
+    drawing.via1(CELL_WIDTH, mid, vertical=True)
+    footer_y = mid
+    y = bridge + 0.45
+
+    # pass devices, gates from GBL and GBLB
+    y += 0.05
+    n, _ = rows.pair(y, 3.0, 0, 2)
+    mid = y + 0.75
+    drawing.via1(n.contact(0).x + 0.015, mid, vertical=True)
+    drawing.via1(n.contact(1).x, mid, vertical=True)
+    draw("metal2", footer_nbl.x - 0.1, footer_y, footer_nbl.x + 0.1, mid)
+    nbl = (footer_nbl.x, footer_y, mid)
+    c = n.contact(2)
+    draw("metal1", c.x - 0.08, mid - 0.08, BLB_X + 0.1, mid + 0.08)
+    drawing.via1(BLB_X, mid, vertical=True)
+    top = y + 1.5
+    g1, g2 = n.gate(0), n.gate(1)
+    draw("gatpoly", g1.left, g1.top - 0.05, g1.right, top + 0.95)
+    draw("gatpoly", g2.left, g2.top - 0.05, g2.right, top + 0.45)
+    rows.contact_via(g1.center().x, top + 0.80, t2)
+    rows.contact_via(g2.center().x, top + 0.30, t3)
+    track("GBL", t2, top + 0.80)
+    track("GBLB", t3, top + 0.30)
+    y = top + 1.20
+
+    # gate drivers of the pass devices
+    y += 0.05
+    top = rows.inverter(y, 0.50, 1.00, t5, t2)
+    track("GBL", t2, y + 0.25)
+    track("SELBL_N", t5, top - 0.45)
+    y = top + 0.25
+    top = rows.inverter(y, 0.50, 1.00, t4, t3)
+    track("GBLB", t3, y + 0.25)
+    track("SELBLB_N", t4, top - 0.45)
+    y = top + 0.25
+
+    # data selects
+    top = rows.nand(y, 0.60, 0.60, t1, t2, t5)
+    track("SELBL_N", t5, y + 0.86)
+    track("WEN", t1, top - 1.0)
+    track("DWN", t2, top - 0.45)
+    y = top + 0.25
+    top = rows.nand(y, 0.60, 0.60, t1, t3, t4)
+    track("SELBLB_N", t4, y + 0.86)
+    track("WEN", t1, top - 1.0)
+    drawing.via2(t1, top - 1.0, vertical=True)
+    lines["WEN"] = top - 1.0
+    track("DW", t3, top - 0.45)
+    y = top + 0.25
+    top = rows.inverter(y, 0.30, 0.60, t3, t2)
+    track("DWN", t2, y + 0.15)
+    track("DW", t3, top - 0.45)
+    drawing.via2(t3, top - 0.45, vertical=True)
+    lines["DW"] = top - 0.45
+    y = top + 0.25
+
+    # keepers of the high bitline: keep_bl drains to BL on the left, keep_blb to BLB on the right
+    y += 0.30
+    _, p = rows.pair(y, 0, 0.30)
+    mid = y + 0.15
+    drain, source = p.contact(1), p.contact(0)
+    draw("metal1", BL_X - 0.1, mid - 0.08, drain.x + 0.08, mid + 0.08)
+    drawing.via1(BL_X, mid, vertical=True)
+    rows.to_vddp(source)
+    g = p.gate()
+    draw("gatpoly", g.left, g.bottom - 0.30, g.right, g.bottom + 0.05)
+    rows.contact_via(g.center().x, y - 0.40, t4)
+    track("SELBLB_N", t4, y - 0.40)
+    y += 0.30 + 1.10
+
+    p = drawing.mos("pmos", 0.30, 0.13, PMOS_LEFT, y)
+    mid = y + 0.15
+    source, drain = p.contact(0), p.contact(1)
+    draw("metal1", drain.x - 0.08, mid - 0.08, BLB_X + 0.1, mid + 0.08)
+    drawing.via1(BLB_X, mid, vertical=True)
+    drawing.via1(source.x, mid, vertical=True, metal1=(0.30, 0.32))
+    draw("metal2", source.x - 0.1, mid - 0.1, source.x + 0.1, mid + 0.62)
+    drawing.via2(source.x, mid, vertical=True)
+    draw("metal3", source.x - 0.1, mid - 0.1, CELL_WIDTH + 0.1, mid + 0.1)
+    drawing.via2(CELL_WIDTH, mid, vertical=True)
+    g = p.gate()
+    draw("gatpoly", g.left, g.bottom - 0.30, g.right, g.bottom + 0.05)
+    rows.contact_via(g.center().x, y - 0.40, t5)
+    track("SELBL_N", t5, y - 0.40)
+    substrate_tie = drawing.pcell("ptap1", w="0.78u", l="0.78u")
+    drawing.place(substrate_tie, 0.0, y - 0.40)
+    draw("metal1", -0.145, y - 0.16, 0.30, y + 0.14)
+    drawing.via1(0.0, y - 0.01, vertical=True)
+    top = y + 0.30 + 0.30
+
+    for name, (low, high, x) in spans.items():
+        draw("metal2", x - 0.1, low - 0.1, x + 0.1, high + 0.1)
+    draw("metal2", -0.10, 0.0, 0.10, top)
+    draw("metal2", CELL_WIDTH - 0.10, 0.0, CELL_WIDTH + 0.10, top)
+    draw("metal2", BL_X - 0.10, 0.0, BL_X + 0.10, top)
+    draw("metal2", BLB_X - 0.10, 0.0, BLB_X + 0.10, top)
+    for y in lines.values():
+        draw("metal3", 0.0, y - 0.1, CELL_WIDTH, y + 0.1)
+    draw("nwell", WELL_LEFT, 0.0, CELL_WIDTH, top)
+    return top, lines, plate, plate_y, nbl
+
+
+def draw_cap(drawing, plate, plate_y, nbl):
+    """Boost capacitor over the boost chain: bottom plate on the driver's output, top plate to NBL."""
+    draw = drawing.box
+    cap = drawing.pcell("cmim", w=f"{CAP_SIDE:g}u", l=f"{CAP_SIDE:g}u")
+    x0 = CELL_WIDTH / 2 - CAP_SIDE / 2
+    y0 = plate_y - CAP_SIDE / 2
+    drawing.place(cap, x0, y0)
+    for x in plate:
+        drawing.box("via3", x - 0.095, plate_y - 0.095, x + 0.095, plate_y + 0.095)
+        drawing.box("metal4", x - 0.2, plate_y - 0.2, x + 0.2, plate_y + 0.2)
+        drawing.box("via4", x - 0.095, plate_y - 0.095, x + 0.095, plate_y + 0.095)
+    draw("metal3", plate[0] - 0.145, plate_y - 0.145, plate[1] + 0.145, plate_y + 0.145)
+    draw("metal5", min(plate[0], x0 - 0.6) - 0.145, plate_y - 0.3, max(plate[1], x0 + CAP_SIDE + 0.6) + 0.145, plate_y + 0.3)
+
+    # NBL from the pass devices up to TopMetal1 and over the capacitor
+    x, low, high = nbl
+    landing = (low + high) / 2
+    drawing.via("Metal2", "TopMetal1", x, landing)
+    draw("metal3", x - 0.2, landing - 0.2, x + 0.2, landing + 0.2)
+    draw("metal4", x - 0.2, landing - 0.2, x + 0.2, landing + 0.2)
+    top_left = CELL_WIDTH / 2 - 0.82
+    draw("topmetal1", top_left, y0 + 0.12, top_left + 1.64, landing + 0.82)
+
+
+def make_write_driver(layout):
+    cell = layout.create_cell("write_driver")
+    drawing = Drawing(layout, cell)
+    top, lines, plate, plate_y, nbl = draw_write_driver(drawing)
+    draw_cap(drawing, plate, plate_y, nbl)
+    for name, y in lines.items():
+        drawing.label("metal3", name, 0.1, y)
+    drawing.label("metal2", "BL", BL_X, 0.1)
+    drawing.label("metal2", "BLB", BLB_X, 0.1)
+    drawing.label("metal2", "VDDP", CELL_WIDTH, 0.1)
+    drawing.label("metal2", "VSS", 0.0, 0.1)
+    return cell, top
+
+
+
 def scratch_array(path):
     layout = db.Layout()
     layout.technology_name = "sg13g2"
@@ -423,6 +715,11 @@ def scratch_sense_amp(path):
     layout.dbu = 0.001
     make_sense_amp(layout)
     layout.write(path)
+    layout = db.Layout()
+    layout.technology_name = "sg13g2"
+    layout.dbu = 0.001
+    make_write_driver(layout)
+    layout.write(path.replace("sense_amp", "write_driver"))
 
 
 if __name__ == "__main__":
