@@ -3,7 +3,10 @@ PYTHON ?= python3
 BENCHES := checkerboard read power sleep wake
 CORNER ?= tt
 
-.PHONY: all benches fresh test checkerboard sim check corners clean
+KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+PYTHON_EXE ?= python3
+
+.PHONY: all benches fresh test checkerboard sim check corners clean layout layout-png
 
 all: benches
 
@@ -23,6 +26,10 @@ checkerboard:
 	signoff sim $(CONFIG) checkerboard --corner tt
 	$(PYTHON) tools/plot_checkerboard.py build/signoff/sram16x16.sim.checkerboard/spec/checkerboard/tt/waves.txt doc/checkerboard.png
 
+# the drawn column and its sense amplifier, build/gds/column.gds and build/gds/sense_amp.gds
+layout:
+	KLAYOUT_PATH=$(KLAYOUT_PATH) $(PYTHON_EXE) layout/column.py --out build/gds
+
 # one bench at one corner, for example make sim BENCH=write CORNER=sf
 sim:
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
@@ -30,7 +37,7 @@ sim:
 # the tests, then signoff run on every configuration in signoff/
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-check: test
+check: test layout
 	for config in $(CONFIGS); do signoff run $$config || exit 1; done
 
 # the crossings of the range outside the locked corners, recorded in doc/notes/crossings.md

@@ -10,8 +10,4 @@ xpu_qb  QB Q  VDD VDD sg13_lv_pmos w=0.15u l=0.13u ad=0.039p as=0.039p pd=0.82u 
 xpg_q   BL  WL Q  VSS sg13_lv_nmos w=0.30u l=0.13u ad=0.078p as=0.078p pd=1.12u ps=1.12u
 xpg_qb  BLB WL QB VSS sg13_lv_nmos w=0.30u l=0.13u ad=0.078p as=0.078p pd=1.12u ps=1.12u
 
-* estimated wire load, 1.6 um of bitline and 3.2 um of wordline per cell
-cwbl  BL  VSS 0.32f
-cwblb BLB VSS 0.32f
-cwwl  WL  VSS 0.65f
 .ends bitcell

@@ -23,7 +23,4 @@ xpre BL BLB PRE_N VDDP precharge
 xwd  BL BLB DW WEN BOOST VDDP VSS write_driver
 xsa  BL BLB SAE SAI SO SOB VDDP VSS sense_amp
 
-* estimated wire load of the periphery, 20 um of bitline at 0.2 fF/um
-cwpbl  BL  VSS 4f
-cwpblb BLB VSS 4f
 .ends column

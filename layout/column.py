@@ -396,7 +396,7 @@ def make_sense_amp(layout):
     drawing.label("metal2", "SOB", 2.40, 0.1)
     drawing.label("metal2", "VDDP", CELL_WIDTH, 0.2)
     drawing.label("metal2", "VSS", 0.0, 0.2)
-    return cell, top
+    return cell, top, lines
 
 
 TRACKS = (1.15, 1.57, 1.98, 2.40, 2.82)
@@ -686,42 +686,134 @@ def make_write_driver(layout):
     drawing.label("metal2", "BLB", BLB_X, 0.1)
     drawing.label("metal2", "VDDP", CELL_WIDTH, 0.1)
     drawing.label("metal2", "VSS", 0.0, 0.1)
-    return cell, top
+    return cell, top, lines
 
 
 
-def scratch_array(path):
+def draw_precharge(drawing):
+    draw = drawing.box
+    y = 0.55
+    pair = drawing.mos("pmos", 3.0, 0.13, PMOS_LEFT, y, ng=2)
+    top = y + 1.5
+    bl, vddp, blb = pair.contact(0), pair.contact(1), pair.contact(2)
+    draw("metal1", BL_X - 0.1, y + 0.42, bl.x + 0.08, y + 0.58)
+    drawing.via1(BL_X, y + 0.5, vertical=True)
+    draw("metal1", blb.x - 0.08, y + 0.67, BLB_X + 0.1, y + 0.83)
+    drawing.via1(BLB_X, y + 0.75, vertical=True)
+    draw("metal1", vddp.x - 0.08, top - 0.2, vddp.x + 0.08, top + 0.42)
+    draw("metal1", vddp.x - 0.08, top + 0.26, CELL_WIDTH + 0.145, top + 0.42)
+    drawing.via1(CELL_WIDTH, top + 0.34, vertical=True)
+
+    # PRE_N under the pair, carried up to the equaliser's gate
+    g1, g2 = pair.gate(0), pair.gate(1)
+    pre_y = y - 0.38
+    for g in (g1, g2):
+        draw("gatpoly", g.left, pre_y - 0.065, g.right, g.bottom + 0.05)
+    draw("gatpoly", GAP_MIDDLE, pre_y - 0.065, g2.right, pre_y + 0.065)
+    drawing.poly_contact(GAP_MIDDLE, pre_y)
+    drawing.via1(GAP_MIDDLE, pre_y, vertical=True, metal1=(0.30, 0.32), metal2=(0.20, 0.76))
+    drawing.via2(GAP_MIDDLE, pre_y)
+    draw("metal3", 0.0, pre_y - 0.1, CELL_WIDTH, pre_y + 0.1)
+
+    y_eq = top + 0.80
+    draw("psd", PMOS_LEFT - 0.18, top, PMOS_LEFT + 0.81 + 0.18, y_eq)
+    eq = drawing.mos("pmos", 1.0, 0.13, PMOS_LEFT, y_eq)
+    mid = y_eq + 0.5
+    draw("metal1", BL_X - 0.1, mid - 0.08, eq.contact(0).x + 0.08, mid + 0.08)
+    drawing.via1(BL_X, mid, vertical=True)
+    draw("metal1", eq.contact(1).x - 0.08, mid - 0.08, BLB_X + 0.1, mid + 0.08)
+    drawing.via1(BLB_X, mid, vertical=True)
+    g = eq.gate()
+    draw("gatpoly", g.left, g1.top - 0.05, g.right, g.bottom + 0.05)
+
+    well_tie = drawing.pcell("ntap1", w="1u", l="0.78u")
+    tie_y = y_eq + 1.0 + 0.45
+    drawing.place(well_tie, PMOS_LEFT, tie_y)
+    draw("metal1", 3.0, tie_y + 0.24, CELL_WIDTH + 0.145, tie_y + 0.54)
+    drawing.via1(CELL_WIDTH, tie_y + 0.39, vertical=True)
+    top = tie_y + 0.78 + 0.24
+    draw("nwell", WELL_LEFT, 0.0, CELL_WIDTH, top)
+    return top, {"PRE_N": pre_y}
+
+
+PORT_ORDER = (["BL", "BLB"] + [f"WL{row}" for row in range(ROWS)]
+              + ["PRE_N", "DW", "WEN", "BOOST", "SAE", "SAI", "SO", "SOB", "VDD", "VDDP", "VSS"])
+
+
+def new_layout():
     layout = db.Layout()
     layout.technology_name = "sg13g2"
     layout.dbu = 0.001
+    return layout
+
+
+def build_column(layout):
+    sense_amp, sa_top, sa_lines = make_sense_amp(layout)
+    write_driver, wd_top, wd_lines = make_write_driver(layout)
+    precharge = layout.create_cell("precharge")
+    pre_top, pre_lines = draw_precharge(Drawing(layout, precharge))
     bitcell = make_bitcell(layout)
-    top = layout.create_cell("arr")
-    drawing = Drawing(layout, top)
-    draw_array(drawing, bitcell)
-    height = row_base(ROWS - 1) + CELL_HEIGHT
-    drawing.label("metal2", "BL", 0.495, height - 0.3)
-    drawing.label("metal2", "BLB", CELL_WIDTH - 0.495, height - 0.3)
-    drawing.label("metal2", "VDD", 1.49, height - 0.3)
-    drawing.label("metal2", "VSS", 0.0, height - 0.3)
+
+    column = layout.create_cell("column")
+    drawing = Drawing(layout, column)
+    draw = drawing.box
+    labels = {}
+
+    # periphery from the bottom: sense amplifier, write driver, precharge
+    wd_base = sa_top + 0.10
+    pre_base = wd_base + wd_top + 0.40
+    array_base = pre_base + pre_top + 2.20 + 0.46
+    for cell, base in ((sense_amp, 0.0), (write_driver, wd_base), (precharge, pre_base)):
+        column.insert(db.DCellInstArray(cell.cell_index(), db.DCplxTrans(0, base)))
+    for name, y in sa_lines.items():
+        labels[name] = ("metal3", 0.1, y)
+    for name, y in wd_lines.items():
+        labels[name] = ("metal3", 0.1, wd_base + y)
+    for name, y in pre_lines.items():
+        labels[name] = ("metal3", 0.1, pre_base + y)
+
+    # array
+    array = layout.create_cell("array")
+    draw_array(Drawing(layout, array), bitcell)
+    column.insert(db.DCellInstArray(array.cell_index(), db.DCplxTrans(0, array_base)))
+    top = array_base + row_base(ROWS - 1) + CELL_HEIGHT
     for row in range(ROWS):
-        y = row_base(row) + (CELL_HEIGHT - 1.275 if row % 2 else 1.275)
-        drawing.label("metal3", f"WL{row}", 0.1, y)
-    layout.write(path)
+        y = array_base + row_base(row) + (CELL_HEIGHT - 1.275 if row % 2 else 1.275)
+        labels[f"WL{row}"] = ("metal3", 0.1, y)
+
+    # rails and bitlines through the periphery
+    periphery_top = pre_base + pre_top
+    for x in (0.0, BL_X, BLB_X):
+        draw("metal2", x - 0.1, sa_top - 0.3, x + 0.1, array_base + 0.2)
+    draw("metal2", CELL_WIDTH - 0.1, 0.0, CELL_WIDTH + 0.1, periphery_top)
+    draw("nwell", WELL_LEFT, 0.0, CELL_WIDTH, periphery_top)
+    labels["BL"] = ("metal2", BL_X, top - 0.4)
+    labels["BLB"] = ("metal2", BLB_X, top - 0.4)
+    labels["VDD"] = ("metal2", 1.49, top - 0.4)
+    labels["VSS"] = ("metal2", 0.0, top - 0.4)
+    labels["VDDP"] = ("metal2", CELL_WIDTH, 0.2)
+    labels["SO"] = ("metal2", SN_X, 0.1)
+    labels["SOB"] = ("metal2", 2.40, 0.1)
+    for name in PORT_ORDER:
+        layer, x, y = labels[name]
+        drawing.label(layer, name, x, y)
+    return column, sense_amp, top
 
 
-def scratch_sense_amp(path):
-    layout = db.Layout()
-    layout.technology_name = "sg13g2"
-    layout.dbu = 0.001
-    make_sense_amp(layout)
-    layout.write(path)
-    layout = db.Layout()
-    layout.technology_name = "sg13g2"
-    layout.dbu = 0.001
-    make_write_driver(layout)
-    layout.write(path.replace("sense_amp", "write_driver"))
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--out", default="build/gds")
+    args = parser.parse_args()
+    os.makedirs(args.out, exist_ok=True)
+    layout = new_layout()
+    column, sense_amp, height = build_column(layout)
+    layout.write(os.path.join(args.out, "column.gds"))
+    options = db.SaveLayoutOptions()
+    options.add_cell(sense_amp.cell_index())
+    layout.write(os.path.join(args.out, "sense_amp.gds"), options)
+    print(f"bitcell {CELL_WIDTH:.2f} x {CELL_HEIGHT:.2f} um = {CELL_WIDTH * CELL_HEIGHT:.2f} um2")
+    print(f"column {CELL_WIDTH:.2f} x {height:.2f} um")
 
 
 if __name__ == "__main__":
-    scratch_array(sys.argv[1])
-    scratch_sense_amp(sys.argv[2])
+    main()
