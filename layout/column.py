@@ -219,9 +219,11 @@ NMOS_LEFT = 0.65
 GAP_MIDDLE = 1.96
 PMOS_LEFT = 2.27
 WELL_LEFT = 1.96
-TAIL_X = 1.15
-SNB_X = 1.57
+SNB_X = 1.16
+TAIL_X = 1.57
 SN_X = 1.98
+# the tail strips reach under SN's track as they do under SNB's, so TAIL couples alike to both
+TAIL_REACH = 2.09
 
 
 def inverter(drawing, y, wn, wp, input_x):
@@ -251,16 +253,21 @@ def inverter(drawing, y, wn, wp, input_x):
     return out, bridge
 
 
-def dummy_pair(drawing, y):
-    """Shorted dummies at one end of the latch: n side tied to VSS on the left, p side to VDDP on the right."""
+def dummy_pair(drawing, y, n_to_tail=False):
+    """Shorted dummies at one end of the latch: p side tied to VDDP on the right, n side to VSS on the left
+    or, with n_to_tail, to TAIL."""
     draw = drawing.box
     n = drawing.mos("nmos", 1.0, 0.3, NMOS_LEFT, y, rotation=90)
     p = drawing.mos("pmos", 1.0, 0.3, PMOS_LEFT, y, rotation=90)
     gate = n.gate().center().y
     draw("gatpoly", 0.19, gate - 0.15, NMOS_LEFT, gate + 0.15)
     drawing.poly_contact(0.34, gate)
-    draw("metal1", -0.145, y + 0.07, NMOS_LEFT + 0.1, y + 1.05)
-    drawing.via1(0.0, gate, vertical=True)
+    if n_to_tail:
+        draw("metal1", 0.21, y + 0.07, NMOS_LEFT + 0.1, y + 1.05)
+        drawing.via1(TAIL_X, n.contact(0).y, vertical=True)
+    else:
+        draw("metal1", -0.145, y + 0.07, NMOS_LEFT + 0.1, y + 1.05)
+        drawing.via1(0.0, gate, vertical=True)
     draw("gatpoly", PMOS_LEFT + 1.0, gate - 0.15, 3.73, gate + 0.15)
     drawing.poly_contact(3.58, gate)
     draw("metal1", PMOS_LEFT + 0.9, y + 0.07, CELL_WIDTH + 0.145, y + 1.05)
@@ -290,11 +297,13 @@ def draw_sense_amp(drawing):
         draw("metal1", -0.145, c.y - 0.08, NMOS_LEFT, c.y + 0.08)
         drawing.via1(0.0, c.y, vertical=True)
     drawing.via1(TAIL_X, tail.contact(1).y, vertical=True)
+    draw("metal1", NMOS_LEFT, tail.contact(1).y - 0.08, TAIL_REACH, tail.contact(1).y + 0.08)
     g1, g2 = tail.gate(0), tail.gate(1)
     sae_y = y_tail + 1.57
-    draw("gatpoly", 1.83, g1.bottom, 2.13, sae_y + 0.15)
-    drawing.poly_contact(1.98, sae_y)
-    draw("metal1", 1.85, sae_y - 0.08, 2.945, sae_y + 0.08)
+    draw("gatpoly", 1.83, g1.bottom, 2.13, sae_y + 0.065)
+    draw("gatpoly", 1.83, sae_y - 0.065, 2.55, sae_y + 0.065)
+    drawing.poly_contact(2.55, sae_y)
+    draw("metal1", 2.42, sae_y - 0.08, 2.945, sae_y + 0.08)
     drawing.via1(2.80, sae_y, metal2=(0.40, 0.40))
     drawing.via2(2.80, sae_y)
     draw("metal3", 0.0, sae_y - 0.1, CELL_WIDTH, sae_y + 0.1)
@@ -303,59 +312,61 @@ def draw_sense_amp(drawing):
     draw("metal1", 3.5, y_tail + 0.29, CELL_WIDTH + 0.145, y_tail + 0.59)
     drawing.via1(CELL_WIDTH, y_tail + 0.44, vertical=True)
 
-    # latch between its dummies, both pairs ABBA: A drains SN and takes SNB, B the reverse
+    # latch between its dummies, fingers ABBA in one orientation, source below and drain above;
+    # A drains SN and takes SNB, B the reverse. Every finger has diffusion of its own, so both
+    # latch nodes carry the same junction.
     y_dummy = y_tail + 1.80
     dummy_pair(drawing, y_dummy)
     y_latch = y_dummy + 1.33
-    n = drawing.mos("nmos", 4.0, 0.3, NMOS_LEFT, y_latch, rotation=90, ng=4)
-    p = drawing.mos("pmos", 4.0, 0.3, PMOS_LEFT, y_latch, rotation=90, ng=4)
-    levels = [n.contact(index).y for index in range(5)]
-    gates = [n.gate(index).center().y for index in range(4)]
-    for gate in gates:
+    sources, drains, gates = [], [], []
+    for index, kind in enumerate("ABBA"):
+        y = y_latch + 1.33 * index
+        n = drawing.mos("nmos", 1.0, 0.3, NMOS_LEFT, y, rotation=90)
+        drawing.mos("pmos", 1.0, 0.3, PMOS_LEFT, y, rotation=90)
+        source, drain, gate = n.contact(0).y, n.contact(1).y, n.gate().center().y
+        sources.append(source)
+        drains.append(drain)
+        gates.append(gate)
         draw("gatpoly", 1.80, gate - 0.15, 2.12, gate + 0.15)
-    for level in (levels[0], levels[2], levels[4]):
-        draw("metal1", NMOS_LEFT, level - 0.08, PMOS_LEFT + 1.0, level + 0.08)
+        draw("metal1", NMOS_LEFT, drain - 0.08, PMOS_LEFT + 1.0, drain + 0.08)
+        drawing.via1(TAIL_X, source, vertical=True)
+        draw("metal1", NMOS_LEFT, source - 0.08, TAIL_REACH, source + 0.08)
+        drawing.via1(2.77, source, vertical=True)
+        if kind == "A":
+            draw("gatpoly", 0.19, gate - 0.15, NMOS_LEFT, gate + 0.15)
+            drawing.poly_contact(0.34, gate)
+            draw("metal1", PMOS_LEFT + 1.0, drain - 0.08, 3.71, drain + 0.08)
+            drawing.via1(SN_X, drain, vertical=True)
+        else:
+            draw("gatpoly", PMOS_LEFT + 1.0, gate - 0.15, 3.73, gate + 0.15)
+            drawing.poly_contact(3.58, gate)
+            draw("metal1", 0.21, drain - 0.08, NMOS_LEFT, drain + 0.08)
+            drawing.via1(SNB_X, drain, vertical=True)
 
-    # SNB on the left: gates of A, middle drains
-    for gate in (gates[0], gates[3]):
-        draw("gatpoly", 0.19, gate - 0.15, NMOS_LEFT, gate + 0.15)
-        drawing.poly_contact(0.34, gate)
+    # SNB on the left, SN on the right
     draw("metal1", 0.21, gates[0] - 0.08, 0.47, gates[3] + 0.08)
-    draw("metal1", 0.21, levels[2] - 0.08, NMOS_LEFT, levels[2] + 0.08)
-    drawing.via1(SNB_X, levels[2], vertical=True)
-
-    # SN on the right: gates of B, outer drains
-    for gate in (gates[1], gates[2]):
-        draw("gatpoly", PMOS_LEFT + 1.0, gate - 0.15, 3.73, gate + 0.15)
-        drawing.poly_contact(3.58, gate)
-    draw("metal1", 3.45, levels[0] - 0.08, 3.71, levels[4] + 0.08)
-    for level in (levels[0], levels[4]):
-        draw("metal1", PMOS_LEFT + 1.0, level - 0.08, 3.71, level + 0.08)
-        drawing.via1(SN_X, level, vertical=True)
+    draw("metal1", 3.45, drains[0] - 0.08, 3.71, drains[3] + 0.08)
 
     # tail and supply of the pairs
-    for level in (levels[1], levels[3]):
-        drawing.via1(TAIL_X, level, vertical=True)
-        drawing.via1(2.77, level, vertical=True)
-    draw("metal2", TAIL_X - 0.1, tail.contact(1).y, TAIL_X + 0.1, levels[3])
-    draw("metal2", 2.67, levels[1], 2.87, levels[3])
-    draw("metal2", 2.67, levels[1] - 0.1, CELL_WIDTH + 0.1, levels[1] + 0.1)
+    draw("metal2", TAIL_X - 0.1, tail.contact(1).y, TAIL_X + 0.1, sources[3])
+    draw("metal2", 2.67, sources[0], 2.87, sources[3])
+    draw("metal2", 2.67, sources[0] - 0.1, CELL_WIDTH + 0.1, sources[0] + 0.1)
+    latch_top = y_latch + 1.33 * 3 + 1.12
 
-    y_dummy2 = y_latch + 3.58 + 0.21
-    dummy_pair(drawing, y_dummy2)
+    # the upper n dummy sits on TAIL, so the top drain (SN) has a TAIL strip above it as the others do
+    y_dummy2 = latch_top + 0.21
+    upper, _ = dummy_pair(drawing, y_dummy2, n_to_tail=True)
+    draw("metal2", TAIL_X - 0.1, sources[3], TAIL_X + 0.1, upper.contact(0).y + 0.145)
 
     # isolation, same orientation: bitline below, latch node above, SAI on the right
     y_iso = y_dummy2 + 1.33
     iso_bl = drawing.mos("pmos", 0.5, 0.13, PMOS_LEFT, y_iso, rotation=90)
     iso_blb = drawing.mos("pmos", 0.5, 0.13, PMOS_LEFT, y_iso + 1.02, rotation=90)
     top = y_iso + 1.02 + 0.81 + 0.70
-    blb_x = 1.05
-    for device, line_x, node_x in ((iso_bl, 0.495, SN_X), (iso_blb, blb_x, SNB_X)):
+    for device, node_x in ((iso_bl, SN_X), (iso_blb, SNB_X)):
         source, drain, gate = device.contact(0), device.contact(1), device.gate()
-        draw("metal1", line_x - 0.105, source.y - 0.08, PMOS_LEFT, source.y + 0.08)
-        drawing.via1(line_x, source.y, vertical=True)
-        drawing.via1(2.52, drain.y)
-        draw("metal2", node_x - 0.1, drain.y - 0.1, 2.665, drain.y + 0.1)
+        draw("metal1", node_x - 0.13, drain.y - 0.08, PMOS_LEFT, drain.y + 0.08)
+        drawing.via1(node_x, drain.y, vertical=True)
         draw("gatpoly", PMOS_LEFT + 0.5, gate.bottom, 3.30, gate.top)
         drawing.poly_contact(3.15, gate.center().y)
     substrate_tie = drawing.pcell("ptap1", w="0.78u", l="0.78u")
@@ -364,18 +375,22 @@ def draw_sense_amp(drawing):
     drawing.via1(0.0, y_iso + 2.0, vertical=True)
     sai_low, sai_high = iso_bl.gate().center().y, iso_blb.gate().center().y
     draw("metal1", 3.05, sai_low - 0.08, 3.25, sai_high + 0.08)
-    sai_y = (sai_low + sai_high) / 2
+    sai_y = sai_low
     drawing.via1(3.15, sai_y, vertical=True, metal2=(0.20, 0.76))
     drawing.via2(3.15, sai_y, vertical=True)
     draw("metal3", 0.0, sai_y - 0.1, CELL_WIDTH, sai_y + 0.1)
 
     # latch nodes and bitlines
-    draw("metal2", SN_X - 0.1, sob_input, SN_X + 0.1, iso_bl.contact(1).y + 0.1)
-    draw("metal2", SNB_X - 0.1, so_input, SNB_X + 0.1, iso_blb.contact(1).y + 0.1)
-    draw("metal2", 0.395, iso_bl.contact(0).y - 0.145, 0.595, top)
-    draw("metal2", blb_x - 0.1, iso_blb.contact(0).y - 0.145, blb_x + 0.1, top - 0.25)
-    draw("metal2", blb_x - 0.1, top - 0.45, CELL_WIDTH - 0.395, top - 0.25)
-    draw("metal2", CELL_WIDTH - 0.595, top - 0.45, CELL_WIDTH - 0.395, top)
+    draw("metal2", SN_X - 0.1, sob_input, SN_X + 0.1, iso_bl.contact(1).y + 0.145)
+    draw("metal2", SNB_X - 0.1, so_input, SNB_X + 0.1, iso_blb.contact(1).y + 0.145)
+    source = iso_bl.contact(0)
+    draw("metal1", BL_X - 0.105, source.y - 0.08, PMOS_LEFT, source.y + 0.08)
+    drawing.via1(BL_X, source.y, vertical=True)
+    draw("metal2", BL_X - 0.1, source.y - 0.145, BL_X + 0.1, top)
+    source = iso_blb.contact(0)
+    drawing.via1(2.52, source.y)
+    draw("metal2", 2.375, source.y - 0.1, BLB_X + 0.1, source.y + 0.1)
+    draw("metal2", BLB_X - 0.1, source.y - 0.1, BLB_X + 0.1, top)
 
     # rails and wells
     draw("metal2", -0.10, 0.0, 0.10, top)
