@@ -44,5 +44,5 @@ xplate_n  PLATE BOOST_D VSS  VSS  sg13_lv_nmos w=2.00u l=0.13u ad=0.58p as=0.58p
 xplate_p  PLATE BOOST_D VDDP VDDP sg13_lv_pmos w=2.00u l=0.13u ad=0.58p as=0.58p pd=4.58u ps=4.58u
 
 * boost capacitor, 3.6 fF: -129 mV at sf and -177 mV at fs with the written cell on
-xcb       NBL PLATE cap_cmim w=1.50u l=1.50u
+xcb       NBL PLATE cap_cmim w=1.64u l=1.64u
 .ends write_driver

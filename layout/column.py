@@ -417,7 +417,7 @@ def make_sense_amp(layout):
 TRACKS = (1.15, 1.57, 1.98, 2.40, 2.82)
 BL_X = 0.495
 BLB_X = CELL_WIDTH - 0.495
-CAP_SIDE = 1.50
+CAP_SIDE = 1.64
 
 
 class Rows:
