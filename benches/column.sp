@@ -1,5 +1,7 @@
 * column: write and read back both values on row 3
 
+* the timing is fixed at typical values; the macro's own control takes it over later
+
 .include cells/column.sp
 .include sg13g2_stdcell.spice
 
@@ -50,6 +52,14 @@ rsai   sai_s   sai   1k
 rsae   sae_s   sae   1k
 rdw    dw_s    dw    1k
 
+* the other fifteen columns on the shared lines, one lumped capacitor a line: fifteen times the
+* load of one extracted column at tt (column_loads bench)
+cpre_others   pre_n 0 62f
+cwen_others   wen   0 83f
+cboost_others boost 0 56f
+csae_others   sae   0 65f
+csai_others   sai   0 21f
+
 * wordlines
 vwl3 wl3_s 0 pwl(0 0 {ts1+twl} 0 {ts1+twl+tedge} {vdd} {ts1+twl+twlw} {vdd}
 + {ts1+twl+twlw+tedge} 0 {ts2+twl} 0 {ts2+twl+tedge} {vdd} {ts2+twl+tsae+trwl} {vdd}
@@ -73,6 +83,7 @@ rwl12 wloff wl12 200
 rwl13 wloff wl13 200
 rwl14 wloff wl14 200
 rwl15 wloff wl15 200
+cwl3_others wl3 0 44f
 
 * row 3 starts at 0
 .ic v(xcol.xcell3.q)=0 v(xcol.xcell3.qb)={vdd}

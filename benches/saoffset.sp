@@ -11,9 +11,10 @@ vdblb blbs cm dc 0
 rbl bls bl 5k
 rblb blbs blb 5k
 
-* estimated bitline load, 16 cells and wire
-cbl bl 0 30f
-cblb blb 0 30f
+* bitline load measured on the extracted column with the amplifier isolated (column_loads bench,
+* 25.0 to 25.5 fF over the five corners), so the extracted amplifier runs alone
+cbl bl 0 25.5f
+cblb blb 0 25.5f
 
 * enable and isolation rise together
 vsae sae 0 pwl(0 0 100p 0 150p {vdd})
