@@ -30,6 +30,10 @@ checkerboard:
 layout:
 	KLAYOUT_PATH=$(KLAYOUT_PATH) $(PYTHON_EXE) layout/column.py --out build/gds
 
+# picture of the drawn column for the documentation
+layout-png: layout
+	KLAYOUT_PATH=$(KLAYOUT_PATH) klayout -zz -rd gds=build/gds/column.gds -rd png=doc/column.png -r layout/column_png.py
+
 # one bench at one corner, for example make sim BENCH=write CORNER=sf
 sim:
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
