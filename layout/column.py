@@ -1,10 +1,18 @@
 """Draw one column of sram16x16 from the kit's PCells: build/gds/column.gds and build/gds/sense_amp.gds."""
 
 import argparse
+import atexit
 import os
+import shutil
 import sys
+import tempfile
 
 import klayout.db as db
+
+# The kit's library writes its preprocessed modules under fixed names in the temporary folder, so
+# two builds at once remove each other's files; each build gets a folder of its own.
+tempfile.tempdir = tempfile.mkdtemp(prefix="column-layout-")
+atexit.register(shutil.rmtree, tempfile.tempdir, True)
 
 KLAYOUT_TECH = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2/libs.tech/klayout")
 sys.path.append(os.path.join(KLAYOUT_TECH, "python"))
