@@ -30,34 +30,68 @@ the 0-side bitline to ground and then couples it below ground through a cap_cmim
 
 ## Results
 
-Every figure below is from the schematic (transistors with junction areas and estimated wire
-loads; no layout is drawn yet), from `signoff sim signoff/sram16x16.toml BENCH --corner C` on
-this revision, and `signoff run signoff/sram16x16.toml` repeats them at every corner of each row:
-`.ci/run` on a clean clone of commit aedf4e2, whose circuits, benches and limits are this
-revision's, printed the same figures and ended SIGNOFF OPEN, in 46.5 minutes on 8 cores. Limits
-are the specification's.
+Limits are the specification's. The column is drawn (below), and the macro's configuration lists it
+with its layout, so the write, wmargin and saoffset rows now come from the extracted column and the
+extracted sense amplifier, from the clean baseline that `signoff run signoff/sram16x16.toml --only
+faults` made on this revision. The macro benches (checkerboard, read, wake, sleep, power) do not
+start on the extracted column yet (doc/notes/macro_bench_node_names.md); their figures below are
+from the schematic of commit aedf4e2, whose `.ci/run` on a clean clone ended SIGNOFF OPEN in 46.5
+minutes on 8 cores.
 
-| row | limit | result (schematic) | corners | bench |
-|---|---|---|---|---|
-| checkerboard_tt | 512 bits | 512 bits | tt | checkerboard |
-| checkerboard | 512 bits, every corner | 512 bits at each corner | tt ss ff sf fs | checkerboard |
-| read_access | 5 ns or less, ss 1.08 V, -40 and 85 C | 2.375 ns at -40 C, 2.349 ns at 85 C | ss | read |
-| sa_offset | sigma 12 mV or less | 5.32 mV tt, 5.12 mV ss, 5.27 mV sf, 100 samples | tt ss sf | saoffset |
-| boost_level | -200 to -100 mV | -129.1 mV (sf) to -176.9 mV (fs) | all five | write |
-| access_stress | 1.52 V or less | 1.497 V at fs | all five | write |
-| write_margin_mean | 50 mV or more | 291.0 mV, 100 samples | sf | wmargin |
-| write_margin_sigma and goal write_margin_4sigma_mv | mean minus 4 sigma 50 mV or more | sigma 17.8 mV; mean minus 4 sigma 219.9 mV | sf | wmargin |
-| write_flip (own row) | every sample flips | 100 of 100, 201 to 266 ps after the wordline rises | sf | wmargin |
-| read_margin_mean, _sigma (own rows) | mean minus 4 sigma above 0 | 1.08 V: 181.8 and 13.0 mV (129.7 mV); 1.32 V: 201.4 and 13.4 mV (147.9 mV), 100 samples | fs | readstab |
-| wake_time | 80 ns or less | 61.3 ns tt, 62.2 ss, 60.8 ff, 61.7 sf, 61.1 fs | all five | wake |
-| wake_retention | 256 bits | 256 bits at each corner | all five | wake |
-| supply_current | 150 uA or less, 50 MHz | 189.9 uA, **not met** | tt | power |
-| sleep_leakage (stretch) | 1 uA or less | 1.078 uA, **not met**; VDDP settles at 77 mV | ff | sleep |
-| model_read_access | 10 % | not built yet | | model |
-| sequencer_* (5 rows) | | not built yet | | seqtb, seqflow |
+| row | limit | result | netlist | corners | bench |
+|---|---|---|---|---|---|
+| checkerboard_tt | 512 bits | 512 bits | schematic, aedf4e2 | tt | checkerboard |
+| checkerboard | 512 bits, every corner | 512 bits at each corner | schematic, aedf4e2 | tt ss ff sf fs | checkerboard |
+| read_access | 5 ns or less, ss 1.08 V, -40 and 85 C | 2.375 ns at -40 C, 2.349 ns at 85 C | schematic, aedf4e2 | ss | read |
+| sa_offset | sigma 12 mV or less | 6.09 mV tt, 6.22 mV ss, 6.02 mV sf, 100 samples (mean -6.2, -7.4, -6.8 mV) | extracted amplifier | tt ss sf | saoffset |
+| boost_level | -200 to -100 mV | -123.7 mV (sf) to -170.2 mV (fs) | extracted column | all five | write |
+| access_stress | 1.52 V or less | 1.490 V at fs | extracted column | all five | write |
+| write_margin_mean | 50 mV or more | 280.6 mV, 100 samples | extracted column | sf | wmargin |
+| write_margin_sigma and goal write_margin_4sigma_mv | mean minus 4 sigma 50 mV or more | sigma 15.9 mV; mean minus 4 sigma 217.1 mV | extracted column | sf | wmargin |
+| write_flip (own row) | every sample flips | 100 of 100 | extracted column | sf | wmargin |
+| read_margin_mean, _sigma (own rows) | mean minus 4 sigma above 0 | 1.08 V: 181.8 and 13.0 mV (129.7 mV); 1.32 V: 201.4 and 13.4 mV (147.9 mV), 100 samples | schematic bitcell | fs | readstab |
+| wake_time | 80 ns or less | 61.3 ns tt, 62.2 ss, 60.8 ff, 61.7 sf, 61.1 fs | schematic, aedf4e2 | all five | wake |
+| wake_retention | 256 bits | 256 bits at each corner | schematic, aedf4e2 | all five | wake |
+| supply_current | 150 uA or less, 50 MHz | 189.9 uA, **not met** | schematic, aedf4e2 | tt | power |
+| sleep_leakage (stretch) | 1 uA or less | 1.078 uA, **not met**; VDDP settles at 77 mV | schematic, aedf4e2 | ff | sleep |
+| model_read_access | 10 % | not built yet | | | model |
+| sequencer_* (5 rows) | | not built yet | | | seqtb, seqflow |
 
-The extracted column that read_access and sa_offset name is not drawn yet, so both stand on the
-schematic. CPU times of the benches are in doc/notes/cpu_time.md.
+signoff labels the extracted runs 'on the schematic' in its table because the benches' output
+loads are the kit's sg13g2_inv_1, which has no layout; the amplifier and the column in those runs
+are the extracted netlists. CPU times of the benches are in doc/notes/cpu_time.md.
+
+## The drawn column
+
+layout/column.py draws one column from the kit's PCells (SG13_dev) and plain wires, and writes
+build/gds/column.gds and build/gds/sense_amp.gds, the amplifier cell that the column places
+(`make layout`). From the bottom: the sense amplifier, the write driver with its cap_cmim boost
+capacitor, the precharge and equaliser, then sixteen bitcells in mirrored pairs that share their
+contacts, with a row of well and substrate taps between rows 7 and 8. Bitlines run on Metal2,
+wordlines and the column's control lines on Metal3, and the boost capacitor's top plate on
+TopMetal1. Every port is labelled in the top cell in the order of cells/column.sp.
+
+| figure | value |
+|---|---|
+| bitcell | 4.10 x 1.53 um, 6.27 um2, ordinary rules |
+| column | 4.10 x 77.05 um |
+| DRC (kit deck), LVS, extraction | 0 errors, 136 devices and 29 ports match, 106.3 fF of wiring (column); the amplifier alone also clean |
+| bitline, amplifier isolated | 25.0 to 25.5 fF over the corners (column_loads bench, extracted); 7.8 fF on the schematic |
+| boost capacitor | 1.64 x 1.64 um, 4.30 fF |
+| column_write_read | 4 at tt, ff, sf and fs; 2 at ss (doc/notes/column_bench_ss.md) |
+| amplifier offset with no mismatch | -5.5 mV at tt (doc/notes/sense_amp_layout_offset.md) |
+
+The cell stays above the 6 um2 budget because each PCell device has diffusion and contacts of its
+own: the pull-down and the access device cannot share a contact (their widths differ, and the
+narrower device's gate would then sit 0.04 um from the wider diffusion), and the cross-coupling is
+made in Metal1 and poly, which sets the width. The amplifier's latch and restoring pairs are 2.0 x
+0.3 um each, drawn as two 1.0 um fingers a device in the order ABBA, in one orientation, with
+shorted dummies at both ends; the isolation devices are stacked in one orientation.
+
+Run as: `signoff run signoff/column.toml` (DRC, LVS, extraction, column_write_read at five
+corners and the planted layout fault). `make layout-png` redraws doc/column.png.
+
+![drawn column, array on the left](doc/column.png)
 
 Rows not met yet, and the parts not built yet, are listed in signoff/pending with their reasons.
 
@@ -90,6 +124,7 @@ apart; ISO must stay high until VDDP has had a full clock period to settle.
 
 | path | contents |
 |---|---|
+| layout/ | the column's layout script and the script of its picture |
 | cells/ | one SPICE subcircuit a block: bitcell, replica_cell, precharge, write_driver, sense_amp, column, row_decoder, control, output_latch, power_header, and the macro sram16x16 |
 | benches/ | ngspice testbenches; the five macro benches are generated by tools/macro_bench.py |
 | signoff/ | sign-off configuration, the specification's limits and the pending list |
@@ -98,8 +133,8 @@ apart; ISO must stay high until VDDP has had a full clock period to settle.
 
 ## Building and checking
 
-The project needs ngspice 45, Python 3 with the packages in requirements.txt, the IHP SG13G2 PDK
-under `PDK_ROOT`, and `signoff`, the sign-off command installed on the machine. The last line that
+The project needs ngspice 45, Python 3 with the packages in requirements.txt and the klayout
+module, KLayout itself for the picture, the IHP SG13G2 PDK under `PDK_ROOT`, and `signoff`, the sign-off command installed on the machine. The last line that
 `signoff run` prints is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that
 every failure is on the pending list, signoff/pending.
 
@@ -108,7 +143,7 @@ On a fresh machine, from the project's root:
     python3 -m pip install -r requirements.txt && make checkerboard   # main job: whole macro at tt, doc/checkerboard.png
     python3 -m pip install -r requirements.txt && make check          # tests, then signoff run signoff/sram16x16.toml
 
-`make check` runs the tests, then `signoff run` on every configuration in signoff/. `.ci/run`
-installs what it uses and runs those two steps itself, and fails unless each verdict is SIGNOFF
+`make check` runs the tests, builds the layout (`make layout`), then `signoff run` on every
+configuration in signoff/. `.ci/run` installs what it uses and runs those steps itself, and fails unless each verdict is SIGNOFF
 PASS or SIGNOFF OPEN and checkerboard_tt is met. One bench at one corner runs with
 `make sim BENCH=write CORNER=sf`.

@@ -65,3 +65,29 @@ most that (checkerboard 170.9, wake 73.9, wmargin 18.1, saoffset 10.7, power 9.6
 readstab 1.7, sleep 1.0, write 0.6), against 200. Both stay on the pending list (cpu_budget).
 The next step is the time points of a cycle: in the reltol 1e-3 trial, 83 of the 110 time points
 of a 10 ns cycle fell in its first half, where the self-timed pulses follow each other.
+
+## Drawn column
+
+Times of one thread on this revision, with the column and the amplifier extracted, each measured
+by rerunning the deck that `signoff sim` wrote (ngspice's own iteration and time point counts; the
+CPU seconds include about one second of start-up), and for the checks from `signoff run
+signoff/column.toml --only CHECK -j 1`.
+
+| step | circuit | time points | iterations | CPU s | runs in `signoff run` |
+|---|---|---|---|---|---|
+| make layout | column and amplifier | | | 0.4 | CI, before the configurations |
+| drc | kit deck, column and amplifier | | | 12.0 | column |
+| lvs | Magic and netgen, column and amplifier | | | 1.8 | column |
+| pex | Magic, capacitance only | | | 1.6 | column |
+| column | extracted column, two writes and two reads, tt | 6384 | 15876 | 12.2 | 5 corners |
+| column | the same at ss | 6384 | 16373 | 11.7 | |
+| column_loads | extracted column, line charges, tt | 10568 | 23140 | 17.3 | none: no row reads it |
+| write | extracted column, fs | 3330 | 7905 | 9.5 | 5 corners, and the footer fault at 5 |
+| saoffset | extracted amplifier, one sample, tt | 10598 | 23366 | 3.4 | 100 samples at tt, ss, sf |
+| wmargin | extracted column, one sample, sf (transient part) | 1952 | 4706 | 11.1 | 100 samples at sf |
+| read | macro with extracted columns, ss -40 C, node names rewritten by hand | | | 210 | 2 (ss at -40 and 85 C), once the names are fixed |
+
+`signoff run signoff/column.toml -j 2` took 94 s of wall time and 124 s of CPU.
+`signoff run signoff/sram16x16.toml --only faults -j 2` took 17.6 minutes and 34.4 CPU-minutes:
+with no spec check in the run, signoff first ran every spec row on a clean copy, in which the
+macro benches stopped at once on their initial conditions (doc/notes/macro_bench_node_names.md).
