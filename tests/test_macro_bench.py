@@ -117,3 +117,91 @@ def test_write_timing_missing_boost_prints_nothing(tmp_path):
     sources = write_sources(21.0, 22.6, None)
     figures, _ = measure(tmp_path, sources, 30, macro_bench.write_timing_lines(20e-9, 10e-9))
     assert "t_wl_high_ns" not in figures
+
+
+def branch_sources(pulses):
+    """A 1.2 V VDDP beside the bench's VDD, and behind each ammeter a current sink that draws
+    current_ua from start_ns for one nanosecond."""
+    lines = [f"vvddp vddp 0 {VDD}"]
+    for branch, (start, current) in pulses.items():
+        supply = branch.split("_", 1)[0].lower()
+        node = branch.lower()
+        lines.append(f"vammeter_{branch} {supply} {node} 0")
+        lines.append(f"i{node} {node} 0 pwl(0 0 {start}n 0 {start + 0.01}n {current}u "
+                     f"{start + 1}n {current}u {start + 1.01}n 0)")
+    return "\n".join(lines)
+
+
+WINDOWS = {"write": (1e-9, 5e-9), "read": (5e-9, 9e-9), "idle": (9e-9, 11e-9)}
+
+
+def test_charge_known_answer(tmp_path):
+    pulses = {"VDD_array": (2, 100), "VDDP_control": (6, 50), "VDD_control": (2, 25)}
+    sources = branch_sources(pulses)
+    figures, _ = measure(tmp_path, sources, 12, macro_bench.charge_lines(list(pulses), WINDOWS))
+    # 100 uA for 1 ns is 100 fC, 0.12 pJ at 1.2 V
+    assert figures["write_pj_array"] == pytest.approx(0.12, rel=0.03)
+    assert figures["write_pj_control"] == pytest.approx(0.03, rel=0.03)
+    assert figures["read_pj_control"] == pytest.approx(0.06, rel=0.03)
+    assert figures["read_pj_array"] == pytest.approx(0, abs=1e-4)
+    # the total counts VDD branches only, since VDDP comes from VDD through the header
+    assert figures["write_pj_total"] == pytest.approx(0.15, rel=0.03)
+    assert figures["idle_ua_array"] == pytest.approx(0, abs=0.01)
+
+
+def test_charge_idle_is_a_current(tmp_path):
+    pulses = {"VDD_latch": (9.5, 40)}
+    figures, _ = measure(tmp_path, branch_sources(pulses), 12, macro_bench.charge_lines(list(pulses), WINDOWS))
+    # 40 uA for 1 ns of a 2 ns window
+    assert figures["idle_ua_latch"] == pytest.approx(20, rel=0.03)
+
+
+def test_charge_missing_branch_prints_nothing(tmp_path):
+    pulses = {"VDD_array": (2, 100)}
+    lines = macro_bench.charge_lines(["VDD_array", "VDDP_sense_amp"], WINDOWS)
+    figures, _ = measure(tmp_path, branch_sources(pulses), 12, lines)
+    assert not any(name.startswith(("write_", "read_", "idle_")) for name in figures)
+
+
+TOY = """
+.subckt leaf A Y VDD VSS
+.ends leaf
+.subckt pair A Y VDD VDDP VSS
+* a comment
+x1 A m VDD VSS leaf
+x2 m Y VDDP VSS leaf wn=1u
+.ends pair
+.subckt top A Y VDD VSS
+xh VDD VDDP VSS header
+xp A Y VDD VDDP VSS pair
+c1 Y VSS 1f
+.ends top
+.subckt header VDD VDDP VSS
+.ends header
+"""
+
+
+def test_split_supplies_known_answer(monkeypatch):
+    monkeypatch.setattr(macro_bench, "BLOCKS", {"leaf": "leaf", "header": "header"})
+    found = macro_bench.subcircuits([TOY])
+    text, ports, branches = macro_bench.split_supplies("top", found)
+    assert ports == ["A", "Y", "VDD_header", "VDD_leaf", "VSS", "VDDP_header", "VDDP_leaf"]
+    assert "xh VDD_header VDDP_header VSS header" in text
+    assert "xp A Y VDD_leaf VDDP_leaf VSS pair_split" in text
+    assert "x2 m Y VDDP_leaf VSS leaf wn=1u" in text
+    assert ".subckt pair_split A Y VDD_leaf VDDP_leaf VSS" in text
+    assert "c1 Y VSS 1f" in text
+    assert "comment" not in text
+
+
+def test_split_supplies_keeps_every_macro_instance():
+    here = pathlib.Path(__file__).resolve().parents[1] / "cells"
+    found = macro_bench.subcircuits((here / f"{cell}.sp").read_text()
+                                    for cell in ["column", "sram16x16", *macro_bench.BLOCKS])
+    text, _, branches = macro_bench.split_supplies("sram16x16", found)
+    for name in ("sram16x16", "column"):
+        split = re.search(rf"(?ms)^\.subckt {name}_split .*?^\.ends", text)[0]
+        assert len(re.findall(r"(?m)^[xc]", split)) == len(found[name][1])
+    assert set(branches) == {"VDD_header", "VDDP_header", "VDDP_control", "VDD_control", "VDDP_decoder",
+                             "VDD_decoder", "VDD_array", "VDDP_precharge", "VDDP_write_driver",
+                             "VDDP_sense_amp", "VDD_latch"}

@@ -1,8 +1,9 @@
 #!/usr/bin/env python3
-"""Write the macro benches (benches/checkerboard.sp, read.sp, power.sp, wake.sp, sleep.sp)."""
+"""Write the macro benches (benches/checkerboard.sp, read.sp, power.sp, wake.sp, sleep.sp, energy.sp)."""
 
 import argparse
 import pathlib
+import re
 
 WORDS = 16
 BITS = 16
@@ -251,13 +252,19 @@ def build_read():
                 body, "\n".join(lines))
 
 
-def build_power():
+def power_stimulus():
+    """Six writes and six reads at 50 MHz, alternating between two words and their data."""
     stimulus = Stimulus(period=20e-9, first_edge=10e-9)
     stimulus.add("idle")
     for index in range(6):
         word = 3 + index % 2 * 8
         stimulus.add("write", word, checkerboard(index % 2))
         stimulus.add("read", word)
+    return stimulus
+
+
+def build_power():
+    stimulus = power_stimulus()
     start, stop = stimulus.edge(5), stimulus.edge(5 + 8)
     body = "\n".join([supplies(), stimulus.clock(stop), stimulus.inputs(), macro_instance(),
                       preload({word: checkerboard(word) for word in range(WORDS)})])
@@ -267,6 +274,135 @@ def build_power():
         f"meas tran iavg avg i(vdd) from={seconds(start)} to={seconds(stop)}",
         "if iavg < 0\n  let idd = -iavg * 1e6\n  echo \"idd_ua = $&idd\"\nend"])
     return deck("power: supply current at 50 MHz, alternating writes and reads", body, control)
+
+
+# supply branches of the energy bench, by the cell that draws from them
+SUPPLIES = ("VDD", "VDDP")
+BLOCKS = {"bitcell": "array", "precharge": "precharge", "write_driver": "write_driver",
+          "sense_amp": "sense_amp", "control": "control", "row_decoder": "decoder",
+          "output_latch": "latch", "power_header": "header"}
+
+
+def subcircuits(texts):
+    """Ports and body lines of every .subckt in the given netlist texts, comments dropped."""
+    found = {}
+    for text in texts:
+        for match in re.finditer(r"(?ims)^\.subckt\s+(\S+)([^\n]*)\n(.*?)^\.ends", text):
+            ports = [word for word in match[2].split() if "=" not in word]
+            body = [line.strip() for line in match[3].split("\n")
+                    if line.strip() and not line.lstrip().startswith("*")]
+            found[match[1]] = (ports, body)
+    return found
+
+
+def split_supplies(name, found, made=None):
+    """Copy of subcircuit name in which every block listed in BLOCKS takes each supply through a
+    port of its own (VDD_array, VDDP_sense_amp, ...). Returns the new subcircuits' text, the new
+    port list and the branch ports."""
+    made = {} if made is None else made
+    ports, body = found[name]
+    lines, branches = [], []
+    for line in body:
+        words = line.split()
+        if words[0][0].lower() != "x":
+            lines.append(line)
+            continue
+        end = next((i for i, word in enumerate(words) if "=" in word), len(words))
+        model, nodes = words[end - 1], words[1:end - 1]
+        if model in BLOCKS:
+            child_ports = found[model][0]
+            nodes = [f"{node}_{BLOCKS[model]}" if port in SUPPLIES else node
+                     for port, node in zip(child_ports, nodes)]
+            branches += [node for port, node in zip(child_ports, nodes) if port in SUPPLIES]
+            new_model = model
+        elif model in found:
+            if model not in made:
+                made[model] = split_supplies(model, found, made)
+            _, new_ports, child_branches = made[model]
+            given = dict(zip(found[model][0], nodes))
+            nodes = [given[port] if port in given else
+                     f"{given[port.split('_', 1)[0]]}_{port.split('_', 1)[1]}" for port in new_ports]
+            branches += [node for port, node in zip(new_ports, nodes) if port in child_branches]
+            new_model = f"{model}_split"
+        else:
+            lines.append(line)
+            continue
+        lines.append(" ".join([words[0], *nodes, new_model, *words[end:]]))
+    branches = list(dict.fromkeys(branches))
+    new_ports = []
+    for port in ports:
+        if port in SUPPLIES:
+            new_ports += [branch for branch in branches if branch.split("_", 1)[0] == port]
+        else:
+            new_ports.append(port)
+    new_ports += [branch for branch in branches if branch not in new_ports]
+    text = "\n".join(made[child][0] for child in made if f"{child}_split" in " ".join(lines).split())
+    own = f".subckt {name}_split {' '.join(new_ports)}\n" + "\n".join(lines) + f"\n.ends {name}_split"
+    return (text + "\n" + own if text else own), new_ports, branches
+
+
+def charge_lines(branches, windows):
+    """Charge that each supply branch draws in each window, as energy at the bench's VDD (pJ) or,
+    for a window named idle, as average current (uA); blocks on two supplies are summed."""
+    lines = ["let vsup = v(vdd)[0]"]
+    blocks = list(dict.fromkeys(branch.split("_", 1)[1] for branch in branches))
+    for window, (start, stop) in windows.items():
+        for block in blocks + ["total"]:
+            lines.append(f"let {window}_{block} = 0")
+        lines.append(f"let {window}_found = 0")
+        for branch in branches:
+            block = branch.split("_", 1)[1]
+            lines += [f"let q = 1",
+                      f"meas tran q integ i(vammeter_{branch}) from={seconds(start)} to={seconds(stop)}",
+                      "if q < 0.5",
+                      f"  let {window}_{block} = {window}_{block} + q",
+                      f"  let {window}_found = {window}_found + 1",
+                      "end"]
+            if branch.startswith("VDD_"):
+                lines.append(f"let {window}_total = {window}_total + q")
+        lines.append(f"if {window}_found = {len(branches)}")
+        for block in blocks + ["total"]:
+            if window == "idle":
+                lines.append(f"  let figure = {window}_{block} / {number(stop - start)} * 1e6")
+                lines.append(f'  echo "idle_ua_{block} = $&figure"')
+            else:
+                lines.append(f"  let figure = {window}_{block} * vsup * 1e12")
+                lines.append(f'  echo "{window}_pj_{block} = $&figure"')
+        lines.append("end")
+    return "\n".join(lines)
+
+
+def build_energy():
+    here = pathlib.Path(__file__).resolve().parents[1] / "cells"
+    found = subcircuits((here / f"{cell}.sp").read_text()
+                        for cell in ["column", "sram16x16", *BLOCKS])
+    netlist, ports, branches = split_supplies("sram16x16", found)
+    stimulus = power_stimulus()
+    write, read = len(stimulus.cycles) - 2, len(stimulus.cycles) - 1
+    start, stop = stimulus.edge(5), stimulus.edge(len(stimulus.cycles))
+    pins = {"VSS": "0"}
+    instance = "xsram " + " ".join(pins.get(port, port.lower()) for port in ports) + " sram16x16_split"
+    meters = "\n".join(f"vammeter_{branch} {branch.split('_', 1)[0].lower()} {branch.lower()} 0"
+                        for branch in branches)
+    loads = "\n".join(f"xload{i} ql{i} q{i} vload 0 sg13g2_inv_1" for i in range(BITS))
+    body = "\n".join([
+        supplies(), stimulus.clock(stop), stimulus.inputs(),
+        "* the macro with a supply branch for each block, copied from cells/sram16x16.sp and cells/column.sp",
+        netlist, instance, "* bench ammeters, one a branch", meters,
+        "* kit inverter on every output, on a supply of its own", loads,
+        preload({word: checkerboard(word) for word in range(WORDS)})])
+    windows = {"write": (stimulus.edge(write), stimulus.edge(write + 1)),
+               "read": (stimulus.edge(read), stimulus.edge(read + 1)),
+               "idle": (stimulus.edge(read) + 6e-9, stimulus.edge(read) + stimulus.period / 2 - 0.5e-9)}
+    saved = " ".join(f"i(vammeter_{branch})" for branch in branches)
+    control = "\n".join([
+        f"save v(vdd) i(vdd) v(clk) v(vddp) {saved}", tran_line(stop),
+        charge_lines(branches, windows),
+        "let iavg = 1",
+        f"meas tran iavg avg i(vdd) from={seconds(start)} to={seconds(stop)}",
+        "if iavg < 0\n  let iavg_ua = -iavg * 1e6\n  echo \"iavg_ua = $&iavg_ua\"\nend"])
+    return deck("energy: energy of a read and a write and the current between cycles, block by block",
+                body, control)
 
 
 def build_sleep():
@@ -349,7 +485,7 @@ def main():
     parser.add_argument("--out", default="benches", type=pathlib.Path)
     args = parser.parse_args()
     builders = {"checkerboard": build_checkerboard, "read": build_read, "power": build_power,
-                "sleep": build_sleep, "wake": build_wake}
+                "sleep": build_sleep, "wake": build_wake, "energy": build_energy}
     for name, build in builders.items():
         (args.out / f"{name}.sp").write_text(build())
 
