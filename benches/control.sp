@@ -1,7 +1,13 @@
-control with row decoder: read, write and an iso cycle at address 5
+control with row decoder: read, write and an iso cycle at address 5, on one column with its output latch
+
+.include cells/column.sp
+.include sg13g2_stdcell.spice
 
 .param tedge=0.1n
 vdd  vdd  0 {vdd}
+* control and decoder each on a source of their own, so their energy can be told apart
+vddpc vddpc 0 {vdd}
+vddpd vddpd 0 {vdd}
 vddp vddp 0 {vdd}
 
 * clock edges at 10, 30, 50 and 70 ns; inputs change on the falling edges
@@ -55,130 +61,106 @@ rd14 d14_s d14 1k
 vd15 d15_s 0 {vdd}
 rd15 d15_s d15 1k
 
-xctl clk cs we a0 a1 a2 a3 d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15 iso rwl ar0 ar1 ar2 ar3 dw0 dw1 dw2 dw3 dw4 dw5 dw6 dw7 dw8 dw9 dw10 dw11 dw12 dw13 dw14 dw15 wlen pre_n wen boost sae sai qle vddp vdd 0 control
-xdec ar0 ar1 ar2 ar3 wlen iso wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 rwl vddp vdd 0 row_decoder
+xctl clk cs we a0 a1 a2 a3 d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15 iso rwl ar0 ar1 ar2 ar3 dw0 dw1 dw2 dw3 dw4 dw5 dw6 dw7 dw8 dw9 dw10 dw11 dw12 dw13 dw14 dw15 wlen pre_n wen boost sae sai qle vddpc vdd 0 control
+xdec ar0 ar1 ar2 ar3 wlen iso wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 rwl vddpd vdd 0 row_decoder
 
-* row 5: bit 0 on the bench bitlines, the rest with bitlines at vdd
-xc0 bl blb wl5 vdd 0 bitcell
-xc1 vdd vdd wl5 vdd 0 bitcell
-xc2 vdd vdd wl5 vdd 0 bitcell
-xc3 vdd vdd wl5 vdd 0 bitcell
-xc4 vdd vdd wl5 vdd 0 bitcell
-xc5 vdd vdd wl5 vdd 0 bitcell
-xc6 vdd vdd wl5 vdd 0 bitcell
-xc7 vdd vdd wl5 vdd 0 bitcell
-xc8 vdd vdd wl5 vdd 0 bitcell
-xc9 vdd vdd wl5 vdd 0 bitcell
-xc10 vdd vdd wl5 vdd 0 bitcell
-xc11 vdd vdd wl5 vdd 0 bitcell
-xc12 vdd vdd wl5 vdd 0 bitcell
-xc13 vdd vdd wl5 vdd 0 bitcell
-xc14 vdd vdd wl5 vdd 0 bitcell
-xc15 vdd vdd wl5 vdd 0 bitcell
-.ic v(xc0.q)={vdd} v(xc0.qb)=0
+* column of bit 0 and its output latch, with a kit inverter on Q
+xcol bl blb wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 pre_n dw0 wen boost sae sai so sob vdd vddp 0 column
+xlat so sob qle iso q vdd 0 output_latch
+xlq ql q vdd 0 sg13g2_inv_1
+.ic v(xcol.xcell5.q)={vdd} v(xcol.xcell5.qb)=0 v(xlat.qn)={vdd} v(xlat.qp)=0
 
-* estimated load of the other rows, 16 cells of gate and wire (22.5 fF from a charge run on 16 cells)
-cw0 wl0 0 22.5f
-cw1 wl1 0 22.5f
-cw2 wl2 0 22.5f
-cw3 wl3 0 22.5f
-cw4 wl4 0 22.5f
-cw6 wl6 0 22.5f
-cw7 wl7 0 22.5f
-cw8 wl8 0 22.5f
-cw9 wl9 0 22.5f
-cw10 wl10 0 22.5f
-cw11 wl11 0 22.5f
-cw12 wl12 0 22.5f
-cw13 wl13 0 22.5f
-cw14 wl14 0 22.5f
-cw15 wl15 0 22.5f
+* the other 15 columns: 1.6 fF of cell and wire a row each (charge run of one cell), 25.5 fF on a row of 16
+cw0 wl0 0 25.5f
+cw1 wl1 0 25.5f
+cw2 wl2 0 25.5f
+cw3 wl3 0 25.5f
+cw4 wl4 0 25.5f
+cw5 wl5 0 24f
+cw6 wl6 0 25.5f
+cw7 wl7 0 25.5f
+cw8 wl8 0 25.5f
+cw9 wl9 0 25.5f
+cw10 wl10 0 25.5f
+cw11 wl11 0 25.5f
+cw12 wl12 0 25.5f
+cw13 wl13 0 25.5f
+cw14 wl14 0 25.5f
+cw15 wl15 0 25.5f
 
-* column of bit 0: unselected cells, estimated periphery, stand-ins for precharge and write driver
-xb1 bl blb 0 vdd 0 bitcell
-xb2 bl blb 0 vdd 0 bitcell
-xb3 bl blb 0 vdd 0 bitcell
-xb4 bl blb 0 vdd 0 bitcell
-xb5 bl blb 0 vdd 0 bitcell
-xb6 bl blb 0 vdd 0 bitcell
-xb7 bl blb 0 vdd 0 bitcell
-xb8 bl blb 0 vdd 0 bitcell
-xb9 bl blb 0 vdd 0 bitcell
-xb10 bl blb 0 vdd 0 bitcell
-xb11 bl blb 0 vdd 0 bitcell
-xb12 bl blb 0 vdd 0 bitcell
-xb13 bl blb 0 vdd 0 bitcell
-xb14 bl blb 0 vdd 0 bitcell
-xb15 bl blb 0 vdd 0 bitcell
-* estimated wire and periphery load, as on the replica bitline
-cbl  bl  0 22f
-cblb blb 0 22f
-xpbl  bl  pre_n vddp vddp sg13_lv_pmos w=1u l=0.13u ad=0.29p as=0.29p pd=2.58u ps=2.58u
-xpblb blb pre_n vddp vddp sg13_lv_pmos w=1u l=0.13u ad=0.29p as=0.29p pd=2.58u ps=2.58u
-xpeq  bl  pre_n blb  vddp sg13_lv_pmos w=0.5u l=0.13u ad=0.145p as=0.145p pd=1.58u ps=1.58u
-xidwn dw0b dw0 0 0 sg13_lv_nmos w=0.3u l=0.13u ad=0.087p as=0.087p pd=1.18u ps=1.18u
-xidwp dw0b dw0 vddp vddp sg13_lv_pmos w=0.6u l=0.13u ad=0.174p as=0.174p pd=1.78u ps=1.78u
-xwbl1  bl  dw0b nbl  0 sg13_lv_nmos w=1.5u l=0.13u ad=0.435p as=0.435p pd=3.58u ps=3.58u
-xwblb1 blb dw0  nblb 0 sg13_lv_nmos w=1.5u l=0.13u ad=0.435p as=0.435p pd=3.58u ps=3.58u
-xwbl2  nbl  wen 0 0 sg13_lv_nmos w=1.5u l=0.13u ad=0.435p as=0.435p pd=3.58u ps=3.58u
-xwblb2 nblb wen 0 0 sg13_lv_nmos w=1.5u l=0.13u ad=0.435p as=0.435p pd=3.58u ps=3.58u
-
-* estimated gate and wire load of 16 columns on each control line
-cl_pre_n pre_n 0 60f
-cl_wen wen 0 60f
-cl_boost boost 0 60f
-cl_sae sae 0 60f
-cl_sai sai 0 60f
-cl_qle qle 0 30f
-cl_dw0 dw0 0 3f
-cl_dw1 dw1 0 3f
-cl_dw2 dw2 0 3f
-cl_dw3 dw3 0 3f
-cl_dw4 dw4 0 3f
-cl_dw5 dw5 0 3f
-cl_dw6 dw6 0 3f
-cl_dw7 dw7 0 3f
-cl_dw8 dw8 0 3f
-cl_dw9 dw9 0 3f
-cl_dw10 dw10 0 3f
-cl_dw11 dw11 0 3f
-cl_dw12 dw12 0 3f
-cl_dw13 dw13 0 3f
-cl_dw14 dw14 0 3f
-cl_dw15 dw15 0 3f
+* gate load of 15 more columns on each column line (charge runs of one column at tt: PRE_N 5.6 fF,
+* WEN 3.8, BOOST 3.6, SAI 1.2, SAE 3.9, QLE 3.4 and DW 4.2), and the 14 fF wire of each line in the macro
+cl_pre_n pre_n 0 98f
+cl_wen wen 0 71f
+cl_boost boost 0 68f
+cl_sae sae 0 73f
+cl_sai sai 0 32f
+cl_qle qle 0 65f
+cl_dw1 dw1 0 4.2f
+cl_dw2 dw2 0 4.2f
+cl_dw3 dw3 0 4.2f
+cl_dw4 dw4 0 4.2f
+cl_dw5 dw5 0 4.2f
+cl_dw6 dw6 0 4.2f
+cl_dw7 dw7 0 4.2f
+cl_dw8 dw8 0 4.2f
+cl_dw9 dw9 0 4.2f
+cl_dw10 dw10 0 4.2f
+cl_dw11 dw11 0 4.2f
+cl_dw12 dw12 0 4.2f
+cl_dw13 dw13 0 4.2f
+cl_dw14 dw14 0 4.2f
+cl_dw15 dw15 0 4.2f
 
 .control
 set num_threads=1
-tran 20p 90n 0 200p
+tran 10p 90n 0 100p
 meas tran vsup find v(vdd) at=1n
 let vh = 0.5*vsup
 let dbl = v(bl) - v(blb)
+let adbl = abs(dbl)
 
-* cycle at 10 ns
-let tclk1 = -1
-meas tran tclk1 when v(clk)=$&vh rise=1 td=9n
-let tpre_r1 = -1
-meas tran tpre_r1 when v(pre_n)=$&vh rise=1 td=9n
-let tpre_f1 = -1
-meas tran tpre_f1 when v(pre_n)=$&vh fall=1 td=9n
-let twl_r1 = -1
-meas tran twl_r1 when v(wl5)=$&vh rise=1 td=9n
-let twl_f1 = -1
-meas tran twl_f1 when v(wl5)=$&vh fall=1 td=9n
-let trwl_r1 = -1
-meas tran trwl_r1 when v(rwl)=$&vh rise=1 td=9n
-let tsae_r1 = -1
-meas tran tsae_r1 when v(sae)=$&vh rise=1 td=9n
-let tqle_r1 = -1
-meas tran tqle_r1 when v(qle)=$&vh rise=1 td=9n
-let twlen_f1 = -1
-meas tran twlen_f1 when v(wlen)=$&vh fall=1 td=9n
-let tsae_f1 = -1
-meas tran tsae_f1 when v(sae)=$&vh fall=1 td=9n
-let split1 = -9
-meas tran split1 find dbl when v(sae)=$&vh rise=1 td=9n
+* reads at 10 and 70 ns
+foreach c 1 4
+  if $c = 1
+    let t0 = 9e-9
+  else
+    let t0 = 69e-9
+  end
+  let tclk$c = -1
+  meas tran tclk$c when v(clk)=$&vh rise=1 td=$&t0
+  let tpre_r$c = -1
+  meas tran tpre_r$c when v(pre_n)=$&vh rise=1 td=$&t0
+  let tpre_f$c = -1
+  meas tran tpre_f$c when v(pre_n)=$&vh fall=1 td=$&t0
+  let twl_r$c = -1
+  meas tran twl_r$c when v(wl5)=$&vh rise=1 td=$&t0
+  let twl_f$c = -1
+  meas tran twl_f$c when v(wl5)=$&vh fall=1 td=$&t0
+  let trwl_r$c = -1
+  meas tran trwl_r$c when v(rwl)=$&vh rise=1 td=$&t0
+  let tsae_r$c = -1
+  meas tran tsae_r$c when v(sae)=$&vh rise=1 td=$&t0
+  let tsae_f$c = -1
+  meas tran tsae_f$c when v(sae)=$&vh fall=1 td=$&t0
+  let tsai_r$c = -1
+  meas tran tsai_r$c when v(sai)=$&vh rise=1 td=$&t0
+  let tqle_r$c = -1
+  meas tran tqle_r$c when v(qle)=$&vh rise=1 td=$&t0
+  let tqle_f$c = -1
+  meas tran tqle_f$c when v(qle)=$&vh fall=1 td=$&t0
+  let tso$c = -1
+  meas tran tso$c when v(so)=$&vh cross=1 td=$&t0
+  let tsob$c = -1
+  meas tran tsob$c when v(sob)=$&vh cross=1 td=$&t0
+  let split$c = -9
+  meas tran split$c find dbl when v(sae)=$&vh rise=1 td=$&t0
+  let swing$c = -9
+  let t1 = t0 + 9e-9
+  meas tran swing$c max adbl from=$&t0 to=$&t1
+end
 
-* cycle at 30 ns
+* write at 30 ns
 let tclk2 = -1
 meas tran tclk2 when v(clk)=$&vh rise=1 td=29n
 let tpre_r2 = -1
@@ -191,8 +173,6 @@ let twl_f2 = -1
 meas tran twl_f2 when v(wl5)=$&vh fall=1 td=29n
 let trwl_r2 = -1
 meas tran trwl_r2 when v(rwl)=$&vh rise=1 td=29n
-let twlen_f2 = -1
-meas tran twlen_f2 when v(wlen)=$&vh fall=1 td=29n
 let tboost_r2 = -1
 meas tran tboost_r2 when v(boost)=$&vh rise=1 td=29n
 let tboost_f2 = -1
@@ -201,33 +181,10 @@ let twen_f2 = -1
 meas tran twen_f2 when v(wen)=$&vh fall=1 td=29n
 let blboost = -1
 meas tran blboost find v(bl) when v(boost)=$&vh rise=1 td=29n
+meas tran vneg min v(bl) from=29n to=49n
 meas tran saew max v(sae) from=29n to=49n
 meas tran qlew max v(qle) from=29n to=49n
-meas tran qwr find v(xc0.q) at=44n
-
-* cycle at 70 ns
-let tclk4 = -1
-meas tran tclk4 when v(clk)=$&vh rise=1 td=69n
-let tpre_r4 = -1
-meas tran tpre_r4 when v(pre_n)=$&vh rise=1 td=69n
-let tpre_f4 = -1
-meas tran tpre_f4 when v(pre_n)=$&vh fall=1 td=69n
-let twl_r4 = -1
-meas tran twl_r4 when v(wl5)=$&vh rise=1 td=69n
-let twl_f4 = -1
-meas tran twl_f4 when v(wl5)=$&vh fall=1 td=69n
-let trwl_r4 = -1
-meas tran trwl_r4 when v(rwl)=$&vh rise=1 td=69n
-let tsae_r4 = -1
-meas tran tsae_r4 when v(sae)=$&vh rise=1 td=69n
-let tqle_r4 = -1
-meas tran tqle_r4 when v(qle)=$&vh rise=1 td=69n
-let twlen_f4 = -1
-meas tran twlen_f4 when v(wlen)=$&vh fall=1 td=69n
-let tsae_f4 = -1
-meas tran tsae_f4 when v(sae)=$&vh fall=1 td=69n
-let split4 = -9
-meas tran split4 find dbl when v(sae)=$&vh rise=1 td=69n
+meas tran qwr find v(xcol.xcell5.q) at=44n
 
 * iso cycle at 50 ns
 let isomax = 0
@@ -263,33 +220,51 @@ foreach i 0 1 2 3
   end
 end
 
-* contract order
-let seq_ok = 1
-if tclk1 < 0 | tpre_r1 < tclk1 | twl_r1 < tpre_r1 | twl_f1 < twl_r1 | tpre_f1 < twl_f1 | tpre_f1 > 29e-9 | trwl_r1 < tpre_r1
-  let seq_ok = 0
+* read data: the stored 1, then the 0 written at 30 ns
+meas tran q1 find v(q) at=29n
+meas tran q4 find v(q) at=89n
+let q_ok = 0
+if q1 > 0.8*vsup & q4 < 0.2*vsup
+  let q_ok = 1
 end
-if tsae_r1 < trwl_r1 | tqle_r1 < tsae_r1 | twlen_f1 < tsae_r1 - 100e-12 | tsae_f1 < tqle_r1 | tsae_f1 > 29e-9
-  let seq_ok = 0
+
+* order of the edges: precharge off before the wordline, SAI and SAE after the replica, the wordline
+* ended after SAE, QLE inside SAE, precharge back after the wordline, all within the cycle
+let seq_ok = 1
+foreach c 1 4
+  let tend = tclk$c + 19e-9
+  if tclk$c < 0 | tpre_r$c < tclk$c | twl_r$c < tpre_r$c | twl_f$c < twl_r$c | tpre_f$c < twl_f$c | tpre_f$c > tend | trwl_r$c < tpre_r$c
+    let seq_ok = 0
+  end
+  if tsae_r$c < trwl_r$c | tsai_r$c < trwl_r$c | twl_f$c < tsae_r$c | tqle_r$c < tsae_r$c | tqle_f$c < tqle_r$c | tsae_f$c < tqle_f$c | tsae_f$c > tend
+    let seq_ok = 0
+  end
 end
 if tclk2 < 0 | tpre_r2 < tclk2 | twl_r2 < tpre_r2 | twl_f2 < twl_r2 | tpre_f2 < twl_f2 | tpre_f2 > 49e-9 | trwl_r2 < tpre_r2
   let seq_ok = 0
 end
-if tboost_r2 < trwl_r2 | tboost_f2 < twlen_f2 | tboost_f2 < twl_f2 | twen_f2 < twl_f2 | tpre_f2 < tboost_f2 | tpre_f2 < twen_f2 | saew > 0.1 | qlew > 0.1
+if tboost_r2 < twl_r2 | tboost_f2 < twl_f2 | twen_f2 < twl_f2 | tpre_f2 < tboost_f2 | tpre_f2 < twen_f2 | saew > 0.1 | qlew > 0.1
   let seq_ok = 0
 end
-if tclk4 < 0 | tpre_r4 < tclk4 | twl_r4 < tpre_r4 | twl_f4 < twl_r4 | tpre_f4 < twl_f4 | tpre_f4 > 89e-9 | trwl_r4 < tpre_r4
-  let seq_ok = 0
-end
-if tsae_r4 < trwl_r4 | tqle_r4 < tsae_r4 | twlen_f4 < tsae_r4 - 100e-12 | tsae_f4 < tqle_r4 | tsae_f4 > 89e-9
-  let seq_ok = 0
-end
+
+* energy of the control block and of the decoder in each cycle
+meas tran qc1 integ i(vddpc) from=10n to=30n
+meas tran qc2 integ i(vddpc) from=30n to=50n
+meas tran qd1 integ i(vddpd) from=10n to=30n
+meas tran qd2 integ i(vddpd) from=30n to=50n
 
 let t_sae_ns = (tsae_r1 - tclk1)*1e9
 let split_mv = split1*1e3
 let split_back_mv = split4*1e3
+let bl_swing_mv = swing1*1e3
+let t_wl_after_sae_ps = (twl_f1 - tsae_r1)*1e12
+let t_sai_before_sae_ps = (tsae_r1 - tsai_r1)*1e12
+let t_qle_ns = (tqle_f1 - tqle_r1)*1e9
+let t_so_after_qle_ps = (tso1 - tqle_r1)*1e12
 let t_wl_high_ns = (twl_f2 - twl_r2)*1e9
-let t_boost_ns = (tboost_r2 - tclk2)*1e9
+let t_wl_boost_ns = (tboost_r2 - twl_r2)*1e9
 let bl_at_boost_mv = blboost*1e3
+let vneg_mv = vneg*1e3
 let t_cycle_ns = (tpre_f1 - tclk1)*1e9
 if (tpre_f2 - tclk2)*1e9 > t_cycle_ns
   let t_cycle_ns = (tpre_f2 - tclk2)*1e9
@@ -297,23 +272,40 @@ end
 if (tpre_f4 - tclk4)*1e9 > t_cycle_ns
   let t_cycle_ns = (tpre_f4 - tclk4)*1e9
 end
+let read_pj_control = -qc1*vsup*1e12
+let write_pj_control = -qc2*vsup*1e12
+let read_pj_decoder = -qd1*vsup*1e12
+let write_pj_decoder = -qd2*vsup*1e12
 let write_ok = 0
 if qwr < vh
   let write_ok = 1
 end
-if tsae_r1 < 0 | tclk1 < 0 | split1 = -9
-  let t_sae_ns = -1
+if tsae_r1 > 0 & tclk1 > 0 & split1 > -9
+  echo "t_sae_ns = $&t_sae_ns"
+  echo "split_mv = $&split_mv"
 end
-echo "t_sae_ns = $&t_sae_ns"
+if tsae_r4 > 0 & split4 > -9
+  echo "split_back_mv = $&split_back_mv"
+end
+echo "bl_swing_mv = $&bl_swing_mv"
+echo "t_wl_after_sae_ps = $&t_wl_after_sae_ps"
+echo "t_sai_before_sae_ps = $&t_sai_before_sae_ps"
+echo "t_qle_ns = $&t_qle_ns"
+echo "t_so_after_qle_ps = $&t_so_after_qle_ps"
 echo "t_wl_high_ns = $&t_wl_high_ns"
-echo "t_boost_ns = $&t_boost_ns"
+echo "t_wl_boost_ns = $&t_wl_boost_ns"
+echo "bl_at_boost_mv = $&bl_at_boost_mv"
+echo "vneg_mv = $&vneg_mv"
 echo "t_cycle_ns = $&t_cycle_ns"
 echo "seq_ok = $&seq_ok"
 echo "iso_ok = $&iso_ok"
-echo "split_mv = $&split_mv"
-echo "split_back_mv = $&split_back_mv"
-echo "bl_at_boost_mv = $&bl_at_boost_mv"
 echo "write_ok = $&write_ok"
 echo "reg_ok = $&reg_ok"
+echo "q_ok = $&q_ok"
+echo "read_pj_control = $&read_pj_control"
+echo "write_pj_control = $&write_pj_control"
+echo "read_pj_decoder = $&read_pj_decoder"
+echo "write_pj_decoder = $&write_pj_decoder"
+rusage traniter trancuttime tranpoints trantime
 .endc
 .end
