@@ -3,14 +3,14 @@
 .include cells/column.sp
 
 * write cycle, also used for the dc run where noted; the wordline width twlw and the wordline-to-BOOST
-* delay tboost are the macro's at sf (checkerboard bench, first write, schematic: t_wl_high_ns 1.610,
-* t_wl_boost_ns 0.503); the other edges are this bench's own
-.param tstart=0.5n twen=0.1n twl=0.2n twlw=1.61n tboost=0.50n tend=0.15n tpre=0.3n tedge=0.1n
+* delay tboost are the macro's at sf (checkerboard bench cut after its first write, schematic:
+* t_wl_high_ns 1.338, t_wl_boost_ns 0.757); the other edges are this bench's own
+.param tstart=0.5n twen=0.1n twl=0.2n twlw=1.34n tboost=0.76n tend=0.15n tpre=0.3n tedge=0.1n
 * bitline ramp of the dc run, slow across the flip region
 .param vramp_hi=0.7 vramp_lo=-0.4 tramp=1n tslow=22n
 .param mode=0
 * periphery and wordline at VDDP less its 60 mV droop budget, cell on VDD; in that macro write the
-* lowest VDDP is 26.7 mV below VDD (vddp_min_v 1.0533 at sf)
+* lowest VDDP is 22.3 mV below VDD (vddp_min_v 1.0577 at sf)
 .param droop=0.06
 .csparam tstart={tstart} twl={twl} twlw={twlw} tboost={tboost} tend={tend} tedge={tedge} vsup={vdd-droop} tramp={tramp} tslow={tslow}
 

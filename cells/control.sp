@@ -76,11 +76,12 @@ xbo1 boost_b go wr tap1 VDDP VSS gate_nand3
 xbo2 BOOST boost_b VDDP VSS gate_inv wn=1.5u wp=3u
 
 * sense enable and isolation, one stage from the replica bitline
-* Both are gates with a series pull-up that switch high on the falling line. SAI has the stronger
-* pull-up for a third of the load, so the amplifier is cut from the bitlines just before it fires.
+* Both are gates with a series pull-up that switch high on the falling line. SAI rises just after
+* SAE, so the amplifier keeps taking the split while its tail turns on; isolating it first cost a
+* weak cell's read at ss (doc/notes/read_yield.md).
 xrg1 rdgo_b go rd VDDP VSS gate_nand2
 xse SAE rdgo_b RBL VDDP VSS gate_nor2 wn=2u wp=12u
-xsi SAI rdgo_b RBL wen_b VDDP VSS gate_o21ai wn=1u wp=10u
+xsi SAI rdgo_b RBL wen_b VDDP VSS gate_o21ai wn=1u wp=5u
 
 * output latch enable, from SAE to the first tap
 xt1b tap1_b tap1 VDDP VSS gate_inv

@@ -9,8 +9,9 @@ xia2 a2b AR2 VDDP VSS gate_inv
 xia3 a3b AR3 VDDP VSS gate_inv
 
 * rows blocked while ISO is high
-* ISO swings to VDD, which is at or above VDDP, so it drives the VDDP gate directly.
-xiso isob ISO VDDP VSS gate_inv
+* ISO swings to VDD, which is at or above VDDP, so it drives the VDDP gate directly. The 1.2 um pull-down
+* closes every row within a few tens of ps of ISO rising, even if WLEN pulses at that moment.
+xiso isob ISO VDDP VSS gate_inv wn=1.2u wp=1.2u
 
 * predecode, active low, each line loads four rows
 xpl0 lo0 a1b a0b VDDP VSS gate_nand2

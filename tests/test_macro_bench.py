@@ -205,3 +205,52 @@ def test_split_supplies_keeps_every_macro_instance():
     assert set(branches) == {"VDD_header", "VDDP_header", "VDDP_control", "VDD_control", "VDDP_decoder",
                              "VDD_decoder", "VDD_array", "VDDP_precharge", "VDDP_write_driver",
                              "VDDP_sense_amp", "VDD_latch"}
+
+
+def yield_sources(high_drop=0.035, low_end=1.0, q_rises=True, qle_fall=21.5, sae_rise=21.0):
+    """One read at 20 ns: the weak wordline leaves -80 mV at 20.5 ns, the reference bitline rises
+    20 mV by coupling, the high bitline drops by high_drop from there and the low one falls to
+    low_end by 21 ns, the latch flips at 21.2 ns."""
+    q = "pwl(0 0 21.2n 0 21.3n 1.2)" if q_rises else "0"
+    return "\n".join([
+        f"vsae xsram.sae 0 pwl(0 0 {sae_rise - 0.05}n 0 {sae_rise + 0.05}n 1.2)",
+        f"vqle xsram.qle 0 pwl(0 0 20.9n 0 21n 1.2 {qle_fall - 0.05}n 1.2 {qle_fall + 0.05}n 0)",
+        "vwl xsram.wl5_c0 0 pwl(0 -0.08 20.5n -0.08 20.6n 1.12)",
+        f"vhi xsram.bl0 0 pwl(0 1.2 20.55n 1.2 20.9n {1.22 - high_drop})",
+        "vref xsram.blb1 0 pwl(0 1.2 20.55n 1.2 20.9n 1.22)",
+        f"vlo xsram.blb0 0 pwl(0 1.2 20.55n 1.2 21n {low_end})",
+        "vqn xsram.xlatch0.qn 0 pwl(0 1.2 21.15n 1.2 21.25n 0)",
+        f"vq q0 0 {q}"])
+
+
+READ = [(20e-9, 10e-9, 1, "xsram.wl5_c0", "xsram.bl0", "xsram.blb0", "xsram.blb1")]
+
+
+def test_yield_known_answer(tmp_path):
+    lines = macro_bench.yield_lines(READ, "-0.06") + '\necho "bits_ok = $&ok"'
+    figures, _ = measure(tmp_path, yield_sources(), 31, lines)
+    assert figures["bits_ok"] == 1
+    assert figures["offset_mv"] == pytest.approx(35, abs=1)
+    # 1.185 V against 1.0 V at SAE
+    assert figures["split_mv"] == pytest.approx(185, abs=2)
+    assert figures["t_qle_margin_ps"] == pytest.approx(300, abs=5)
+
+
+def test_yield_wrong_q_and_swapped_sides(tmp_path):
+    swapped = [(20e-9, 10e-9, 1, "xsram.wl5_c0", "xsram.blb0", "xsram.bl0", "xsram.blb1")]
+    lines = macro_bench.yield_lines(swapped, "-0.06") + '\necho "bits_ok = $&ok"'
+    figures, _ = measure(tmp_path, yield_sources(q_rises=False), 31, lines)
+    assert figures["bits_ok"] == 0
+    assert figures["split_mv"] == pytest.approx(-185, abs=2)
+
+
+def test_yield_latch_closed_early_gives_a_negative_margin(tmp_path):
+    lines = macro_bench.yield_lines(READ, "-0.06")
+    figures, _ = measure(tmp_path, yield_sources(qle_fall=21.1), 31, lines)
+    assert figures["t_qle_margin_ps"] == pytest.approx(-100, abs=5)
+
+
+def test_yield_missing_sae_prints_nothing(tmp_path):
+    lines = macro_bench.yield_lines(READ, "-0.06")
+    figures, _ = measure(tmp_path, yield_sources(sae_rise=35), 31, lines)
+    assert not {"split_mv", "offset_mv", "t_qle_margin_ps"} & set(figures)

@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
-"""Write the macro benches (benches/checkerboard.sp, read.sp, power.sp, wake.sp, sleep.sp, energy.sp)."""
+"""Write the macro benches (benches/checkerboard.sp, read.sp, power.sp, wake.sp, sleep.sp, energy.sp,
+readyield.sp)."""
 
 import argparse
 import pathlib
@@ -77,11 +78,11 @@ class Stimulus:
         return "\n".join(self.pwl(pin.lower(), pin.lower(), self.levels(pin)) for pin in pins)
 
 
-def macro_instance():
+def macro_instance(model="sram16x16"):
     pins = (["clk", "cs", "we"] + [f"a{i}" for i in range(4)] + [f"d{i}" for i in range(BITS)]
             + [f"q{i}" for i in range(BITS)] + ["sleep", "iso", "vdd", "0"])
     loads = "\n".join(f"xload{i} ql{i} q{i} vload 0 sg13g2_inv_1" for i in range(BITS))
-    return ("xsram " + " ".join(pins) + " sram16x16\n"
+    return (f"xsram " + " ".join(pins) + f" {model}\n"
             "* kit inverter on every output, on a supply of its own\n" + loads)
 
 
@@ -405,6 +406,108 @@ def build_energy():
                 body, control)
 
 
+# read yield case: a cell 4 sigma weak in read current against an amplifier offset of its mean plus
+# 4 sigma, both applied at the ports of column 0. The access device's sigma Vt is about 20 mV. The
+# offset needed is 32 mV (31.7 mV at tt, 29.5 at ss and 30.4 at sf, saoffset, 100 samples,
+# schematic), and the bench applies 34 mV.
+WEAK_WORDLINE_MV = 80
+OFFSET_MV = 34
+
+
+def yield_lines(reads, start_level, bit=0):
+    """Each read is (edge, period, expected, wordline, high, low, reference): the weak cell's
+    wordline at the column, the bitline that should stay high, the one that should fall, and the
+    high bitline of a column without the bench's offset. Counts Q right at the end of the cycle into
+    ok and prints, once every read was measured, the smallest split at SAE (high minus low, the
+    offset included), the smallest offset applied (from the wordline leaving start_level to SAE,
+    the high bitline's drop against the reference's, since the wordline couples into both alike)
+    and the least time from the output latch's flip to QLE closing."""
+    lines = ["let ok = 0", "let found = 0", "let split = 10", "let offset = 10", "let margin = 10",
+             f"let vlow = {start_level}"]
+    for edge, period, expected, wordline, high, low, reference in reads:
+        window = f"from={seconds(edge)} to={seconds(edge + period)}"
+        lines += ["let tsae = -1", "let twl = -1", "let tqle = -1", "let tflip = -1", "let qv = -1",
+                  f"meas tran tsae when v(xsram.sae)=vhalf rise=1 {window}",
+                  f"meas tran twl when v({wordline})=vlow rise=1 {window}",
+                  f"meas tran tqle when v(xsram.qle)=vhalf fall=1 {window}",
+                  f"meas tran tflip when v(xsram.xlatch{bit}.qn)=vhalf cross=1 {window}",
+                  f"meas tran qv find v(q{bit}) at={seconds(edge + period - 0.5e-9)}"]
+        if expected:
+            lines.append("if qv > vhalf * 1.6\n  let ok = ok + 1\nend")
+        else:
+            lines.append("if qv >= 0 and qv < vhalf * 0.4\n  let ok = ok + 1\nend")
+        lines += ["if tsae > 0 and twl > 0 and twl < tsae and tqle > tsae and tflip > 0",
+                  f"  meas tran vstart find v({high}) at=twl",
+                  f"  meas tran vhigh find v({high}) at=tsae",
+                  f"  meas tran vlowside find v({low}) at=tsae",
+                  f"  meas tran rstart find v({reference}) at=twl",
+                  f"  meas tran rhigh find v({reference}) at=tsae",
+                  "  let found = found + 1",
+                  "  if vhigh - vlowside < split\n    let split = vhigh - vlowside\n  end",
+                  "  let applied = (rhigh - rstart) - (vhigh - vstart)",
+                  "  if applied < offset\n    let offset = applied\n  end",
+                  "  if tqle - tflip < margin\n    let margin = tqle - tflip\n  end",
+                  "end"]
+    lines += [f"if found = {len(reads)}",
+              "  let split_mv = split * 1000", "  let offset_mv = offset * 1000",
+              "  let margin_ps = margin * 1e12",
+              '  echo "split_mv = $&split_mv"', '  echo "offset_mv = $&offset_mv"',
+              '  echo "t_qle_margin_ps = $&margin_ps"', "end"]
+    return "\n".join(lines)
+
+
+def build_readyield():
+    here = pathlib.Path(__file__).resolve().parents[1] / "cells"
+    ports, body = subcircuits([(here / "sram16x16.sp").read_text()])["sram16x16"]
+    stimulus = Stimulus(period=10e-9, first_edge=10e-9)
+    stimulus.add("idle")
+    words = {word: checkerboard(word) for word in range(WORDS)}
+    reads = []
+    for word in (5, 10):
+        cycle = stimulus.add("read", word)
+        one = words[word] & 1
+        # column 1 holds the other value on the same row, so its high bitline is the other one
+        reads.append((stimulus.edge(cycle), stimulus.period, one, f"xsram.wl{word}_c0",
+                      "xsram.bl0" if one else "xsram.blb0", "xsram.blb0" if one else "xsram.bl0",
+                      "xsram.blb1" if one else "xsram.bl1"))
+    stop = stimulus.edge(len(stimulus.cycles))
+    lines = []
+    for line in body:
+        words_in_line = line.split()
+        if words_in_line[0] == "xcolumn0":
+            line = " ".join(f"{word}_c0" if word in ("WL5", "WL10") else word for word in words_in_line)
+        lines.append(line)
+    fixture = [
+        "* weak cells: the wordlines of rows 5 and 10 reach column 0 lowered by the access device's",
+        "* 4-sigma Vt shift, so both cells of column 0 on those rows read with 4-sigma-weak current",
+        "vweak5 WL5 WL5_c0 {dvt}",
+        "vweak10 WL10 WL10_c0 {dvt}",
+        "* amplifier offset: as each weak wordline rises, the bitline that must stay high is pulled down",
+        "* through a bench capacitor by an inverted copy of that wordline, so the amplifier sees the split",
+        "* less the offset; an offset can't be placed inside an extracted column, so it is applied here",
+        "ekick5 kick5 VSS WL5_c0 VSS -1",
+        "ckick5 kick5 BL0 {ckick}",
+        "ekick10 kick10 VSS WL10_c0 VSS -1",
+        "ckick10 kick10 BLB0 {ckick}"]
+    netlist = "\n".join([f".subckt sram16x16_weak {' '.join(ports)}", *lines, *fixture, ".ends sram16x16_weak"])
+    body_text = "\n".join([
+        f".param dvt={WEAK_WORDLINE_MV / 1000}",
+        f"* {OFFSET_MV} mV from a swing of VDD on 30 fF, the bitline and the amplifier's inputs as seen by",
+        "* this fixture at ss (21 mV with 0.59 fF there)",
+        f".param ckick={{{OFFSET_MV / 1000} * 30f / (vdd - {OFFSET_MV / 1000})}}",
+        supplies(), stimulus.clock(stop), stimulus.inputs(),
+        "* the macro, copied from cells/sram16x16.sp, with the bench's weak cells and offset at column 0",
+        netlist, macro_instance("sram16x16_weak"), preload(words)])
+    saves = ["v(xsram.sae)", "v(xsram.qle)", "v(xsram.bl0)", "v(xsram.blb0)", "v(xsram.bl1)",
+             "v(xsram.blb1)", "v(xsram.wl5_c0)",
+             "v(xsram.wl10_c0)", "v(xsram.xlatch0.qn)"]
+    control = "\n".join([
+        save_lines(saves), tran_line(stop), "let vhalf = v(vdd)[0] / 2",
+        yield_lines(reads, f"{-WEAK_WORDLINE_MV / 1000 + 0.02:.3f}"), 'echo "bits_ok = $&ok"'])
+    return deck("readyield: reads of a 4-sigma-weak cell against a 4-sigma amplifier offset, with the control's "
+                "own timing", body_text, control)
+
+
 def build_sleep():
     body = "\n".join([supplies(sleep="{vdd}", iso="{vdd}"),
                       "vclk clk 0 0\nvcs cs 0 0\nvwe we 0 0",
@@ -485,7 +588,8 @@ def main():
     parser.add_argument("--out", default="benches", type=pathlib.Path)
     args = parser.parse_args()
     builders = {"checkerboard": build_checkerboard, "read": build_read, "power": build_power,
-                "sleep": build_sleep, "wake": build_wake, "energy": build_energy}
+                "sleep": build_sleep, "wake": build_wake, "energy": build_energy,
+                "readyield": build_readyield}
     for name, build in builders.items():
         (args.out / f"{name}.sp").write_text(build())
 
