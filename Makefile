@@ -1,6 +1,6 @@
 CONFIG := signoff/sram16x16.toml
 PYTHON ?= python3
-BENCHES := checkerboard read power sleep wake energy
+BENCHES := checkerboard read power sleep wake energy readyield
 CORNER ?= tt
 
 .PHONY: all benches fresh test checkerboard sim check corners clean

@@ -110,6 +110,8 @@ xrc14 RBL VDD RWL VDD VSS replica_cell
 xrc15 RBL VDD RWL VDD VSS replica_cell
 * estimated wire of the replica line
 crbl RBL VSS 4f
+* gate capacitor of about 25 fF while the line is above the trip; it holds SAE back to about 200 mV of split
+xcrbl VSS RBL VSS VSS sg13_lv_nmos w=2u l=1u ad=0.58p as=0.58p pd=4.58u ps=4.58u
 * sense inverter 2.4/0.45 for a high switching point, so the trip comes early on the falling line
 xsen trip RBL VDDP VSS gate_inv wn=0.45u wp=2.4u
 

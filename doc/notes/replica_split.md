@@ -1,12 +1,38 @@
-# Bitline split at SAE above its budget
+# Bitline split at SAE
 
-The real bitline split when SAE fires is 380 to 490 mV against a budget of 200 mV (control bench,
-schematic: 471 mV tt, 417 mV ss, 491 mV ff, 378 mV sf).
+The first cut fired SAE at 380 to 490 mV of real bitline split against a budget of 200 mV (control
+bench, schematic: 471 mV tt, 417 mV ss, 491 mV ff, 378 mV sf).
 
-Cause: a nominal cell discharges the bitline at about 1.9 mV/ps at tt, and the three stages from
-the replica trip to SAE take about 125 ps, which alone is about 240 mV. Twelve replica cells and a
-high-threshold sense inverter did not close the gap.
+Cause: a nominal cell discharges the bitline at about 2 to 4 mV/ps at tt, and the first cut had
+three gates of about 40 ps from the replica trip to SAE, on top of the replica line's own fall and
+a replica wordline that rose 20 ps behind the real one. With the delay from the wordline to SAE
+made of these parts, 200 mV needs SAE about 100 ps after the wordline at tt.
 
-Fix: none yet. The read is correct and fast (SAE 1.07 ns after CLK at tt, 1.72 ns at ss), so the
-cost is read energy and a few hundred picoseconds of access time. Closing it needs a replica row
-that leads the real rows, which is a change to the plan and gets its own review.
+Fix:
+- SAE is a NOR2 of the read flag and the replica bitline itself (12 um series pull-up for 80 fF),
+  one gate from the replica line, so the only delay outside the replica loop is that gate.
+- The replica row is a NAND2 and a 2.4/4.5 um driver, against a NAND3 and a 2.4/3.0 um driver in
+  each row, so RWL leads the selected wordline by 50 to 100 ps and covers that gate. The 16 dummy
+  cells on RWL were dropped: the 16 replica cells of the control block are its load, the gate load
+  and wire of a wordline.
+
+| corner | split at SAE, -40 C | split at SAE, 85 C | tacc, -40 C | tacc, 85 C |
+|---|---|---|---|---|
+| tt | 206.1 mV | 214.5 mV | 1.418 ns | 1.467 ns |
+| ss | 174.6 mV | 181.0 mV | 2.304 ns | 2.289 ns |
+| sf | 154.6 mV | 159.4 mV | 1.838 ns | 1.815 ns |
+| fs | 268.5 mV | 282.7 mV | 1.159 ns | 1.246 ns |
+| ff | 238.1 mV | 244.1 mV | 0.964 ns | 1.030 ns |
+
+Read bench (macro, schematic), each corner's process and supply at both temperature ends, the
+smallest split of the 16 columns. The SAI gate was changed after these runs (doc/notes/read_yield.md),
+which moves neither SAE nor the split.
+
+The split still follows the supply (the replica trip is a fraction of VDD, and fs and ff run at
+1.32 V against 1.08 V at ss and sf) and the NMOS-PMOS skew: the SAE gate switches on its PMOS
+pull-up, so at sf it fires early against a slow cell and at fs late against a fast one. Scaled to
+1.08 V the spread is 155 to 231 mV. The read yield bench shows that the lowest figure, at sf, still
+reads a 4-sigma-weak cell against a 4-sigma offset right.
+
+The replica row now leads the real rows, which the plan did not have; the change has had no review
+of its own yet (signoff/pending, replica_row_review).

@@ -1,21 +1,62 @@
-# Supply current over its limit
+# Supply current
 
-The power bench draws 189.9 uA at tt, 50 MHz, alternating reads and writes, against 150 uA
-(power bench, schematic). At 1.2 V and 20 ns a cycle that is 4.6 pJ a cycle on average over
-reads and writes, against the plan's 1.3 pJ a write and 1 pJ a read; the bench does not split
-it between reads, writes and the time between cycles.
+The macro draws 119.4 uA at tt, 50 MHz, alternating reads and writes, against the specification's
+150 uA and the plan's budget of 100 uA (energy bench, schematic). The first cut drew 181.5 uA in
+the same bench, and 189.9 uA in the power bench before the sense amplifier's pairs were halved.
 
-Seen in a read of word 0 at tt (checkerboard bench, 180 ns cycle, column 0, schematic):
+## Where the energy goes
 
-- BL-BLB split at the rising SAE edge is about 450 mV against the 200 mV budget, the open
-  finding of doc/notes/replica_split.md.
-- The wordline stays high 0.56 ns after SAE rises, and the read bitline falls to ground.
-- The other bitline falls by about 250 mV while SAE rises; the likely path is the isolation
-  (SAI) still passing the sense amplifier's falling nodes to both bitlines, not yet checked.
+The energy bench (tools/macro_bench.py, build_energy) runs the power bench's stimulus on a copy of
+the macro that the generator builds from cells/sram16x16.sp and cells/column.sp, with every block
+fed from its own branch of VDD or VDDP through a bench ammeter. A block's energy is the charge that
+its branches draw times VDD, since VDDP's charge comes from VDD through the header. Read and write
+are the last write and read cycles of the run, 20 ns each with the clock's falling edge and the
+input changes. Between cycles is the average current from 6 ns to 9.5 ns after the read's clock
+edge, when no node moves. The power bench's idd_ua comes from the macro itself, not from the copy.
 
-Cause: not yet measured apart. The three points above each cost bitline charge of 16 columns in
-every read; the share of the control block's registers and wires in each cycle is not known.
+| block | read before (pJ) | read after (pJ) | write before (pJ) | write after (pJ) | between cycles before (uA) | between cycles after (uA) |
+|---|---|---|---|---|---|---|
+| control | 1.283 | 1.278 | 1.342 | 1.555 | 0.081 | 0.114 |
+| row decoder | 1.255 | 0.146 | 2.099 | 0.174 | 0.056 | 0.010 |
+| precharge | 0.770 | 0.637 | 0.495 | 0.467 | 0.227 | 0.232 |
+| write drivers with boost | 0.040 | 0.000 | 0.836 | 0.877 | 0.026 | 0.007 |
+| sense amplifiers | 0.260 | 0.285 | 0.012 | 0.001 | 0.001 | 0.001 |
+| output latches | 0.301 | 0.289 | 0.001 | 0.001 | 0.041 | 0.049 |
+| array | 0.000 | 0.000 | 0.000 | 0.000 | 0.006 | 0.006 |
+| header | 0.000 | 0.000 | 0.000 | 0.000 | 0.006 | 0.007 |
+| total | 3.909 | 2.636 | 4.783 | 3.075 | 0.444 | 0.426 |
+| average current | | | | | 181.5 uA | 119.4 uA |
 
-Fix: none yet, so supply_current stays on the pending list. Next, in this order: end the
-wordline at SAE; isolate the sense amplifier before it regenerates; close the replica split
-(replica_split.md); then take the energy of each block from the power bench.
+Energy bench at tt, schematic. Before is the first cut with the halved sense amplifier (commit
+8f8a70a, whose cells are those of 84a17ae), after is commit 9bffae3.
+
+## Causes and fixes
+
+- The dummy wordline of the replica row carried 16 tied cells with both bitlines at VDD. Their Q
+  side is held at 0, so each conducted about 60 uA from VDD while RWL was high, 1 mA in all: 1.1 pJ
+  of a read and 1.9 pJ of a write, which lasts longer. The dummy cells are gone, since the 16
+  replica cells of the control block already give RWL the gate load and wire of a wordline
+  (doc/notes/replica_split.md).
+- The read wordline stayed high 0.56 ns after SAE and the read bitline fell to ground. The
+  wordline now ends with SAE (155 ps after it at tt, 245 ps at ss), and the read bitline swings
+  about 0.8 V at tt, including the charge that the amplifier's low node takes from it when its
+  isolation opens at the end of the cycle.
+- The 16 data registers were clocked at every edge. A latched clock gate now clocks them only in a
+  write (about 0.25 pJ a read). In a write the bench changes every data bit, so the registers and
+  the DW lines cost about 0.3 pJ there.
+- The delay chains of 26 inverters and four long-channel stages are now one line of four
+  long-channel inverters (0.05 pJ a cycle). Their slow edges drive minimum gates only; the crowbar
+  current that the first cut's review suspected was not found to matter.
+
+## What is left
+
+The control block is now the largest share, 1.28 pJ a read and 1.56 pJ a write. Its own six
+column lines (PRE_N, WLEN, SAE, SAI, QLE, and WEN with BOOST in a write) carry 65 to 110 fF each,
+gate load of 16 columns measured by charge plus 14 fF of estimated wire, and cost about 0.5 pJ a
+cycle at the least. The sense path from the replica bitline is built from wide single gates for
+speed, and WLEN now drives the 17 row gates of the decoder itself.
+
+The write drivers take 0.88 pJ a write, 55 fJ a column, and the precharge 0.47 pJ a write, which is
+the boosted bitline brought back from about -0.15 V to VDDP. Neither block is changed here. The
+100 uA budget needs about 0.5 pJ a cycle more; the control's line drivers, the write driver and the
+read bitline swing are where it can come from.

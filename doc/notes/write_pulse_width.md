@@ -1,12 +1,20 @@
 # Write wordline pulse
 
 The first write delay chain held the wordline for 2.8 ns at tt, and after it was shortened the
-wordline is high for 1.60 ns at sf and 1.95 ns at ss, against a budget of 1.5 ns at sf (control
+wordline was high for 1.60 ns at sf and 1.95 ns at ss, against a budget of 1.5 ns at sf (control
 bench, schematic).
 
-Cause: the chain is four long-channel inverters (L 0.5 um) whose delay scales with the slow NMOS.
+Cause: the chain was four long-channel inverters (L 0.5 um) from the replica trip to the end of
+the wordline enable, followed by ten inverters that waited for the wordline to fall through the
+five gates of the old decoder.
 
-Fix: the chain was cut from its first length to four stages. The remaining 0.1 ns over budget at
-sf costs only cycle time: the 100 write mismatch samples at sf, run with the macro's own wordline
-width (1.61 ns) and wordline-to-BOOST delay (0.50 ns), flipped 201 to 266 ps after the wordline
-rose (wmargin bench, schematic), so the chain was left as it is.
+Fix: the wordline enable now enters the last gate before each wordline driver, so a wordline
+falls two gates after WLEN, and the write ends once RWL has fallen rather than after a fixed chain.
+The same four long-channel inverters time both BOOST (after two) and the end of the wordline
+(after four). In the macro at sf (checkerboard bench cut after its first write, schematic) the
+wordline is high for 1.338 ns and BOOST rises 0.757 ns after it, with VDDP at least 1.0577 V.
+
+The wmargin bench takes these two figures. Its 100 mismatch samples at sf (schematic) all flipped,
+200.6 to 266.0 ps after the wordline rose, before BOOST. Write margin with assist: mean 291.0 mV,
+sigma 17.8 mV, mean minus 4 sigma 219.9 mV, the same as with the first cut's 1.61 ns and 0.50 ns.
+The boosted level in that bench is -117.3 to -123.8 mV.

@@ -1,0 +1,50 @@
+# Read yield
+
+Read yield is judged on Q by the readyield bench: the macro reads two words whose column 0 cells
+are 4 sigma weak in read current, against an amplifier offset of 4 sigma, with the control block's
+own SAE, SAI and QLE. Both reads must latch the right Q0 (row read_yield, ss and sf).
+
+## How the case is applied
+
+Both the weak cell and the offset are applied at the ports of column 0, so the bench works the
+same once the column is extracted.
+
+| quantity | value | how |
+|---|---|---|
+| weak cell | 80 mV less wordline | a source in series with the wordline of rows 5 and 10 at column 0, the access device's 4-sigma Vt shift (sigma about 20 mV) |
+| offset | 34 mV applied, 32 mV needed | as the weak wordline rises, a bench capacitor pulls the bitline that must stay high down, driven by an inverted copy of that wordline |
+| offset needed | 31.7 mV | mean plus 4 sigma of the schematic saoffset run at tt (mean -0.42, sigma 7.81 mV); ss 29.5 mV, sf 30.4 mV; 100 samples each |
+
+The bench prints the offset it applied (offset_mv): from the moment the weak wordline leaves its
+low level to SAE, the drop of the high bitline of column 0 against the high bitline of column 1,
+which has no fixture and sees the same wordline coupling. Row read_yield_offset holds it at 32 mV
+or more. With the coupling capacitor sized for an 18 fF bitline, the first run applied only 21 mV
+at ss; the line and the amplifier's inputs load the fixture like 30 fF, and the capacitor is sized
+from that.
+
+## Results
+
+readyield bench, schematic, with this revision's cells:
+
+| corner | bits_ok | split at SAE, offset included | offset applied | QLE closes after the output latch flips |
+|---|---|---|---|---|
+| ss | 2 of 2 | 68.9 mV | 34.1 mV | 283 ps |
+| sf | 2 of 2 | 59.1 mV | 34.1 mV | 286 ps |
+
+The split is the smaller of the two reads. QLE stays open from SAE to the first tap of the delay
+line, two long-channel stages after the replica trip, which leaves more than 280 ps after the
+latch has flipped at both corners.
+
+## Isolation ahead of SAE lost a read
+
+With SAI rising 10 to 20 ps before SAE (SAI gate pull-up 10 um), the read of the weak 0 at ss
+latched 1: the latch node never crossed (readyield bench, ss, schematic).
+
+Cause: the amplifier takes the split that it holds when its isolation devices turn off, about
+30 ps before SAE crosses half supply. At that moment the weak cell had moved its bitline by only
+about as much as the offset, and the latch resolved the wrong way after 0.7 ns near balance.
+
+Fix: the SAI gate's pull-up is 5 um, so SAI rises just after SAE (11 ps later in the control
+bench at ss, 61 ps in the macro) and the amplifier keeps taking the split while its tail turns on. Both reads are then right
+at ss and sf. The cost is a little bitline charge drawn by the amplifier's falling nodes before
+isolation.
