@@ -41,7 +41,8 @@ xr13 lo1 hi3 WL13 isob WLEN ISO VDDP VSS row_decoder_row
 xr14 lo2 hi3 WL14 isob WLEN ISO VDDP VSS row_decoder_row
 xr15 lo3 hi3 WL15 isob WLEN ISO VDDP VSS row_decoder_row
 
-* replica row, always selected, with twice the drive of a row so RWL leads the wordlines
+* replica row, always selected, a NAND2 in place of the NAND3 and 1.5 times the driver pull-up, so
+* RWL leads the wordlines by about the delay of the SAE gate
 * Its load is the 16 replica cells of the control block, the gate load and wire of a wordline.
 xrsel rsel_b isob WLEN VDDP VSS gate_nand2 wn=1.2u wp=1.2u
 xrdrv RWL rsel_b VDDP VSS gate_inv wn=2.4u wp=4.5u
