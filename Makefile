@@ -1,6 +1,6 @@
 CONFIG := signoff/sram16x16.toml
 PYTHON ?= python3
-BENCHES := checkerboard read power sleep wake
+BENCHES := checkerboard read power sleep wake energy readyield
 CORNER ?= tt
 
 KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout

@@ -1,8 +1,10 @@
 #!/usr/bin/env python3
-"""Write the macro benches (benches/checkerboard.sp, read.sp, power.sp, wake.sp, sleep.sp)."""
+"""Write the macro benches (benches/checkerboard.sp, read.sp, power.sp, wake.sp, sleep.sp, energy.sp,
+readyield.sp)."""
 
 import argparse
 import pathlib
+import re
 
 WORDS = 16
 BITS = 16
@@ -76,11 +78,11 @@ class Stimulus:
         return "\n".join(self.pwl(pin.lower(), pin.lower(), self.levels(pin)) for pin in pins)
 
 
-def macro_instance():
+def macro_instance(model="sram16x16"):
     pins = (["clk", "cs", "we"] + [f"a{i}" for i in range(4)] + [f"d{i}" for i in range(BITS)]
             + [f"q{i}" for i in range(BITS)] + ["sleep", "iso", "vdd", "0"])
     loads = "\n".join(f"xload{i} ql{i} q{i} vload 0 sg13g2_inv_1" for i in range(BITS))
-    return ("xsram " + " ".join(pins) + " sram16x16\n"
+    return (f"xsram " + " ".join(pins) + f" {model}\n"
             "* kit inverter on every output, on a supply of its own\n" + loads)
 
 
@@ -251,13 +253,19 @@ def build_read():
                 body, "\n".join(lines))
 
 
-def build_power():
+def power_stimulus():
+    """Six writes and six reads at 50 MHz, alternating between two words and their data."""
     stimulus = Stimulus(period=20e-9, first_edge=10e-9)
     stimulus.add("idle")
     for index in range(6):
         word = 3 + index % 2 * 8
         stimulus.add("write", word, checkerboard(index % 2))
         stimulus.add("read", word)
+    return stimulus
+
+
+def build_power():
+    stimulus = power_stimulus()
     start, stop = stimulus.edge(5), stimulus.edge(5 + 8)
     body = "\n".join([supplies(), stimulus.clock(stop), stimulus.inputs(), macro_instance(),
                       preload({word: checkerboard(word) for word in range(WORDS)})])
@@ -267,6 +275,237 @@ def build_power():
         f"meas tran iavg avg i(vdd) from={seconds(start)} to={seconds(stop)}",
         "if iavg < 0\n  let idd = -iavg * 1e6\n  echo \"idd_ua = $&idd\"\nend"])
     return deck("power: supply current at 50 MHz, alternating writes and reads", body, control)
+
+
+# supply branches of the energy bench, by the cell that draws from them
+SUPPLIES = ("VDD", "VDDP")
+BLOCKS = {"bitcell": "array", "precharge": "precharge", "write_driver": "write_driver",
+          "sense_amp": "sense_amp", "control": "control", "row_decoder": "decoder",
+          "output_latch": "latch", "power_header": "header"}
+
+
+def subcircuits(texts):
+    """Ports and body lines of every .subckt in the given netlist texts, comments dropped."""
+    found = {}
+    for text in texts:
+        for match in re.finditer(r"(?ims)^\.subckt\s+(\S+)([^\n]*)\n(.*?)^\.ends", text):
+            ports = [word for word in match[2].split() if "=" not in word]
+            body = [line.strip() for line in match[3].split("\n")
+                    if line.strip() and not line.lstrip().startswith("*")]
+            found[match[1]] = (ports, body)
+    return found
+
+
+def split_supplies(name, found, made=None):
+    """Copy of subcircuit name in which every block listed in BLOCKS takes each supply through a
+    port of its own (VDD_array, VDDP_sense_amp, ...). Returns the new subcircuits' text, the new
+    port list and the branch ports."""
+    made = {} if made is None else made
+    ports, body = found[name]
+    lines, branches = [], []
+    for line in body:
+        words = line.split()
+        if words[0][0].lower() != "x":
+            lines.append(line)
+            continue
+        end = next((i for i, word in enumerate(words) if "=" in word), len(words))
+        model, nodes = words[end - 1], words[1:end - 1]
+        if model in BLOCKS:
+            child_ports = found[model][0]
+            nodes = [f"{node}_{BLOCKS[model]}" if port in SUPPLIES else node
+                     for port, node in zip(child_ports, nodes)]
+            branches += [node for port, node in zip(child_ports, nodes) if port in SUPPLIES]
+            new_model = model
+        elif model in found:
+            if model not in made:
+                made[model] = split_supplies(model, found, made)
+            _, new_ports, child_branches = made[model]
+            given = dict(zip(found[model][0], nodes))
+            nodes = [given[port] if port in given else
+                     f"{given[port.split('_', 1)[0]]}_{port.split('_', 1)[1]}" for port in new_ports]
+            branches += [node for port, node in zip(new_ports, nodes) if port in child_branches]
+            new_model = f"{model}_split"
+        else:
+            lines.append(line)
+            continue
+        lines.append(" ".join([words[0], *nodes, new_model, *words[end:]]))
+    branches = list(dict.fromkeys(branches))
+    new_ports = []
+    for port in ports:
+        if port in SUPPLIES:
+            new_ports += [branch for branch in branches if branch.split("_", 1)[0] == port]
+        else:
+            new_ports.append(port)
+    new_ports += [branch for branch in branches if branch not in new_ports]
+    text = "\n".join(made[child][0] for child in made if f"{child}_split" in " ".join(lines).split())
+    own = f".subckt {name}_split {' '.join(new_ports)}\n" + "\n".join(lines) + f"\n.ends {name}_split"
+    return (text + "\n" + own if text else own), new_ports, branches
+
+
+def charge_lines(branches, windows):
+    """Charge that each supply branch draws in each window, as energy at the bench's VDD (pJ) or,
+    for a window named idle, as average current (uA); blocks on two supplies are summed."""
+    lines = ["let vsup = v(vdd)[0]"]
+    blocks = list(dict.fromkeys(branch.split("_", 1)[1] for branch in branches))
+    for window, (start, stop) in windows.items():
+        for block in blocks + ["total"]:
+            lines.append(f"let {window}_{block} = 0")
+        lines.append(f"let {window}_found = 0")
+        for branch in branches:
+            block = branch.split("_", 1)[1]
+            lines += [f"let q = 1",
+                      f"meas tran q integ i(vammeter_{branch}) from={seconds(start)} to={seconds(stop)}",
+                      "if q < 0.5",
+                      f"  let {window}_{block} = {window}_{block} + q",
+                      f"  let {window}_found = {window}_found + 1",
+                      "end"]
+            if branch.startswith("VDD_"):
+                lines.append(f"let {window}_total = {window}_total + q")
+        lines.append(f"if {window}_found = {len(branches)}")
+        for block in blocks + ["total"]:
+            if window == "idle":
+                lines.append(f"  let figure = {window}_{block} / {number(stop - start)} * 1e6")
+                lines.append(f'  echo "idle_ua_{block} = $&figure"')
+            else:
+                lines.append(f"  let figure = {window}_{block} * vsup * 1e12")
+                lines.append(f'  echo "{window}_pj_{block} = $&figure"')
+        lines.append("end")
+    return "\n".join(lines)
+
+
+def build_energy():
+    here = pathlib.Path(__file__).resolve().parents[1] / "cells"
+    found = subcircuits((here / f"{cell}.sp").read_text()
+                        for cell in ["column", "sram16x16", *BLOCKS])
+    netlist, ports, branches = split_supplies("sram16x16", found)
+    stimulus = power_stimulus()
+    write, read = len(stimulus.cycles) - 2, len(stimulus.cycles) - 1
+    start, stop = stimulus.edge(5), stimulus.edge(len(stimulus.cycles))
+    pins = {"VSS": "0"}
+    instance = "xsram " + " ".join(pins.get(port, port.lower()) for port in ports) + " sram16x16_split"
+    meters = "\n".join(f"vammeter_{branch} {branch.split('_', 1)[0].lower()} {branch.lower()} 0"
+                        for branch in branches)
+    loads = "\n".join(f"xload{i} ql{i} q{i} vload 0 sg13g2_inv_1" for i in range(BITS))
+    body = "\n".join([
+        supplies(), stimulus.clock(stop), stimulus.inputs(),
+        "* the macro with a supply branch for each block, copied from cells/sram16x16.sp and cells/column.sp",
+        netlist, instance, "* bench ammeters, one a branch", meters,
+        "* kit inverter on every output, on a supply of its own", loads,
+        preload({word: checkerboard(word) for word in range(WORDS)})])
+    windows = {"write": (stimulus.edge(write), stimulus.edge(write + 1)),
+               "read": (stimulus.edge(read), stimulus.edge(read + 1)),
+               "idle": (stimulus.edge(read) + 6e-9, stimulus.edge(read) + stimulus.period / 2 - 0.5e-9)}
+    saved = " ".join(f"i(vammeter_{branch})" for branch in branches)
+    control = "\n".join([
+        f"save v(vdd) i(vdd) v(clk) v(vddp) {saved}", tran_line(stop),
+        charge_lines(branches, windows),
+        "let iavg = 1",
+        f"meas tran iavg avg i(vdd) from={seconds(start)} to={seconds(stop)}",
+        "if iavg < 0\n  let iavg_ua = -iavg * 1e6\n  echo \"iavg_ua = $&iavg_ua\"\nend"])
+    return deck("energy: energy of a read and a write and the current between cycles, block by block",
+                body, control)
+
+
+# read yield case: a cell 4 sigma weak in read current against an amplifier offset of its mean plus
+# 4 sigma, both applied at the ports of column 0. The access device's sigma Vt is about 20 mV. The
+# offset needed is 32 mV (31.7 mV at tt, 29.5 at ss and 30.4 at sf, saoffset, 100 samples,
+# schematic), and the bench applies 34 mV.
+WEAK_WORDLINE_MV = 80
+OFFSET_MV = 34
+
+
+def yield_lines(reads, start_level, bit=0):
+    """Each read is (edge, period, expected, wordline, high, low, reference): the weak cell's
+    wordline at the column, the bitline that should stay high, the one that should fall, and the
+    high bitline of a column without the bench's offset. Counts Q right at the end of the cycle into
+    ok and prints, once every read was measured, the smallest split at SAE (high minus low, the
+    offset included), the smallest offset applied (from the wordline leaving start_level to SAE,
+    the high bitline's drop against the reference's, since the wordline couples into both alike)
+    and the least time from the output latch's flip to QLE closing."""
+    lines = ["let ok = 0", "let found = 0", "let split = 10", "let offset = 10", "let margin = 10",
+             f"let vlow = {start_level}"]
+    for edge, period, expected, wordline, high, low, reference in reads:
+        window = f"from={seconds(edge)} to={seconds(edge + period)}"
+        lines += ["let tsae = -1", "let twl = -1", "let tqle = -1", "let tflip = -1", "let qv = -1",
+                  f"meas tran tsae when v(xsram.sae)=vhalf rise=1 {window}",
+                  f"meas tran twl when v({wordline})=vlow rise=1 {window}",
+                  f"meas tran tqle when v(xsram.qle)=vhalf fall=1 {window}",
+                  f"meas tran tflip when v(xsram.xlatch{bit}.qn)=vhalf cross=1 {window}",
+                  f"meas tran qv find v(q{bit}) at={seconds(edge + period - 0.5e-9)}"]
+        if expected:
+            lines.append("if qv > vhalf * 1.6\n  let ok = ok + 1\nend")
+        else:
+            lines.append("if qv >= 0 and qv < vhalf * 0.4\n  let ok = ok + 1\nend")
+        lines += ["if tsae > 0 and twl > 0 and twl < tsae and tqle > tsae and tflip > 0",
+                  f"  meas tran vstart find v({high}) at=twl",
+                  f"  meas tran vhigh find v({high}) at=tsae",
+                  f"  meas tran vlowside find v({low}) at=tsae",
+                  f"  meas tran rstart find v({reference}) at=twl",
+                  f"  meas tran rhigh find v({reference}) at=tsae",
+                  "  let found = found + 1",
+                  "  if vhigh - vlowside < split\n    let split = vhigh - vlowside\n  end",
+                  "  let applied = (rhigh - rstart) - (vhigh - vstart)",
+                  "  if applied < offset\n    let offset = applied\n  end",
+                  "  if tqle - tflip < margin\n    let margin = tqle - tflip\n  end",
+                  "end"]
+    lines += [f"if found = {len(reads)}",
+              "  let split_mv = split * 1000", "  let offset_mv = offset * 1000",
+              "  let margin_ps = margin * 1e12",
+              '  echo "split_mv = $&split_mv"', '  echo "offset_mv = $&offset_mv"',
+              '  echo "t_qle_margin_ps = $&margin_ps"', "end"]
+    return "\n".join(lines)
+
+
+def build_readyield():
+    here = pathlib.Path(__file__).resolve().parents[1] / "cells"
+    ports, body = subcircuits([(here / "sram16x16.sp").read_text()])["sram16x16"]
+    stimulus = Stimulus(period=10e-9, first_edge=10e-9)
+    stimulus.add("idle")
+    words = {word: checkerboard(word) for word in range(WORDS)}
+    reads = []
+    for word in (5, 10):
+        cycle = stimulus.add("read", word)
+        one = words[word] & 1
+        # column 1 holds the other value on the same row, so its high bitline is the other one
+        reads.append((stimulus.edge(cycle), stimulus.period, one, f"xsram.wl{word}_c0",
+                      "xsram.bl0" if one else "xsram.blb0", "xsram.blb0" if one else "xsram.bl0",
+                      "xsram.blb1" if one else "xsram.bl1"))
+    stop = stimulus.edge(len(stimulus.cycles))
+    lines = []
+    for line in body:
+        words_in_line = line.split()
+        if words_in_line[0] == "xcolumn0":
+            line = " ".join(f"{word}_c0" if word in ("WL5", "WL10") else word for word in words_in_line)
+        lines.append(line)
+    fixture = [
+        "* weak cells: the wordlines of rows 5 and 10 reach column 0 lowered by the access device's",
+        "* 4-sigma Vt shift, so both cells of column 0 on those rows read with 4-sigma-weak current",
+        "vweak5 WL5 WL5_c0 {dvt}",
+        "vweak10 WL10 WL10_c0 {dvt}",
+        "* amplifier offset: as each weak wordline rises, the bitline that must stay high is pulled down",
+        "* through a bench capacitor by an inverted copy of that wordline, so the amplifier sees the split",
+        "* less the offset; an offset can't be placed inside an extracted column, so it is applied here",
+        "ekick5 kick5 VSS WL5_c0 VSS -1",
+        "ckick5 kick5 BL0 {ckick}",
+        "ekick10 kick10 VSS WL10_c0 VSS -1",
+        "ckick10 kick10 BLB0 {ckick}"]
+    netlist = "\n".join([f".subckt sram16x16_weak {' '.join(ports)}", *lines, *fixture, ".ends sram16x16_weak"])
+    body_text = "\n".join([
+        f".param dvt={WEAK_WORDLINE_MV / 1000}",
+        f"* {OFFSET_MV} mV from a swing of VDD on 30 fF, the bitline and the amplifier's inputs as seen by",
+        "* this fixture at ss (21 mV with 0.59 fF there)",
+        f".param ckick={{{OFFSET_MV / 1000} * 30f / (vdd - {OFFSET_MV / 1000})}}",
+        supplies(), stimulus.clock(stop), stimulus.inputs(),
+        "* the macro, copied from cells/sram16x16.sp, with the bench's weak cells and offset at column 0",
+        netlist, macro_instance("sram16x16_weak"), preload(words)])
+    saves = ["v(xsram.sae)", "v(xsram.qle)", "v(xsram.bl0)", "v(xsram.blb0)", "v(xsram.bl1)",
+             "v(xsram.blb1)", "v(xsram.wl5_c0)",
+             "v(xsram.wl10_c0)", "v(xsram.xlatch0.qn)"]
+    control = "\n".join([
+        save_lines(saves), tran_line(stop), "let vhalf = v(vdd)[0] / 2",
+        yield_lines(reads, f"{-WEAK_WORDLINE_MV / 1000 + 0.02:.3f}"), 'echo "bits_ok = $&ok"'])
+    return deck("readyield: reads of a 4-sigma-weak cell against a 4-sigma amplifier offset, with the control's "
+                "own timing", body_text, control)
 
 
 def build_sleep():
@@ -349,7 +588,8 @@ def main():
     parser.add_argument("--out", default="benches", type=pathlib.Path)
     args = parser.parse_args()
     builders = {"checkerboard": build_checkerboard, "read": build_read, "power": build_power,
-                "sleep": build_sleep, "wake": build_wake}
+                "sleep": build_sleep, "wake": build_wake, "energy": build_energy,
+                "readyield": build_readyield}
     for name, build in builders.items():
         (args.out / f"{name}.sp").write_text(build())
 
