@@ -91,6 +91,27 @@ def test_pwl_moves_half_a_period_before_the_edge():
     assert "14.9500n {0} 15.0500n {vdd}" in text
 
 
+
+def test_mixed_periods_move_edges_clock_and_inputs():
+    stimulus = macro_bench.Stimulus(period=20e-9, first_edge=10e-9)
+    stimulus.add("idle")
+    stimulus.add("read", 1, period=10e-9)
+    stimulus.add("read", 2, period=10e-9)
+    assert [stimulus.edge(cycle) for cycle in range(4)] == pytest.approx([10e-9, 30e-9, 40e-9, 50e-9])
+    clock = stimulus.clock(stimulus.edge(3))
+    assert "29.9500n {0} 30.0500n {vdd} 34.9500n {vdd} 35.0500n {0}" in clock
+    assert "19.9500n {vdd} 20.0500n {0}" in clock
+    assert "34.9500n {0} 35.0500n {vdd}" in stimulus.pwl("a1", "a1", stimulus.levels("A1"))
+
+
+def test_read_checks_sample_before_the_next_edge():
+    stimulus = macro_bench.Stimulus(period=20e-9, first_edge=10e-9)
+    stimulus.add("idle")
+    cycle = stimulus.add("read", 0, period=10e-9)
+    checks = macro_bench.read_checks(stimulus, cycle, 0x0001, 0.5e-9)
+    assert checks[0] == (pytest.approx(39.5e-9), 0, 1)
+    assert checks[1][2] == 0
+
 def write_sources(wl_rise, wl_fall, boost_rise, droop=0.05):
     wl = f"vwl xsram.wl0 0 pwl(0 0 {wl_rise}n 0 {wl_rise + 0.1}n {VDD} {wl_fall}n {VDD} {wl_fall + 0.1}n 0)"
     boost = (f"vboost xsram.boost 0 pwl(0 0 {boost_rise}n 0 {boost_rise + 0.1}n {VDD})"
