@@ -10,7 +10,10 @@ WORDS = 16
 BITS = 16
 EDGE = 100e-12
 R_SOURCE = 1000
-CELL_NODE = "xsram.xcolumn{bit}.xcell{word}"
+# a cell's storage node in the drawn column, whose extracted netlist is flat (xcell3_q), and in a
+# column built from the schematic blocks (xcell3.q)
+CELL_NODE = "xsram.xcolumn{bit}.xcell{word}_{side}"
+SCHEMATIC_CELL_NODE = "xsram.xcolumn{bit}.xcell{word}.{side}"
 
 
 def checkerboard(word, inverse=False):
@@ -107,15 +110,16 @@ def macro_instance(model="sram16x16"):
             "* kit inverter on every output, on a supply of its own\n" + loads)
 
 
-def preload(words):
+def preload(words, cell_node=CELL_NODE):
     """Initial state of the array and of the output latches (Q low), so no latch starts balanced."""
     lines = [f".ic v(xsram.xlatch{bit}.qn)={{vdd}} v(xsram.xlatch{bit}.qp)=0" for bit in range(BITS)]
     for word, value in words.items():
         for bit in range(BITS):
             one = value >> bit & 1
-            node = CELL_NODE.format(bit=bit, word=word)
-            lines.append(f".ic v({node}.q)={{{'vdd' if one else '0'}}} "
-                         f"v({node}.qb)={{{'0' if one else 'vdd'}}}")
+            q = cell_node.format(bit=bit, word=word, side="q")
+            qb = cell_node.format(bit=bit, word=word, side="qb")
+            lines.append(f".ic v({q})={{{'vdd' if one else '0'}}} "
+                         f"v({qb})={{{'0' if one else 'vdd'}}}")
     return "\n".join(lines)
 
 
@@ -413,7 +417,7 @@ def build_energy():
         "* the macro with a supply branch for each block, copied from cells/sram16x16.sp and cells/column.sp",
         netlist, instance, "* bench ammeters, one a branch", meters,
         "* kit inverter on every output, on a supply of its own", loads,
-        preload({word: checkerboard(word) for word in range(WORDS)})])
+        preload({word: checkerboard(word) for word in range(WORDS)}, SCHEMATIC_CELL_NODE)])
     windows = {"write": (stimulus.edge(write), stimulus.edge(write + 1)),
                "read": (stimulus.edge(read), stimulus.edge(read + 1)),
                "idle": (stimulus.edge(read) + 6e-9, stimulus.edge(read) + stimulus.period / 2 - 0.5e-9)}
