@@ -6,7 +6,7 @@ CORNER ?= tt
 KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 PYTHON_EXE ?= python3
 
-.PHONY: all benches fresh test checkerboard sim check corners clean layout layout-png
+.PHONY: all benches fresh test checkerboard sim check crossings clean layout layout-png
 
 all: benches
 
@@ -44,12 +44,19 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 check: test layout
 	for config in $(CONFIGS); do signoff run $$config || exit 1; done
 
-# the crossings of the range outside the locked corners, recorded in doc/notes/crossings.md
-corners:
-	for bench in write column decoder control header latch; do \
-	  signoff sim $(CONFIG) $$bench --corner ss --at temp=85 || exit 1; \
-	  signoff sim $(CONFIG) $$bench --corner ff --at vdd=1.08 || exit 1; \
-	done
+# each block's shortest bench at the crossings of the range that the locked corners leave out
+# (corners/crossings.toml), nominal devices; a run that fails is kept and the loop goes on,
+# results in doc/notes/crossings.md
+CROSSING_BENCHES := write column decoder control header latch saoffset readstab wmargin
+CROSSINGS := ss ff_low sf_hot fs_cold ff_cap_high ss_cap_low
+
+crossings: layout
+	mkdir -p build/crossings
+	for bench in $(CROSSING_BENCHES); do for corner in $(CROSSINGS); do \
+	  signoff sim corners/crossings.toml $$bench --corner $$corner --samples 0 \
+	    --out build/crossings/$$bench.$$corner > build/crossings/$$bench.$$corner.log 2>&1 \
+	    || echo "$$bench at $$corner failed, see build/crossings/$$bench.$$corner.log"; \
+	done; done
 
 clean:
 	rm -rf build
