@@ -110,8 +110,10 @@ xrc14 RBL VDD RWL VDD VSS replica_cell
 xrc15 RBL VDD RWL VDD VSS replica_cell
 * estimated wire of the replica line
 crbl RBL VSS 4f
-* gate capacitor of about 25 fF while the line is above the trip; it holds SAE back to about 200 mV of split
-xcrbl VSS RBL VSS VSS sg13_lv_nmos w=2u l=1u ad=0.58p as=0.58p pd=4.58u ps=4.58u
+* gate capacitor that holds SAE back to about 200 mV of split on the extracted bitline of 25 fF
+* (211 mV at ss, 203 mV at sf, read bench, -40 C); the 2 x 1 um gate sized on the schematic's
+* 7.8 fF bitline left 85 mV once the columns were extracted
+xcrbl VSS RBL VSS VSS sg13_lv_nmos w=4u l=2.6u ad=1.16p as=1.16p pd=8.58u ps=8.58u
 * sense inverter 2.4/0.45 for a high switching point, so the trip comes early on the falling line
 xsen trip RBL VDDP VSS gate_inv wn=0.45u wp=2.4u
 

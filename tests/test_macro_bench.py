@@ -265,6 +265,17 @@ def test_yield_wrong_q_and_swapped_sides(tmp_path):
     assert figures["split_mv"] == pytest.approx(-185, abs=2)
 
 
+def test_yield_latch_that_never_flips_keeps_its_split_and_offset(tmp_path):
+    lines = macro_bench.yield_lines(READ, "-0.06") + '\necho "bits_ok = $&ok"'
+    sources = yield_sources(q_rises=False).replace(
+        "vqn xsram.xlatch0.qn 0 pwl(0 1.2 21.15n 1.2 21.25n 0)", "vqn xsram.xlatch0.qn 0 1.2")
+    figures, _ = measure(tmp_path, sources, 31, lines)
+    assert figures["bits_ok"] == 0
+    assert figures["offset_mv"] == pytest.approx(35, abs=1)
+    assert figures["split_mv"] == pytest.approx(185, abs=2)
+    assert "t_qle_margin_ps" not in figures
+
+
 def test_yield_latch_closed_early_gives_a_negative_margin(tmp_path):
     lines = macro_bench.yield_lines(READ, "-0.06")
     figures, _ = measure(tmp_path, yield_sources(qle_fall=21.1), 31, lines)

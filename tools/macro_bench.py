@@ -434,10 +434,14 @@ def build_energy():
 
 # read yield case: a cell 4 sigma weak in read current against an amplifier offset of its mean plus
 # 4 sigma, both applied at the ports of column 0. The access device's sigma Vt is about 20 mV. The
-# offset needed is 32 mV (31.7 mV at tt, 29.5 at ss and 30.4 at sf, saoffset, 100 samples,
-# schematic), and the bench applies 34 mV.
+# offset needed is 32.3 mV at ss (30.6 at tt, 30.9 at sf; saoffset on the extracted amplifier with
+# the extracted bitline's 25.5 fF, 100 samples), and the bench applies 36 mV.
 WEAK_WORDLINE_MV = 80
-OFFSET_MV = 34
+OFFSET_MV = 36
+# the extracted bitline and the amplifier's inputs as the fixture's capacitor sees them: sized for
+# 30 fF the fixture applied 24.5 mV of 34 at ss, and for 44 fF 34.1 mV of 36 at sf (readyield
+# bench, extracted columns), so about 47 fF
+FIXTURE_LOAD_FF = 47
 
 
 def yield_lines(reads, start_level, bit=0):
@@ -447,9 +451,10 @@ def yield_lines(reads, start_level, bit=0):
     ok and prints, once every read was measured, the smallest split at SAE (high minus low, the
     offset included), the smallest offset applied (from the wordline leaving start_level to SAE,
     the high bitline's drop against the reference's, since the wordline couples into both alike)
-    and the least time from the output latch's flip to QLE closing."""
-    lines = ["let ok = 0", "let found = 0", "let split = 10", "let offset = 10", "let margin = 10",
-             f"let vlow = {start_level}"]
+    and the least time from the output latch's flip to QLE closing. A latch that never flips
+    still gives its split and offset, but no time to QLE."""
+    lines = ["let ok = 0", "let found = 0", "let flipped = 0", "let split = 10", "let offset = 10",
+             "let margin = 10", f"let vlow = {start_level}"]
     for edge, period, expected, wordline, high, low, reference in reads:
         window = f"from={seconds(edge)} to={seconds(edge + period)}"
         lines += ["let tsae = -1", "let twl = -1", "let tqle = -1", "let tflip = -1", "let qv = -1",
@@ -462,7 +467,7 @@ def yield_lines(reads, start_level, bit=0):
             lines.append("if qv > vhalf * 1.6\n  let ok = ok + 1\nend")
         else:
             lines.append("if qv >= 0 and qv < vhalf * 0.4\n  let ok = ok + 1\nend")
-        lines += ["if tsae > 0 and twl > 0 and twl < tsae and tqle > tsae and tflip > 0",
+        lines += ["if tsae > 0 and twl > 0 and twl < tsae",
                   f"  meas tran vstart find v({high}) at=twl",
                   f"  meas tran vhigh find v({high}) at=tsae",
                   f"  meas tran vlowside find v({low}) at=tsae",
@@ -472,13 +477,16 @@ def yield_lines(reads, start_level, bit=0):
                   "  if vhigh - vlowside < split\n    let split = vhigh - vlowside\n  end",
                   "  let applied = (rhigh - rstart) - (vhigh - vstart)",
                   "  if applied < offset\n    let offset = applied\n  end",
+                  "end",
+                  "if tsae > 0 and tqle > tsae and tflip > 0",
+                  "  let flipped = flipped + 1",
                   "  if tqle - tflip < margin\n    let margin = tqle - tflip\n  end",
                   "end"]
     lines += [f"if found = {len(reads)}",
               "  let split_mv = split * 1000", "  let offset_mv = offset * 1000",
-              "  let margin_ps = margin * 1e12",
-              '  echo "split_mv = $&split_mv"', '  echo "offset_mv = $&offset_mv"',
-              '  echo "t_qle_margin_ps = $&margin_ps"', "end"]
+              '  echo "split_mv = $&split_mv"', '  echo "offset_mv = $&offset_mv"', "end",
+              f"if flipped = {len(reads)}",
+              "  let margin_ps = margin * 1e12", '  echo "t_qle_margin_ps = $&margin_ps"', "end"]
     return "\n".join(lines)
 
 
@@ -518,9 +526,9 @@ def build_readyield():
     netlist = "\n".join([f".subckt sram16x16_weak {' '.join(ports)}", *lines, *fixture, ".ends sram16x16_weak"])
     body_text = "\n".join([
         f".param dvt={WEAK_WORDLINE_MV / 1000}",
-        f"* {OFFSET_MV} mV from a swing of VDD on 30 fF, the bitline and the amplifier's inputs as seen by",
-        "* this fixture at ss (21 mV with 0.59 fF there)",
-        f".param ckick={{{OFFSET_MV / 1000} * 30f / (vdd - {OFFSET_MV / 1000})}}",
+        f"* {OFFSET_MV} mV from a swing of VDD on {FIXTURE_LOAD_FF} fF, the extracted bitline and the amplifier's",
+        "* inputs as seen by this fixture",
+        f".param ckick={{{OFFSET_MV / 1000} * {FIXTURE_LOAD_FF}f / (vdd - {OFFSET_MV / 1000})}}",
         supplies(), stimulus.clock(stop), stimulus.inputs(),
         "* the macro, copied from cells/sram16x16.sp, with the bench's weak cells and offset at column 0",
         netlist, macro_instance("sram16x16_weak"), preload(words)])

@@ -7,29 +7,35 @@ own SAE, SAI and QLE. Both reads must latch the right Q0 (row read_yield, ss and
 ## How the case is applied
 
 Both the weak cell and the offset are applied at the ports of column 0, so the bench works the
-same once the column is extracted.
+same on the extracted column.
 
 | quantity | value | how |
 |---|---|---|
 | weak cell | 80 mV less wordline | a source in series with the wordline of rows 5 and 10 at column 0, the access device's 4-sigma Vt shift (sigma about 20 mV) |
-| offset | 34 mV applied, 32 mV needed | as the weak wordline rises, a bench capacitor pulls the bitline that must stay high down, driven by an inverted copy of that wordline |
-| offset needed | 31.7 mV | mean plus 4 sigma of the schematic saoffset run at tt (mean -0.42, sigma 7.81 mV); ss 29.5 mV, sf 30.4 mV; 100 samples each |
+| offset | 36 mV aimed, 33 mV needed | as the weak wordline rises, a bench capacitor pulls the bitline that must stay high down, driven by an inverted copy of that wordline |
+| offset needed | 32.3 mV | the largest mean plus 4 sigma of the extracted amplifier's saoffset runs, at ss (mean -7.4, sigma 6.22 mV); tt 30.6 mV, sf 30.9 mV; 100 samples each, 25.5 fF bitline |
 
 The bench prints the offset it applied (offset_mv): from the moment the weak wordline leaves its
 low level to SAE, the drop of the high bitline of column 0 against the high bitline of column 1,
-which has no fixture and sees the same wordline coupling. Row read_yield_offset holds it at 32 mV
-or more. With the coupling capacitor sized for an 18 fF bitline, the first run applied only 21 mV
-at ss; the line and the amplifier's inputs load the fixture like 30 fF, and the capacitor is sized
-from that.
+which has no fixture and sees the same wordline coupling. Row read_yield_offset holds it at 33 mV
+or more, and it is printed whether the latch flips or not. The fixture's capacitor is sized from
+the load that it sees, about 47 fF on the extracted column. Sized for the schematic's 30 fF, it
+applied 24.5 mV at ss once the columns were extracted, and the first clean-clone run on extracted
+columns also printed no offset at ss, because a read whose latch did not flip gave no figures at
+all; both are fixed in tools/macro_bench.py, with a test of a latch that never flips.
 
 ## Results
 
-readyield bench, schematic, with this revision's cells:
+readyield bench, extracted columns, replica gate 4 x 2.6 um:
 
 | corner | bits_ok | split at SAE, offset included | offset applied | QLE closes after the output latch flips |
 |---|---|---|---|---|
-| ss | 2 of 2 | 68.9 mV | 34.1 mV | 283 ps |
-| sf | 2 of 2 | 59.1 mV | 34.1 mV | 286 ps |
+| ss | 2 of 2 | 110.1 mV | 37.0 mV | 281 ps |
+| sf | 2 of 2 | 109.2 mV | 36.6 mV | 282 ps |
+
+Before the replica line was sized again for the extracted bitline, the same bench at ss latched
+one of the two reads wrong (bits_ok 1, clean-clone CI run of commit 4c1eecf): SAE fired at about
+85 mV of nominal split, so the weak cell against the offset left too little.
 
 The split is the smaller of the two reads. QLE stays open from SAE to the first tap of the delay
 line, two long-channel stages after the replica trip, which leaves more than 280 ps after the

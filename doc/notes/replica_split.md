@@ -36,3 +36,26 @@ reads a 4-sigma-weak cell against a 4-sigma offset right.
 
 The replica row now leads the real rows, which the plan did not have; the change has had no review
 of its own yet (signoff/pending, replica_row_review).
+
+## Extracted bitline
+
+Once the columns were extracted the split at SAE fell to 83 to 86 mV at ss (read bench, extracted
+columns, before the change below). Cause: the bitline is 25.0 to 25.5 fF drawn against 7.8 fF on
+the schematic, while the replica line, which stays in the control block's schematic, kept the load
+that had been sized on the schematic's bitline. Fix: the replica line's gate capacitor grows from
+2 x 1 um to 4 x 2.6 um (cells/control.sp). Trials at ss -40 C with 2 um wide gates of 2.2, 2.8
+and 3.4 um gave 120, 139 and 157 mV.
+
+| corner | split at SAE, -40 C | split at SAE, 85 C | tacc, -40 C | tacc, 85 C |
+|---|---|---|---|---|
+| tt | 250.2 mV | 248.7 mV | 1.500 ns | 1.551 ns |
+| ss | 211.0 mV | 213.0 mV | 2.434 ns | 2.420 ns |
+| sf | 203.3 mV | | 1.952 ns | |
+| fs | 301.6 mV | 301.9 mV | 1.221 ns | 1.315 ns |
+| ff | 289.6 mV | 280.4 mV | 1.020 ns | 1.090 ns |
+
+Read bench, extracted columns, `signoff sim signoff/sram16x16.toml read --corner C` at each
+corner's process and supply (sf at -40 C only), the smallest split of the 16 columns. The two
+corners at 1.08 V fire at about 200 mV. At 1.32 V the split is 280 to 300 mV, because the replica
+trip is a fraction of VDD (211 mV scaled to 1.32 V is 258 mV) and a faster cell moves its bitline
+further during the SAE gate's own delay. This costs about 0.1 ns of access there and no read margin.

@@ -1,8 +1,8 @@
 # Supply current
 
-The macro draws 119.4 uA at tt, 50 MHz, alternating reads and writes, against the specification's
-150 uA and the plan's budget of 100 uA (energy bench, schematic). The first cut drew 181.5 uA in
-the same bench, and 189.9 uA in the power bench before the sense amplifier's pairs were halved.
+The macro draws 138.7 uA at tt, 50 MHz, alternating reads and writes, against the specification's
+150 uA and the plan's budget of 100 uA (power bench, extracted columns, replica gate 4 x 2.6 um).
+The first cut drew 189.9 uA in the power bench on the schematic. The plan's 100 uA is not reached.
 
 ## Where the energy goes
 
@@ -60,3 +60,24 @@ The write drivers take 0.88 pJ a write, 55 fJ a column, and the precharge 0.47 p
 the boosted bitline brought back from about -0.15 V to VDDP. Neither block is changed here. The
 100 uA budget needs about 0.5 pJ a cycle more; the control's line drivers, the write driver and the
 read bitline swing are where it can come from.
+
+## Extracted columns
+
+With the columns extracted, each bitline is 25 fF against 7.8 fF, and the replica line's gate
+capacitor had to grow to keep about 200 mV of split at SAE (doc/notes/replica_split.md). The
+energy bench keeps schematic columns, since it splits the column's supply by block, so it shows
+the replica's cost but not the bitlines'.
+
+| figure | before | after |
+|---|---|---|
+| control, read | 1.278 pJ | 1.454 pJ |
+| control, write | 1.555 pJ | 1.709 pJ |
+| precharge, read | 0.637 pJ | 0.719 pJ |
+| read, total | 2.636 pJ | 2.852 pJ |
+| write, total | 3.075 pJ | 3.011 pJ |
+| average current, energy bench (schematic columns) | 119.4 uA | 122.6 uA |
+| average current, power bench (extracted columns) | | 138.7 uA |
+
+Energy bench and power bench at tt, `signoff sim signoff/sram16x16.toml energy power --corner tt`.
+Before is commit 9bffae3 as above; after is this revision. The 16 uA between the two benches is the
+drawn bitlines' charge and the drawn column's wiring.
