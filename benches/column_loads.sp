@@ -1,14 +1,15 @@
-* column loads: capacitance of the bitlines and the shared lines of one column
+* column loads: capacitance of the bitlines and the shared lines of one column and its output latch
 
 .include cells/column.sp
+.include cells/output_latch.sp
 
 xcol bl blb wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15
 + pre_n dw wen boost sae sai so sob vdd vddp 0 column
 
 vdd  vdd  0 {vdd}
 vddp vddp 0 {vdd}
-xlso  so_l  so  vddp 0 sg13g2_inv_1
-xlsob sob_l sob vddp 0 sg13g2_inv_1
+xlat  so sob qle iso q vdd 0 output_latch
+viso  iso 0 0
 
 * idle column: precharge off, amplifier isolated, footer on, wordlines low; each line in turn
 * is stepped by its own source and its charge is integrated over the step
@@ -21,7 +22,8 @@ vsae  sae   0 pwl(0 0 13n 0 {13n+tr} {vdd})
 vwen  wen   0 pwl(0 0 15n 0 {15n+tr} {vdd})
 vboost boost 0 pwl(0 0 17n 0 {17n+tr} {vdd})
 vwl3  wl3   0 pwl(0 0 19n 0 {19n+tr} {vdd})
-vdw   dw    0 {vdd}
+vdw   dw    0 pwl(0 {vdd} 21n {vdd} {21n+tr} 0)
+vqle  qle   0 pwl(0 0 23n 0 {23n+tr} {vdd})
 vwl0 wl0 0 0
 vwl1 wl1 0 0
 vwl2 wl2 0 0
@@ -43,7 +45,7 @@ vwl15 wl15 0 0
 
 .control
 set num_threads=1
-tran 2p 21n
+tran 2p 25n
 
 * charge into each line over its step, positive for a line that charges as it rises
 let swing = v(vdd)[0]
@@ -57,6 +59,8 @@ meas tran qsae integ i(vsae) from=13n to=14n
 meas tran qwen integ i(vwen) from=15n to=16n
 meas tran qboost integ i(vboost) from=17n to=18n
 meas tran qwl integ i(vwl3) from=19n to=20n
+meas tran qdw integ i(vdw) from=21n to=22n
+meas tran qqle integ i(vqle) from=23n to=24n
 let cbl_ff = qbl / swing * 1e15
 let cblb_ff = qblb / swing * 1e15
 let cpre_ff = qpre / swing * 1e15
@@ -65,6 +69,8 @@ let csae_ff = -qsae / swing * 1e15
 let cwen_ff = -qwen / swing * 1e15
 let cboost_ff = -qboost / swing * 1e15
 let cwl_ff = -qwl / swing * 1e15
+let cdw_ff = qdw / swing * 1e15
+let cqle_ff = -qqle / swing * 1e15
 echo "cbl_ff = $&cbl_ff"
 echo "cblb_ff = $&cblb_ff"
 echo "cpre_ff = $&cpre_ff"
@@ -73,5 +79,7 @@ echo "csae_ff = $&csae_ff"
 echo "cwen_ff = $&cwen_ff"
 echo "cboost_ff = $&cboost_ff"
 echo "cwl_ff = $&cwl_ff"
+echo "cdw_ff = $&cdw_ff"
+echo "cqle_ff = $&cqle_ff"
 .endc
 .end
