@@ -78,7 +78,7 @@ TopMetal1. Every port is labelled in the top cell in the order of cells/column.s
 | DRC (kit deck), LVS, extraction | 0 errors, 136 devices and 29 ports match, 106.3 fF of wiring (column); the amplifier alone also clean |
 | bitline, amplifier isolated | 25.0 to 25.5 fF over the corners (column_loads bench, extracted); 7.8 fF on the schematic |
 | boost capacitor | 1.64 x 1.64 um, 4.30 fF |
-| column_write_read | 4 at tt, ff, sf and fs; 2 at ss (doc/notes/column_bench_ss.md) |
+| column_write_read | 4 at every corner, read on Q with the macro's control, decoder and output latch; pending, since those blocks have no layout (doc/notes/column_bench_ss.md) |
 | amplifier offset with no mismatch | -5.5 mV at tt (doc/notes/sense_amp_layout_offset.md) |
 
 The cell stays above the 6 um2 budget because each PCell device has diffusion and contacts of its

@@ -79,9 +79,12 @@ signoff/column.toml --only CHECK -j 1`.
 | drc | kit deck, column and amplifier | | | 12.0 | column |
 | lvs | Magic and netgen, column and amplifier | | | 1.8 | column |
 | pex | Magic, capacitance only | | | 1.6 | column |
-| column | extracted column, two writes and two reads, tt | 6384 | 15876 | 12.2 | 5 corners |
-| column | the same at ss | 6384 | 16373 | 11.7 | |
-| column_loads | extracted column, line charges, tt | 10568 | 23140 | 17.3 | none: no row reads it |
+| column | extracted column with the schematic control, decoder, header and output latch, two writes and two reads, 60 ns, tt | 1925 | 7431 | 71.1 | 5 corners |
+| column | the same at ss | 1919 | 7509 | 60.3 | |
+| column | the same at sf | 1911 | 7472 | 71.2 | |
+| column | the same at ff | 1893 | 7214 | 54.5 | |
+| column | the same at fs | 1950 | 7467 | 60.2 | |
+| column_loads | extracted column and a schematic output latch, line charges, tt | 12580 | 27823 | 22.0 | none: no row reads it |
 | write | extracted column, fs | 3330 | 7905 | 9.5 | 5 corners, and the footer fault at 5 |
 | saoffset | extracted amplifier, one sample, tt | 10598 | 23366 | 3.4 | 100 samples at tt, ss, sf |
 | wmargin | extracted column, one sample, sf (transient part) | 1952 | 4706 | 11.1 | 100 samples at sf |
