@@ -90,7 +90,8 @@ signoff/column.toml --only CHECK -j 1`.
 | wmargin | extracted column, one sample, sf (transient part) | 1952 | 4706 | 11.1 | 100 samples at sf |
 | read | macro with extracted columns, ss -40 C, node names rewritten by hand | | | 210 | 2 (ss at -40 and 85 C), once the names are fixed |
 
-`signoff run signoff/column.toml -j 2` took 94 s of wall time and 124 s of CPU.
+`signoff run signoff/column.toml -j 2` took 202 s of wall time and 347 s of CPU, against 94 s and
+124 s while the column bench drove the column from sources at fixed times.
 `signoff run signoff/sram16x16.toml --only faults -j 2` took 17.6 minutes and 34.4 CPU-minutes:
 with no spec check in the run, signoff first ran every spec row on a clean copy, in which the
 macro benches stopped at once on their initial conditions (doc/notes/macro_bench_node_names.md).
