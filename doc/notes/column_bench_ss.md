@@ -37,7 +37,7 @@ line charges within 9 % of the tt figures.
 | SAI | 1.41 fF | 21 fF |
 | QLE (output latch) | 4.19 fF | 63 fF |
 | each wordline | 2.94 fF | 44 fF |
-| DW1 to DW15 | 6.00 fF | 6 fF each |
+| DW1 to DW15 | 6.00 fF | 6 fF on each line |
 
 The wordline figure is the charge that wordline 3 of the extracted column takes in a step to VDD.
 It holds the two access gates of one cell and the column's 4.1 um of Metal3, and is 2.91 to 2.97 fF
@@ -64,6 +64,6 @@ their own, so the row stays on the pending list until they are drawn.
 The split at SAE is 99 to 150 mV, below the plan's 200 mV. The replica bitline's load in
 control.sp was set from read benches on the schematic column (doc/notes/replica_split.md), whose
 bitline is lighter than the extracted 25 fF (doc/notes/extracted_bitline.md), so the real bitline
-has moved less when the replica trips. The amplifier still resolves the smallest split with 201 ps of QLE to spare at ss. The figures above
-are from control.sp as it stands on this revision and will move when the replica load is set from
-the extracted bitline.
+has moved less when the replica trips. The amplifier still resolves the smallest split with 201 ps
+of QLE to spare at ss. The figures above are from control.sp as it stands on this revision and will
+move when the replica load is set from the extracted bitline.
