@@ -8,15 +8,20 @@ UNITS = ("_mv", "_v", "_ps", "_ns", "_na", "_ua", "_ohm", "_ok", "_pct")
 CORNERS = ["ss", "ff_low", "sf_hot", "fs_cold", "ff_cap_high", "ss_cap_low"]
 
 
-def figures(line):
-    """Named figures of the first line of a `signoff sim` log, with their ranges as printed."""
-    _, _, text = line.partition(": ")
-    found = []
-    for item in re.split(r", (?=\w+=)", text.strip()):
-        name, _, value = item.partition("=")
-        if name.endswith(UNITS) or name in ("bits_ok", "flipped"):
-            found.append(f"{name} {value}")
-    return found
+def figures(run_folder):
+    """The figures that the bench printed as 'name = value' in each run of the folder, with the
+    range where there is more than one run."""
+    values = {}
+    for log in sorted(run_folder.glob("spec/*/*/run.log")):
+        for match in re.finditer(r"(?m)^(\w+) = (-?[0-9.eE+-]+)\s*$", log.read_text(errors="replace")):
+            name = match[1]
+            if name.endswith(UNITS) or name in ("bits_ok", "flipped"):
+                values.setdefault(name, []).append(float(match[2]))
+    shown = []
+    for name, found in values.items():
+        low, high = min(found), max(found)
+        shown.append(f"{name} {low:.4g}" if low == high else f"{name} {low:.4g} to {high:.4g}")
+    return shown
 
 
 def rows(text):
@@ -39,8 +44,7 @@ def main():
     for path in logs:
         bench, corner = path.stem.split(".", 1)
         text = path.read_text(errors="replace")
-        first = next((line for line in text.splitlines() if line.startswith(f"{bench} ")), None)
-        shown = "; ".join(figures(first)) if first else "no figures printed, see its log"
+        shown = "; ".join(figures(path.with_suffix(""))) or "no figures printed, see its log"
         verdicts = "; ".join(rows(text)) or "none"
         print(f"| {bench} | {corner} | {shown} | {verdicts} |")
 
