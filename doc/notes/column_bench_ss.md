@@ -61,9 +61,16 @@ signoff/column.toml` still counts column_write_read as met on the schematic only
 control block, the row decoder, the header and the output latch in the bench have no layout of
 their own, so the row stays on the pending list until they are drawn.
 
-The split at SAE is 99 to 150 mV, below the plan's 200 mV. The replica bitline's load in
-control.sp was set from read benches on the schematic column (doc/notes/replica_split.md), whose
-bitline is lighter than the extracted 25 fF (doc/notes/extracted_bitline.md), so the real bitline
-has moved less when the replica trips. The amplifier still resolves the smallest split with 201 ps
-of QLE to spare at ss. The figures above are from control.sp as it stands on this revision and will
-move when the replica load is set from the extracted bitline.
+The split at SAE in the table above is 99 to 150 mV, because control.sp still had the replica load
+that was sized on the schematic column. With the replica gate sized again on the extracted bitline
+(doc/notes/replica_split.md) the same bench gives:
+
+| corner | bits_ok | split at SAE, smaller read | QLE closes after the latch flips | CLK to Q, slower read | boosted bitline, shallower write |
+|---|---|---|---|---|---|
+| tt | 4 | 276.3 mV | 252 ps | 1.559 ns | -142.5 mV |
+| ss | 4 | 233.9 mV | 197 ps | 2.498 ns | -132.2 mV |
+| sf | 4 | 225.7 mV | 235 ps | 1.993 ns | -121.3 mV |
+
+Column bench, `signoff sim signoff/column.toml column --corner C`, extracted column, this revision.
+The macro's read bench, whose other fifteen columns are extracted instances and not lumped loads,
+gives 211 mV at ss; the cause of the difference was not looked into.
