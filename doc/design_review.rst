@@ -1,9 +1,10 @@
 Design review
 =============
 
-The plan of sram16x16 was reviewed twice by reading only, before any circuit existed. Each row
-below is a case that held for the plan, with its fix and the test or run that covers it. Results
-name the run that made them and say schematic, model or extracted.
+The plan of sram16x16 was reviewed twice by reading only, before any circuit existed, then the
+first cut was reviewed with runs of its benches, and the plan for the drawn column was read once
+more. Each row below is a case that held, with its fix and the test or run that covers it.
+Results name the run that made them and say schematic, model or extracted.
 
 Findings of the first review
 ----------------------------
@@ -21,10 +22,11 @@ Findings of the first review
      - Replica cells switched from WLEN skip the decoder and wordline delay, so SAE fires with
        almost no bitline split.
      - serious
-     - A seventeenth decoder row drives RWL through a dummy wordline of 32 access gates
-       (row_decoder.sp), and the replica bitline in control.sp takes RWL.
-     - read bench prints split_mv at the SAE edge: 424 mV at ss -40 C and 416 mV at ss 85 C;
-       checkerboard bench: 512 bits at tt, ss, ff, sf and fs (schematic).
+     - The replica row is a decoder row of its own (a NAND2 and a driver 1.5 times a row's), and
+       the replica bitline in control.sp takes RWL. The dummy wordline cells of the first cut
+       were removed (F1).
+     - read bench prints split_mv at the SAE edge, extracted columns: 211.0 mV at ss -40 C and
+       213.0 mV at ss 85 C, 203.3 mV at sf (doc/notes/replica_split.md).
    * - R2
      - The boost ratio ignores the unisolated sense amplifier and the drain of the written cell,
        so fs overshoots -200 mV and sf stays above -100 mV.
@@ -76,8 +78,10 @@ Findings of the first review
      - Isolation devices and layout imbalance take the sense-amplifier offset past its 6 mV
        share.
      - moderate
-     - Budget of 9 mV sigma, latch devices at L 0.3 um or more (sense_amp.sp).
-     - saoffset bench, 100 samples: sigma 5.32 mV at tt, 5.12 at ss, 5.27 at sf (schematic).
+     - Budget of 9 mV sigma, latch devices at L 0.3 um or more (sense_amp.sp); drawn ABBA with
+       dummies, every finger with diffusion of its own (doc/notes/sense_amp_layout_offset.md).
+     - saoffset bench on the extracted amplifier with the extracted bitline's 25.5 fF, 100
+       samples: sigma 6.09 mV at tt, 6.22 at ss, 6.02 at sf, means -6.2, -7.4 and -6.8 mV.
 
 Cases of the second review
 --------------------------
@@ -122,3 +126,110 @@ Cases of the second review
      - The sequencer resets to SLEEP 0, ISO 1, READY 0, and releases ISO only after VDDP has had
        a full clock period; until it exists, every macro bench starts with ISO high.
      - not built yet: the sequencer reset row is on the pending list.
+
+Findings of the review of the first cut
+---------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 30 20
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - F1
+     - Supply current 189.9 uA at tt against 150 uA, with no bench saying where it goes.
+     - serious
+     - The energy bench feeds each block from its own branch. The 16 dummy wordline cells, which
+       conducted about 1 mA while RWL was high, were removed; the read wordline ends at SAE; the
+       data registers are clock gated; the delay chains are one line of four long-channel
+       inverters; the amplifier's pairs were halved (doc/notes/supply_current.md).
+     - power bench at tt, extracted columns: 138.7 uA (row supply_current). Energy bench at tt,
+       schematic columns: 2.85 pJ a read, 3.01 pJ a write. The plan's 100 uA is not reached.
+   * - F2
+     - The column bench misses a read at ss, because its sense and latch times are fixed at
+       typical values.
+     - serious
+     - The column bench runs the extracted column from the macro's control, decoder, header and
+       output latch, and judges each read on Q (doc/notes/column_bench_ss.md).
+     - column bench, extracted column: bits_ok 4 at tt, ss, ff, sf and fs. signoff counts the
+       row column_write_read as met on the schematic only, since those four blocks have no
+       layout, so it stays on the pending list.
+   * - F3
+     - Nothing relates the weakest cell's split at SAE to the amplifier's offset.
+     - serious
+     - readyield bench: two reads of cells 4 sigma weak in read current (wordline 80 mV low at
+       the column) against an offset of 36 mV applied at the column's ports, with the control's
+       own timing; rows read_yield and read_yield_offset of the project's configuration.
+     - readyield bench, extracted columns: 2 of 2 at ss and sf, offset applied 37.0 and 36.6 mV
+       against 32.3 mV needed, QLE closes 281 ps after the latch flips
+       (doc/notes/read_yield.md).
+   * - F4
+     - CI takes 275 CPU-minutes, about 140 minutes on a machine of 2 cores.
+     - serious
+     - CPU_FIX_TEXT
+     - CPU_TEST_TEXT
+   * - F5
+     - The crossings of the specification's range are not run.
+     - moderate
+     - `make crossings` runs each block's shortest bench at ss, and at the crossings of
+       corners/crossings.toml: ff at 1.08 V 85 C, sf at 85 C, fs at -40 C, the boost capacitor's
+       high case with ff at 1.32 V and its low case with ss at 1.08 V.
+     - doc/notes/crossings.md lists every run; all blocks work at every crossing and every row
+       that the benches carry is met.
+   * - F6
+     - control.sp and row_decoder.sp define the same gates twice.
+     - minor
+     - cells/gates.sp holds the inverter, NAND2, NAND3 and NOR2; both blocks include it.
+     - control and decoder benches at every crossing, and every macro bench.
+
+Cases of the review of the drawn column's plan
+-----------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 30 20
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - P1
+     - A weak cell at ss latches wrong while a yield row that compares split with offset
+       passes, since QLE closes before the amplifier decides.
+     - serious
+     - Read yield is judged on Q (F3). QLE stays open from SAE to the first tap of the delay
+       line, two long-channel stages after the replica trip. The replica load was set again on
+       the extracted bitline.
+     - readyield bench at ss and sf (rows read_yield, read_yield_offset), and split_mv of the
+       read bench on extracted columns at every corner (doc/notes/replica_split.md).
+   * - P2
+     - An offset search on the whole extracted column, 100 samples at three corners, costs
+       about 75 CPU-minutes.
+     - serious
+     - The amplifier is a drawn cell of its own inside the column, listed with its layout, and
+       the offset search runs on it with the extracted bitline capacitance as its load.
+     - saoffset bench, extracted amplifier, 3.4 s a sample: sigma 6.09, 6.22 and 6.02 mV at tt,
+       ss and sf (row sa_offset).
+   * - P3
+     - The footer fault patches cells/write_driver.sp, which no longer reaches the simulation
+       once the column is extracted.
+     - serious
+     - tests/faults/footer_polarity.patch makes the same slip in cells/write_driver.sp and in
+       layout/column.py, so LVS still matches and the extracted column carries the fault.
+     - `signoff run --only faults` on both configurations: boost_level catches it in
+       sram16x16, and LVS catches the missing bitline via of
+       tests/faults/precharge_bitline_via.patch in column.
+   * - P4
+     - Children dropped from the macro's list would leave the benches that run one of them
+       alone without their subcircuit.
+     - moderate
+     - The bitcell, precharge, write driver and replica cell stay listed with no layout of
+       their own; the column and the amplifier are listed with theirs.
+     - readstab runs one bitcell as a schematic, and the energy bench its own split copy of the
+       schematic column; write and wmargin run the extracted column and saoffset the extracted
+       amplifier. Both configurations' runs find every subcircuit.
+
