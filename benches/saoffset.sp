@@ -42,7 +42,9 @@ while step < 7
   let nhalf = -half
   alter vdbl dc = $&half
   alter vdblb dc = $&nhalf
-  tran 2p 3n
+* 10 ps steps: 20 samples gave the same sigma as 2 ps steps at ss (5.256 mV) and 5.419 against
+* 5.422 mV at tt, one sample a search step apart, in a third of the CPU time
+  tran 10p 3n
   let last = length(v(so)) - 1
   let supply = v(vddp)[0]
   let so_end = v(so)[last]
