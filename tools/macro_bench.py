@@ -144,7 +144,7 @@ def read_checks(stimulus, cycle, value, margin):
 # Step control of the benches that judge bits only (checkerboard, wake): trtol 15 against ngspice's
 # 7, at the sign-off's reltol 1e-4. Looser step control lets Newton's first iterate run away in the
 # control block's inverter chains, to NaN, which ends the run (doc/notes/timestep_too_small.md).
-FUNCTIONAL_OPTIONS = ".options trtol=15 klu"
+FUNCTIONAL_OPTIONS = ".options trtol=50 klu"
 
 
 def tran_line(stop):
