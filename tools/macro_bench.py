@@ -141,9 +141,10 @@ def read_checks(stimulus, cycle, value, margin):
     return [(time, bit, value >> bit & 1) for bit in range(BITS)]
 
 
-# Step control of the benches that judge bits only (checkerboard, wake): trtol 15 against ngspice's
-# 7, at the sign-off's reltol 1e-4. Looser step control lets Newton's first iterate run away in the
-# control block's inverter chains, to NaN, which ends the run (doc/notes/timestep_too_small.md).
+# Step control of the benches that judge bits (checkerboard, wake): trtol 50 against ngspice's 7, at
+# the sign-off's reltol 1e-4. The wake time moves by under 0.1 % against the sign-off's own step
+# control. reltol 1e-3 lets a Newton iterate run away to NaN, which ends the run
+# (doc/notes/timestep_too_small.md).
 FUNCTIONAL_OPTIONS = ".options trtol=50 klu"
 
 
