@@ -61,9 +61,9 @@ Findings of the first review
      - The whole macro is about 2,900 devices, and a 64-cycle run can exceed the CPU budget.
      - serious
      - Only macro benches run the macro; write, wmargin and saoffset run the column or a block.
-     - CPU time of every bench in doc/notes/cpu_time.md: the checkerboard takes 32 to 38
-       CPU minutes a corner against the 15-minute budget, and the whole CI run took 46.5
-       minutes on 8 cores against 25; still open, on the pending list as cpu_budget.
+     - CPU time of every bench in doc/notes/cpu_time.md: the checkerboard takes 21 to 22
+       CPU minutes a corner against the 15-minute budget, and the whole CI run is estimated at
+       about 203 CPU minutes against 160; still open, on the pending list as cpu_budget.
    * - R7
      - A 100 um header droops VDDP by 90 to 120 mV at the 6 mA peak.
      - moderate

@@ -141,11 +141,11 @@ def read_checks(stimulus, cycle, value, margin):
     return [(time, bit, value >> bit & 1) for bit in range(BITS)]
 
 
-# Step control of the benches that judge bits (checkerboard, wake): trtol 50 against ngspice's 7, at
+# Step control of the benches that judge bits (checkerboard, wake): trtol 30 against ngspice's 7, at
 # the sign-off's reltol 1e-4. The wake time moves by under 0.1 % against the sign-off's own step
-# control. reltol 1e-3 lets a Newton iterate run away to NaN, which ends the run
+# control. trtol 50 or reltol 1e-3 lets a Newton iterate run away to NaN, which ends the run
 # (doc/notes/timestep_too_small.md).
-FUNCTIONAL_OPTIONS = ".options trtol=50 klu"
+FUNCTIONAL_OPTIONS = ".options trtol=30 klu"
 
 
 def tran_line(stop):

@@ -1,7 +1,9 @@
 # CPU time of the benches
 
-The plan's budget is 15 CPU minutes a corner for the checkerboard and 200 CPU minutes, 25 minutes
-on 8 cores, for the whole of CI. Times below are of one ngspice thread from its deck to its log,
+The plan's budget is 160 CPU minutes for the whole `.ci/run` with the drawn column's checks (180
+once the model bench and the sequencer's flow are added), with 15 minutes a corner for the
+checkerboard and 6 for the wake bench. The table below is of the first cut; the checkerboard and
+the wake bench on this revision are in the last two sections. Times below are of one ngspice thread from its deck to its log,
 in `signoff sim signoff/sram16x16.toml BENCH --corner C` runs on a machine of 8 cores that ran up
 to nine such runs side by side, so CPU time is at most that.
 
@@ -55,7 +57,7 @@ cycle; the macro benches set it to 500 ps (tools/macro_bench.py, tran_line).
 The checkerboard keeps reltol 1e-4 and takes trtol 15 (`.options trtol=15` in its deck): the
 whole bench then took 32 to 38 minutes a corner against 51 minutes at tt with ngspice's step
 control and largest step, and gave 512 bits at every corner, as that run did at tt.
-The macro's wake, read and power benches keep ngspice's step control.
+The macro's read and power benches keep ngspice's step control, and the wake bench took the checkerboard's options later.
 
 Against the plan: the checkerboard takes 32 to 38 minutes of one thread a corner, not 15. In the whole
 `.ci/run` on a clean clone (commit aedf4e2, SIGNOFF OPEN), `signoff run` spent 2511 s on its spec
@@ -91,3 +93,71 @@ signoff/column.toml --only CHECK -j 1`.
 `signoff run signoff/sram16x16.toml --only faults -j 2` took 17.6 minutes and 34.4 CPU-minutes:
 with no spec check in the run, signoff first ran every spec row on a clean copy, in which the
 macro benches stopped at once on their initial conditions (doc/notes/macro_bench_node_names.md).
+
+## Checkerboard and wake bench on the drawn column
+
+Both benches keep the sign-off's `method=gear reltol=1e-4`, with `.options trtol=30 klu` in
+their decks (tools/macro_bench.py, FUNCTIONAL_OPTIONS). Looser settings were tried on a rig (the
+checkerboard cut to 17 cycles, 128 bits) and on whole runs, and are recorded in
+doc/attempts/cpu_budget-1.md to cpu_budget-3.md: trtol 50 and 100 stopped whole checkerboards on
+the Newton runaway (doc/notes/timestep_too_small.md), and looser Newton tolerances saved under
+10 % of the iterations. About 92 % of the CPU time is ngspice's matrix load, the PSP evaluation of
+the macro's devices, at 24 to 27 ms an iteration, so CPU time follows the iteration count.
+
+Whole runs by `signoff sim signoff/sram16x16.toml BENCH --corner C`, one thread, one other
+simulation beside it (extracted columns, schematic periphery):
+
+| bench | corner | trtol | result | time points | iterations | CPU s |
+|---|---|---|---|---|---|---|
+| checkerboard | tt | 30 | 512 bits | 13787 | 61967 | 1320 |
+| checkerboard | sf | 30 | 512 bits | 13189 | 59267 | 1260 |
+| checkerboard | tt | 50 | 512 bits | 10918 | 51822 | 1224 |
+| checkerboard | ss | 50 | 512 bits | 10420 | 51505 | 1201 |
+| checkerboard | sf | 50 | stopped at 155.6 ns | 2472 | 27012 | 632 |
+| wake | tt | 30 | 256 bits, 61.262 ns | 4398 | 18916 | 402 |
+| wake | sf | 30 | 256 bits, 61.675 ns | 4320 | 18394 | 411 |
+
+The wake bench prints t_wake_ns, a timing figure, so its looser step control was checked side by
+side against the sign-off's own (KLU only) with the deck that `signoff sim` writes:
+
+| corner | options | t_wake_ns | iterations | CPU s |
+|---|---|---|---|---|
+| tt | klu (sign-off step control) | 61.2493 | 29372 | 712 |
+| tt | trtol 30, klu | 61.2622 | 18916 | 402 |
+| tt | trtol 50, klu | 61.2712 | 15750 | 384 |
+| ss | klu (sign-off step control) | 62.1151 | 29832 | 694 |
+| ss | trtol 50, klu | 62.1626 | 16041 | 382 |
+
+## Estimate of the whole CI run
+
+The sum below counts each run of `.ci/run` at the CPU time of one thread measured on this or the
+previous revision (sections above), with the drawn column and the amplifier extracted.
+
+| step | runs | CPU minutes |
+|---|---|---|
+| pip, make test, make layout | | about 1 |
+| column configuration: drc, lvs, pex, column bench, layout fault | `signoff run signoff/column.toml` | 2.1 |
+| checkerboard | 5 corners at about 21.5 | 108 |
+| wake | 5 corners at about 6.7 | 34 |
+| read | ss at -40 and 85 C | 7.0 |
+| power | tt (schematic column) | 8.5 |
+| readyield | ss, sf (schematic column) | 3.4 |
+| sleep | ff | 1.0 |
+| write | 5 corners, and the footer fault at 5 | 1.6 |
+| wmargin | 100 samples at sf | 18.5 |
+| saoffset | 100 samples at tt, ss, sf | 17.0 |
+| readstab | 100 samples at fs, 1.08 and 1.32 V | 1.3 |
+| total | | about 203 |
+
+This misses the budget of 160 CPU minutes, and the checkerboard is most of the gap. On a
+machine of 2 cores the estimate is about 100 minutes of wall time if the runs share the cores
+evenly, inside CI's limit of 120 minutes. The row cpu_budget stays on the pending list.
+
+Two changes outside the benches would cut the checkerboard further. Every iteration evaluates
+every PSP device, so the cost of a time point is set by the device count and the count of time
+points by the self-timed steps of a cycle: at trtol 50 a write at ss holds about 120 accepted
+points, about 90 of them in the first 5 ns. Fewer steps between the clock edge and the return of
+precharge in control.sp would cut them. The other is voltage limiting in the transistor model.
+The kit's PSP as compiled for OSDI limits no terminal voltage between iterations, which is what
+ends the runs at trtol 50 and 100 and at reltol 1e-3. In the first cut's rig, reltol 1e-3 with a
+largest step of 100 ps took about half the iterations of trtol 15 (doc/notes/timestep_too_small.md).

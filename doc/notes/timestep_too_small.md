@@ -78,3 +78,13 @@ delay was computed in two steps, QLE peaked at 26 mV and no read reached Q. That
 Fewer and stronger stages in the control block's delay chains would remove most of the exposure
 and most of the time points of a cycle. That is a change to control.sp and is left to its
 redesign.
+
+## On the redesigned periphery
+
+With one gate library and the four-stage long-channel delay line, the runaway is still met once
+the steps grow: the 17-cycle rig at ss with reltol 1e-3 and trtol 15 stopped at 115.4 ns, the
+whole checkerboard at sf with trtol 50 (reltol 1e-4) at 155.6 ns and the whole checkerboard at tt
+with trtol 100 at 125.4 ns, each with 'Timestep too small ... trouble with node "sleep"' (extracted
+columns, doc/attempts/cpu_budget-1.md to cpu_budget-3.md). The rig at ss had passed at trtol 50
+and 100, so a rig does not clear a setting. Fix: the checkerboard and the wake bench take trtol 30
+at the sign-off's reltol, which ran the whole checkerboard at tt and sf.
