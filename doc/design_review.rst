@@ -65,7 +65,7 @@ Findings of the first review
      - Only macro benches run the macro; write, wmargin and saoffset run the column or a block.
      - CPU time of every bench in doc/notes/cpu_time.md: the checkerboard takes 21 to 22
        CPU minutes a corner against the 15-minute budget, and the whole CI run is estimated at
-       about 203 CPU minutes against 160; still open, on the pending list as cpu_budget.
+       about 189 CPU minutes against 160; still open, on the pending list as cpu_budget.
    * - R7
      - A 100 um header droops VDDP by 90 to 120 mV at the 6 mA peak.
      - moderate
@@ -169,8 +169,13 @@ Findings of the review of the first cut
    * - F4
      - CI takes 275 CPU-minutes, about 140 minutes on a machine of 2 cores.
      - serious
-     - CPU_FIX_TEXT
-     - CPU_TEST_TEXT
+     - The checkerboard and the wake bench, which judge bits, run at trtol 30 (KLU); the wake
+       time moves 0.02 % against the sign-off's step control. saoffset and wmargin take longer
+       steps where side-by-side runs moved their figures by under 1 %. Looser settings (trtol 50
+       and 100, reltol 1e-3) stop on a Newton runaway in the kit's PSP at some corner.
+     - Each bench's time points, iterations and CPU time in doc/notes/cpu_time.md, three
+       attempts in doc/attempts/: about 189 CPU minutes estimated, not met, on the pending list
+       as cpu_budget; the clean-clone `.ci/run` prints its own CPU time.
    * - F5
      - The crossings of the specification's range are not run.
      - moderate

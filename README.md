@@ -16,17 +16,20 @@ the 0-side bitline to ground and then couples it below ground through a cap_cmim
  | bitline, self-timed pulses|         +----------+    |
  +--+-------+----------------+                         |
     | AR    | PRE_N WEN BOOST SAE SAI DW[15:0] QLE     |
- +--v-----+ |  +----------------------------------+    |
- | row    | +->| 16 columns                       |    |
- | decoder|    |  16 bitcells (VDD)               |    |
- | NAND-  | WL |  precharge and equaliser         |    |
- | NOR,   +--->|  write driver, cap_cmim boost    |    |
- | replica|    |  latch sense amplifier, SAI      |    |
- | row    |    +----------------+-----------------+    |
- +---^----+                     | SO/SOB               |
+ +--v-----+ |  +==================================+    |
+ | row    | +->| 16 columns, drawn and extracted  |    |
+ | decoder|    | (layout/column.py, 4.10 x 77 um) |    |
+ | NAND-  | WL |  16 bitcells (VDD), 6.27 um2     |    |
+ | NOR,   +--->|  precharge and equaliser         |    |
+ | replica|    |  write driver, cap_cmim boost    |    |
+ | row    |    |  sense amplifier (own cell), SAI |    |
+ +---^----+    +================+=================+    |
+     |                          | SO/SOB               |
      | ISO (wordline clamps)    v                      |
      +-------------------- output latches (VDD) <------+---> Q[15:0]
 ```
+
+The double frame marks the drawn block; the rest is simulated from its schematic.
 
 ## Results
 

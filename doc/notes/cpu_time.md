@@ -132,6 +132,16 @@ side against the sign-off's own (KLU only) with the deck that `signoff sim` writ
 | ss | klu (sign-off step control) | 62.1151 | 29832 | 694 |
 | ss | trtol 50, klu | 62.1626 | 16041 | 382 |
 
+## Offset and write margin steps
+
+The saoffset search ran its seven transients at a largest step of 2 ps, and the wmargin bench its
+slow ramp at 5 ps and its write at 2 ps. Side by side on 20 samples (`signoff sim
+signoff/sram16x16.toml saoffset|wmargin --samples 20`, extracted), 10 ps in the search gave the
+same sigma at ss (5.256 mV) and 5.419 against 5.422 mV at tt, at 1.1 s a sample against 3.4 s, and
+20 ps on the ramp with 5 ps in the write gave a write margin of 288.11 mV mean and 14.85 mV sigma
+against 288.27 and 14.87 mV at sf, at 5.2 s a sample against 11.1 s. Both figures move by well
+under 1 %, so both benches take the longer steps.
+
 ## Estimate of the whole CI run
 
 The sum below counts each run of `.ci/run` at the CPU time of one thread measured on this or the
@@ -140,21 +150,21 @@ previous revision (sections above), with the drawn column and the amplifier extr
 | step | runs | CPU minutes |
 |---|---|---|
 | pip, make test, make layout | | about 1 |
-| column configuration: drc, lvs, pex, column bench, layout fault | `signoff run signoff/column.toml` | 2.1 |
+| column configuration: drc, lvs, pex, column bench on the macro's blocks, layout fault | `signoff run signoff/column.toml` | 5.8 |
 | checkerboard | 5 corners at about 21.5 | 108 |
 | wake | 5 corners at about 6.7 | 34 |
 | read | ss at -40 and 85 C | 7.0 |
 | power | tt (schematic column) | 8.5 |
-| readyield | ss, sf (schematic column) | 3.4 |
+| readyield | ss, sf (extracted columns, about 3.5 each) | 7.0 |
 | sleep | ff | 1.0 |
 | write | 5 corners, and the footer fault at 5 | 1.6 |
-| wmargin | 100 samples at sf | 18.5 |
-| saoffset | 100 samples at tt, ss, sf | 17.0 |
+| wmargin | 100 samples at sf, 20 ps and 5 ps steps (5.2 s a sample) | 8.7 |
+| saoffset | 100 samples at tt, ss, sf, 10 ps steps (1.1 s a sample) | 5.5 |
 | readstab | 100 samples at fs, 1.08 and 1.32 V | 1.3 |
-| total | | about 203 |
+| total | | about 189 |
 
 This misses the budget of 160 CPU minutes, and the checkerboard is most of the gap. On a
-machine of 2 cores the estimate is about 100 minutes of wall time if the runs share the cores
+machine of 2 cores the estimate is about 95 minutes of wall time if the runs share the cores
 evenly, inside CI's limit of 120 minutes. The row cpu_budget stays on the pending list.
 
 Two changes outside the benches would cut the checkerboard further. Every iteration evaluates
