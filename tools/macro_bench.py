@@ -141,11 +141,14 @@ def read_checks(stimulus, cycle, value, margin):
     return [(time, bit, value >> bit & 1) for bit in range(BITS)]
 
 
-# Step control of the benches that judge bits (checkerboard, wake): trtol 30 against ngspice's 7, at
-# the sign-off's reltol 1e-4. The wake time moves by under 0.1 % against the sign-off's own step
-# control. trtol 50 or reltol 1e-3 lets a Newton iterate run away to NaN, which ends the run
-# (doc/notes/timestep_too_small.md).
+# Step control of the checkerboard, which judges bits: trtol 30 against ngspice's 7, at the
+# sign-off's reltol 1e-4. trtol 50 or reltol 1e-3 lets a Newton iterate run away to NaN, which ends
+# the run (doc/notes/timestep_too_small.md).
 FUNCTIONAL_OPTIONS = ".options trtol=30 klu"
+# The wake bench stays at trtol 15: at trtol 30 it stopped the same way at sf, 6 ns into the
+# header's turn-on, once the replica line had been sized again. Its wake time moves by under 0.1 %
+# against the sign-off's own step control.
+WAKE_OPTIONS = ".options trtol=15 klu"
 
 
 def tran_line(stop):
@@ -616,7 +619,7 @@ def build_wake():
         'echo "bits_ok = $&ok"',
         settle_lines(edge, period, request, "t_wake_ns")])
     return deck("wake: power-down and wake-up from a periphery at 0 V, with a write at the last ready edge",
-                body, control, FUNCTIONAL_OPTIONS)
+                body, control, WAKE_OPTIONS)
 
 
 def main():

@@ -33,36 +33,40 @@ The double frame marks the drawn block; the rest is simulated from its schematic
 
 ## Results
 
-Limits are the specification's. The column is drawn (below), and the macro's configuration lists it
-with its layout, so the write, wmargin and saoffset rows now come from the extracted column and the
-extracted sense amplifier, from the clean baseline that `signoff run signoff/sram16x16.toml --only
-faults` made on this revision. The macro benches (checkerboard, read, wake, sleep, power) do not
-start on the extracted column yet (doc/notes/macro_bench_node_names.md); their figures below are
-from the schematic of commit aedf4e2, whose `.ci/run` on a clean clone ended SIGNOFF OPEN in 46.5
-minutes on 8 cores.
+Limits are the specification's. Every figure below comes from extracted columns (the drawn column
+and its sense amplifier, extracted with wiring capacitance) with the control block, row decoder,
+header and output latches as schematics, unless the table says otherwise. The run named CI is the
+`.ci/run` on a clean clone of commit 87facee (23.8 minutes on 8 cores, 173.5 CPU minutes), whose
+configuration is that of this revision except for the wake bench's step control (the wake bench stopped at sf at trtol 30 in that run and is back at trtol 15, so its figures come from `signoff sim signoff/sram16x16.toml wake --corner C` on this revision).
 
-| row | limit | result | netlist | corners | bench |
+| row | limit | result | netlist | corners | bench, run |
 |---|---|---|---|---|---|
-| checkerboard_tt | 512 bits | 512 bits | schematic, aedf4e2 | tt | checkerboard |
-| checkerboard | 512 bits, every corner | 512 bits at each corner | schematic, aedf4e2 | tt ss ff sf fs | checkerboard |
-| read_access | 5 ns or less, ss 1.08 V, -40 and 85 C | 2.375 ns at -40 C, 2.349 ns at 85 C | schematic, aedf4e2 | ss | read |
-| sa_offset | sigma 12 mV or less | 6.09 mV tt, 6.22 mV ss, 6.02 mV sf, 100 samples (mean -6.2, -7.4, -6.8 mV) | extracted amplifier | tt ss sf | saoffset |
-| boost_level | -200 to -100 mV | -123.7 mV (sf) to -170.2 mV (fs) | extracted column | all five | write |
-| access_stress | 1.52 V or less | 1.490 V at fs | extracted column | all five | write |
-| write_margin_mean | 50 mV or more | 280.6 mV, 100 samples | extracted column | sf | wmargin |
-| write_margin_sigma and goal write_margin_4sigma_mv | mean minus 4 sigma 50 mV or more | sigma 15.9 mV; mean minus 4 sigma 217.1 mV | extracted column | sf | wmargin |
-| write_flip (own row) | every sample flips | 100 of 100 | extracted column | sf | wmargin |
-| read_margin_mean, _sigma (own rows) | mean minus 4 sigma above 0 | 1.08 V: 181.8 and 13.0 mV (129.7 mV); 1.32 V: 201.4 and 13.4 mV (147.9 mV), 100 samples | schematic bitcell | fs | readstab |
-| wake_time | 80 ns or less | 61.3 ns tt, 62.2 ss, 60.8 ff, 61.7 sf, 61.1 fs | schematic, aedf4e2 | all five | wake |
-| wake_retention | 256 bits | 256 bits at each corner | schematic, aedf4e2 | all five | wake |
-| supply_current | 150 uA or less, 50 MHz | 189.9 uA, **not met** | schematic, aedf4e2 | tt | power |
-| sleep_leakage (stretch) | 1 uA or less | 1.078 uA, **not met**; VDDP settles at 77 mV | schematic, aedf4e2 | ff | sleep |
+| checkerboard_tt | 512 bits | 512 bits | extracted columns | tt | checkerboard, CI |
+| checkerboard | 512 bits, every corner | 512 bits at each corner | extracted columns | tt ss ff sf fs | checkerboard, CI |
+| read_access | 5 ns or less, ss 1.08 V, -40 and 85 C | 2.435 ns at -40 C, 2.420 ns at 85 C; split at SAE 211 and 213 mV | extracted columns | ss | read, CI |
+| sa_offset | sigma 12 mV or less | 6.11 mV tt, 6.21 mV ss, 6.02 mV sf, 100 samples (means -6.2, -7.3, -6.8 mV) | extracted amplifier, 25.5 fF bitline | tt ss sf | saoffset, CI |
+| boost_level | -200 to -100 mV | -123.7 mV (sf) to -170.1 mV (fs) | extracted column | all five | write, CI |
+| access_stress | 1.52 V or less | 1.490 V at fs | extracted column | all five | write, CI |
+| write_margin_mean | 50 mV or more | 280.8 mV, 100 samples | extracted column | sf | wmargin, CI |
+| write_margin_sigma and goal write_margin_4sigma_mv | mean minus 4 sigma 50 mV or more | sigma 15.9 mV; mean minus 4 sigma 217.4 mV | extracted column | sf | wmargin, CI |
+| write_flip (own row) | every sample flips | 100 of 100 | extracted column | sf | wmargin, CI |
+| read_margin_mean, _sigma (own rows) | mean minus 4 sigma above 0 | 1.08 V: 181.8 and 13.0 mV (129.7 mV); 1.32 V: 201.4 and 13.4 mV, 100 samples | schematic bitcell | fs | readstab, CI |
+| read_yield (own row) | both reads right | 2 of 2 at ss and sf; split at SAE 110.1 and 109.1 mV with the offset | extracted columns | ss sf | readyield, CI |
+| read_yield_offset (own row) | 33 mV or more | 37.0 mV ss, 36.6 mV sf | extracted columns | ss sf | readyield, CI |
+| wake_time | 80 ns or less | 61.34 ns tt, 62.25 ss, 60.90 ff, 61.77 sf, 61.13 fs | extracted columns | all five | wake, `signoff sim` of this revision |
+| wake_retention | 256 bits | 256 bits at each corner | extracted columns | all five | wake, `signoff sim` of this revision |
+| supply_current | 150 uA or less, 50 MHz | 138.7 uA (plan's budget 100 uA not reached) | extracted columns | tt | power, CI |
+| sleep_leakage (stretch) | 1 uA or less | 1.043 uA, **not met** | extracted columns | ff | sleep, CI |
+| column_write_read (column) | 4 bits | 4 at every corner; open, since the bench's control, decoder, header and latch have no layout | extracted column | all five | column, CI |
 | model_read_access | 10 % | not built yet | | | model |
 | sequencer_* (5 rows) | | not built yet | | | seqtb, seqflow |
 
-signoff labels the extracted runs 'on the schematic' in its table because the benches' output
-loads are the kit's sg13g2_inv_1, which has no layout; the amplifier and the column in those runs
-are the extracted netlists. CPU times of the benches are in doc/notes/cpu_time.md.
+signoff labels these runs 'on the schematic' in its table because the blocks other than the column
+and the amplifier, and the kit's sg13g2_inv_1 output loads, have no layout. The benches that run a
+child of the column alone run it as a schematic: readstab (one bitcell) and energy (a split copy of
+the macro). The crossings of the specification's range (`make crossings`) are recorded in
+doc/notes/crossings.md, the CPU time of every bench in doc/notes/cpu_time.md, and what is not met
+or not built, with reasons, in signoff/pending.
 
 ## The drawn column
 

@@ -175,3 +175,36 @@ precharge in control.sp would cut them. The other is voltage limiting in the tra
 The kit's PSP as compiled for OSDI limits no terminal voltage between iterations, which is what
 ends the runs at trtol 50 and 100 and at reltol 1e-3. In the first cut's rig, reltol 1e-3 with a
 largest step of 100 ps took about half the iterations of trtol 15 (doc/notes/timestep_too_small.md).
+
+## Clean-clone run
+
+`.ci/run` on a clean clone of commit 87facee, on a machine of 8 cores with `signoff run`'s own
+parallel runs, took 23.8 minutes of wall time and 173.5 CPU minutes (10,362 s user and 46 s system,
+from `/usr/bin/time`; the script's own `times` line prints the same). Counts are ngspice's, from
+each run's log:
+
+| bench | corner | time points | iterations | analysis s |
+|---|---|---|---|---|
+| checkerboard | tt | 13562 | 61579 | 1296.5 |
+| checkerboard | ss | 13047 | 60452 | 1283.0 |
+| checkerboard | ff | 14054 | 60913 | 1313.2 |
+| checkerboard | sf | 12945 | 58368 | 1242.3 |
+| checkerboard | fs | 14355 | 63291 | 1337.9 |
+| wake, trtol 30 | tt | 4316 | 18668 | 387.3 |
+| wake, trtol 30 | ss | 4128 | 17974 | 388.2 |
+| wake, trtol 30 | ff | 4447 | 18567 | 388.6 |
+| wake, trtol 30 | sf | 109 | 3406 | 63.6, stopped at 16.2 ns |
+| wake, trtol 30 | fs | 4479 | 19163 | 411.2 |
+| power | tt | 5340 | 20712 | 512.9 |
+| read | ss -40 C | 1457 | 5703 | 147.3 |
+| read | ss 85 C | 1370 | 5333 | 137.4 |
+| readyield | ss | 974 | 3860 | 92.2 |
+| readyield | sf | 987 | 3892 | 97.9 |
+| sleep | ff | 408 | 814 | 21.9 |
+
+The wake bench stopped at sf at trtol 30 (doc/notes/timestep_too_small.md) and is back at trtol
+15, which takes 477 to 521 s of CPU a corner (`signoff sim`, this revision), about 15 CPU minutes
+more over the five corners than the run above. The whole `.ci/run` is then about 189 CPU minutes,
+against the budget of 160: cpu_budget stays on the pending list with the three attempts of
+doc/attempts/. On a machine of 2 cores that is about 95 minutes of wall time, inside CI's limit of
+120 minutes.

@@ -88,3 +88,12 @@ with trtol 100 at 125.4 ns, each with 'Timestep too small ... trouble with node 
 columns, doc/attempts/cpu_budget-1.md to cpu_budget-3.md). The rig at ss had passed at trtol 50
 and 100, so a rig does not clear a setting. Fix: the checkerboard and the wake bench take trtol 30
 at the sign-off's reltol, which ran the whole checkerboard at tt and sf.
+
+The clean-clone `.ci/run` of commit 87facee then read 512 bits at all five corners at trtol 30,
+but its wake bench stopped at sf at 16.2 ns, 6 ns into the header's turn-on, with the same
+message. The wake bench had passed at sf at trtol 30 before the replica line's capacitor was
+sized again, so the margin of trtol 30 is small there. Fix: the wake bench is back at trtol 15,
+which read 256 bits at all five corners on this revision (`signoff sim signoff/sram16x16.toml wake
+--corner C`: t_wake 61.34 ns tt, 62.25 ss, 60.90 ff, 61.77 sf, 61.13 fs, 477 to 521 s of CPU
+each). The same bench at trtol 30 with a largest step of 100 ps instead of 500 ps also passed at
+sf and ss, in about the same time, and was not kept.
