@@ -32,10 +32,12 @@ Findings of the first review
        so fs overshoots -200 mV and sf stays above -100 mV.
      - serious
      - PMOS isolation on SAI in writes; plate fall behind the footer inside write_driver.sp;
-       Cb set from transistor runs with the written cell attached.
-     - write bench (vneg_mv, vpg_max_v, plate_fall_ps), flipping and non-flipping writes:
-       vneg_mv -129.1 (sf) to -176.9 (fs), vpg_max_v 1.497 at fs, plate fall 19 to 34 ps, at
-       all five corners (schematic).
+       Cb set from transistor runs with the written cell attached, and set again on the
+       extracted bitline (1.64 x 1.64 um, 4.30 fF).
+     - write bench (vneg_mv, vpg_max_v), flipping and non-flipping writes, extracted column:
+       vneg_mv -123.7 (sf) to -170.1 (fs), vpg_max_v 1.490 at fs, at all five corners
+       (clean-clone run of commit 87facee); -119.6 to -173.7 mV at the crossings
+       (doc/notes/crossings.md).
    * - R3
      - A cell that has not flipped feeds the floating boosted node, so a DC margin of 50 mV
        leaves a sample almost no time to flip.
@@ -43,22 +45,24 @@ Findings of the first review
      - wmargin also runs a transient write of the same sample with the real footer, capacitor
        and plate edge.
      - wmargin bench (flip_time_ps, flip_ok) and the row write_flip: 100 samples at sf all
-       flip, 201 to 266 ps after the wordline rises (schematic).
+       flip (extracted column, clean-clone run of commit 87facee; 20 samples of the same run
+       flip 309 to 346 ps after the wordline rises).
    * - R4
      - ISO rising just after a legal edge cuts that cycle short.
      - serious
      - ISO is sampled at CLK in control.sp; the wake sequence ends the last cycle one edge before
        ISO rises.
-     - wake bench writes a word at the last ready edge and reads it after wake: 256 bits at tt, ss, ff, sf and fs
-       (schematic).
+     - wake bench writes a word at the last ready edge and reads it after wake: 256 bits at
+       tt, ss, ff, sf and fs (extracted columns, `signoff sim` of the wake bench at trtol 15).
    * - R5
      - A short sleep never powers the periphery down, so wake and leakage benches pass on a
        periphery that kept its state.
      - serious
      - The wake bench starts from VDDP and every periphery node at 0 V; ISO resets every state
        element of control.sp; sleep leakage is taken with VDDP at its settled level.
-     - wake bench (bits_ok, t_wake_ns): 256 bits and t_wake_ns 61.3 (tt), 62.2 (ss), 60.8 (ff), 61.7 (sf), 61.1 (fs); sleep bench at ff: 1.078 uA with VDDP
-       settled at 77 mV (schematic).
+     - wake bench (bits_ok, t_wake_ns), extracted columns: 256 bits and t_wake_ns 61.34 (tt),
+       62.25 (ss), 60.90 (ff), 61.77 (sf), 61.13 (fs); sleep bench at ff: 1.043 uA (extracted
+       columns, clean-clone run of commit 87facee).
    * - R6
      - The whole macro is about 2,900 devices, and a 64-cycle run can exceed the CPU budget.
      - serious
@@ -169,8 +173,9 @@ Findings of the review of the first cut
    * - F4
      - CI takes 275 CPU-minutes, about 140 minutes on a machine of 2 cores.
      - serious
-     - The checkerboard and the wake bench, which judge bits, run at trtol 30 (KLU); the wake
-       time moves 0.02 % against the sign-off's step control. saoffset and wmargin take longer
+     - The checkerboard, which judges bits, runs at trtol 30 (KLU), and the wake bench at trtol
+       15 after a stop at sf at trtol 30; the wake time moves under 0.1 % against the sign-off's
+       step control. saoffset and wmargin take longer
        steps where side-by-side runs moved their figures by under 1 %. Looser settings (trtol 50
        and 100, reltol 1e-3) stop on a Newton runaway in the kit's PSP at some corner.
      - Each bench's time points, iterations and CPU time in doc/notes/cpu_time.md, three
