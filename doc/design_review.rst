@@ -45,8 +45,8 @@ Findings of the first review
      - wmargin also runs a transient write of the same sample with the real footer, capacitor
        and plate edge.
      - wmargin bench (flip_time_ps, flip_ok) and the row write_flip: 100 samples at sf all
-       flip (extracted column, clean-clone run of commit 87facee; 20 samples of the same run
-       flip 309 to 346 ps after the wordline rises).
+       flip (extracted column, clean-clone run of commit 87facee); in 20 samples of `signoff
+       sim` at sf they flip 309 to 346 ps after the wordline rises.
    * - R4
      - ISO rising just after a legal edge cuts that cycle short.
      - serious
