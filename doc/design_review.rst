@@ -69,7 +69,8 @@ Findings of the first review
      - Only macro benches run the macro; write, wmargin and saoffset run the column or a block.
      - CPU time of every bench in doc/notes/cpu_time.md: the checkerboard takes 21 to 22
        CPU minutes a corner against the 15-minute budget, and the whole CI run is estimated at
-       about 189 CPU minutes against 160; still open, on the pending list as cpu_budget.
+       180.5 CPU minutes in the clean-clone run of commit f1cee3d against 160; still open, on the
+       pending list as cpu_budget.
    * - R7
      - A 100 um header droops VDDP by 90 to 120 mV at the 6 mA peak.
      - moderate
@@ -179,7 +180,8 @@ Findings of the review of the first cut
        steps where side-by-side runs moved their figures by under 1 %. Looser settings (trtol 50
        and 100, reltol 1e-3) stop on a Newton runaway in the kit's PSP at some corner.
      - Each bench's time points, iterations and CPU time in doc/notes/cpu_time.md, three
-       attempts in doc/attempts/: about 189 CPU minutes estimated, not met, on the pending list
+       attempts in doc/attempts/: 180.5 CPU minutes in the clean-clone run of commit f1cee3d, not
+       met, on the pending list
        as cpu_budget; the clean-clone `.ci/run` prints its own CPU time.
    * - F5
      - The crossings of the specification's range are not run.

@@ -36,8 +36,9 @@ The double frame marks the drawn block; the rest is simulated from its schematic
 Limits are the specification's. Every figure below comes from extracted columns (the drawn column
 and its sense amplifier, extracted with wiring capacitance) with the control block, row decoder,
 header and output latches as schematics, unless the table says otherwise. The run named CI is the
-`.ci/run` on a clean clone of commit 87facee (23.8 minutes on 8 cores, 173.5 CPU minutes), whose
-configuration is that of this revision except for the wake bench's step control (the wake bench stopped at sf at trtol 30 in that run and is back at trtol 15, so its figures come from `signoff sim signoff/sram16x16.toml wake --corner C` on this revision).
+`.ci/run` on a clean clone of commit f1cee3d, whose circuits, benches and configurations are those
+of this revision. It took 24.3 minutes on 8 cores and 180.5 CPU minutes, and ended SIGNOFF OPEN on
+both configurations.
 
 | row | limit | result | netlist | corners | bench, run |
 |---|---|---|---|---|---|
@@ -53,8 +54,8 @@ configuration is that of this revision except for the wake bench's step control 
 | read_margin_mean, _sigma (own rows) | mean minus 4 sigma above 0 | 1.08 V: 181.8 and 13.0 mV (129.7 mV); 1.32 V: 201.4 and 13.4 mV, 100 samples | schematic bitcell | fs | readstab, CI |
 | read_yield (own row) | both reads right | 2 of 2 at ss and sf; split at SAE 110.1 and 109.1 mV with the offset | extracted columns | ss sf | readyield, CI |
 | read_yield_offset (own row) | 33 mV or more | 37.0 mV ss, 36.6 mV sf | extracted columns | ss sf | readyield, CI |
-| wake_time | 80 ns or less | 61.34 ns tt, 62.25 ss, 60.90 ff, 61.77 sf, 61.13 fs | extracted columns | all five | wake, `signoff sim` of this revision |
-| wake_retention | 256 bits | 256 bits at each corner | extracted columns | all five | wake, `signoff sim` of this revision |
+| wake_time | 80 ns or less | 61.34 ns tt, 62.25 ss, 60.90 ff, 61.77 sf, 61.13 fs | extracted columns | all five | wake, CI |
+| wake_retention | 256 bits | 256 bits at each corner | extracted columns | all five | wake, CI |
 | supply_current | 150 uA or less, 50 MHz | 138.7 uA (plan's budget 100 uA not reached) | extracted columns | tt | power, CI |
 | sleep_leakage (stretch) | 1 uA or less | 1.043 uA, **not met** | extracted columns | ff | sleep, CI |
 | column_write_read (column) | 4 bits | 4 at every corner; open, since the bench's control, decoder, header and latch have no layout | extracted column | all five | column, CI |

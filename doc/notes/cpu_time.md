@@ -144,6 +144,9 @@ under 1 %, so both benches take the longer steps.
 
 ## Estimate of the whole CI run
 
+This estimate was made before the clean-clone runs at the end of this note, with the wake bench
+at trtol 30; those runs give the measured figure.
+
 The sum below counts each run of `.ci/run` at the CPU time of one thread measured on this or the
 previous revision (sections above), with the drawn column and the amplifier extracted.
 
@@ -204,7 +207,8 @@ each run's log:
 
 The wake bench stopped at sf at trtol 30 (doc/notes/timestep_too_small.md) and is back at trtol
 15, which takes 477 to 521 s of CPU a corner (`signoff sim`, this revision), about 15 CPU minutes
-more over the five corners than the run above. The whole `.ci/run` is then about 189 CPU minutes,
-against the budget of 160: cpu_budget stays on the pending list with the three attempts of
-doc/attempts/. On a machine of 2 cores that is about 95 minutes of wall time, inside CI's limit of
-120 minutes.
+more over the five corners than the run above. The whole `.ci/run` on a clean clone of commit f1cee3d, with the wake bench at trtol 15, took
+24.3 minutes of wall time on 8 cores and 180.5 CPU minutes (179.8 user and 0.7 system, from the
+script's own `times` line), against the budget of 160: cpu_budget stays on the pending list with
+the three attempts of doc/attempts/. Its wake runs took 468 to 511 s of analysis a corner. On a
+machine of 2 cores that is about 90 minutes of wall time, inside CI's limit of 120 minutes.
