@@ -70,47 +70,49 @@ xlat so sob qle iso q vdd 0 output_latch
 xlq ql q vdd 0 sg13g2_inv_1
 .ic v(xcol.xcell5.q)={vdd} v(xcol.xcell5.qb)=0 v(xlat.qn)={vdd} v(xlat.qp)=0
 
-* the other 15 columns: 1.6 fF of cell and wire a row each (charge run of one cell), 25.5 fF on a row of 16
-cw0 wl0 0 25.5f
-cw1 wl1 0 25.5f
-cw2 wl2 0 25.5f
-cw3 wl3 0 25.5f
-cw4 wl4 0 25.5f
-cw5 wl5 0 24f
-cw6 wl6 0 25.5f
-cw7 wl7 0 25.5f
-cw8 wl8 0 25.5f
-cw9 wl9 0 25.5f
-cw10 wl10 0 25.5f
-cw11 wl11 0 25.5f
-cw12 wl12 0 25.5f
-cw13 wl13 0 25.5f
-cw14 wl14 0 25.5f
-cw15 wl15 0 25.5f
+* the other 15 columns, the loads of the column bench: 2.94 fF a column on each wordline (extracted
+* column's wordline 3 at tt, column_loads bench), so 44 fF a wordline
+cw0 wl0 0 44f
+cw1 wl1 0 44f
+cw2 wl2 0 44f
+cw3 wl3 0 44f
+cw4 wl4 0 44f
+cw5 wl5 0 44f
+cw6 wl6 0 44f
+cw7 wl7 0 44f
+cw8 wl8 0 44f
+cw9 wl9 0 44f
+cw10 wl10 0 44f
+cw11 wl11 0 44f
+cw12 wl12 0 44f
+cw13 wl13 0 44f
+cw14 wl14 0 44f
+cw15 wl15 0 44f
 
-* gate load of 15 more columns on each column line (charge runs of one column at tt: PRE_N 5.6 fF,
-* WEN 3.8, BOOST 3.6, SAI 1.2, SAE 3.9, QLE 3.4 and DW 4.2), and the 14 fF wire of each line in the macro
-cl_pre_n pre_n 0 98f
-cl_wen wen 0 71f
-cl_boost boost 0 68f
-cl_sae sae 0 73f
-cl_sai sai 0 32f
-cl_qle qle 0 65f
-cl_dw1 dw1 0 4.2f
-cl_dw2 dw2 0 4.2f
-cl_dw3 dw3 0 4.2f
-cl_dw4 dw4 0 4.2f
-cl_dw5 dw5 0 4.2f
-cl_dw6 dw6 0 4.2f
-cl_dw7 dw7 0 4.2f
-cl_dw8 dw8 0 4.2f
-cl_dw9 dw9 0 4.2f
-cl_dw10 dw10 0 4.2f
-cl_dw11 dw11 0 4.2f
-cl_dw12 dw12 0 4.2f
-cl_dw13 dw13 0 4.2f
-cl_dw14 dw14 0 4.2f
-cl_dw15 dw15 0 4.2f
+* 15 more columns on each column line, fifteen times the extracted column's line charge at tt
+* (column_loads bench: PRE_N 4.12 fF, WEN 5.51, BOOST 3.72, SAE 4.31, SAI 1.41, QLE 4.19 of an
+* output latch, DW 6.0), plus the 14 fF wire of each line in the macro
+cl_pre_n pre_n 0 76f
+cl_wen wen 0 97f
+cl_boost boost 0 70f
+cl_sae sae 0 79f
+cl_sai sai 0 35f
+cl_qle qle 0 77f
+cl_dw1 dw1 0 6.0f
+cl_dw2 dw2 0 6.0f
+cl_dw3 dw3 0 6.0f
+cl_dw4 dw4 0 6.0f
+cl_dw5 dw5 0 6.0f
+cl_dw6 dw6 0 6.0f
+cl_dw7 dw7 0 6.0f
+cl_dw8 dw8 0 6.0f
+cl_dw9 dw9 0 6.0f
+cl_dw10 dw10 0 6.0f
+cl_dw11 dw11 0 6.0f
+cl_dw12 dw12 0 6.0f
+cl_dw13 dw13 0 6.0f
+cl_dw14 dw14 0 6.0f
+cl_dw15 dw15 0 6.0f
 
 .control
 set num_threads=1

@@ -89,6 +89,10 @@ TopMetal1. Every port is labelled in the top cell in the order of cells/column.s
 | column_write_read | 4 at every corner, read on Q with the macro's control, decoder and output latch; pending, since those blocks have no layout (doc/notes/column_bench_ss.md) |
 | amplifier offset with no mismatch | -5.5 mV at tt (doc/notes/sense_amp_layout_offset.md) |
 
+Sizes are printed by `make layout`. DRC, LVS and wiring come from `signoff run
+signoff/column.toml` in the CI run, the bitline from the column_loads bench on the extracted column,
+and the offset from the saoffset bench's nominal sample on the extracted amplifier.
+
 The cell stays above the 6 um2 budget because each PCell device has diffusion and contacts of its
 own: the pull-down and the access device cannot share a contact (their widths differ, and the
 narrower device's gate would then sit 0.04 um from the wider diffusion), and the cross-coupling is

@@ -29,8 +29,20 @@ stretch row sleep_leakage misses) and the time from the output latch's flip to Q
 cold (166 ps, column bench). The saoffset, readstab and wmargin figures are those of the nominal
 sample only; their mismatch rows run at the locked corners.
 
+## Control bench loads
+
+The first crossings run of the control bench gave 295 mV of split at SAE at ss, against 234 mV in
+the column bench at the same crossing, although both run the control block, the decoder, one
+extracted column and an output latch. Cause: the control bench still lumped the other fifteen
+columns with the loads of the schematic column (25.5 fF a wordline, 65 to 98 fF a column line),
+while the column bench takes them from the extracted column (44 fF a wordline, 35 to 97 fF with
+wire). Fix: the control bench takes the column bench's loads, and its rows below are from the
+run after the change; its split at ss is then 234.4 mV.
+
+## Runs
+
 The table below was written by tools/crossings_table.py from the logs of `make crossings` on this
-revision (commit of this note, replica gate 4 x 2.6 um), extracted column and amplifier.
+revision (replica gate 4 x 2.6 um), extracted column and amplifier.
 
 | bench | crossing | figures | rows |
 |---|---|---|---|
@@ -40,12 +52,12 @@ revision (commit of this note, replica gate 4 x 2.6 um), extracted column and am
 | column | fs_cold | split_mv 329.8; tacc_ns 1.252; t_qle_margin_ps 166.2; vneg_mv -165.9; bits_ok 4 | none |
 | column | ff_cap_high | split_mv 303.7; tacc_ns 1.111; t_qle_margin_ps 264.1; vneg_mv -170.8; bits_ok 4 | none |
 | column | ss_cap_low | split_mv 233.9; tacc_ns 2.501; t_qle_margin_ps 197.1; vneg_mv -116.7; bits_ok 4 | none |
-| control | ss | t_sae_ns 1.816; split_mv 295.1; split_back_mv -293.3; bl_swing_mv 613.1; t_wl_after_sae_ps 246.6; t_sai_before_sae_ps -11.79; t_qle_ns 0.4688; t_so_after_qle_ps -115.1; t_wl_high_ns 1.717; t_wl_boost_ns 1.057; bl_at_boost_mv 0.4382; vneg_mv -137.4; t_cycle_ns 4.465; seq_ok 1; iso_ok 1; write_ok 1; reg_ok 1; q_ok 1 | none |
-| control | ff_low | t_sae_ns 1.16; split_mv 299; split_back_mv -300; bl_swing_mv 609.9; t_wl_after_sae_ps 159.3; t_sai_before_sae_ps -8.62; t_qle_ns 0.4691; t_so_after_qle_ps -96.71; t_wl_high_ns 1.409; t_wl_boost_ns 0.8408; bl_at_boost_mv 0.1525; vneg_mv -126.4; t_cycle_ns 3.159; seq_ok 1; iso_ok 1; write_ok 1; reg_ok 1; q_ok 1 | none |
-| control | sf_hot | t_sae_ns 1.443; split_mv 267.3; split_back_mv -268.8; bl_swing_mv 553.6; t_wl_after_sae_ps 200.9; t_sai_before_sae_ps -9.85; t_qle_ns 0.5415; t_so_after_qle_ps -107.4; t_wl_high_ns 1.658; t_wl_boost_ns 0.9905; bl_at_boost_mv 0.3658; vneg_mv -125.2; t_cycle_ns 3.828; seq_ok 1; iso_ok 1; write_ok 1; reg_ok 1; q_ok 1 | none |
-| control | fs_cold | t_sae_ns 0.922; split_mv 424.7; split_back_mv -423.6; bl_swing_mv 860.8; t_wl_after_sae_ps 124.1; t_sai_before_sae_ps -6.96; t_qle_ns 0.2937; t_so_after_qle_ps -77.69; t_wl_high_ns 0.9805; t_wl_boost_ns 0.5961; bl_at_boost_mv 0.007315; vneg_mv -170.8; t_cycle_ns 2.382; seq_ok 1; iso_ok 1; write_ok 1; reg_ok 1; q_ok 1 | none |
-| control | ff_cap_high | t_sae_ns 0.8206; split_mv 365.5; split_back_mv -367.8; bl_swing_mv 741.9; t_wl_after_sae_ps 112.7; t_sai_before_sae_ps -6.28; t_qle_ns 0.3666; t_so_after_qle_ps -72.51; t_wl_high_ns 1.067; t_wl_boost_ns 0.6256; bl_at_boost_mv -0.1592; vneg_mv -176.6; t_cycle_ns 2.313; seq_ok 1; iso_ok 1; write_ok 1; reg_ok 1; q_ok 1 | none |
-| control | ss_cap_low | t_sae_ns 1.816; split_mv 295.1; split_back_mv -293.3; bl_swing_mv 613.1; t_wl_after_sae_ps 246.6; t_sai_before_sae_ps -11.79; t_qle_ns 0.4688; t_so_after_qle_ps -115.1; t_wl_high_ns 1.716; t_wl_boost_ns 1.056; bl_at_boost_mv 0.4171; vneg_mv -120.5; t_cycle_ns 4.464; seq_ok 1; iso_ok 1; write_ok 1; reg_ok 1; q_ok 1 | none |
+| control | ss | t_sae_ns 1.8; split_mv 234.4; split_back_mv -234.1; bl_swing_mv 560.2; t_wl_after_sae_ps 261.4; t_sai_before_sae_ps -12.75; t_qle_ns 0.4458; t_so_after_qle_ps -115.5; t_wl_high_ns 1.703; t_wl_boost_ns 1.025; bl_at_boost_mv 0.4517; vneg_mv -137.3; t_cycle_ns 4.49; seq_ok 1; iso_ok 1; write_ok 1; reg_ok 1; q_ok 1 | none |
+| control | ff_low | t_sae_ns 1.151; split_mv 243.4; split_back_mv -245.9; bl_swing_mv 569.1; t_wl_after_sae_ps 169.8; t_sai_before_sae_ps -9.13; t_qle_ns 0.4621; t_so_after_qle_ps -103.3; t_wl_high_ns 1.4; t_wl_boost_ns 0.8185; bl_at_boost_mv 0.08236; vneg_mv -126.6; t_cycle_ns 3.171; seq_ok 1; iso_ok 1; write_ok 1; reg_ok 1; q_ok 1 | none |
+| control | sf_hot | t_sae_ns 1.432; split_mv 220.6; split_back_mv -222.7; bl_swing_mv 517.7; t_wl_after_sae_ps 215.5; t_sai_before_sae_ps -10.43; t_qle_ns 0.5372; t_so_after_qle_ps -113.9; t_wl_high_ns 1.65; t_wl_boost_ns 0.9646; bl_at_boost_mv 0.3564; vneg_mv -124.9; t_cycle_ns 3.843; seq_ok 1; iso_ok 1; write_ok 1; reg_ok 1; q_ok 1 | none |
+| control | fs_cold | t_sae_ns 0.9129; split_mv 328.9; split_back_mv -328.5; bl_swing_mv 787.3; t_wl_after_sae_ps 131.7; t_sai_before_sae_ps -7.43; t_qle_ns 0.2832; t_so_after_qle_ps -83.21; t_wl_high_ns 0.9707; t_wl_boost_ns 0.577; bl_at_boost_mv -0.01227; vneg_mv -170.8; t_cycle_ns 2.392; seq_ok 1; iso_ok 1; write_ok 1; reg_ok 1; q_ok 1 | none |
+| control | ff_cap_high | t_sae_ns 0.8143; split_mv 297.5; split_back_mv -301.1; bl_swing_mv 694.9; t_wl_after_sae_ps 120.5; t_sai_before_sae_ps -6.69; t_qle_ns 0.3622; t_so_after_qle_ps -78.19; t_wl_high_ns 1.06; t_wl_boost_ns 0.6091; bl_at_boost_mv -0.1588; vneg_mv -176.6; t_cycle_ns 2.321; seq_ok 1; iso_ok 1; write_ok 1; reg_ok 1; q_ok 1 | none |
+| control | ss_cap_low | t_sae_ns 1.8; split_mv 234.4; split_back_mv -234.1; bl_swing_mv 560.3; t_wl_after_sae_ps 261.5; t_sai_before_sae_ps -12.75; t_qle_ns 0.4458; t_so_after_qle_ps -115.5; t_wl_high_ns 1.701; t_wl_boost_ns 1.024; bl_at_boost_mv 0.4049; vneg_mv -121.2; t_cycle_ns 4.49; seq_ok 1; iso_ok 1; write_ok 1; reg_ok 1; q_ok 1 | none |
 | decoder | ss | bits_ok 16; rwl_ok 16; t_wl_ps 266; t_rwl_skew_ps -75.83; iso_ok 1; wl_iso_max_mv 4.922 | none |
 | decoder | ff_low | bits_ok 16; rwl_ok 16; t_wl_ps 181.4; t_rwl_skew_ps -53.38; iso_ok 1; wl_iso_max_mv 6.084 | none |
 | decoder | sf_hot | bits_ok 16; rwl_ok 16; t_wl_ps 218.5; t_rwl_skew_ps -62.1; iso_ok 1; wl_iso_max_mv 5.614 | none |
