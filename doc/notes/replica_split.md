@@ -57,5 +57,5 @@ and 3.4 um gave 120, 139 and 157 mV.
 Read bench, extracted columns, `signoff sim signoff/sram16x16.toml read --corner C` at each
 corner's process and supply (sf at -40 C only), the smallest split of the 16 columns. The two
 corners at 1.08 V fire at about 200 mV. At 1.32 V the split is 280 to 300 mV, because the replica
-trip is a fraction of VDD (211 mV scaled to 1.32 V is 258 mV) and a faster cell moves its bitline
-further during the SAE gate's own delay. This costs about 0.1 ns of access there and no read margin.
+trip is a fraction of VDD (211 mV scaled to 1.32 V is 258 mV); the rest is most likely the faster
+cell moving its bitline further during the SAE gate's own delay, which was not measured apart. This costs about 0.1 ns of access there and no read margin.

@@ -79,5 +79,6 @@ the replica's cost but not the bitlines'.
 | average current, power bench (extracted columns) | | 138.7 uA |
 
 Energy bench and power bench at tt, `signoff sim signoff/sram16x16.toml energy power --corner tt`.
-Before is commit 9bffae3 as above; after is this revision. The 16 uA between the two benches is the
-drawn bitlines' charge and the drawn column's wiring.
+Before is commit 9bffae3 as above; after is this revision. The energy bench's copy of the macro
+carries schematic columns, so the 16 uA between the two benches includes the drawn bitlines and
+the drawn column's wiring; it was not split further.
