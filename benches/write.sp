@@ -123,5 +123,9 @@ while k < 2
   end
   let k = k + 1
 end
+
+* waveforms for the datasheet plot
+set wr_singlescale
+wrdata waves.txt v(wl3) v(bl) v(blb) plate
 .endc
 .end

@@ -273,12 +273,14 @@ def build_read():
     body = "\n".join([supplies(), stimulus.clock(stop), stimulus.inputs(), macro_instance(),
                       preload(words)])
     sense = ["v(xsram.sae)"] + [f"v(xsram.bl{bit}) v(xsram.blb{bit})" for bit in range(BITS)]
-    lines = [save_lines(sense), tran_line(stop), "let vhalf = v(vdd)[0] / 2"]
+    waves = ["v(clk)", "v(xsram.wl5)", "v(xsram.bl0)", "v(xsram.blb0)", "v(xsram.sae)", "v(q0)"]
+    lines = [save_lines(sense + waves[1:2]), tran_line(stop), "let vhalf = v(vdd)[0] / 2"]
     for cycle in reads[1:]:
         edge = stimulus.edge(cycle)
         lines.append(f"* read of word {stimulus.cycles[cycle][1]}")
         lines.append(access_lines(edge, stimulus.period))
         lines.append(split_lines(edge))
+    lines += ["* waveforms for the datasheet plot", "set wr_singlescale", "wrdata waves.txt " + " ".join(waves)]
     return deck("read: read access of the macro, clock to data out, two reads that turn every output",
                 body, "\n".join(lines))
 
