@@ -3,7 +3,8 @@
 module seqtb;
 
     localparam realtime PERIOD = 20.0;
-    localparam realtime INPUT_DELAY = 2.0;
+    // inputs change 0.5 ns after a rising edge, so a wake request sees the worst clock phase
+    localparam realtime INPUT_DELAY = 0.5;
     localparam realtime WAKE_LIMIT = 80.0;
 
     logic CLK = 1'b0;
