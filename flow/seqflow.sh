@@ -70,4 +70,8 @@ key = "detailedroute__route__drc_errors"
 if key not in metrics:
     sys.exit(f"no {key} in {route}")
 print(f"violations = {int(metrics[key])}")
+key = "detailedroute__antenna__violating__nets"
+if key not in metrics:
+    sys.exit(f"no {key} in {route}")
+print(f"antenna_nets = {int(metrics[key])}")
 PY
