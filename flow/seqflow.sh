@@ -1,15 +1,13 @@
 #!/usr/bin/env bash
-# Runs the kit's stock OpenROAD flow on rtl/wake_sequencer.sv and prints slack_slow_ns,
-# slack_fast_ns and violations. Work folder: $SIGNOFF_DIR, else build/seqflow.
+# work folder $SIGNOFF_DIR, else build/seqflow; never inside FLOW_HOME
 set -euo pipefail
 
 root="$(cd "$(dirname "$0")/.." && pwd)"
-work="${SIGNOFF_DIR:-$root/build/seqflow}"
-mkdir -p "$work"
-work="$(cd "$work" && pwd)"
+work="$(realpath -m "${SIGNOFF_DIR:-$root/build/seqflow}")"
 
 [ -n "${FLOW_HOME:-}" ] && [ -f "$FLOW_HOME/Makefile" ] || { echo "FLOW_HOME does not hold the stock flow"; exit 1; }
-case "$work" in "$FLOW_HOME"*) echo "work folder $work lies in FLOW_HOME"; exit 1 ;; esac
+case "$work/" in "$(realpath -m "$FLOW_HOME")"/*) echo "work folder $work lies in FLOW_HOME"; exit 1 ;; esac
+mkdir -p "$work"
 
 # stock flow through the final report, from a clean folder
 rm -rf "$work/results" "$work/logs" "$work/reports" "$work/objects"
@@ -45,6 +43,13 @@ TCL
   openroad -no_init -exit "$work/sta_$corner.tcl" > "$work/sta_$corner.log" 2>&1 || { tail -n 20 "$work/sta_$corner.log"; echo "timing at $corner failed"; exit 1; }
 done
 
+# the sequencer bench again, on the routed netlist with the kit's cell models; Icarus prints a
+# 'sorry' for each ifnone on an edge in those models and drops only their specify paths
+iverilog -g2012 -I "$root" -o "$work/gate.vvp" "$results/6_final.v" "$platform/verilog/sg13g2_stdcell.v" \
+  "$root/model/sram16x16.sv" "$root/tb/seqtb.sv" > "$work/gate_compile.log" 2>&1 \
+  || { cat "$work/gate_compile.log"; echo "gate-level compile failed"; exit 1; }
+vvp -n "$work/gate.vvp" > "$work/gate.log" || { tail -n 20 "$work/gate.log"; echo "gate-level run failed"; exit 1; }
+
 python3 - "$work" "$logs/5_2_route.json" <<'PY'
 import json, re, sys
 work, route = sys.argv[1], sys.argv[2]
@@ -64,6 +69,13 @@ for corner in ("slow", "fast"):
     print(f"setup_slack_{corner}_ns = {setup:.3f}")
     print(f"hold_slack_{corner}_ns = {hold:.3f}")
     print(f"slack_{corner}_ns = {min(setup, hold):.3f}")
+
+gate = open(f"{work}/gate.log").read()
+for figure in ("failures", "unknowns"):
+    found = re.findall(rf"^{figure} = (\d+)$", gate, re.M)
+    if len(found) != 1:
+        sys.exit(f"no {figure} in gate.log")
+    print(f"gate_{figure} = {found[0]}")
 
 metrics = json.load(open(route))
 key = "detailedroute__route__drc_errors"

@@ -1,5 +1,5 @@
 #!/usr/bin/env bash
-# Compiles and runs tb/seqtb.sv in Icarus; work folder $SIGNOFF_DIR, else build/seqtb.
+# work folder $SIGNOFF_DIR, else build/seqtb
 set -euo pipefail
 
 root="$(cd "$(dirname "$0")/.." && pwd)"
