@@ -212,3 +212,10 @@ more over the five corners than the run above. The whole `.ci/run` on a clean cl
 script's own `times` line), against the budget of 160: cpu_budget stays on the pending list with
 the three attempts of doc/attempts/. Its wake runs took 468 to 511 s of analysis a corner. On a
 machine of 2 cores that is about 90 minutes of wall time, inside CI's limit of 120 minutes.
+
+## Sequencer
+
+The two logic benches run once each, with no corner. seqtb (Icarus, RTL and model) takes under
+1 s. seqflow took 53.9 s of CPU (41.6 s user and 12.2 s system, from `time` around `signoff sim
+signoff/sram16x16.toml seqflow` on commit 6563fcc), of which the stock flow took 52.3 s, on one
+core (NUM_CORES = 1).

@@ -1,0 +1,132 @@
+# Wake-up sequencer
+
+rtl/wake_sequencer.sv sits in the always-on domain, runs from the 50 MHz clock and drives the
+macro's SLEEP, ISO and CS. SLEEP, ISO and READY are registers. CS is the requester's REQ gated by
+READY, so the requester holds a request (REQ with WE, A and D) until an edge at which READY is
+high, and a cycle can never start at an edge where ISO is about to rise. SLEEP_REQ and REQ are
+synchronous to CLK. RST_N resets the registers asynchronously.
+
+| port | direction | function |
+|---|---|---|
+| CLK | input | 50 MHz always-on clock |
+| RST_N | input | reset, active low, asynchronous |
+| SLEEP_REQ | input | 1 requests power-down, 0 requests wake |
+| REQ | input | cycle request, held until taken |
+| SLEEP | output | to the macro's SLEEP |
+| ISO | output | to the macro's ISO |
+| READY | output | 1 while a cycle may start |
+| CS | output | REQ and READY, to the macro's CS |
+
+## States
+
+| SLEEP ISO READY | state | next with SLEEP_REQ 0 | next with SLEEP_REQ 1 |
+|---|---|---|---|
+| 0 1 0 | isolated, header on (reset state) | active | asleep |
+| 0 0 1 | active | active | drain |
+| 0 0 0 | drain | active | isolated |
+| 1 1 0 | asleep | isolated | asleep |
+| any other | not reachable | isolated | isolated |
+
+A further register (power_on) keeps the isolated state through the first edge after reset. That
+edge starts the full clock period that VDDP gets before ISO falls, as the edge at which SLEEP
+falls does on wake.
+
+## Timing
+
+Power-down starts with SLEEP_REQ rising after an edge E0. READY falls at E1, ISO rises at E2 and
+SLEEP rises at E3. A cycle may still start at E1, where READY was high, and it ends within 5 ns,
+well before ISO rises.
+
+Wake starts with SLEEP_REQ falling after an edge W0. SLEEP falls at W1 and the header turns on.
+ISO falls and READY rises at W2, and the first cycle starts at W3. With the request 0.5 ns after
+W0, the first read's Q was correct 60.90 ns after the request in the bench below (model at tt),
+against the specification's 80 ns.
+
+## Bench
+
+tb/seqtb.sv instantiates the sequencer and the macro's real-number model (model/sram16x16.sv,
+the first cut of commit 2b85479 with its estimated tt parameters). Inputs change 0.5 ns after a
+rising edge. tb/seqtb.sh compiles both with Icarus (`-g2012`), runs the bench and fails unless
+checks, failures and unknowns are each printed once.
+
+The reset test drives RST_N from x to 0 at 1 ns while SLEEP_REQ, REQ, WE, A and D are still
+unknown, and requires SLEEP 0, ISO 1, READY 0 and CS 0 0.5 ns later, before any clock edge. From
+then on SLEEP, ISO, READY and CS are sampled at every falling edge and 1 ns after every rising
+edge, and each unknown or floating value adds one to unknowns.
+
+At every rising edge after reset the bench checks that:
+
+- CS equals REQ and READY
+- CS and READY are never high while ISO is high, and SLEEP is never high while ISO is low
+- ISO never rises at an edge where READY was high, and SLEEP rises only where ISO was already high
+- ISO falls and READY rises only after VDDP has had a full period since reset or since SLEEP fell
+- SLEEP, ISO and READY move only at a rising edge or at reset
+
+The sequences are a power-on with a write raised after the first edge and held to the first ready
+edge, 16 writes and reads, a power-down with a write at the last ready edge and a read of that
+word raised right after it and held through sleep and wake, a second sleep with a read raised
+while asleep, sleep requests withdrawn in drain and in isolation with cycles around them, and a
+reset asserted in sleep with a read held through it. All 16 words are read back after each wake
+and after the reset. The state after each edge of these sequences is compared with the table
+above. Every read is checked against a scoreboard at the next edge, and the first read after each
+wake is timed from the wake request to the last change of Q, against 80 ns.
+
+| figure | value |
+|---|---|
+| checks | 779 |
+| failures | 0 |
+| unknowns | 0 |
+| first_read_ns | 60.90 |
+
+Figures from `signoff sim signoff/sram16x16.toml seqtb` on commit 6563fcc, RTL and model.
+
+## Planted fault
+
+tests/faults/wake_in_one_step.patch makes the asleep state release ISO and raise READY at the same
+edge as SLEEP falls. Applied to a copy of commit 6563fcc, `signoff sim signoff/sram16x16.toml
+seqtb` gave failures 6 and unknowns 0, so the row sequencer_bench is missed. At each of the two
+wakes the state after W1 was wrong, and ISO fell and READY rose before VDDP had had a full period.
+The model alone does not catch this slip, because its VDDP at tt is within 90 % of VDD a period
+after SLEEP falls. The [[fault]] entry names spec:sequencer_bench.
+
+## Stock flow
+
+flow/seqflow.sh runs the stock OpenROAD flow of $FLOW_HOME (platform ihp-sg13g2, Yosys with
+read_slang) with flow/config.mk and flow/constraint.sdc in its own work folder, $SIGNOFF_DIR or
+build/seqflow. The flow repairs at CORNERS = slow fast, with sg13g2_stdcell_slow_1p08V_125C and
+sg13g2_stdcell_fast_1p32V_m40C. The script then times the routed database with the flow's
+extraction (6_final.spef), one library corner a session, and prints the worst of setup and hold
+at each corner. It also reruns the bench on the routed netlist (6_final.v) with the kit's Verilog
+cell models, at zero delay. Any missing report or unparsed figure stops it with a non-zero exit.
+
+The SDC sets a 20 ns clock with 0.2 ns of setup and 0.05 ns of hold uncertainty, derates of 0.95
+early and 1.05 late on cells and nets, input delays of 6 ns (max) and 0.5 ns (min), output delays
+of 6 ns and 0 ns, sg13g2_buf_4 drivers and 10 fF loads. CS passes REQ through one gate, so the
+input and output budgets share one period.
+
+The die is 110 x 110 um with a core of 75 x 75 um. The first try, a core of 35 x 35 um, stopped
+pdngen with PDN-0185 (insufficient width for the straps on TopMetal1), because the platform's grid
+places its TopMetal stripes at a pitch of 75.6 um from an offset of 13.6 um. The core was widened
+to take them.
+
+| figure | slow | fast |
+|---|---|---|
+| worst setup slack | 7.419 ns (REQ to CS) | 7.639 ns |
+| worst hold slack | 0.452 ns (RST_N removal) | 0.159 ns (ISO register to itself) |
+| slack row figure | 0.452 ns | 0.159 ns |
+
+| figure | value |
+|---|---|
+| violations after detailed routing | 0 (7 after the first iteration) |
+| antenna violations | 0 nets |
+| cells | 28, of which 4 flip-flops, 415 um2 |
+| bench on the routed netlist | 0 failures, 0 unknowns |
+| CPU time of the flow | 52.3 s (user and system) |
+| CPU time of the seqflow bench | 53.9 s |
+| CPU time of the seqtb bench | under 1 s |
+
+Figures from `signoff sim signoff/sram16x16.toml seqflow` on commit 6563fcc, routed layout.
+
+The flow's `make lvs`, which fails as installed, and its `make drc` were not run. The flow's
+extraction has one RC corner, which is used at both library corners. The slow library is the
+kit's 125 C view, hotter than the specification's 85 C.
