@@ -50,40 +50,4 @@ iverilog -g2012 -I "$root" -o "$work/gate.vvp" "$results/6_final.v" "$platform/v
   || { cat "$work/gate_compile.log"; echo "gate-level compile failed"; exit 1; }
 vvp -n "$work/gate.vvp" > "$work/gate.log" || { tail -n 20 "$work/gate.log"; echo "gate-level run failed"; exit 1; }
 
-python3 - "$work" "$logs/5_2_route.json" <<'PY'
-import json, re, sys
-work, route = sys.argv[1], sys.argv[2]
-
-user, system = (float(value) for value in open(f"{work}/flow.time").read().split())
-print(f"flow_cpu_s = {user + system:.1f}")
-
-def slack(corner, kind):
-    text = open(f"{work}/sta_{corner}.log").read()
-    found = re.findall(rf"^{kind}_slack (\S+)$", text, re.M)
-    if len(found) != 1:
-        sys.exit(f"no {kind} slack in sta_{corner}.log")
-    return float(found[0])
-
-for corner in ("slow", "fast"):
-    setup, hold = slack(corner, "setup"), slack(corner, "hold")
-    print(f"setup_slack_{corner}_ns = {setup:.3f}")
-    print(f"hold_slack_{corner}_ns = {hold:.3f}")
-    print(f"slack_{corner}_ns = {min(setup, hold):.3f}")
-
-gate = open(f"{work}/gate.log").read()
-for figure in ("failures", "unknowns"):
-    found = re.findall(rf"^{figure} = (\d+)$", gate, re.M)
-    if len(found) != 1:
-        sys.exit(f"no {figure} in gate.log")
-    print(f"gate_{figure} = {found[0]}")
-
-metrics = json.load(open(route))
-key = "detailedroute__route__drc_errors"
-if key not in metrics:
-    sys.exit(f"no {key} in {route}")
-print(f"violations = {int(metrics[key])}")
-key = "detailedroute__antenna__violating__nets"
-if key not in metrics:
-    sys.exit(f"no {key} in {route}")
-print(f"antenna_nets = {int(metrics[key])}")
-PY
+python3 "$root/tools/seqflow_figures.py" "$work" "$logs/5_2_route.json"
