@@ -108,7 +108,7 @@ Cases of the second review
        is high.
      - seqtb bench, RTL and model at tt: CS equals REQ and READY and ISO never rises at an edge
        where READY was high, at every edge; a write at the last ready edge and a read held through
-       sleep both correct; 0 failures of 779 checks (commit 6563fcc, doc/notes/sequencer.md).
+       sleep both correct; 0 failures of 779 checks (commit e700db9, doc/notes/sequencer.md).
    * - S2
      - Read stability is never run with mismatch, so a weak access device and a strong
        pull-down can flip a cell on read at fs.
@@ -133,7 +133,7 @@ Cases of the second review
      - The sequencer resets to SLEEP 0, ISO 1, READY 0, and releases ISO only after VDDP has had
        a full clock period; every macro bench starts with ISO high.
      - seqtb bench: 0 unknowns after a reset from x with unknown inputs, ISO released at the
-       second edge after reset and after SLEEP falls (RTL, commit 6563fcc); the same bench on the
+       second edge after reset and after SLEEP falls (RTL, commit e700db9); the same bench on the
        routed netlist, 0 failures and 0 unknowns (seqflow).
 
 Findings of the review of the first cut

@@ -60,11 +60,12 @@ both configurations.
 | sleep_leakage (stretch) | 1 uA or less | 1.043 uA, **not met** | extracted columns | ff | sleep, CI |
 | column_write_read (column) | 4 bits | 4 at every corner; open, since the bench's control, decoder, header and latch have no layout | extracted column | all five | column, CI |
 | model_read_access | 10 % | not built yet | | | model |
-| sequencer_bench | no failed check | 0 of 779 checks | RTL and model | none (Icarus) | seqtb, `signoff sim` of 6563fcc |
-| sequencer_reset | no unknown output after reset | 0 | RTL and model | none (Icarus) | seqtb, `signoff sim` of 6563fcc |
-| sequencer_slack_slow | 0 ns or more, 5 % derate | 0.452 ns (hold; setup 7.419 ns) | routed layout | slow library | seqflow, `signoff sim` of 6563fcc |
-| sequencer_slack_fast | 0 ns or more, 5 % derate | 0.159 ns (hold; setup 7.639 ns) | routed layout | fast library | seqflow, `signoff sim` of 6563fcc |
-| sequencer_route | 0 | 0 | routed layout | | seqflow, `signoff sim` of 6563fcc |
+| sequencer_bench | no failed check | 0 of 779 checks | RTL and model | none (Icarus) | seqtb, `signoff sim` of e700db9 |
+| sequencer_reset | no unknown output after reset | 0 | RTL and model | none (Icarus) | seqtb, `signoff sim` of e700db9 |
+| sequencer_slack_slow | 0 ns or more, 5 % derate | 0.452 ns (hold; setup 7.419 ns) | routed layout | slow library | seqflow, `signoff sim` of e700db9 |
+| sequencer_slack_fast | 0 ns or more, 5 % derate | 0.159 ns (hold; setup 7.639 ns) | routed layout | fast library | seqflow, `signoff sim` of e700db9 |
+| sequencer_route | 0 | 0 | routed layout | | seqflow, `signoff sim` of e700db9 |
+| sequencer_routed_bench, _reset (own rows) | no failed check, no unknown output | 0 and 0, zero delay | routed netlist | none (Icarus) | seqflow, `signoff sim` of e700db9 |
 
 signoff labels these runs 'on the schematic' in its table because the blocks other than the column
 and the amplifier, and the kit's sg13g2_inv_1 output loads, have no layout. The benches that run a

@@ -216,6 +216,6 @@ machine of 2 cores that is about 90 minutes of wall time, inside CI's limit of 1
 ## Sequencer
 
 The two logic benches run once each, with no corner. seqtb (Icarus, RTL and model) takes under
-1 s. seqflow took 53.9 s of CPU (41.6 s user and 12.2 s system, from `time` around `signoff sim
-signoff/sram16x16.toml seqflow` on commit 6563fcc), of which the stock flow took 52.3 s, on one
+1 s. seqflow took 52.9 s of CPU (40.4 s user and 12.5 s system, from `time` around `signoff sim
+signoff/sram16x16.toml seqflow` on commit e700db9), of which the stock flow took 51.3 s, on one
 core (NUM_CORES = 1).

@@ -78,12 +78,12 @@ wake is timed from the wake request to the last change of Q, against 80 ns.
 | unknowns | 0 |
 | first_read_ns | 60.90 |
 
-Figures from `signoff sim signoff/sram16x16.toml seqtb` on commit 6563fcc, RTL and model.
+Figures from `signoff sim signoff/sram16x16.toml seqtb` on commit e700db9, RTL and model.
 
 ## Planted fault
 
 tests/faults/wake_in_one_step.patch makes the asleep state release ISO and raise READY at the same
-edge as SLEEP falls. Applied to a copy of commit 6563fcc, `signoff sim signoff/sram16x16.toml
+edge as SLEEP falls. Applied to a copy of commit e700db9, `signoff sim signoff/sram16x16.toml
 seqtb` gave failures 6 and unknowns 0, so the row sequencer_bench is missed. At each of the two
 wakes the state after W1 was wrong, and ISO fell and READY rose before VDDP had had a full period.
 The model alone does not catch this slip, because its VDDP at tt is within 90 % of VDD a period
@@ -97,7 +97,10 @@ build/seqflow. The flow repairs at CORNERS = slow fast, with sg13g2_stdcell_slow
 sg13g2_stdcell_fast_1p32V_m40C. The script then times the routed database with the flow's
 extraction (6_final.spef), one library corner a session, and prints the worst of setup and hold
 at each corner. It also reruns the bench on the routed netlist (6_final.v) with the kit's Verilog
-cell models, at zero delay. Any missing report or unparsed figure stops it with a non-zero exit.
+cell models, at zero delay, for the project's rows sequencer_routed_bench and
+sequencer_routed_reset. tools/seqflow_figures.py reads the figures (tests in
+tests/test_seqflow_figures.py), and any missing report or unparsed figure stops the script with a
+non-zero exit.
 
 The SDC sets a 20 ns clock with 0.2 ns of setup and 0.05 ns of hold uncertainty, derates of 0.95
 early and 1.05 late on cells and nets, input delays of 6 ns (max) and 0.5 ns (min), output delays
@@ -121,11 +124,11 @@ to take them.
 | antenna violations | 0 nets |
 | cells | 28, of which 4 flip-flops, 415 um2 |
 | bench on the routed netlist | 0 failures, 0 unknowns |
-| CPU time of the flow | 52.3 s (user and system) |
-| CPU time of the seqflow bench | 53.9 s |
+| CPU time of the flow | 51.3 s (user and system) |
+| CPU time of the seqflow bench | 52.9 s |
 | CPU time of the seqtb bench | under 1 s |
 
-Figures from `signoff sim signoff/sram16x16.toml seqflow` on commit 6563fcc, routed layout.
+Figures from `signoff sim signoff/sram16x16.toml seqflow` on commit e700db9, routed layout.
 
 The flow's `make lvs`, which fails as installed, and its `make drc` were not run. The flow's
 extraction has one RC corner, which is used at both library corners. The slow library is the
