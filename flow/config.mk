@@ -13,7 +13,7 @@ export FAST_LIB_FILES = $(PLATFORM_DIR)/lib/sg13g2_stdcell_fast_1p32V_m40C.lib
 export HOLD_SLACK_MARGIN = 0.1
 export SETUP_SLACK_MARGIN = 0.2
 
-# a fixed die around a handful of cells, with room for the platform's core ring
+# fixed die, wide enough for the platform's core ring and TopMetal stripes
 export DIE_AREA = 0 0 110 110
 export CORE_AREA = 17.5 17.5 92.5 92.5
 export PLACE_DENSITY = 0.2

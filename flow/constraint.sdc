@@ -17,8 +17,8 @@ set outputs [list [get_ports SLEEP] [get_ports ISO] [get_ports READY] [get_ports
 set_driving_cell -lib_cell sg13g2_buf_4 -pin X $inputs
 set_load 0.01 $outputs
 
-# the requester and the macro sit on the same clock; CS passes REQ through one gate, so its
-# input and output budgets share one period
+# The requester and the macro sit on the same clock, and CS passes REQ through one gate, so the
+# input and output budgets of that path share one period.
 set_input_delay -clock clk -max 6.0 $inputs
 set_input_delay -clock clk -min 0.5 $inputs
 set_output_delay -clock clk -max 6.0 $outputs

@@ -74,7 +74,7 @@ module seqtb;
             count_unknowns("mid-period");
 
     // contract at every rising edge
-    // on_edges counts the full periods that VDDP has had since reset or since SLEEP fell; the
+    // on_edges counts the full periods that VDDP has had since reset or since SLEEP fell. The
     // first edge after either starts the count.
     integer on_edges = 0;
     logic reset_since_edge = 1'b1;
@@ -120,8 +120,9 @@ module seqtb;
         if (reset_seen && RST_N === 1'b1 && $realtime > last_edge + 0.5)
             fail("SLEEP, ISO or READY moved between clock edges");
 
-    // scoreboard: a cycle is taken at an edge where CS is high and ISO low; a read is checked at
-    // the next edge, and the first read after a wake request also against the wake limit
+    // scoreboard of the cycles taken
+    // A read is checked at the next edge. The first read after a wake request is also timed
+    // against the wake limit.
     logic [15:0] expected [0:15];
     logic [15:0] word_read;
     logic read_pending = 1'b0;
@@ -162,7 +163,7 @@ module seqtb;
         end
     end
 
-    // requester: one request held until an edge at which CS was high
+    // one request, held until an edge at which CS was high
     task automatic request(input logic write, input logic [3:0] address, input logic [15:0] data,
                            input integer max_edges, output realtime served);
         integer edges;
@@ -209,7 +210,7 @@ module seqtb;
                         sleep, iso, ready));
     endtask
 
-    // power-down from active: READY, then ISO, then SLEEP, one edge apart
+    // power-down from active, READY then ISO then SLEEP
     task automatic power_down(input integer edges_asleep);
         SLEEP_REQ = 1'b1;
         next_edge();
@@ -224,7 +225,7 @@ module seqtb;
         end
     endtask
 
-    // wake: SLEEP falls, then ISO falls and READY rises an edge later
+    // wake, SLEEP then ISO and READY
     task automatic wake_up();
         SLEEP_REQ = 1'b0;
         wake_request = $realtime;
