@@ -20,8 +20,10 @@ module sram16x16_model #(
   parameter real I_RBL_UA = `SRAM16X16_I_RBL_UA,
   parameter real C_RBL_FF = `SRAM16X16_C_RBL_FF,
   parameter real V_TRIP_V = `SRAM16X16_V_TRIP_V,
+  parameter real T_TRIP_SAE_NS = `SRAM16X16_T_TRIP_SAE_NS,
 
   // sense amplifier and output latch
+  parameter real T_SA_NS = `SRAM16X16_T_SA_NS,
   parameter real TAU_SA_NS = `SRAM16X16_TAU_SA_NS,
   parameter real V_SWING_V = `SRAM16X16_V_SWING_V,
   parameter real V_OFFSET_V = `SRAM16X16_V_OFFSET_V,
@@ -89,7 +91,7 @@ module sram16x16_model #(
   real t_sae_ns, split_v, t_so_ns, t_qle_ns, t_q_ns;
 
   function automatic real sense_time(input real vp);
-    return T_CLK_RWL_NS + C_RBL_FF * (vp - V_TRIP_V) / I_RBL_UA;
+    return T_CLK_RWL_NS + C_RBL_FF * (vp - V_TRIP_V) / I_RBL_UA + T_TRIP_SAE_NS;
   endfunction
 
   function automatic real bitline_split(input real t_sae);
@@ -98,8 +100,8 @@ module sram16x16_model #(
 
   function automatic real resolve_time(input real split);
     if (split >= V_SWING_V)
-      return 0.0;
-    return TAU_SA_NS * $ln(V_SWING_V / split);
+      return T_SA_NS;
+    return T_SA_NS + TAU_SA_NS * $ln(V_SWING_V / split);
   endfunction
 
   // boosted low level of the 0-side bitline, less the drain of the written cell
