@@ -325,8 +325,8 @@ rusage traniter tranpoints trantime
 
 def sense_deck(header, netlist, c_bl_ff, sae_edge_ns, sai_delay_ns):
     """Extracted amplifier between two bitlines of the measured capacitance, BLB set below BL by each
-    split through 2 kohm, SAE and SAI with the control run's edge and spacing; an output latch with
-    QLE low loads SO and SOB."""
+    split through 2 kohm, SAE and SAI through 200 ohm with the control run's edge and spacing; an
+    output latch with QLE low loads SO and SOB."""
     blb = ["0 {vdd}"]
     sae = ["0 0"]
     sai = ["0 0"]
@@ -357,8 +357,10 @@ vbl  bl_s  0 {{vdd}}
 rbl  bl_s  bl  2k
 vblb blb_s 0 pwl({' '.join(blb)})
 rblb blb_s blb 2k
-vsae sae 0 pwl({' '.join(sae)})
-vsai sai 0 pwl({' '.join(sai)})
+vsae sae_s 0 pwl({' '.join(sae)})
+vsai sai_s 0 pwl({' '.join(sai)})
+rsae sae_s sae 200
+rsai sai_s sai 200
 xlat so sob qle iso q vdd 0 output_latch
 xlq ql q vdd 0 sg13g2_inv_1
 vqle qle 0 0
@@ -368,7 +370,7 @@ viso iso 0 0
 
 .control
 set num_threads=1
-tran 2p {stop}n
+tran 2p {stop}n 0 20p
 meas tran vsup find v(vdd) at=0.5n
 let half = 0.5*vsup
 let low = 0.2*vsup
@@ -416,7 +418,7 @@ viso iso 0 0
 
 .control
 set num_threads=1
-tran 2p 10n
+tran 2p 10n 0 20p
 meas tran vsup find v(vdd) at=0.5n
 let half = 0.5*vsup
 {crossings(edges)}
