@@ -6,7 +6,7 @@ CORNER ?= tt
 KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 PYTHON_EXE ?= python3
 
-.PHONY: all benches fresh test checkerboard sim check crossings clean layout layout-png
+.PHONY: all benches fresh test checkerboard sim check crossings clean layout layout-png model model-defaults march model-pvt
 
 all: benches
 
@@ -57,6 +57,31 @@ crossings: layout
 	    --out build/crossings/$$bench.$$corner > build/crossings/$$bench.$$corner.log 2>&1 \
 	    || echo "$$bench at $$corner failed, see build/crossings/$$bench.$$corner.log"; \
 	done; done
+
+# the model bench at every corner, each with its own folder
+MODEL_CORNERS := tt ss ff sf fs
+
+model: layout
+	for corner in $(MODEL_CORNERS); do \
+	  signoff sim $(CONFIG) model --corner $$corner --out build/model/$$corner || exit 1; \
+	done
+
+# the model's tt defaults, from the model bench at tt
+model-defaults: layout
+	signoff sim $(CONFIG) model --corner tt --out build/model/defaults
+	cp build/model/defaults/spec/model/tt/sram16x16_tt.svh model/sram16x16_tt.svh
+
+# March C- on the model, solid and checkerboard backgrounds, results in doc/notes/model.md
+march:
+	mkdir -p build/model
+	iverilog -g2012 -o build/model/march.vvp model/sram16x16.sv model/march_tb.sv
+	vvp -n build/model/march.vvp | tee build/model/march.log
+
+# read access of the model and the transistors over supply and temperature at tt, parameters from
+# block runs at each point; table in doc/notes/model.md, plot in doc/model_tacc.png
+model-pvt: layout
+	signoff sim $(CONFIG) model --corner tt --at vdd=1.08,1.2,1.32 --at temp=-40,27,85 -j 2 --out build/model/pvt
+	$(PYTHON) tools/model_pvt.py build/model/pvt doc/model_tacc.png
 
 clean:
 	rm -rf build

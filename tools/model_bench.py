@@ -504,7 +504,7 @@ module model_read;
   initial begin
     dut.array[{ROW}] = 16'h0001;
     #1 dut.Q = '0;
-    #14 ISO = 0;
+    #34 ISO = 0;
     CS = 1;
     #5 CLK = 1;
     t_clk = $realtime;
@@ -572,7 +572,7 @@ def simulate(folder, name, deck, figures):
         raise MeasureError(f"{name} run: {error}")
 
 
-def bench(folder, header, netlist, defaults=None):
+def bench(folder, header, netlist):
     spiceinit(folder)
     cells = simulate(folder, "cells", cells_deck(header, netlist), ["c_bl_ff", "i_cell_ua", "i_rbl_ua"])
     control = simulate(folder, "control", control_deck(header, netlist), CONTROL_FIGURES)
@@ -582,15 +582,15 @@ def bench(folder, header, netlist, defaults=None):
     latch = simulate(folder, "latch", latch_deck(header, netlist, sense["t_so_edge_ns"], control["t_qle_edge_ns"]),
                      ["t_qle_q_ns", "t_so_q_ns"])
     params = parameters(cells, control, sense, latch)
-    (folder / "parameters.svh").write_text(defaults_header(params, f"the run in {folder}"))
-    if defaults:
-        pathlib.Path(defaults).write_text(defaults_header(params, defaults_source(folder)))
+    corner = os.environ.get("SIGNOFF_CORNER", "tt")
+    (folder / f"sram16x16_{corner}.svh").write_text(defaults_header(params, run_name(corner)))
 
     model = run_model(params, folder)
     spice = simulate(folder, "read", read_deck(header, netlist),
                      ["tacc_spice_ns", "t_clk_sae_spice_ns", "split_spice_mv"])
 
-    figures = {name.lower(): value for name, value in params.items() if name not in FIXED}
+    figures = {"temp_c": float(os.environ["SIGNOFF_TEMP"])}
+    figures.update({name.lower(): value for name, value in params.items() if name not in FIXED})
     figures.update({
         "t_sense_a_ns": sense["t_sense_a_ns"],
         "t_sense_b_ns": sense["t_sense_b_ns"],
@@ -607,25 +607,24 @@ def bench(folder, header, netlist, defaults=None):
     return figures
 
 
-def defaults_source(folder):
-    corner = os.environ.get("SIGNOFF_CORNER", "?")
+def run_name(corner):
     commit = subprocess.run(["git", "describe", "--always", "--dirty"], capture_output=True, text=True,
-                            cwd=ROOT).stdout.strip() or "unknown commit"
-    return f"signoff sim signoff/sram16x16.toml model --corner {corner} at {commit}"
+                            cwd=ROOT).stdout.strip() or "an unknown commit"
+    where = f"{os.environ.get('SIGNOFF_VDD', '?')} V, {os.environ.get('SIGNOFF_TEMP', '?')} C"
+    return f"the model bench at {corner} ({where}) on {commit}, extracted column"
 
 
 def main():
-    parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--defaults", help="also write the parameters as the model's default header")
-    args = parser.parse_args()
+    argparse.ArgumentParser(description=__doc__).parse_args()
     try:
         folder = pathlib.Path(os.environ["SIGNOFF_DIR"])
         header = os.environ["SIGNOFF_HEADER"]
         netlist = os.environ["SIGNOFF_NETLIST"]
+        os.environ["SIGNOFF_TEMP"]
     except KeyError as missing:
         sys.exit(f"model bench: {missing} is not set; run it through signoff")
     try:
-        figures = bench(folder, header, netlist, args.defaults)
+        figures = bench(folder, header, netlist)
     except MeasureError as error:
         sys.exit(f"model bench: {error}")
     for name, value in figures.items():
