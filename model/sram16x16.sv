@@ -15,6 +15,7 @@ module sram16x16_model #(
   parameter real T_CLK_RWL_NS = `SRAM16X16_T_CLK_RWL_NS,
 
   // bitline and replica bitline
+  parameter real T_WL_ON_NS = `SRAM16X16_T_WL_ON_NS,
   parameter real I_CELL_UA = `SRAM16X16_I_CELL_UA,
   parameter real C_BL_FF = `SRAM16X16_C_BL_FF,
   parameter real I_RBL_UA = `SRAM16X16_I_RBL_UA,
@@ -95,7 +96,7 @@ module sram16x16_model #(
   endfunction
 
   function automatic real bitline_split(input real t_sae);
-    return I_CELL_UA * (t_sae - T_CLK_WL_NS) / C_BL_FF;
+    return I_CELL_UA * (t_sae - T_CLK_WL_NS - T_WL_ON_NS) / C_BL_FF;
   endfunction
 
   function automatic real resolve_time(input real split);

@@ -14,7 +14,7 @@ VDD = 1.2
 
 # a tt-like parameter set with the amplifier path, not QLE, setting Q
 PARAMS = {
-    "VDD_V": 1.2, "T_CLK_WL_NS": 0.9, "T_CLK_RWL_NS": 0.85, "I_CELL_UA": 40.0, "C_BL_FF": 40.0,
+    "VDD_V": 1.2, "T_CLK_WL_NS": 0.87, "T_WL_ON_NS": 0.03, "T_CLK_RWL_NS": 0.85, "I_CELL_UA": 40.0, "C_BL_FF": 40.0,
     "I_RBL_UA": 1000.0, "C_RBL_FF": 250.0, "V_TRIP_V": 0.4, "T_TRIP_SAE_NS": 0.05, "T_SA_NS": 0.08,
     "TAU_SA_NS": 0.1, "V_SWING_V": 0.6, "T_SAE_QLE_NS": 0.1, "T_QLE_OPEN_NS": 0.6, "T_SO_Q_NS": 0.07,
     "T_QLE_Q_NS": 0.05, "T_CLK_BOOST_NS": 1.7, "T_READ_END_NS": 2.0, "T_WRITE_END_NS": 3.0,
@@ -119,3 +119,14 @@ def test_a_missing_crossing_prints_no_figure(tmp_path):
              f"\nif {model_bench.all_found(['trise'])}\n" + model_bench.measure_lines(["trise"]) + "\nend")
     figures = ngspice(tmp_path, sources, lines)
     assert "trise" not in figures
+
+
+def test_cell_current_and_turn_on_from_the_floating_bitline():
+    # 40 uA on 40 fF is 1 V/ns, starting 50 ps after the wordline's half point
+    current, turn_on = model_bench.cell_fit(40.0, 1.2, 1.1, 0.9)
+    assert current == pytest.approx(40.0)
+    assert turn_on == pytest.approx(0.05)
+    with pytest.raises(model_bench.MeasureError):
+        model_bench.cell_fit(40.0, 1.2, 0.9, 1.1)
+    with pytest.raises(model_bench.MeasureError):
+        model_bench.cell_fit(40.0, 1.0, 1.1, 0.9)

@@ -91,8 +91,9 @@ def error_pct(model, reference):
     return 100.0 * (model - reference) / reference
 
 
-def parameters(cells, control, sense, latch):
+def parameters(bitline, cell, control, sense, latch):
     """Model parameters from the block figures, in the model's units (ns, V, uA, fF)."""
+    i_cell, wordline_on = cell_fit(bitline["c_bl_ff"], cell["cell_v0_v"], cell["cell_v1_v"], cell["cell_v2_v"])
     swing = 0.5 * control["vddp_v"]
     tau, fixed = sense_fit(SPLITS_MV[0] * 1e-3, sense["t_sense_a_ns"], SPLITS_MV[1] * 1e-3, sense["t_sense_b_ns"],
                            swing)
@@ -101,10 +102,11 @@ def parameters(cells, control, sense, latch):
         "VDD_V": control["vdd_v"],
         "T_CLK_WL_NS": control["t_clk_wl_ns"],
         "T_CLK_RWL_NS": control["t_clk_rwl_ns"],
-        "I_CELL_UA": cells["i_cell_ua"],
-        "C_BL_FF": cells["c_bl_ff"],
-        "I_RBL_UA": cells["i_rbl_ua"],
-        "C_RBL_FF": replica_capacitance(cells["i_rbl_ua"], control["t_rwl_trip_ns"], drop),
+        "T_WL_ON_NS": wordline_on,
+        "I_CELL_UA": i_cell,
+        "C_BL_FF": bitline["c_bl_ff"],
+        "I_RBL_UA": bitline["i_rbl_ua"],
+        "C_RBL_FF": replica_capacitance(bitline["i_rbl_ua"], control["t_rwl_trip_ns"], drop),
         "V_TRIP_V": control["v_trip_v"],
         "T_TRIP_SAE_NS": control["t_trip_sae_ns"],
         "T_SA_NS": fixed,
@@ -124,7 +126,7 @@ def parameters(cells, control, sense, latch):
 def model_access(p):
     """Clock to Q of a read by the model's equations, for the tests and the report."""
     t_sae = p["T_CLK_RWL_NS"] + p["C_RBL_FF"] * (p["VDD_V"] - p["V_TRIP_V"]) / p["I_RBL_UA"] + p["T_TRIP_SAE_NS"]
-    split = p["I_CELL_UA"] * (t_sae - p["T_CLK_WL_NS"]) / p["C_BL_FF"]
+    split = p["I_CELL_UA"] * (t_sae - p["T_CLK_WL_NS"] - p["T_WL_ON_NS"]) / p["C_BL_FF"]
     resolve = p["T_SA_NS"]
     if split < p["V_SWING_V"]:
         resolve += p["TAU_SA_NS"] * math.log(p["V_SWING_V"] / split)
@@ -142,49 +144,112 @@ def measure_lines(names):
     return "\n".join(f'echo "{name} = $&{name}"' for name in names)
 
 
-def cells_deck(header, netlist):
-    others = "\n".join(f"v{line} {line} 0 0" for line in WORDLINES if line != f"wl{ROW}")
-    replicas = "\n".join(f"xrc{i} rbl vdd rwl vdd 0 replica_cell" for i in range(16))
-    return f"""{title_and_includes("bitline capacitance and read currents", header, netlist)}
-* extracted column in its read state before SAE: precharge off, amplifier on the bitlines
-xcol bl blb {' '.join(WORDLINES)} pre_n dw wen boost sae sai so sob vdd vddp 0 column
+def column_lines(wordline_source):
+    """The extracted column with its lines held idle by the bench, and the given wordline source."""
+    others = "\n".join(f"r{line} wl_off {line} 200" for line in WORDLINES if line != f"wl{ROW}")
+    return f"""xcol bl blb {' '.join(WORDLINES)} pre_n dw wen boost sae sai so sob vdd vddp 0 column
 vdd  vdd  0 {{vdd}}
 vddp vddp 0 {{vdd}}
-vpre pre_n 0 {{vdd}}
-vsai sai 0 0
-vsae sae 0 0
-vwen wen 0 0
-vboost boost 0 0
-vdw dw 0 0
+vsai sai_s 0 0
+vsae sae_s 0 0
+vwen wen_s 0 0
+vboost boost_s 0 0
+vdw dw_s 0 0
+rsai sai_s sai 1k
+rsae sae_s sae 1k
+rwen wen_s wen 1k
+rboost boost_s boost 1k
+rdw dw_s dw 1k
+vwl_off wl_off 0 0
 {others}
+{wordline_source}
+rwl wl{ROW}_s wl{ROW} 200
 
-* BLB steps down 200 mV with the wordlines low, then rests 100 mV down while row 3 reads a 1
-vblb blb 0 pwl(0 {{vdd}} 1n {{vdd}} 1.2n {{vdd-0.2}} 2n {{vdd-0.2}} 2.2n {{vdd-0.1}})
+.ic v(xcol.xcell{ROW}_q)={{vdd}} v(xcol.xcell{ROW}_qb)=0
+.ic v(xcol.xsa_sn)={{vdd}} v(xcol.xsa_snb)={{vdd}}
+"""
+
+
+def bitline_deck(header, netlist):
+    replicas = "\n".join(f"xrc{i} rbl vdd rwl vdd 0 replica_cell" for i in range(16))
+    return f"""{title_and_includes("bitline capacitance and replica current", header, netlist)}
+* extracted column in its read state before SAE: precharge off, amplifier on the bitlines
+{column_lines(f"vwl wl{ROW}_s 0 0")}
+vpre pre_n_s 0 {{vdd}}
+rpre pre_n_s pre_n 1k
+
+* BLB steps down 200 mV by its own source, which takes the line's charge
+vblb blb 0 pwl(0 {{vdd}} 1n {{vdd}} 1.2n {{vdd-0.2}})
 vbl  bl  0 {{vdd}}
-vwl wl{ROW} 0 pwl(0 0 3n 0 3.1n {{vdd}})
 
 * sixteen replica cells on a line held a quarter of the supply down
 {replicas}
 vrbl rbl 0 {{0.75*vdd}}
-vrwl rwl 0 pwl(0 0 3n 0 3.1n {{vdd}})
-
-.ic v(xcol.xcell{ROW}_q)={{vdd}} v(xcol.xcell{ROW}_qb)=0
-.ic v(xcol.xsa_sn)={{vdd}} v(xcol.xsa_snb)={{vdd}}
+vrwl rwl_s 0 pwl(0 0 3n 0 3.1n {{vdd}})
+rrwl rwl_s rwl 200
 
 .control
 set num_threads=1
-tran 2p 4.5n
+tran 2p 4.5n 0 20p
 meas tran qstep integ i(vblb) from=0.9n to=2n
-meas tran icell avg i(vblb) from=4n to=4.5n
 meas tran irbl avg i(vrbl) from=4n to=4.5n
 let c_bl_ff = qstep / 0.2 * 1e15
-let i_cell_ua = -icell * 1e6
 let i_rbl_ua = -irbl * 1e6
-{measure_lines(["c_bl_ff", "i_cell_ua", "i_rbl_ua"])}
+{measure_lines(["c_bl_ff", "i_rbl_ua"])}
 rusage traniter tranpoints trantime
 .endc
 .end
 """
+
+
+# bitline samples of the cell run after the wordline's half point, ns
+CELL_SAMPLES_NS = (0.15, 0.35)
+
+
+def cell_deck(header, netlist, wordline_edge_ns):
+    """Row 3 reads a 1 onto a floating BLB: precharge released at 2 ns, the wordline raised at 3 ns
+    with the control run's edge, BLB sampled before the wordline and twice after its half point."""
+    first, second = CELL_SAMPLES_NS
+    return f"""{title_and_includes("cell read current", header, netlist)}
+{column_lines(f"vwl wl{ROW}_s 0 pwl(0 0 3n 0 {3 + wordline_edge_ns:.4f}n {{vdd}})")}
+vpre pre_n_s 0 pwl(0 0 2n 0 2.1n {{vdd}})
+rpre pre_n_s pre_n 1k
+
+.control
+set num_threads=1
+tran 2p 4n 0 20p
+meas tran vsup find v(vdd) at=0.5n
+let half = 0.5*vsup
+let twl = -1
+meas tran twl when v(wl{ROW})=half rise=1 from=2.5n to=3.9n
+let cell_v0_v = -1
+let cell_v1_v = -1
+let cell_v2_v = -1
+if twl > 0
+  let t0 = twl - 0.2e-9
+  let t1 = twl + {first}e-9
+  let t2 = twl + {second}e-9
+  meas tran cell_v0_v find v(blb) at=t0
+  meas tran cell_v1_v find v(blb) at=t1
+  meas tran cell_v2_v find v(blb) at=t2
+{measure_lines(["cell_v0_v", "cell_v1_v", "cell_v2_v"])}
+end
+rusage traniter tranpoints trantime
+.endc
+.end
+"""
+
+
+def cell_fit(c_bl_ff, before, first, second):
+    """Cell current in uA and the wordline turn-on delay in ns after the wordline's half point, from
+    the floating bitline before the wordline and at the two sample times."""
+    early, late = CELL_SAMPLES_NS
+    slope = (first - second) / (late - early)
+    if slope <= 0:
+        raise MeasureError("the bitline does not fall in the cell run")
+    if before < first:
+        raise MeasureError("the bitline rose before the first sample")
+    return c_bl_ff * slope, early - (before - first) / slope
 
 
 def macro_sources(write):
@@ -254,7 +319,7 @@ def all_found(names):
     return " & ".join(f"{name} > 0" for name in names)
 
 
-CONTROL_FIGURES = ["vdd_v", "vddp_v", "v_trip_v", "t_clk_wl_ns", "t_clk_rwl_ns", "t_rwl_trip_ns", "t_trip_sae_ns",
+CONTROL_FIGURES = ["vdd_v", "vddp_v", "v_trip_v", "t_clk_wl_ns", "t_wl_edge_ns", "t_clk_rwl_ns", "t_rwl_trip_ns", "t_trip_sae_ns",
                    "t_clk_sae_ns",
                    "t_sae_edge_ns", "t_sae_sai_ns", "t_sae_qle_ns", "t_qle_edge_ns", "t_qle_open_ns",
                    "t_read_end_ns", "t_clk_boost_ns", "t_write_end_ns"]
@@ -264,6 +329,8 @@ def control_deck(header, netlist):
     edges = [
         ("tclk", "clk", "half", "rise", "19.5n", "20.5n"),
         ("twl", f"wl{ROW}", "half", "rise", "20n", "25n"),
+        ("twl20", f"wl{ROW}", "low", "rise", "20n", "25n"),
+        ("twl80", f"wl{ROW}", "high", "rise", "20n", "25n"),
         ("trwl", "rwl", "half", "rise", "20n", "25n"),
         ("ttrip", "xctl.trip", "half", "rise", "20n", "25n"),
         ("tsae", "sae", "half", "rise", "20n", "25n"),
@@ -302,6 +369,7 @@ end
 let vdd_v = vsup
 let v_trip_v = vtrip
 let t_clk_wl_ns = (twl - tclk)*1e9
+let t_wl_edge_ns = (twl80 - twl20)*1e9/0.6
 let t_clk_rwl_ns = (trwl - tclk)*1e9
 let t_rwl_trip_ns = (ttrip - trwl)*1e9
 let t_trip_sae_ns = (tsae - ttrip)*1e9
@@ -574,14 +642,16 @@ def simulate(folder, name, deck, figures):
 
 def bench(folder, header, netlist):
     spiceinit(folder)
-    cells = simulate(folder, "cells", cells_deck(header, netlist), ["c_bl_ff", "i_cell_ua", "i_rbl_ua"])
     control = simulate(folder, "control", control_deck(header, netlist), CONTROL_FIGURES)
+    bitline = simulate(folder, "bitline", bitline_deck(header, netlist), ["c_bl_ff", "i_rbl_ua"])
+    cell = simulate(folder, "cell", cell_deck(header, netlist, control["t_wl_edge_ns"]),
+                    ["cell_v0_v", "cell_v1_v", "cell_v2_v"])
     sense = simulate(folder, "sense",
-                     sense_deck(header, netlist, cells["c_bl_ff"], control["t_sae_edge_ns"], control["t_sae_sai_ns"]),
+                     sense_deck(header, netlist, bitline["c_bl_ff"], control["t_sae_edge_ns"], control["t_sae_sai_ns"]),
                      ["t_sense_a_ns", "t_sense_b_ns", "t_so_edge_ns"])
     latch = simulate(folder, "latch", latch_deck(header, netlist, sense["t_so_edge_ns"], control["t_qle_edge_ns"]),
                      ["t_qle_q_ns", "t_so_q_ns"])
-    params = parameters(cells, control, sense, latch)
+    params = parameters(bitline, cell, control, sense, latch)
     corner = os.environ.get("SIGNOFF_CORNER", "tt")
     (folder / f"sram16x16_{corner}.svh").write_text(defaults_header(params, run_name(corner)))
 
@@ -629,8 +699,9 @@ def main():
         sys.exit(f"model bench: {error}")
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    print(f"cpu_s = {usage.ru_utime + usage.ru_stime:.1f}")
+    cpu = sum(usage.ru_utime + usage.ru_stime
+              for usage in (resource.getrusage(resource.RUSAGE_SELF), resource.getrusage(resource.RUSAGE_CHILDREN)))
+    print(f"cpu_s = {cpu:.1f}")
 
 
 if __name__ == "__main__":
