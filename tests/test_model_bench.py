@@ -130,3 +130,13 @@ def test_cell_current_and_turn_on_from_the_floating_bitline():
         model_bench.cell_fit(40.0, 1.2, 0.9, 1.1)
     with pytest.raises(model_bench.MeasureError):
         model_bench.cell_fit(40.0, 1.0, 1.1, 0.9)
+
+
+def test_model_power_down_and_isolation(tmp_path):
+    binary = tmp_path / "power_down.vvp"
+    subprocess.run(["iverilog", "-g2012", "-o", str(binary), "model/sram16x16.sv", "tests/cases/model_power_down.sv"],
+                   cwd=ROOT, check=True)
+    result = subprocess.run(["vvp", "-n", str(binary)], capture_output=True, text=True, timeout=60)
+    counts = re.search(r"^(\d+) passed, (\d+) failed$", result.stdout, re.M)
+    assert counts, result.stdout
+    assert (int(counts[1]), int(counts[2])) == (11, 0), result.stdout

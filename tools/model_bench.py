@@ -641,6 +641,8 @@ def simulate(folder, name, deck, figures):
 
 
 def bench(folder, header, netlist):
+    corner = os.environ.get("SIGNOFF_CORNER", "tt")
+    source = run_name(corner)
     spiceinit(folder)
     control = simulate(folder, "control", control_deck(header, netlist), CONTROL_FIGURES)
     bitline = simulate(folder, "bitline", bitline_deck(header, netlist), ["c_bl_ff", "i_rbl_ua"])
@@ -652,8 +654,7 @@ def bench(folder, header, netlist):
     latch = simulate(folder, "latch", latch_deck(header, netlist, sense["t_so_edge_ns"], control["t_qle_edge_ns"]),
                      ["t_qle_q_ns", "t_so_q_ns"])
     params = parameters(bitline, cell, control, sense, latch)
-    corner = os.environ.get("SIGNOFF_CORNER", "tt")
-    (folder / f"sram16x16_{corner}.svh").write_text(defaults_header(params, run_name(corner)))
+    (folder / f"sram16x16_{corner}.svh").write_text(defaults_header(params, source))
 
     model = run_model(params, folder)
     spice = simulate(folder, "read", read_deck(header, netlist),
