@@ -173,10 +173,13 @@ module sram16x16_model #(
                              input real vp);
     logic good;
 
-    v_boost = boost_level(vp);
-    good = (vp >= VDDP_GOOD_FRACTION * VDD_V) && (v_boost <= V_FLIP_V);
+    good = vp >= VDDP_GOOD_FRACTION * VDD_V;
 
-    #(T_WRITE_END_NS);
+    #(T_CLK_BOOST_NS);
+    v_boost = boost_level(vddp_at($realtime));
+    good = good && (v_boost <= V_FLIP_V);
+
+    #(T_WRITE_END_NS - T_CLK_BOOST_NS);
     if (corrupted == id)
       return;
     if ($isunknown(address))

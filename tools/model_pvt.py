@@ -50,7 +50,7 @@ def plot(points, path):
                   label=f"transistors, {temp:.0f} C")
     axes.set_xlabel("VDD (V)")
     axes.set_ylabel("read access, CLK to Q (ns)")
-    axes.set_title("sram16x16 read access, tt process", fontsize=10)
+    axes.set_title("sram16x16 read access at tt process,\nmodel and extracted column (schematic periphery)", fontsize=9)
     axes.grid(alpha=0.3)
     axes.legend(fontsize=7)
     figure.tight_layout()

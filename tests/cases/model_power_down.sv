@@ -7,7 +7,14 @@ module model_power_down;
   logic [15:0] Q;
   integer passed = 0, failed = 0;
 
+  logic [15:0] q_shallow;
+
   sram16x16_model dut (.*);
+
+  // a flip level below the boosted bitline, so no write takes
+  sram16x16_model #(.V_FLIP_V(-0.5)) shallow (
+    .CLK(CLK), .CS(CS), .WE(WE), .A(A), .D(D), .Q(q_shallow), .SLEEP(SLEEP), .ISO(ISO)
+  );
 
   task automatic check(input string name, input logic ok);
     if (ok) passed++;
@@ -35,6 +42,7 @@ module model_power_down;
     cycle(1, 5, 16'hbeef);
     cycle(0, 2, 'x);
     check("read after write", Q === 16'h1234);
+    check("write short of the flip level is lost", $isunknown(q_shallow));
 
     // an edge while ISO is high starts nothing
     ISO = 1;

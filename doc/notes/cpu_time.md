@@ -212,3 +212,20 @@ more over the five corners than the run above. The whole `.ci/run` on a clean cl
 script's own `times` line), against the budget of 160: cpu_budget stays on the pending list with
 the three attempts of doc/attempts/. Its wake runs took 468 to 511 s of analysis a corner. On a
 machine of 2 cores that is about 90 minutes of wall time, inside CI's limit of 120 minutes.
+
+## Model bench
+
+The model bench (tools/model_bench.py) runs six short ngspice decks and one Icarus read a corner,
+and prints its own CPU time (cpu_s, its process and its children). Runs of `signoff sim
+signoff/sram16x16.toml model --corner C` on commit eeabc6a, two side by side:
+
+| corner | cpu_s | control run, analysis s | transistor read, analysis s |
+|---|---|---|---|
+| tt | 46.0 | 22.1 | 16.8 |
+| ss | 45.4 | 21.9 | 16.5 |
+| ff | 42.1 | 19.2 | 15.9 |
+| sf | 42.8 | 20.1 | 16.0 |
+| fs | 43.3 | 20.9 | 15.5 |
+
+That adds about 3.7 CPU minutes to `signoff run` at five corners. The planted replica load fault
+reruns the readyield bench at ss and sf, about 3.2 CPU minutes at the readyield times above.
