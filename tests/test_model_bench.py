@@ -31,6 +31,9 @@ def test_figures_parsed_and_missing_or_garbled_fail():
         model_bench.parse_figures("tacc_ns = 1.2.3\n", ["tacc_ns"])
     with pytest.raises(model_bench.MeasureError):
         model_bench.parse_figures("tacc_ns = nan\n", ["tacc_ns"])
+    with pytest.raises(model_bench.MeasureError):
+        model_bench.parse_figures("tacc_ns = 1.2\ntacc_ns = 1.3\n", ["tacc_ns"])
+    assert model_bench.parse_figures("state = x\ntacc_ns = 1.2\n", ["tacc_ns"]) == {"tacc_ns": 1.2}
 
 
 def test_sense_fit_recovers_tau_and_fixed_delay_in_either_order():

@@ -51,20 +51,24 @@ class MeasureError(Exception):
 
 
 def parse_figures(text, names):
-    """Figures printed as 'name = number'; every name asked for must be there and finite."""
-    found = {}
+    """Figures printed as 'name = number'; every name asked for must be there, once, and finite."""
+    printed = {}
     for name, value in re.findall(r"^\s*(\w+) = (\S+)\s*$", text, re.M):
-        try:
-            found[name] = float(value)
-        except ValueError:
-            raise MeasureError(f"{name} printed as {value!r}")
-    missing = [name for name in names if name not in found]
-    if missing:
-        raise MeasureError("not measured: " + ", ".join(missing))
+        printed.setdefault(name, []).append(value)
+    figures = {}
     for name in names:
-        if not math.isfinite(found[name]):
-            raise MeasureError(f"{name} is {found[name]}")
-    return {name: found[name] for name in names}
+        values = printed.get(name)
+        if not values:
+            raise MeasureError(f"not measured: {name}")
+        if len(values) > 1:
+            raise MeasureError(f"{name} printed {len(values)} times")
+        try:
+            figures[name] = float(values[0])
+        except ValueError:
+            raise MeasureError(f"{name} printed as {values[0]!r}")
+        if not math.isfinite(figures[name]):
+            raise MeasureError(f"{name} is {figures[name]}")
+    return figures
 
 
 def sense_fit(split_a, time_a, split_b, time_b, swing):
