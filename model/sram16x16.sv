@@ -188,36 +188,56 @@ module sram16x16_model #(
       array[address] = good ? data : 'x;
   endtask
 
-  // cycle start, CS high and ISO low at the CLK edge
-  always @(posedge CLK) begin
+  // input registers and cycle count, as in the control block
+  logic [3:0] address_q;
+  logic [15:0] data_q;
+  logic write_q;
+  logic [7:0] cycle_q = '0;
+
+  always_ff @(posedge CLK or posedge ISO) begin
+    if (ISO) begin
+      write_q <= 1'b0;
+    end else if (CS) begin
+      address_q <= A;
+      write_q <= WE;
+      data_q <= D;
+      cycle_q <= cycle_q + 1'b1;
+    end
+  end
+
+  // timed cycle, from the registers just loaded
+  always @(cycle_q) begin
     vddp = vddp_at($realtime);
-    if (ISO === 1'b0 && CS !== 1'b0) begin
-      if (in_flight()) begin
-        corrupted = cycle;
-        spoil(in_write, cycle_address);
-      end
-      cycle = cycle + 1;
-      cycle_address = A;
-      if (CS !== 1'b1 || $isunknown(WE)) begin
-        corrupted = cycle;
-        Q = 'x;
-        if (WE !== 1'b0)
-          spoil(1'b1, $isunknown(WE) ? 4'bx : A);
-        t_end = $realtime + T_WRITE_END_NS;
-        in_write = 1'b1;
-      end else if (WE) begin
-        in_write = 1'b1;
-        t_end = $realtime + T_WRITE_END_NS;
-        fork
-          write_cycle(cycle, A, D, vddp);
-        join_none
-      end else begin
-        in_write = 1'b0;
-        t_end = $realtime + T_READ_END_NS;
-        fork
-          read_cycle(cycle, A, vddp);
-        join_none
-      end
+    if (in_flight()) begin
+      corrupted = cycle;
+      spoil(in_write, cycle_address);
+    end
+    cycle = cycle + 1;
+    cycle_address = address_q;
+    in_write = (write_q !== 1'b0);
+    t_end = $realtime + (in_write ? T_WRITE_END_NS : T_READ_END_NS);
+    if ($isunknown(write_q) || ISO !== 1'b0) begin
+      corrupted = cycle;
+      spoil(1'b0, address_q);
+      if (write_q !== 1'b0)
+        spoil(1'b1, address_q);
+    end else if (write_q) begin
+      fork
+        write_cycle(cycle, address_q, data_q, vddp);
+      join_none
+    end else begin
+      fork
+        read_cycle(cycle, address_q, vddp);
+      join_none
+    end
+  end
+
+  // an unknown CS, or ISO at an edge, may or may not start a cycle of either kind
+  always @(posedge CLK) begin
+    if ((ISO !== 1'b1 && $isunknown(CS)) || (CS !== 1'b0 && $isunknown(ISO))) begin
+      spoil(1'b0, A);
+      if (WE !== 1'b0)
+        spoil(1'b1, A);
     end
   end
 

@@ -142,4 +142,4 @@ def test_model_power_down_and_isolation(tmp_path):
     result = subprocess.run(["vvp", "-n", str(binary)], capture_output=True, text=True, timeout=60)
     counts = re.search(r"^(\d+) passed, (\d+) failed$", result.stdout, re.M)
     assert counts, result.stdout
-    assert (int(counts[1]), int(counts[2])) == (12, 0), result.stdout
+    assert (int(counts[1]), int(counts[2])) == (13, 0), result.stdout

@@ -44,6 +44,15 @@ module model_power_down;
     check("read after write", Q === 16'h1234);
     check("write short of the flip level is lost", $isunknown(q_shallow));
 
+    // an unknown CS may or may not have read
+    cycle(0, 2, 'x);
+    CS = 'x;
+    #5 CLK = 1;
+    #10 CLK = 0;
+    CS = 0;
+    #5 check("unknown CS leaves Q unknown", $isunknown(Q));
+    cycle(0, 2, 'x);
+
     // an edge while ISO is high starts nothing
     ISO = 1;
     cycle(0, 5, 'x);

@@ -184,6 +184,7 @@ bench at ss moved as follows (ss run above for the clean figures):
 | tacc_err_pct | 0.04 | 0.16 |
 
 The model follows the fault, so model_read_access stays met; the read yield row catches it.
-`signoff sim signoff/sram16x16.toml readyield --corner ss` on the patched copy gave bits_ok 0
-against 2 (read_yield missed), with read_yield_offset still met at 41.9 mV. The [[fault]] entry in
+`signoff sim signoff/sram16x16.toml readyield --corner ss` on the same patched copy gave bits_ok 0
+(read_yield missed, against 2 in the clean-clone CI run of f1cee3d), with a split at SAE of 2.9 mV
+for the weak cell against the offset, where that run had 110.1 mV. The [[fault]] entry in
 signoff/sram16x16.toml reruns read_yield at ss and sf.
