@@ -17,7 +17,8 @@ PARAMS = {
     "VDD_V": 1.2, "T_CLK_WL_NS": 0.87, "T_WL_ON_NS": 0.03, "T_CLK_RWL_NS": 0.85, "I_CELL_UA": 40.0, "C_BL_FF": 40.0,
     "I_RBL_UA": 1000.0, "C_RBL_FF": 250.0, "V_TRIP_V": 0.4, "T_TRIP_SAE_NS": 0.05, "T_SA_NS": 0.08,
     "TAU_SA_NS": 0.1, "V_SWING_V": 0.6, "T_SAE_QLE_NS": 0.1, "T_QLE_OPEN_NS": 0.6, "T_SO_Q_NS": 0.07,
-    "T_QLE_Q_NS": 0.05, "T_CLK_BOOST_NS": 1.7, "T_READ_END_NS": 2.0, "T_WRITE_END_NS": 3.0,
+    "T_QLE_Q_NS": 0.05, "T_CLK_BOOST_NS": 1.7, "T_READ_END_NS": 2.0, "T_WRITE_END_NS": 3.0, "T_HEADER_NS": 1.0,
+    "TAU_WAKE_NS": 3.0,
     **model_bench.FIXED,
 }
 
@@ -143,3 +144,12 @@ def test_model_power_down_and_isolation(tmp_path):
     counts = re.search(r"^(\d+) passed, (\d+) failed$", result.stdout, re.M)
     assert counts, result.stdout
     assert (int(counts[1]), int(counts[2])) == (13, 0), result.stdout
+
+
+def test_header_delay_and_time_constant_from_two_crossings():
+    delay, tau = 1.0, 3.0
+    low = delay + tau * math.log(10 / 9)
+    high = delay + tau * math.log(10)
+    assert model_bench.header_fit(low, high) == pytest.approx((delay, tau))
+    with pytest.raises(model_bench.MeasureError):
+        model_bench.header_fit(high, low)

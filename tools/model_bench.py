@@ -28,11 +28,9 @@ WORDLINE_LOAD_FF = 2.94
 DATA_LOAD_FF = 6.0
 LINE_WIRE_FF = 14.0
 
-# write and supply parameters that the block runs here do not measure: the boost capacitor and the
-# flip level come from the write and wmargin benches, the header from the header bench
+# parameters that the block runs here do not measure: the boost capacitor and the flip level come
+# from the write and wmargin benches, the offset from the read yield row
 FIXED = {
-    "TAU_WAKE_NS": 3.0,
-    "T_HEADER_NS": 1.0,
     "TAU_SLEEP_NS": 1000.0,
     "VDDP_SLEEP_V": 0.0,
     "V_OFFSET_V": 0.033,
@@ -95,8 +93,18 @@ def error_pct(model, reference):
     return 100.0 * (model - reference) / reference
 
 
-def parameters(bitline, cell, control, sense, latch):
+def header_fit(t_low, t_high):
+    """Delay and time constant of VDDP = VDD (1 - exp(-(t - delay) / tau)) through its 10 % and 90 %
+    crossings, times after SLEEP falls, ns."""
+    if t_high <= t_low or t_low <= 0:
+        raise MeasureError("VDDP does not ramp up in the header run")
+    tau = (t_high - t_low) / math.log(9.0)
+    return t_low - tau * math.log(10.0 / 9.0), tau
+
+
+def parameters(bitline, cell, control, sense, latch, header):
     """Model parameters from the block figures, in the model's units (ns, V, uA, fF)."""
+    delay, tau_wake = header_fit(header["t_vddp_low_ns"], header["t_vddp_high_ns"])
     i_cell, wordline_on = cell_fit(bitline["c_bl_ff"], cell["cell_v0_v"], cell["cell_v1_v"], cell["cell_v2_v"])
     swing = 0.5 * control["vddp_v"]
     tau, fixed = sense_fit(SPLITS_MV[0] * 1e-3, sense["t_sense_a_ns"], SPLITS_MV[1] * 1e-3, sense["t_sense_b_ns"],
@@ -123,6 +131,8 @@ def parameters(bitline, cell, control, sense, latch):
         "T_CLK_BOOST_NS": control["t_clk_boost_ns"],
         "T_READ_END_NS": control["t_read_end_ns"],
         "T_WRITE_END_NS": control["t_write_end_ns"],
+        "T_HEADER_NS": delay,
+        "TAU_WAKE_NS": tau_wake,
         **FIXED,
     }
 
@@ -556,6 +566,42 @@ rusage traniter tranpoints trantime
 """
 
 
+def header_deck(header, netlist):
+    """Header waking a periphery of 2 pF from 0 V, as the header bench has it, SLEEP falling through
+    1 kohm at 2 ns."""
+    edges = [
+        ("tsleep", "sleep", "half", "fall", "1n", "3n"),
+        ("tlow", "vddp", "low", "rise", "2n", "39n"),
+        ("thigh", "vddp", "high", "rise", "2n", "39n"),
+    ]
+    return f"""{title_and_includes("power header", header, netlist)}
+vdd vdd 0 {{vdd}}
+vsleep sleep_s 0 pwl(0 {{vdd}} 2n {{vdd}} 2.1n 0)
+rsleep sleep_s sleep 1k
+xheader sleep vdd vddp 0 power_header
+cvddp vddp 0 2p
+
+.ic v(vddp)=0 v(xheader.gate)={{vdd}}
+
+.control
+set num_threads=1
+tran 10p 40n 0 100p
+meas tran vsup find v(vdd) at=0.5n
+let half = 0.5*vsup
+let low = 0.1*vsup
+let high = 0.9*vsup
+{crossings(edges)}
+let t_vddp_low_ns = (tlow - tsleep)*1e9
+let t_vddp_high_ns = (thigh - tsleep)*1e9
+if {all_found([edge[0] for edge in edges])}
+{measure_lines(["t_vddp_low_ns", "t_vddp_high_ns"])}
+end
+rusage traniter tranpoints trantime
+.endc
+.end
+"""
+
+
 # model run
 
 def model_testbench(params):
@@ -657,7 +703,8 @@ def bench(folder, header, netlist):
                      ["t_sense_a_ns", "t_sense_b_ns", "t_so_edge_ns"])
     latch = simulate(folder, "latch", latch_deck(header, netlist, sense["t_so_edge_ns"], control["t_qle_edge_ns"]),
                      ["t_qle_q_ns", "t_so_q_ns"])
-    params = parameters(bitline, cell, control, sense, latch)
+    header_run = simulate(folder, "header", header_deck(header, netlist), ["t_vddp_low_ns", "t_vddp_high_ns"])
+    params = parameters(bitline, cell, control, sense, latch, header_run)
     (folder / f"sram16x16_{corner}.svh").write_text(defaults_header(params, source))
 
     model = run_model(params, folder)
