@@ -215,17 +215,17 @@ machine of 2 cores that is about 90 minutes of wall time, inside CI's limit of 1
 
 ## Model bench
 
-The model bench (tools/model_bench.py) runs six short ngspice decks and one Icarus read a corner,
+The model bench (tools/model_bench.py) runs seven short ngspice decks and one Icarus read a corner,
 and prints its own CPU time (cpu_s, its process and its children). Runs of `signoff sim
-signoff/sram16x16.toml model --corner C` on commit eeabc6a, two side by side:
+signoff/sram16x16.toml model --corner C` on commit d1a611d, two side by side:
 
 | corner | cpu_s | control run, analysis s | transistor read, analysis s |
 |---|---|---|---|
-| tt | 46.0 | 22.1 | 16.8 |
-| ss | 45.4 | 21.9 | 16.5 |
-| ff | 42.1 | 19.2 | 15.9 |
-| sf | 42.8 | 20.1 | 16.0 |
-| fs | 43.3 | 20.9 | 15.5 |
+| tt | 42.2 | 20.3 | 14.9 |
+| ss | 40.9 | 18.9 | 15.0 |
+| ff | 41.7 | 19.7 | 15.0 |
+| sf | 44.3 | 20.3 | 16.9 |
+| fs | 42.4 | 20.0 | 15.3 |
 
-That adds about 3.7 CPU minutes to `signoff run` at five corners. The planted replica load fault
+That adds about 3.5 CPU minutes to `signoff run` at five corners. The planted replica load fault
 reruns the readyield bench at ss and sf, about 3.2 CPU minutes at the readyield times above.

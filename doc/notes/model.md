@@ -90,18 +90,19 @@ row decoder, output latch and header, and the kit's inverter as the load on Q.
 | I_CELL_UA, T_WL_ON_NS | 77.4, 0.028 | cell | row 3 of the extracted column reads a 1 onto a floating BLB, the wordline through 200 ohm with the control run's edge; slope of BLB between 0.15 and 0.35 ns after the wordline's half point times C_BL_FF, and the line's start time from the level before the wordline |
 | T_SA_NS, TAU_SA_NS | 0.076, 0.030 | sense | extracted amplifier between two bitlines of C_BL_FF, splits of 100 and 300 mV, SAE and SAI with the control run's edge and spacing; SAE to SO at half VDD, fitted with V_SWING_V at half VDDP |
 | T_SO_Q_NS, T_QLE_Q_NS | 0.070, 0.108 | latch | output latch loaded by the kit inverter, Q rising: SO with QLE open, and QLE with SO set |
+| T_HEADER_NS, TAU_WAKE_NS | 3.34, 1.37 | header | header waking 2 pF of periphery from 0 V (as the header bench), VDDP's 10 % and 90 % crossings after SLEEP falls |
 
 The write and supply parameters are not measured by the model bench. They are fixed in
 tools/model_bench.py: C_BOOST_FF 4.3 (the drawn cap_cmim), C_BL_WRITE_FF 25.0 (column_loads
 bench, amplifier isolated), C_NBL_FF 3.0 and DRAIN_FRACTION 0.1 (which put v_boost at -144 mV at
 tt, against -124 to -170 mV from the write bench over the corners), V_FLIP_V 0.15 (write margin
 mean of 281 mV at sf on a boosted level near -124 mV), V_OFFSET_V 0.033 (the read yield row's
-offset), and T_HEADER_NS 1, TAU_WAKE_NS 3 (VDDP at 95 % 10 ns after SLEEP falls, the plan's
-budget and the header bench's 4.9 to 9.4 ns ramp), TAU_SLEEP_NS 1000 and VDDP_SLEEP_V 0.
+offset), and TAU_SLEEP_NS 1000 and VDDP_SLEEP_V 0 for the fall of VDDP in sleep, which takes
+microseconds or longer on the periphery's leakage.
 
 ## Model bench
 
-The command bench `model` (tools/model_bench.py) runs the four block decks above, writes the
+The command bench `model` (tools/model_bench.py) runs the six block decks above, writes the
 parameters (sram16x16_CORNER.svh in its run folder), reads row 3 in Icarus with those parameters,
 then runs one transistor read cycle: the column bench's circuit with extracted column 0, its output
 latch and a kit inverter on Q, the schematic control, row decoder and header, and fifteen columns as
@@ -112,29 +113,28 @@ stops the bench with a non-zero exit. It prints every parameter, the split at SA
 both, both access times, tacc_err_signed_pct and tacc_err_pct (the row model_read_access, 10 % or
 less), and cpu_s.
 
-Runs `signoff sim signoff/sram16x16.toml model --corner C --out build/model/C` on commit eeabc6a,
+Runs `signoff sim signoff/sram16x16.toml model --corner C --out build/model/C` on commit d1a611d,
 extracted column and amplifier, the other blocks schematic; access times are CLK to Q at half VDD:
 
 | corner | model tacc (ns) | transistor tacc (ns) | error (%) | split at SAE, model / transistors (mV) | CPU s |
 |---|---|---|---|---|---|
-| tt | 1.476 | 1.473 | +0.23 | 285 / 275 | 46.0 |
-| ss | 2.362 | 2.363 | -0.04 | 237 / 235 | 45.4 |
-| ff | 1.054 | 1.051 | +0.29 | 320 / 300 | 42.1 |
-| sf | 1.894 | 1.893 | +0.07 | 229 / 225 | 42.8 |
-| fs | 1.275 | 1.272 | +0.27 | 338 / 323 | 43.3 |
+| tt | 1.476 | 1.473 | +0.23 | 285 / 275 | 42.2 |
+| ss | 2.362 | 2.363 | -0.04 | 237 / 235 | 40.9 |
+| ff | 1.054 | 1.051 | +0.29 | 320 / 300 | 41.7 |
+| sf | 1.894 | 1.893 | +0.07 | 229 / 224 | 44.3 |
+| fs | 1.275 | 1.272 | +0.27 | 337 / 323 | 42.4 |
 
-The close agreement of the access time comes from the read path: at every corner QLE, not the
-amplifier, sets Q (t_qle + T_QLE_Q_NS is 0.11 to 0.26 ns later than t_so + T_SO_Q_NS), and SAE is
+The access time agrees this closely because of the read path. At every corner QLE, not the
+amplifier, sets Q (t_qle + T_QLE_Q_NS is 0.12 to 0.28 ns later than t_so + T_SO_Q_NS), and SAE is
 timed by the replica loop, whose delays come from the control run with the same blocks and loads.
-The split, which sets the amplifier's decision and the read yield, agrees within 1 to 7 %; the
-model's is the larger because it holds the cell current at its value near the top of the bitline.
-The model's own error is therefore in the parts it composes: line charge in place of fifteen
-columns, and the latch's delays taken with ideal edges of the measured slope.
+The split, which sets the amplifier's decision and the read yield, is 1 to 7 % larger in the model.
+What is left of the error is in the parts that the model composes: line charge in place of fifteen
+columns, and the latch's delays taken with bench edges of the measured slope.
 
 CPU time is of one thread, taken by the bench from its own process and its children (ngspice and
-Icarus), with one other model bench beside it. Of the 42 to 46 s, ngspice's transient analysis takes
-19 to 22 s in the control run (two cycles) and 15 to 17 s in the transistor read, under 1 s in each
-of the other four runs, and the rest is the start-up of six ngspice runs with the kit's models.
+Icarus), with one other model bench beside it. Of the 41 to 44 s, ngspice's transient analysis takes
+19 to 20 s in the control run (two cycles) and 15 to 17 s in the transistor read, under 1 s in each
+of the other five runs, and the rest is the start-up of seven ngspice runs with the kit's models.
 
 ## March test
 
