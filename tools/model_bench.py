@@ -138,7 +138,7 @@ def parameters(bitline, cell, control, sense, latch, header):
 
 
 def model_access(p):
-    """Clock to Q of a read by the model's equations, for the tests and the report."""
+    """Clock to Q of a read by the model's equations, which the tests hold the Icarus model to."""
     t_sae = p["T_CLK_RWL_NS"] + p["C_RBL_FF"] * (p["VDD_V"] - p["V_TRIP_V"]) / p["I_RBL_UA"] + p["T_TRIP_SAE_NS"]
     split = p["I_CELL_UA"] * (t_sae - p["T_CLK_WL_NS"] - p["T_WL_ON_NS"]) / p["C_BL_FF"]
     resolve = p["T_SA_NS"]
@@ -730,8 +730,12 @@ def bench(folder, header, netlist):
 
 
 def run_name(corner):
-    commit = subprocess.run(["git", "describe", "--always", "--dirty"], capture_output=True, text=True,
-                            cwd=ROOT).stdout.strip() or "an unknown commit"
+    try:
+        commit = subprocess.run(["git", "describe", "--always", "--dirty"], capture_output=True, text=True,
+                                cwd=ROOT).stdout.strip()
+    except OSError:
+        commit = ""
+    commit = commit or "an unknown commit"
     where = f"{os.environ.get('SIGNOFF_VDD', '?')} V, {os.environ.get('SIGNOFF_TEMP', '?')} C"
     return f"the model bench at {corner} ({where}) on {commit}, extracted column"
 

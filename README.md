@@ -59,7 +59,7 @@ both configurations.
 | supply_current | 150 uA or less, 50 MHz | 138.7 uA (plan's budget 100 uA not reached) | extracted columns | tt | power, CI |
 | sleep_leakage (stretch) | 1 uA or less | 1.043 uA, **not met** | extracted columns | ff | sleep, CI |
 | column_write_read (column) | 4 bits | 4 at every corner; open, since the bench's control, decoder, header and latch have no layout | extracted column | all five | column, CI |
-| model_read_access | 10 % or less | 0.04 % (ss) to 0.29 % (ff); access 1.05 to 2.36 ns | model against the extracted column | all five | model, `signoff sim` on commit eeabc6a |
+| model_read_access | 10 % or less | 0.04 % (ss) to 0.29 % (ff); access 1.05 to 2.36 ns | model against the extracted column | all five | model, `signoff sim` on commit d1a611d |
 | sequencer_* (5 rows) | | not built yet | | | seqtb, seqflow |
 
 signoff labels these runs 'on the schematic' in its table because the blocks other than the column

@@ -3,7 +3,9 @@
 model/sram16x16.sv is an event-driven SystemVerilog model of sram16x16 (module sram16x16_model)
 whose read timing is built from the same steps as the circuit: decoder and wordline, bitline
 discharge, replica bitline and sense enable, amplifier decision, output latch. The periphery supply
-VDDP is a real number that falls in sleep and ramps back through the header. The tt parameters are
+VDDP is a real number that falls in sleep and ramps back through the header. The input registers
+and the cycle count are clocked logic cleared by ISO, as in the control block, and each cycle they
+start runs its steps as real-number delays. The tt parameters are
 in model/sram16x16_tt.svh, which the model bench writes (`make model-defaults`). The model includes
 that file by its path from the project's root, so it is compiled from the root:
 
@@ -55,9 +57,9 @@ word becomes unknown if v_boost does not reach the cell's flip level V_FLIP_V, o
 
 VDDP follows the last change of SLEEP. With SLEEP low it starts T_HEADER_NS after the change and
 ramps as VDD_V - (VDD_V - v0) exp(-t / TAU_WAKE_NS) from the level v0 it had; with SLEEP high it
-decays towards VDDP_SLEEP_V with TAU_SLEEP_NS. VDDP is 0 V at time 0 with the header on. The model
-schedules no events of its own, so a bench ends by $finish or by running out of events, as it would
-without the model.
+decays towards VDDP_SLEEP_V with TAU_SLEEP_NS. VDDP is 0 V at time 0 with the header on. VDDP is
+computed when it is needed, and the model schedules no event outside a cycle, so a bench ends by
+$finish or by running out of events as it would without the model.
 
 | case | model |
 |---|---|
@@ -141,12 +143,12 @@ of the other five runs, and the rest is the start-up of seven ngspice runs with 
 `make march` runs March C- (up w0; up r0 w1; up r1 w0; down r0 w1; down r1 w0; up r0) over all 16
 words on the model at its tt defaults, 50 MHz, once with a solid background (0000 and FFFF) and once
 with a checkerboard (5555 and AAAA on alternate words, and the inverse), 160 reads in all. Run on
-commit d07a8c9: 160 passed, 0 failed.
+commit d2ed432 (the tt parameters of the model bench on d1a611d): 160 passed, 0 failed.
 
 ## Supply and temperature
 
 `make model-pvt` runs the model bench at tt process over the specification's supply and temperature
-range, each point with its own block runs, and draws doc/model_tacc.png. Run on commit d07a8c9
+range, each point with its own block runs, and draws doc/model_tacc.png. Run on commit d1a611d
 (`signoff sim ... model --corner tt --at vdd=1.08,1.2,1.32 --at temp=-40,27,85`), model against the
 extracted column with the schematic periphery:
 
@@ -162,7 +164,7 @@ extracted column with the schematic periphery:
 | 1.20 | 85 | 1.503 | 1.499 | +0.26 | 280 / 271 |
 | 1.32 | 85 | 1.261 | 1.258 | +0.25 | 313 / 299 |
 
-The nine runs took 402 CPU seconds, two at a time. Access time falls by about 0.6 ns over the supply
+The nine runs took 410 CPU seconds, two at a time. Access time falls by about 0.6 ns over the supply
 range. At 1.08 V the cold end is the slowest by 20 ps and at 1.32 V the hot end by 80 ps, the
 temperature inversion of low-threshold devices near their lowest supply.
 
@@ -171,8 +173,8 @@ temperature inversion of low-threshold devices near their lowest supply.
 ## Planted fault
 
 tests/faults/replica_load_length.patch gives the replica bitline's gate capacitor (xcrbl in
-control.sp) L 0.26 um in place of 2.6 um. In a copy of commit d07a8c9 with the patch, the model
-bench at ss moved as follows (ss run above for the clean figures):
+control.sp) L 0.26 um in place of 2.6 um. In a copy of commit d2ed432 with the patch, the model
+bench at ss moved as follows (the ss run above for the clean figures):
 
 | figure | clean | patched |
 |---|---|---|
@@ -184,7 +186,8 @@ bench at ss moved as follows (ss run above for the clean figures):
 | tacc_err_pct | 0.04 | 0.16 |
 
 The model follows the fault, so model_read_access stays met; the read yield row catches it.
-`signoff sim signoff/sram16x16.toml readyield --corner ss` on the same patched copy gave bits_ok 0
-(read_yield missed, against 2 in the clean-clone CI run of f1cee3d), with a split at SAE of 2.9 mV
-for the weak cell against the offset, where that run had 110.1 mV. The [[fault]] entry in
-signoff/sram16x16.toml reruns read_yield at ss and sf.
+`signoff sim signoff/sram16x16.toml readyield --corner ss` on a patched copy of commit d07a8c9,
+whose cells and readyield bench are those of d2ed432, gave bits_ok 0 (read_yield missed, against 2
+in the clean-clone CI run of f1cee3d), with a split at SAE of 2.9 mV for the weak cell against the
+offset, where that run had 110.1 mV. The [[fault]] entry in signoff/sram16x16.toml reruns
+read_yield at ss and sf.
