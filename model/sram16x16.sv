@@ -15,13 +15,16 @@ module sram16x16_model #(
   parameter real T_CLK_RWL_NS = `SRAM16X16_T_CLK_RWL_NS,
 
   // bitline and replica bitline
+  parameter real T_WL_ON_NS = `SRAM16X16_T_WL_ON_NS,
   parameter real I_CELL_UA = `SRAM16X16_I_CELL_UA,
   parameter real C_BL_FF = `SRAM16X16_C_BL_FF,
   parameter real I_RBL_UA = `SRAM16X16_I_RBL_UA,
   parameter real C_RBL_FF = `SRAM16X16_C_RBL_FF,
   parameter real V_TRIP_V = `SRAM16X16_V_TRIP_V,
+  parameter real T_TRIP_SAE_NS = `SRAM16X16_T_TRIP_SAE_NS,
 
   // sense amplifier and output latch
+  parameter real T_SA_NS = `SRAM16X16_T_SA_NS,
   parameter real TAU_SA_NS = `SRAM16X16_TAU_SA_NS,
   parameter real V_SWING_V = `SRAM16X16_V_SWING_V,
   parameter real V_OFFSET_V = `SRAM16X16_V_OFFSET_V,
@@ -89,17 +92,17 @@ module sram16x16_model #(
   real t_sae_ns, split_v, t_so_ns, t_qle_ns, t_q_ns;
 
   function automatic real sense_time(input real vp);
-    return T_CLK_RWL_NS + C_RBL_FF * (vp - V_TRIP_V) / I_RBL_UA;
+    return T_CLK_RWL_NS + C_RBL_FF * (vp - V_TRIP_V) / I_RBL_UA + T_TRIP_SAE_NS;
   endfunction
 
   function automatic real bitline_split(input real t_sae);
-    return I_CELL_UA * (t_sae - T_CLK_WL_NS) / C_BL_FF;
+    return I_CELL_UA * (t_sae - T_CLK_WL_NS - T_WL_ON_NS) / C_BL_FF;
   endfunction
 
   function automatic real resolve_time(input real split);
     if (split >= V_SWING_V)
-      return 0.0;
-    return TAU_SA_NS * $ln(V_SWING_V / split);
+      return T_SA_NS;
+    return T_SA_NS + TAU_SA_NS * $ln(V_SWING_V / split);
   endfunction
 
   // boosted low level of the 0-side bitline, less the drain of the written cell
@@ -170,10 +173,13 @@ module sram16x16_model #(
                              input real vp);
     logic good;
 
-    v_boost = boost_level(vp);
-    good = (vp >= VDDP_GOOD_FRACTION * VDD_V) && (v_boost <= V_FLIP_V);
+    good = vp >= VDDP_GOOD_FRACTION * VDD_V;
 
-    #(T_WRITE_END_NS);
+    #(T_CLK_BOOST_NS);
+    v_boost = boost_level(vddp_at($realtime));
+    good = good && (v_boost <= V_FLIP_V);
+
+    #(T_WRITE_END_NS - T_CLK_BOOST_NS);
     if (corrupted == id)
       return;
     if ($isunknown(address))
@@ -182,36 +188,56 @@ module sram16x16_model #(
       array[address] = good ? data : 'x;
   endtask
 
-  // cycle start, CS high and ISO low at the CLK edge
-  always @(posedge CLK) begin
+  // input registers and cycle count, as in the control block
+  logic [3:0] address_q;
+  logic [15:0] data_q;
+  logic write_q;
+  logic [7:0] cycle_q = '0;
+
+  always_ff @(posedge CLK or posedge ISO) begin
+    if (ISO) begin
+      write_q <= 1'b0;
+    end else if (CS) begin
+      address_q <= A;
+      write_q <= WE;
+      data_q <= D;
+      cycle_q <= cycle_q + 1'b1;
+    end
+  end
+
+  // timed cycle, from the registers just loaded
+  always @(cycle_q) begin
     vddp = vddp_at($realtime);
-    if (ISO === 1'b0 && CS !== 1'b0) begin
-      if (in_flight()) begin
-        corrupted = cycle;
-        spoil(in_write, cycle_address);
-      end
-      cycle = cycle + 1;
-      cycle_address = A;
-      if (CS !== 1'b1 || $isunknown(WE)) begin
-        corrupted = cycle;
-        Q = 'x;
-        if (WE !== 1'b0)
-          spoil(1'b1, $isunknown(WE) ? 4'bx : A);
-        t_end = $realtime + T_WRITE_END_NS;
-        in_write = 1'b1;
-      end else if (WE) begin
-        in_write = 1'b1;
-        t_end = $realtime + T_WRITE_END_NS;
-        fork
-          write_cycle(cycle, A, D, vddp);
-        join_none
-      end else begin
-        in_write = 1'b0;
-        t_end = $realtime + T_READ_END_NS;
-        fork
-          read_cycle(cycle, A, vddp);
-        join_none
-      end
+    if (in_flight()) begin
+      corrupted = cycle;
+      spoil(in_write, cycle_address);
+    end
+    cycle = cycle + 1;
+    cycle_address = address_q;
+    in_write = (write_q !== 1'b0);
+    t_end = $realtime + (in_write ? T_WRITE_END_NS : T_READ_END_NS);
+    if ($isunknown(write_q) || ISO !== 1'b0) begin
+      corrupted = cycle;
+      spoil(1'b0, address_q);
+      if (write_q !== 1'b0)
+        spoil(1'b1, address_q);
+    end else if (write_q) begin
+      fork
+        write_cycle(cycle, address_q, data_q, vddp);
+      join_none
+    end else begin
+      fork
+        read_cycle(cycle, address_q, vddp);
+      join_none
+    end
+  end
+
+  // an unknown CS, or ISO at an edge, may or may not start a cycle of either kind
+  always @(posedge CLK) begin
+    if ((ISO !== 1'b1 && $isunknown(CS)) || (CS !== 1'b0 && $isunknown(ISO))) begin
+      spoil(1'b0, A);
+      if (WE !== 1'b0)
+        spoil(1'b1, A);
     end
   end
 

@@ -219,3 +219,20 @@ The two logic benches run once each, with no corner. seqtb (Icarus, RTL and mode
 1 s. seqflow took 52.9 s of CPU (40.4 s user and 12.5 s system, from `time` around `signoff sim
 signoff/sram16x16.toml seqflow` on commit e700db9), of which the stock flow took 51.3 s, on one
 core (NUM_CORES = 1).
+
+## Model bench
+
+The model bench (tools/model_bench.py) runs seven short ngspice decks and one Icarus read a corner,
+and prints its own CPU time (cpu_s, its process and its children). Runs of `signoff sim
+signoff/sram16x16.toml model --corner C` on commit d1a611d, two side by side:
+
+| corner | cpu_s | control run, analysis s | transistor read, analysis s |
+|---|---|---|---|
+| tt | 42.2 | 20.3 | 14.9 |
+| ss | 40.9 | 18.9 | 15.0 |
+| ff | 41.7 | 19.7 | 15.0 |
+| sf | 44.3 | 20.3 | 16.9 |
+| fs | 42.4 | 20.0 | 15.3 |
+
+That adds about 3.5 CPU minutes to `signoff run` at five corners. The planted replica load fault
+reruns the readyield bench at ss and sf, about 3.2 CPU minutes at the readyield times above.
