@@ -114,7 +114,8 @@ crbl RBL VSS 4f
 * (211 mV at ss, 203 mV at sf, read bench, -40 C); the 2 x 1 um gate sized on the schematic's
 * 7.8 fF bitline left 85 mV once the columns were extracted
 xcrbl VSS RBL VSS VSS sg13_lv_nmos w=4u l=2.6u ad=1.16p as=1.16p pd=8.58u ps=8.58u
-* sense inverter 2.4/0.45 for a high switching point, so the trip comes early on the falling line
+* sense inverter 2.4/0.45; at ss -40 C it switches with RBL near 0.14 V, next to SAE, because the
+* gate capacitor above leaves inversion under its threshold and the line then falls fast
 xsen trip RBL VDDP VSS gate_inv wn=0.45u wp=2.4u
 
 * delay line from the trip, long-channel inverters

@@ -3,7 +3,7 @@ Design review
 
 The plan of sram16x16 was reviewed twice by reading only, before any circuit existed, then the
 first cut was reviewed with runs of its benches, and the plan for the drawn column was read once
-more. Each row below is a case that held, with its fix and the test or run that covers it.
+more. The change to the replica row was reviewed on its own. Each row below is a case that held, with its fix and the test or run that covers it.
 Results name the run that made them and say schematic, model or extracted.
 
 Findings of the first review
@@ -249,3 +249,63 @@ Cases of the review of the drawn column's plan
        schematic column; write and wmargin run the extracted column and saoffset the extracted
        amplifier. Both configurations' runs find every subcircuit.
 
+
+Cases of the review of the replica row
+--------------------------------------
+
+The replica row now leads the wordlines (a NAND2 and a stronger driver in place of a row's NAND3),
+its 16 dummy cells are gone, SAE is one gate from the replica bitline, and the read wordline ends
+at SAE. This change to the plan was reviewed on its own, by reading the circuits and notes and by
+short control, readyield and saoffset runs on the extracted columns at ss and sf. The wake, read
+and checkerboard benches were not rerun for it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 30 20
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - V1
+     - Mismatch in the decoder's NAND3 rows against the replica row's NAND2, and in the 16
+       replica cells, is in no bench, and at ss the split loses about 1.2 mV for each ps of
+       extra lead. With every device of both rows and the replica cells at 4 sigma in the
+       direction that hurts, readyield at ss read 1 of 2 (48.2 mV at SAE for the weak cell);
+       with those sources combined to 4 sigma it read 2 of 2 at 68.3 mV, and QLE's margin fell
+       from 281 to 185 ps.
+     - minor
+     - None. The failing case stacks three 4-sigma events, and the readyield bench's linear sum
+       of a 4-sigma-weak cell and a 4-sigma offset (about 97 mV) covers cell, offset and
+       timing skew together by root-sum-square (about 82 mV, an estimate that was not run). A
+       replica select with a row's own NAND3 stack would remove the skew between the two
+       gates, and is the fix if a row is ever made for it.
+     - readyield at ss with device offsets as series gate sources (review runs, not in CI);
+       readyield at ss and sf without them, CI.
+   * - V2
+     - doc/notes/qle_pulse.md said that QLE's delay chain starts from SAE. QLE is SAE and not
+       tap1, and tap1 is two long-channel stages after the trip inverter, so the window shrinks
+       by SAE's lag behind the trip (77 ps at ss -40 C). Nothing fails: the window is 0.446 ns
+       at ss and 0.283 ns at fs -40 C.
+     - minor
+     - The note now describes the gate as built.
+     - control bench at the crossings (doc/notes/crossings.md).
+   * - V3
+     - The comment on the replica sense inverter said that it trips early on the falling line.
+       At ss -40 C it trips with RBL near 0.14 V, close to SAE, because the line's gate
+       capacitor leaves inversion below its threshold and the line then falls fast. The replica
+       timing therefore follows that capacitor's threshold and the precharge level more than
+       the wire of the 25 fF bitline, and a wire corner of +15 % would cut the split by about
+       10 % by estimate.
+     - minor
+     - The comment now says what the inverter does. No wire corner is run, since the extraction is
+       nominal; the split keeps 203 mV at sf.
+     - control bench at ss (review run); read bench split_mv at ss, CI.
+
+Cases checked and found sound in that review: the address racing WLEN when all four address bits
+change between reads (the old wordline peaks at 0.5 mV at ss and 0.7 mV at fs 85 C), the end of
+the read (WL falls 261 ps after SAE at ss, the bitline swings 560 mV, precharge returns 2.9 ns after
+CLK), SAE's 195 ps edge at ss -40 C (offset sigma 5.34 mV with 50 ps edges against 5.38 mV with
+250 ps ramps, 30 samples), the write path (wordline high 1.443 ns and BOOST 0.870 ns after it at
+sf, vneg -125.4 mV), and ISO (SAE and RWL below 0.1 V under ISO, and RWL clamped from VSS).

@@ -168,7 +168,32 @@ extracted column, CI).
 
 ![drawn column](column.png)
 
-MODEL_SECTION
+## Model
+
+model/sram16x16.sv is a real-number SystemVerilog model of the macro with the ports above. Its read
+is built from the circuit's own steps: the replica bitline falls with the current of its sixteen
+replica cells until it trips and fires SAE, the selected bitline splits as the cell current times
+the time since its wordline over the bitline capacitance, the amplifier decides in tau ln(swing /
+split), and Q follows the later of the amplifier and the output latch enable. Writes reach the
+boosted level of the coupling formula less the written cell's drain, and VDDP falls in sleep and
+ramps up through the header on wake. A cycle started with VDDP below 90 % of VDD, a cycle cut by
+ISO, or SLEEP with ISO low makes the data unknown. doc/notes/model.md gives every equation and
+where each parameter comes from.
+
+The model bench measures the read parameters by block runs on the macro's own netlists at each
+corner (extracted column and amplifier, schematic control, decoder, latch and header), runs a read
+in Icarus with them, and compares it with one transistor read cycle of the extracted column with
+the schematic periphery. The access times of this comparison are those of one column with the
+other fifteen as line charge, so they are shorter than the read bench's whole macro at ss.
+
+MODEL_TABLE
+
+![read access over supply and temperature, model against transistors](model_tacc.png)
+
+The long records use the model. March C- over all 16 words, with a solid and a checkerboard data
+background, passes 160 of 160 reads (`make march`, model at its tt parameters, commit d2ed432), and
+read access over the supply and temperature range of the specification is 1.18 to 1.89 ns at tt
+process with errors of 0.05 to 0.26 % against the transistors (`make model-pvt`, commit d1a611d).
 
 ## Not met or not built
 
