@@ -149,6 +149,9 @@ FUNCTIONAL_OPTIONS = ".options trtol=30 klu"
 # header's turn-on, once the replica line had been sized again. Its wake time moves by under 0.1 %
 # against the sign-off's own step control.
 WAKE_OPTIONS = ".options trtol=15 klu"
+# The power bench takes the checkerboard's step control: side by side at tt it gave 138.649 uA
+# against 138.673 uA with the sign-off's own, in 290 s of CPU against 513 s.
+POWER_OPTIONS = FUNCTIONAL_OPTIONS
 
 
 def tran_line(stop):
@@ -306,7 +309,8 @@ def build_power():
         "let iavg = -1",
         f"meas tran iavg avg i(vdd) from={seconds(start)} to={seconds(stop)}",
         "if iavg < 0\n  let idd = -iavg * 1e6\n  echo \"idd_ua = $&idd\"\nend"])
-    return deck("power: supply current at 50 MHz, alternating writes and reads", body, control)
+    return deck("power: supply current at 50 MHz, alternating writes and reads", body, control,
+                POWER_OPTIONS)
 
 
 # supply branches of the energy bench, by the cell that draws from them

@@ -236,3 +236,17 @@ signoff/sram16x16.toml model --corner C` on commit d1a611d, two side by side:
 
 That adds about 3.5 CPU minutes to `signoff run` at five corners. The planted replica load fault
 reruns the readyield bench at ss and sf, about 3.2 CPU minutes at the readyield times above.
+
+## Power bench step control
+
+The power bench ran with the sign-off's own step control until this revision. Side by side at tt
+(`signoff sim signoff/sram16x16.toml power --corner tt`, extracted columns), trtol 30 with KLU gave
+idd_ua 138.649 against 138.673 in the clean-clone run of f1cee3d, with 12920 iterations and 2937
+time points in 281.5 s of analysis against 20712 iterations, 5340 time points and 512.9 s. The
+figure moves by 0.02 %, so the power bench takes the checkerboard's options (POWER_OPTIONS in
+tools/macro_bench.py), which saves about 3.8 CPU minutes of the CI run.
+
+## Trapezoidal integration
+
+doc/attempts/cpu_budget-4.md: trapezoidal integration took a third fewer iterations on a rig, but
+stopped the whole checkerboard at sf and at ss, so every bench keeps gear.
