@@ -286,3 +286,70 @@ def test_yield_missing_sae_prints_nothing(tmp_path):
     lines = macro_bench.yield_lines(READ, "-0.06")
     figures, _ = measure(tmp_path, yield_sources(sae_rise=35), 31, lines)
     assert not {"split_mv", "offset_mv", "t_qle_margin_ps"} & set(figures)
+
+
+ROOT = pathlib.Path(__file__).resolve().parents[1]
+SEQUENCER_LINES = ("vclk", "rclk", "vreq", "rreq", "vrst_n", "rrst_n", "vsleep_req", "rsleep_req",
+                   "abridge", "asequencer", ".model")
+
+
+def run_sequencer(tmp_path, root):
+    """The wake bench's clock, request and sequencer lines alone, without the macro; returns the
+    times at which each analog sequencer output crosses half the supply, rising and falling."""
+    lines = [line for line in macro_bench.build_wake().splitlines() if line.startswith(SEQUENCER_LINES)]
+    build = macro_bench.sequencer_build(15).replace("$ROOT", str(root))
+    deck = "\n".join(["sequencer alone", f".param vdd={VDD}", "vdd vdd 0 {vdd}", *lines, ".control",
+                      "set num_threads=1", build, "tran 20p 230n",
+                      "wrdata edges.txt v(sleep_seq) v(iso_seq) v(cs_seq)", ".endc", ".end"])
+    (tmp_path / "sequencer.sp").write_text(deck)
+    result = subprocess.run(["ngspice", "-b", "sequencer.sp"], cwd=tmp_path, capture_output=True, text=True,
+                            timeout=60)
+    crossings = {"sleep": [], "iso": [], "cs": []}
+    path = tmp_path / "edges.txt"
+    rows = [[float(x) for x in line.split()] for line in path.read_text().splitlines()] if path.exists() else []
+    for before, after in zip(rows, rows[1:]):
+        for index, name in enumerate(crossings):
+            low, high = before[2 * index + 1], after[2 * index + 1]
+            if (low - VDD / 2) * (high - VDD / 2) < 0:
+                crossings[name].append((round(after[0] * 1e9, 2), high > low))
+    return crossings, result.returncode
+
+
+def follows(crossings, edges):
+    """Every crossing comes within 0.5 ns after its clock edge (ns), in the given direction."""
+    return (len(crossings) == len(edges)
+            and all(0 < time - edge < 0.5 and rise == up for (time, rise), (edge, up) in zip(crossings, edges)))
+
+
+def test_sequencer_runs_the_wake_sequence(tmp_path):
+    crossings, code = run_sequencer(tmp_path, ROOT)
+    assert code == 0
+
+    # power down after the write at 70 ns, wake from the request at 150.2 ns
+    assert follows(crossings["sleep"], [(110, True), (170, False)])
+    assert follows(crossings["iso"][1:], [(30, False), (90, True), (190, False)])
+    assert crossings["iso"][0][1] and crossings["iso"][0][0] < 2
+
+    # REQ rises at 40 and 180 ns; CS takes the first at once and waits for READY at 190 ns
+    cs = crossings["cs"]
+    assert len(cs) == 3 and cs[0][0] == pytest.approx(40, abs=0.5) and cs[0][1]
+    assert follows(cs[1:], [(70, False), (190, True)])
+
+
+def test_sequencer_without_its_source_stops_the_run(tmp_path):
+    crossings, code = run_sequencer(tmp_path, tmp_path)
+    assert code != 0
+    assert crossings == {"sleep": [], "iso": [], "cs": []}
+
+
+def test_wake_deck_takes_sleep_iso_and_cs_from_the_sequencer():
+    deck = macro_bench.build_wake()
+    assert not re.search(r"(?m)^v(sleep|iso|cs) ", deck)
+    for pin, source in (("sleep", "sleep_seq"), ("iso", "iso_seq"), ("cs", "cs_seq")):
+        assert re.search(rf"(?m)^xbuf_{pin} {pin} {source} vdd 0 sg13g2_buf_\d+$", deck)
+    assert re.search(r"(?m)^xsram clk cs we .* sleep iso vdd 0 sram16x16$", deck)
+    control = deck[deck.index(".control"):]
+    assert control.index("iverilog") < control.index("set xtrtol=15") < control.index("tran ")
+    assert ".options trtol=15 klu" in deck
+    for delay in re.findall(r"(?:delay|t_rise|t_fall)=(\S+)", deck):
+        assert float(delay) <= 0.1e-9

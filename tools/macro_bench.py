@@ -97,9 +97,12 @@ class Stimulus:
         text = " ".join(f"{seconds(t)} {{{'vdd' if v else '0'}}}" for t, v in points)
         return f"vclk clk_src 0 pwl({text})\nrclk clk_src clk {R_SOURCE}"
 
-    def inputs(self):
+    def inputs(self, request="cs"):
+        """Sources of every input pin; request names the source that carries the CS levels."""
         pins = ["CS", "WE"] + [f"A{i}" for i in range(4)] + [f"D{i}" for i in range(BITS)]
-        return "\n".join(self.pwl(pin.lower(), pin.lower(), self.levels(pin)) for pin in pins)
+        names = {pin: pin.lower() for pin in pins}
+        names["CS"] = request
+        return "\n".join(self.pwl(names[pin], names[pin], self.levels(pin)) for pin in pins)
 
 
 def macro_instance(model="sram16x16"):
@@ -148,7 +151,8 @@ FUNCTIONAL_OPTIONS = ".options trtol=30 klu"
 # The wake bench stays at trtol 15: at trtol 30 it stopped the same way at sf, 6 ns into the
 # header's turn-on, once the replica line had been sized again. Its wake time moves by under 0.1 %
 # against the sign-off's own step control.
-WAKE_OPTIONS = ".options trtol=15 klu"
+WAKE_TRTOL = 15
+WAKE_OPTIONS = f".options trtol={WAKE_TRTOL} klu"
 
 
 def tran_line(stop):
@@ -572,16 +576,49 @@ def pulse_train(levels):
     return "pwl(" + " ".join(f"{seconds(t)} {{{'vdd' if v else '0'}}}" for t, v in points) + ")"
 
 
+# XSPICE bridges and d_cosim default to 1 ns, which would add 3 ns to every sequencer output
+BRIDGE_DELAY = 10e-12
+SEQUENCER_SOURCE = "rtl/wake_sequencer.sv"
+SEQUENCER_IMAGE = "wake_sequencer.vvp"
+
+
+def sequencer(reset, sleep_request):
+    """Sources of the sequencer's inputs, its bridges and its Icarus instance; the outputs SLEEP, ISO
+    and CS come out as analog nodes sleep_seq, iso_seq and cs_seq, READY stays digital."""
+    delay = number(BRIDGE_DELAY)
+    return "\n".join([
+        f"vrst_n rst_n_src 0 {reset}\nrrst_n rst_n_src rst_n {R_SOURCE}",
+        f"vsleep_req sleep_req_src 0 {sleep_request}\nrsleep_req sleep_req_src sleep_req {R_SOURCE}",
+        "abridge_in [clk rst_n sleep_req req] [clk_d rst_n_d sleep_req_d req_d] bridge_in",
+        f".model bridge_in adc_bridge in_low={{vdd/2}} in_high={{vdd/2}} rise_delay={delay} fall_delay={delay}",
+        "asequencer [clk_d rst_n_d sleep_req_d req_d] [sleep_d iso_d ready_d cs_d] wake_sequencer",
+        f'.model wake_sequencer d_cosim simulation="ivlng" sim_args=["{SEQUENCER_IMAGE}"] delay={delay}',
+        "abridge_out [sleep_d iso_d cs_d] [sleep_seq iso_seq cs_seq] bridge_out",
+        f".model bridge_out dac_bridge out_low=0 out_high={{vdd}} t_rise={number(EDGE)} t_fall={number(EDGE)}"])
+
+
+def sequencer_build(trtol):
+    """Control lines that compile the sequencer for d_cosim in the run's own folder. d_cosim hangs
+    on a missing image, so a failed build ends ngspice, whose own process id ngspice puts in for $$.
+    ngspice drops trtol to 1 in any circuit with XSPICE devices unless xtrtol is set, which would
+    take the step control of the whole macro down with it."""
+    return (f"shell iverilog -g2012 -o {SEQUENCER_IMAGE} $ROOT/{SEQUENCER_SOURCE} || kill -TERM $$\n"
+            f"set xtrtol={trtol}")
+
+
 def build_wake():
-    period, clock_to_out = 20e-9, 0.3e-9
+    period = 20e-9
     stimulus = Stimulus(period=period, first_edge=10e-9)
     for _ in range(2):
         stimulus.add("idle")
     stimulus.add("read", 0)
     last_write = stimulus.add("write", 7, 0x1234)
-    for _ in range(6):
+    for _ in range(5):
         stimulus.add("idle")
     request = stimulus.edge(7) + 0.2e-9
+    # REQ of the first read goes up with its address half a period before READY does, so CS must
+    # wait for READY inside the sequencer
+    stimulus.add("held", 1)
     first_read = stimulus.add("read", 1)
     # the wake time is taken on the first read alone, so the retention reads after it run at 100 MHz
     order = [0] + list(range(2, WORDS))
@@ -589,12 +626,11 @@ def build_wake():
     stop = stimulus.edge(len(stimulus.cycles))
     expected = {word: checkerboard(word) for word in range(WORDS)}
     expected[7] = 0x1234
-    sleep = pulse_train([(0, True), (stimulus.edge(0) + clock_to_out, False),
-                         (stimulus.edge(last_write + 2) + clock_to_out, True),
-                         (stimulus.edge(8) + clock_to_out, False)])
-    iso = pulse_train([(0, True), (stimulus.edge(1) + clock_to_out, False),
-                       (stimulus.edge(last_write + 1) + clock_to_out, True),
-                       (stimulus.edge(9) + clock_to_out, False)])
+
+    # d_cosim passes level changes only, so RST_N starts high and falls to give the reset an edge
+    reset = pulse_train([(0, True), (1e-9, False), (stimulus.edge(0) / 2, True)])
+    sleep_request = pulse_train([(0, False), (stimulus.change(last_write), True), (request, False)])
+    # SLEEP rises two edges after the last ready edge and falls at the first edge after the request
     bleed = pulse_train([(0, False), (stimulus.edge(last_write + 2) + 2e-9, True),
                          (stimulus.edge(7) - 2e-9, False)])
     checks = []
@@ -603,23 +639,28 @@ def build_wake():
         checks += read_checks(stimulus, cycle, expected[word], 0.5e-9)
     body = "\n".join([
         "vdd vdd 0 {vdd}\nvload vload 0 {vdd}",
-        ("* SLEEP and ISO driven by this bench in the plan's wake-up sequence, with "
-         f"{clock_to_out * 1e9:.1f} ns clock to output, until the sequencer exists"),
-        f"vsleep sleep_src 0 {sleep}\nrsleep sleep_src sleep {R_SOURCE}",
-        f"viso iso_src 0 {iso}\nriso iso_src iso {R_SOURCE}",
+        stimulus.clock(stop), stimulus.inputs(request="req"),
+        "* wake-up sequencer in Icarus, on the bench clock",
+        sequencer(reset, sleep_request),
+        "* kit cells on VDD between the sequencer and the macro",
+        "xbuf_sleep sleep sleep_seq vdd 0 sg13g2_buf_2",
+        "* ISO resets every register of the control block and clamps 17 rows and 16 latches",
+        "xbuf_iso iso iso_seq vdd 0 sg13g2_buf_4",
+        "xbuf_cs cs cs_seq vdd 0 sg13g2_buf_2",
         "* bench bleeder: stands for the periphery leakage of a long sleep, so VDDP starts the wake from 0 V",
         f"vbleed bleed 0 {bleed}",
         "xbleed xsram.vddp bleed 0 0 sg13_lv_nmos w=4u l=0.13u ad=1.16p as=1.16p pd=8.6u ps=8.6u",
-        stimulus.clock(stop), stimulus.inputs(), macro_instance(), preload(expected)])
+        macro_instance(), preload(expected)])
     edge = stimulus.edge(first_read)
     control = "\n".join([
-        save_lines(["v(xsram.vddp)", "v(sleep)", "v(iso)"]),
+        sequencer_build(WAKE_TRTOL),
+        save_lines(["v(xsram.vddp)", "v(sleep)", "v(iso)", "v(cs)", "v(req)", "v(sleep_req)"]),
         tran_line(stop),
         check_lines(checks),
         'echo "bits_ok = $&ok"',
         settle_lines(edge, period, request, "t_wake_ns")])
-    return deck("wake: power-down and wake-up from a periphery at 0 V, with a write at the last ready edge",
-                body, control, WAKE_OPTIONS)
+    return deck("wake: power-down and wake-up from a periphery at 0 V under the wake-up sequencer, with a "
+                "write at the last ready edge", body, control, WAKE_OPTIONS)
 
 
 def main():
