@@ -309,9 +309,9 @@ def run_sequencer(tmp_path, root):
     rows = [[float(x) for x in line.split()] for line in path.read_text().splitlines()] if path.exists() else []
     for before, after in zip(rows, rows[1:]):
         for index, name in enumerate(crossings):
-            low, high = before[2 * index + 1], after[2 * index + 1]
-            if (low - VDD / 2) * (high - VDD / 2) < 0:
-                crossings[name].append((round(after[0] * 1e9, 2), high > low))
+            was, now = before[2 * index + 1] > VDD / 2, after[2 * index + 1] > VDD / 2
+            if was != now:
+                crossings[name].append((round(after[0] * 1e9, 2), now))
     return crossings, result.returncode
 
 
@@ -351,5 +351,6 @@ def test_wake_deck_takes_sleep_iso_and_cs_from_the_sequencer():
     control = deck[deck.index(".control"):]
     assert control.index("iverilog") < control.index("set xtrtol=15") < control.index("tran ")
     assert ".options trtol=15 klu" in deck
-    for delay in re.findall(r"(?:delay|t_rise|t_fall)=(\S+)", deck):
+    for delay in re.findall(r"(?:rise_delay|fall_delay|t_rise|t_fall)=(\S+)", deck):
         assert float(delay) <= 0.1e-9
+    assert float(re.search(r"d_cosim .* delay=(\S+)", deck)[1]) <= 0.3e-9

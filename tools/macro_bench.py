@@ -576,8 +576,12 @@ def pulse_train(levels):
     return "pwl(" + " ".join(f"{seconds(t)} {{{'vdd' if v else '0'}}}" for t, v in points) + ")"
 
 
-# XSPICE bridges and d_cosim default to 1 ns, which would add 3 ns to every sequencer output
+# XSPICE bridges and d_cosim default to 1 ns, which would add 3 ns to every sequencer output.
+# d_cosim holds each output 100 ps after the input that caused it. With 10 ps it cut the time step
+# back to each output instead, the solver then cut it again behind the co-simulator's own time, and
+# Icarus stopped on the time reversal (wake bench at tt).
 BRIDGE_DELAY = 10e-12
+SEQUENCER_DELAY = 100e-12
 SEQUENCER_SOURCE = "rtl/wake_sequencer.sv"
 SEQUENCER_IMAGE = "wake_sequencer.vvp"
 
@@ -592,7 +596,8 @@ def sequencer(reset, sleep_request):
         "abridge_in [clk rst_n sleep_req req] [clk_d rst_n_d sleep_req_d req_d] bridge_in",
         f".model bridge_in adc_bridge in_low={{vdd/2}} in_high={{vdd/2}} rise_delay={delay} fall_delay={delay}",
         "asequencer [clk_d rst_n_d sleep_req_d req_d] [sleep_d iso_d ready_d cs_d] wake_sequencer",
-        f'.model wake_sequencer d_cosim simulation="ivlng" sim_args=["{SEQUENCER_IMAGE}"] delay={delay}',
+        f'.model wake_sequencer d_cosim simulation="ivlng" sim_args=["{SEQUENCER_IMAGE}"] '
+        f"delay={number(SEQUENCER_DELAY)}",
         "abridge_out [sleep_d iso_d cs_d] [sleep_seq iso_seq cs_seq] bridge_out",
         f".model bridge_out dac_bridge out_low=0 out_high={{vdd}} t_rise={number(EDGE)} t_fall={number(EDGE)}"])
 
