@@ -106,7 +106,10 @@ Cases of the second review
      - serious
      - The wake-up sequencer gates CS with READY and holds a request until an edge where READY
        is high.
-     - not built yet: the sequencer and its bench are on the pending list.
+     - wake bench with rtl/wake_sequencer.sv co-simulated in Icarus: the first read's request is
+       held from 180 ns, CS reaches the macro only after the edge at 190 ns where READY rises,
+       and the read at 210 ns moves every output (t_wake_ns printed at all five corners,
+       doc/notes/wake_sequencer_cosim.md). The sequencer's own bench is still pending.
    * - S2
      - Read stability is never run with mismatch, so a weak access device and a strong
        pull-down can flip a cell on read at fs.

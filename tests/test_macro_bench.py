@@ -297,7 +297,7 @@ def run_sequencer(tmp_path, root):
     """The wake bench's clock, request and sequencer lines alone, without the macro; returns the
     times at which each analog sequencer output crosses half the supply, rising and falling."""
     lines = [line for line in macro_bench.build_wake().splitlines() if line.startswith(SEQUENCER_LINES)]
-    build = macro_bench.sequencer_build(15).replace("$ROOT", str(root))
+    build = macro_bench.sequencer_build(macro_bench.WAKE_TRTOL).replace("$ROOT", str(root))
     deck = "\n".join(["sequencer alone", f".param vdd={VDD}", "vdd vdd 0 {vdd}", *lines, ".control",
                       "set num_threads=1", build, "tran 20p 230n",
                       "wrdata edges.txt v(sleep_seq) v(iso_seq) v(cs_seq)", ".endc", ".end"])
@@ -349,8 +349,9 @@ def test_wake_deck_takes_sleep_iso_and_cs_from_the_sequencer():
         assert re.search(rf"(?m)^xbuf_{pin} {pin} {source} vdd 0 sg13g2_buf_\d+$", deck)
     assert re.search(r"(?m)^xsram clk cs we .* sleep iso vdd 0 sram16x16$", deck)
     control = deck[deck.index(".control"):]
-    assert control.index("iverilog") < control.index("set xtrtol=15") < control.index("tran ")
-    assert ".options trtol=15 klu" in deck
+    trtol = macro_bench.WAKE_TRTOL
+    assert control.index("iverilog") < control.index(f"set xtrtol={trtol}") < control.index("tran ")
+    assert f".options trtol={trtol} klu" in deck
     for delay in re.findall(r"(?:rise_delay|fall_delay|t_rise|t_fall)=(\S+)", deck):
         assert float(delay) <= 0.1e-9
     assert float(re.search(r"d_cosim .* delay=(\S+)", deck)[1]) <= 0.3e-9

@@ -150,7 +150,8 @@ their gates from the one file.
 ## Building and checking
 
 The project needs ngspice 45, Python 3 with the packages in requirements.txt and the klayout
-module, KLayout itself for the picture, the IHP SG13G2 PDK under `PDK_ROOT`, and `signoff`, the sign-off command installed on the machine. The last line that
+module, KLayout itself for the picture, Icarus Verilog with ngspice's d_cosim library for Icarus
+(ivlng) for the wake bench, the IHP SG13G2 PDK under `PDK_ROOT`, and `signoff`, the sign-off command installed on the machine. The last line that
 `signoff run` prints is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that
 every failure is on the pending list, signoff/pending.
 

@@ -1,0 +1,89 @@
+# Wake bench under the wake-up sequencer
+
+The wake bench (benches/wake.sp, written by tools/macro_bench.py) takes SLEEP, ISO and CS of the
+macro from the wake-up sequencer, rtl/wake_sequencer.sv, which runs in Icarus inside ngspice
+through XSPICE's d_cosim (simulation "ivlng"). The bench's own clock, reset, sleep request and
+read request go into the sequencer through input bridges, and its outputs reach the macro through
+kit standard cells on VDD, the always-on domain. WE, A and D stay PWL sources of the bench.
+
+| signal | source | path into the macro |
+|---|---|---|
+| CLK | bench PWL, 1 kohm | macro pin, and an adc_bridge into the sequencer |
+| RST_N, SLEEP_REQ, REQ | bench PWL, 1 kohm each | adc_bridge into the sequencer |
+| SLEEP | sequencer register | dac_bridge, sg13g2_buf_2 on VDD |
+| ISO | sequencer register | dac_bridge, sg13g2_buf_4 on VDD |
+| CS | REQ and READY in the sequencer | dac_bridge, sg13g2_buf_2 on VDD |
+| READY | sequencer register | stays digital, no analog load |
+
+The input bridges switch at half the supply with 10 ps of delay, d_cosim holds each output 100 ps
+after its input, and the output bridges ramp in 100 ps into the kit cells, which set the real edge
+at the macro's pins. Without a macro the bridge outputs cross half the supply 0.16 ns after CLK
+or REQ does (the sequencer alone, as tests/test_macro_bench.py runs it).
+
+The Icarus image is never committed. The deck's control block builds it in the run's own folder
+with `iverilog -g2012` from rtl/wake_sequencer.sv before the transient, and a failed build ends
+ngspice at once, because d_cosim waits forever on an image that is missing.
+
+## Sequence
+
+Edges are 20 ns apart from 10 ns, and the 16 reads after the first run at 10 ns.
+
+| time | bench | sequencer | macro |
+|---|---|---|---|
+| 0 to 5 ns | RST_N pulses low from 1 ns | reset: SLEEP 0, ISO 1, READY 0 | VDDP ramps, control block held by ISO |
+| 30 ns | | ISO falls, READY rises | |
+| 50 ns | REQ high from 40 ns | CS high | read of word 0 |
+| 70 ns | SLEEP_REQ high from 60 ns | READY falls, so CS falls after the edge | write of 0x1234 to word 7, the last ready edge |
+| 90 ns | | ISO rises | wordlines clamped |
+| 110 ns | | SLEEP rises | header off, VDDP bled to 0 V from 112 to 148 ns |
+| 150.2 ns | SLEEP_REQ falls, 0.2 ns after an edge (worst phase) | | |
+| 170 ns | | SLEEP falls | header on |
+| 180 ns | REQ high with address 1 | CS stays low, READY is low | |
+| 190 ns | | ISO falls, READY rises, CS rises | no cycle, ISO was high at the edge |
+| 210 ns | | | first read, word 1 |
+| 230 to 380 ns | | | reads of word 0 and words 2 to 15 |
+
+RST_N starts high and falls at 1 ns because d_cosim passes changes of level only. A reset held
+from time zero never reaches the registers, which then leave power-on through the default branch
+of their case statement instead of the reset.
+
+The request of the first read is held from 180 ns, half a period before READY rises, so the only
+gate between that request and the macro is the sequencer's own READY. A cycle started at 190 ns
+would read word 1 into Q before 210 ns, and the first read would then move no output, so
+t_wake_ns would not be printed. CS falls just after the edge of the last write, when READY falls,
+so the write itself checks the macro's hold time on CS against the sequencer's output delay. Word
+7 is read back after the wake.
+
+## Step control
+
+ngspice sets trtol to 1 for the whole circuit as soon as it holds an XSPICE device, and prints
+'Reducing trtol to 1 for xspice 'A' devices'. That would take the macro's step control far below
+the trtol 15 of the deck, so the control block sets `xtrtol` to the deck's trtol ('Override
+trtol to 15 for xspice 'A' devices').
+
+## Time reversal in Icarus
+
+The first run at tt, with d_cosim's output delay at 10 ps, printed 'Error: time reversal
+(3.0021e-08->3.001861678e-08) in Icarus Shim VPI!' at 30, 70, 90, 110 and 190 ns, which voids the
+run in `signoff sim`, although it read 256 bits and a wake time of 61.34 ns. The same deck at sf
+ran clean.
+
+Cause: each of those edges changes an output. When an output comes more than the output delay
+before the end of a time step, d_cosim cuts the step back to just after the output. Icarus has
+already run to the output's time, so when the solver cut that shorter step once more, for its own
+error control, the step ended behind Icarus (30.0186 against 30.0217 ns), and Icarus cannot go
+back.
+
+Fix: the output delay is 100 ps. An output that comes within that delay of the end of its step is
+passed on from that step, which is then never cut back for it. No run of the table below printed a
+reversal.
+
+## Results
+
+`signoff sim signoff/sram16x16.toml wake --corner C`, extracted columns with the schematic
+periphery, kit cells as transistors, one thread with one other simulation beside it.
+
+| corner | t_wake_ns | bits_ok | time points | iterations | CPU s |
+|---|---|---|---|---|---|
+| tt | 61.337 | 256 | 5878 | 23686 | 459.5 |
+| ss | 62.254 | 256 | 5584 | 22982 | 452.7 |
