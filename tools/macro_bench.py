@@ -148,10 +148,11 @@ def read_checks(stimulus, cycle, value, margin):
 # sign-off's reltol 1e-4. trtol 50 or reltol 1e-3 lets a Newton iterate run away to NaN, which ends
 # the run (doc/notes/timestep_too_small.md).
 FUNCTIONAL_OPTIONS = ".options trtol=30 klu"
-# The wake bench stays at trtol 15: at trtol 30 it stopped the same way at sf, 6 ns into the
-# header's turn-on, once the replica line had been sized again. Its wake time moves by under 0.1 %
-# against the sign-off's own step control.
-WAKE_TRTOL = 15
+# The wake bench went back to trtol 15 after a stop at sf at trtol 30, 6 ns into the header's
+# turn-on, once the replica line had been sized again. Under the sequencer, with SLEEP from a kit
+# buffer, it runs at trtol 30 again: every corner passed, with the wake time within 0.03 % of trtol
+# 15 and about a fifth fewer iterations (doc/notes/wake_sequencer_cosim.md).
+WAKE_TRTOL = 30
 WAKE_OPTIONS = f".options trtol={WAKE_TRTOL} klu"
 
 
