@@ -53,7 +53,8 @@ Findings of the first review
      - ISO is sampled at CLK in control.sp; the wake sequence ends the last cycle one edge before
        ISO rises.
      - wake bench writes a word at the last ready edge and reads it after wake: 256 bits at
-       tt, ss, ff, sf and fs (extracted columns, `signoff sim` of the wake bench at trtol 15).
+       tt, ss, ff, sf and fs (extracted columns, `signoff sim` of the wake bench at trtol 15, and
+       under the co-simulated sequencer at trtol 15 and 30).
    * - R5
      - A short sleep never powers the periphery down, so wake and leakage benches pass on a
        periphery that kept its state.
@@ -177,9 +178,9 @@ Findings of the review of the first cut
    * - F4
      - CI takes 275 CPU-minutes, about 140 minutes on a machine of 2 cores.
      - serious
-     - The checkerboard, which judges bits, runs at trtol 30 (KLU), and the wake bench at trtol
-       15 after a stop at sf at trtol 30; the wake time moves under 0.1 % against the sign-off's
-       step control. saoffset and wmargin take longer
+     - The checkerboard, which judges bits, runs at trtol 30 (KLU), and so does the wake bench
+       under the sequencer, after a stop at sf at trtol 30 had sent it back to trtol 15; the wake
+       time moves under 0.1 % against the sign-off's step control. saoffset and wmargin take longer
        steps where side-by-side runs moved their figures by under 1 %. Looser settings (trtol 50
        and 100, reltol 1e-3) stop on a Newton runaway in the kit's PSP at some corner.
      - Each bench's time points, iterations and CPU time in doc/notes/cpu_time.md, three

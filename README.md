@@ -54,13 +54,17 @@ both configurations.
 | read_margin_mean, _sigma (own rows) | mean minus 4 sigma above 0 | 1.08 V: 181.8 and 13.0 mV (129.7 mV); 1.32 V: 201.4 and 13.4 mV, 100 samples | schematic bitcell | fs | readstab, CI |
 | read_yield (own row) | both reads right | 2 of 2 at ss and sf; split at SAE 110.1 and 109.1 mV with the offset | extracted columns | ss sf | readyield, CI |
 | read_yield_offset (own row) | 33 mV or more | 37.0 mV ss, 36.6 mV sf | extracted columns | ss sf | readyield, CI |
-| wake_time | 80 ns or less | 61.34 ns tt, 62.25 ss, 60.90 ff, 61.77 sf, 61.13 fs | extracted columns | all five | wake, CI |
-| wake_retention | 256 bits | 256 bits at each corner | extracted columns | all five | wake, CI |
+| wake_time | 80 ns or less | 61.35 ns tt, 62.27 ss, 60.91 ff, 61.79 sf, 61.14 fs | extracted columns | all five | wake under the sequencer, `signoff sim` |
+| wake_retention | 256 bits | 256 bits at each corner | extracted columns | all five | wake under the sequencer, `signoff sim` |
 | supply_current | 150 uA or less, 50 MHz | 138.7 uA (plan's budget 100 uA not reached) | extracted columns | tt | power, CI |
 | sleep_leakage (stretch) | 1 uA or less | 1.043 uA, **not met** | extracted columns | ff | sleep, CI |
 | column_write_read (column) | 4 bits | 4 at every corner; open, since the bench's control, decoder, header and latch have no layout | extracted column | all five | column, CI |
 | model_read_access | 10 % | not built yet | | | model |
 | sequencer_* (5 rows) | | not built yet | | | seqtb, seqflow |
+
+The wake rows come from `signoff sim` runs of this revision, in which the wake bench takes SLEEP,
+ISO and CS from the wake-up sequencer (rtl/wake_sequencer.sv) co-simulated in Icarus
+(doc/notes/wake_sequencer_cosim.md).
 
 signoff labels these runs 'on the schematic' in its table because the blocks other than the column
 and the amplifier, and the kit's sg13g2_inv_1 output loads, have no layout. The benches that run a

@@ -2,8 +2,8 @@
 
 The plan's budget is 160 CPU minutes for the whole `.ci/run` with the drawn column's checks (180
 once the model bench and the sequencer's flow are added), with 15 minutes a corner for the
-checkerboard and 6 for the wake bench. The table below is of the first cut; the checkerboard and
-the wake bench on this revision are in the last two sections. Times below are of one ngspice thread from its deck to its log,
+checkerboard and 6 for the wake bench. The table below is of the first cut; the checkerboard on
+this revision is in the last two sections, and the wake bench in the last one. Times below are of one ngspice thread from its deck to its log,
 in `signoff sim signoff/sram16x16.toml BENCH --corner C` runs on a machine of 8 cores that ran up
 to nine such runs side by side, so CPU time is at most that.
 
@@ -212,3 +212,33 @@ more over the five corners than the run above. The whole `.ci/run` on a clean cl
 script's own `times` line), against the budget of 160: cpu_budget stays on the pending list with
 the three attempts of doc/attempts/. Its wake runs took 468 to 511 s of analysis a corner. On a
 machine of 2 cores that is about 90 minutes of wall time, inside CI's limit of 120 minutes.
+
+## Wake bench under the sequencer
+
+The wake bench now takes SLEEP, ISO and CS from the wake-up sequencer in Icarus (d_cosim), through
+kit buffers, and runs at trtol 30 with `xtrtol` set to match, since ngspice otherwise takes trtol
+to 1 for a circuit with XSPICE devices (doc/notes/wake_sequencer_cosim.md). Compiling the sequencer
+takes well under a second. `signoff sim signoff/sram16x16.toml wake --corner C`, extracted columns,
+one thread, two runs side by side:
+
+| corner | trtol | t_wake_ns | time points | iterations | analysis s |
+|---|---|---|---|---|---|
+| tt | 15 | 61.337 | 5878 | 23686 | 459.5 |
+| ss | 15 | 62.254 | 5584 | 22982 | 452.7 |
+| ff | 15 | 60.899 | 5811 | 23003 | 462.2 |
+| sf | 15 | 61.769 | 5706 | 23424 | 476.7 |
+| fs | 15 | 61.127 | 5911 | 23711 | 470.7 |
+| tt | 30 | 61.347 | 4380 | 18997 | 407.5 |
+| ss | 30 | 62.273 | 4231 | 18432 | 401.3 |
+| ff | 30 | 60.906 | 4527 | 18919 | 440.5 |
+| sf | 30 | 61.788 | 4394 | 18820 | 375.7 |
+| fs | 30 | 61.137 | 4552 | 19415 | 456.0 |
+
+Every run read 256 bits. At trtol 15 the bench under the sequencer took 453 to 477 s a corner,
+against 468 to 511 s of the PWL-driven bench in the clean-clone run of commit f1cee3d, so the
+co-simulation adds no CPU time. trtol 30 takes 18 to 20 % fewer iterations at every corner and
+moves the wake time by 0.03 % or less. The sf runs at trtol 15 and 30 ran side by side and took
+476.7 and 375.7 s. The other runs shared the machine with other work, which moved the time of one
+iteration from 19.4 to 23.5 ms, so their seconds compare less well than their iterations. Over the
+five corners trtol 30 saves about 4,400 iterations a corner, near 95 s at 21 ms an iteration, or
+about 8 CPU minutes in a whole run.

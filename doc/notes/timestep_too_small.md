@@ -97,3 +97,9 @@ which read 256 bits at all five corners on this revision (`signoff sim signoff/s
 --corner C`: t_wake 61.34 ns tt, 62.25 ss, 60.90 ff, 61.77 sf, 61.13 fs, 477 to 521 s of CPU
 each). The same bench at trtol 30 with a largest step of 100 ps instead of 500 ps also passed at
 sf and ss, in about the same time, and was not kept.
+
+Under the wake-up sequencer the wake bench runs at trtol 30 again. SLEEP and ISO now come from kit
+buffers on VDD and the header is on from the start of the run, and the bench ran all five corners
+at trtol 30 with 256 bits and the wake time within 0.03 % of trtol 15
+(doc/notes/wake_sequencer_cosim.md). The margin of trtol 30 is not known, so a change to the
+periphery that moves the step history can bring the stop back.

@@ -58,8 +58,15 @@ so the write itself checks the macro's hold time on CS against the sequencer's o
 
 ngspice sets trtol to 1 for the whole circuit as soon as it holds an XSPICE device, and prints
 'Reducing trtol to 1 for xspice 'A' devices'. That would take the macro's step control far below
-the trtol 15 of the deck, so the control block sets `xtrtol` to the deck's trtol ('Override
-trtol to 15 for xspice 'A' devices').
+the deck's own, so the control block sets `xtrtol` to the deck's trtol ('Override trtol to 30 for
+xspice 'A' devices').
+
+The bench runs at trtol 30 with KLU, at the sign-off's reltol 1e-4. It had gone back to trtol 15
+after a stop at sf at trtol 30 ('timestep too small', node "sleep", doc/notes/timestep_too_small.md).
+Under the sequencer SLEEP comes from a kit buffer and the header is on from the start, and
+trtol 30 ran every corner (results below), with the wake time within 0.03 % of trtol 15 and about
+a fifth fewer iterations. The sf pair ran side by side and took 375.7 s against 476.7 s of
+analysis.
 
 ## Time reversal in Icarus
 
@@ -81,9 +88,26 @@ reversal.
 ## Results
 
 `signoff sim signoff/sram16x16.toml wake --corner C`, extracted columns with the schematic
-periphery, kit cells as transistors, one thread with one other simulation beside it.
+periphery, kit cells as transistors, one thread, two runs side by side on a machine shared with
+other work, so the seconds of one iteration moved with the load, from 19.4 to 23.5 ms. The
+pairs at trtol 15 were tt with ss, ff with fs, and sf with the sf run at trtol 30. The bench
+commits trtol 30.
 
-| corner | t_wake_ns | bits_ok | time points | iterations | CPU s |
-|---|---|---|---|---|---|
-| tt | 61.337 | 256 | 5878 | 23686 | 459.5 |
-| ss | 62.254 | 256 | 5584 | 22982 | 452.7 |
+| corner | trtol | t_wake_ns | bits_ok | time points | iterations | analysis s |
+|---|---|---|---|---|---|---|
+| tt | 15 | 61.337 | 256 | 5878 | 23686 | 459.5 |
+| ss | 15 | 62.254 | 256 | 5584 | 22982 | 452.7 |
+| ff | 15 | 60.899 | 256 | 5811 | 23003 | 462.2 |
+| sf | 15 | 61.769 | 256 | 5706 | 23424 | 476.7 |
+| fs | 15 | 61.127 | 256 | 5911 | 23711 | 470.7 |
+| tt | 30 | 61.347 | 256 | 4380 | 18997 | 407.5 |
+| ss | 30 | 62.273 | 256 | 4231 | 18432 | 401.3 |
+| ff | 30 | 60.906 | 256 | 4527 | 18919 | 440.5 |
+| sf | 30 | 61.788 | 256 | 4394 | 18820 | 375.7 |
+| fs | 30 | 61.137 | 256 | 4552 | 19415 | 456.0 |
+
+Every run met wake_time (80 ns or less) and wake_retention (256 bits), and none printed a time
+reversal. At trtol 15 the wake times agree within 0.01 ns with the bench of the previous revision,
+which drove SLEEP and ISO from PWL sources at the same edges (61.34, 62.25, 60.90, 61.77 and
+61.13 ns). The hold margin of CS at the last write is not measured apart; the write is read back
+right at every corner.
