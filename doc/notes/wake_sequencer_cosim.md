@@ -22,7 +22,9 @@ or REQ does (the sequencer alone, as tests/test_macro_bench.py runs it).
 
 The Icarus image is never committed. The deck's control block builds it in the run's own folder
 with `iverilog -g2012` from rtl/wake_sequencer.sv before the transient, and a failed build ends
-ngspice at once, because d_cosim waits forever on an image that is missing.
+ngspice at once, because d_cosim waits forever on an image that is missing. With the source renamed
+in a copy of the deck, `signoff sim` at tt stopped within seconds on 'ngspice: exit code -15', with
+wake_time and wake_retention not measured.
 
 ## Sequence
 
