@@ -111,5 +111,11 @@ commits trtol 30.
 Every run met wake_time (80 ns or less) and wake_retention (256 bits), and none printed a time
 reversal. At trtol 15 the wake times agree within 0.01 ns with the bench of the previous revision,
 which drove SLEEP and ISO from PWL sources at the same edges (61.34, 62.25, 60.90, 61.77 and
-61.13 ns). The hold margin of CS at the last write is not measured apart; the write is read back
-right at every corner.
+61.13 ns).
+
+The first 75 ns of the trtol 30 deck were run once more at ff and ss with the cycle flag of the
+control block saved, to see how close the fall of CS after the last write comes to the macro's
+own clock. CS fell at the pin 225 ps (ff) and 288 ps (ss) after CLK. The flag's D input
+(xcontrol.start) fell 197 and 258 ps after the flag's clock (xcontrol.ck) rose, and the flag's
+output had already risen 95 and 223 ps after that clock. The write is read back right at every
+corner. The flip-flop's own hold time was not characterised.
