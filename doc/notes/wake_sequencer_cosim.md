@@ -109,7 +109,8 @@ commits trtol 30.
 | fs | 30 | 61.137 | 256 | 4552 | 19415 | 456.0 |
 
 Every run met wake_time (80 ns or less) and wake_retention (256 bits), and none printed a time
-reversal. At trtol 15 the wake times agree within 0.01 ns with the bench of the previous revision,
+reversal. The committed deck, rerun at tt and sf, repeated the iteration counts and figures of its
+trtol 30 rows exactly (408.6 and 401.3 s of analysis). At trtol 15 the wake times agree within 0.01 ns with the bench of the previous revision,
 which drove SLEEP and ISO from PWL sources at the same edges (61.34, 62.25, 60.90, 61.77 and
 61.13 ns).
 
