@@ -28,7 +28,7 @@ wake_time and wake_retention not measured.
 
 ## Sequence
 
-Edges are 20 ns apart from 10 ns, and the 16 reads after the first run at 10 ns.
+Edges are 20 ns apart from 10 ns, and the 15 reads after the first run at 10 ns.
 
 | time | bench | sequencer | macro |
 |---|---|---|---|
