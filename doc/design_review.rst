@@ -53,7 +53,8 @@ Findings of the first review
      - ISO is sampled at CLK in control.sp; the wake sequence ends the last cycle one edge before
        ISO rises.
      - wake bench writes a word at the last ready edge and reads it after wake: 256 bits at
-       tt, ss, ff, sf and fs (extracted columns, `signoff sim` of the wake bench at trtol 15).
+       tt, ss, ff, sf and fs (extracted columns, `signoff sim` of the wake bench at trtol 15, and
+       under the co-simulated sequencer at trtol 15 and 30).
    * - R5
      - A short sleep never powers the periphery down, so wake and leakage benches pass on a
        periphery that kept its state.
@@ -108,7 +109,11 @@ Cases of the second review
        is high.
      - seqtb bench, RTL and model at tt: CS equals REQ and READY and ISO never rises at an edge
        where READY was high, at every edge; a write at the last ready edge and a read held through
-       sleep both correct; 0 failures of 779 checks (commit e700db9, doc/notes/sequencer.md).
+       sleep both correct; 0 failures of 779 checks (commit e700db9, doc/notes/sequencer.md);
+       wake bench with rtl/wake_sequencer.sv co-simulated in Icarus: the first read's request is
+       held from 180 ns, CS reaches the macro only after the edge at 190 ns where READY rises,
+       and the read at 210 ns moves every output (t_wake_ns printed at all five corners,
+       doc/notes/wake_sequencer_cosim.md).
    * - S2
      - Read stability is never run with mismatch, so a weak access device and a strong
        pull-down can flip a cell on read at fs.
@@ -178,9 +183,9 @@ Findings of the review of the first cut
    * - F4
      - CI takes 275 CPU-minutes, about 140 minutes on a machine of 2 cores.
      - serious
-     - The checkerboard, which judges bits, runs at trtol 30 (KLU), and the wake bench at trtol
-       15 after a stop at sf at trtol 30; the wake time moves under 0.1 % against the sign-off's
-       step control. saoffset and wmargin take longer
+     - The checkerboard, which judges bits, runs at trtol 30 (KLU), and so does the wake bench
+       under the sequencer, after a stop at sf at trtol 30 had sent it back to trtol 15; the wake
+       time moves under 0.1 % against the sign-off's step control. saoffset and wmargin take longer
        steps where side-by-side runs moved their figures by under 1 %. Looser settings (trtol 50
        and 100, reltol 1e-3) stop on a Newton runaway in the kit's PSP at some corner.
      - Each bench's time points, iterations and CPU time in doc/notes/cpu_time.md, three
