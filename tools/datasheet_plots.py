@@ -95,7 +95,7 @@ def wmargin_plot(run, target, label):
 def wake_plot(run, target, label):
     names = ["CLK", "SLEEP", "ISO", "VDDP", "CS", "Q1"]
     time, signals = waves(run / "wake" / "ss" / "waves.txt", names)
-    stack(time, signals, (140, 240), f"wake-up at ss, sequencer co-simulated, extracted columns ({label})", target)
+    stack(time, signals, (40, 240), f"wake-up at ss, sequencer co-simulated, extracted columns ({label})", target)
 
 
 PLOTS = {"read": read_plot, "boost": boost_plot, "wmargin": wmargin_plot, "wake": wake_plot}

@@ -670,7 +670,9 @@ def build_wake():
         tran_line(stop),
         check_lines(checks),
         'echo "bits_ok = $&ok"',
-        settle_lines(edge, period, request, "t_wake_ns")])
+        settle_lines(edge, period, request, "t_wake_ns"),
+        "* waveforms for the datasheet plot", "set wr_singlescale",
+        "wrdata waves.txt v(clk) v(sleep) v(iso) v(xsram.vddp) v(cs) v(q1)"])
     return deck("wake: power-down and wake-up from a periphery at 0 V under the wake-up sequencer, with a "
                 "write at the last ready edge", body, control, WAKE_OPTIONS)
 
