@@ -6,7 +6,7 @@ CORNER ?= tt
 KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 PYTHON_EXE ?= python3
 
-.PHONY: all benches fresh test checkerboard sim check crossings clean layout layout-png model model-defaults march model-pvt
+.PHONY: all benches fresh test checkerboard sim check crossings clean layout layout-png model model-defaults march model-pvt datasheet
 
 all: benches
 
@@ -82,6 +82,14 @@ march:
 model-pvt: layout
 	signoff sim $(CONFIG) model --corner tt --at vdd=1.08,1.2,1.32 --at temp=-40,27,85 -j 2 --out build/model/pvt
 	$(PYTHON) tools/model_pvt.py build/model/pvt doc/model_tacc.png
+
+# electrical table and plots of doc/datasheet.md from the sign-off runs in build/signoff, for
+# example make datasheet RUN="CI of commit c680abe"
+datasheet:
+	test -n "$(RUN)" || { echo "name the run: make datasheet RUN=..."; exit 1; }
+	$(PYTHON) tools/datasheet_table.py --run "$(RUN)"
+	for plot in read boost wmargin wake; do \
+	  $(PYTHON) tools/datasheet_plots.py $$plot doc/$$plot.png --run "$(RUN)" || exit 1; done
 
 clean:
 	rm -rf build

@@ -8,6 +8,13 @@ the 0-side bitline to ground and then couples it below ground through a cap_cmim
 (negative-bitline write assist), which gives the small cell its write margin at 1.08 V.
 
 ```
+         REQ            SLEEP_REQ       RST_N
+          |                 |             |
+   +------v-----------------v-------------v--------------+
+   | wake-up sequencer, always-on (VDD), 50 MHz          |
+   | rtl/wake_sequencer.sv: CS = REQ and READY           |
+   +--+--------------------------------------+--------+--+
+      |                                      |        |
  CLK CS WE A[3:0] D[15:0]                  SLEEP     ISO
     |                                        |         |
  +--v------------------------+         +-----v----+    |         VDD (always-on)
@@ -29,7 +36,9 @@ the 0-side bitline to ground and then couples it below ground through a cap_cmim
      +-------------------- output latches (VDD) <------+---> Q[15:0]
 ```
 
-The double frame marks the drawn block; the rest is simulated from its schematic.
+The double frame marks the drawn block; the rest of the macro is simulated from its schematic.
+The sequencer sits outside the macro in the always-on domain and drives its CS, SLEEP and ISO
+pins; the macro's own pins are those of the table under Pins.
 
 ## Results
 
