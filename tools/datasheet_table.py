@@ -41,6 +41,8 @@ NETLIST = {
     "read_margin_sigma": "schematic bitcell",
     "read_yield": "extracted columns",
     "read_yield_offset": "extracted columns",
+    "sequencer_routed_bench": "routed gate level",
+    "sequencer_routed_reset": "routed gate level",
     "column_write_read": "extracted column",
 }
 
@@ -162,7 +164,7 @@ def main():
         # a configuration of kind models says 'on the schematic' of every run; the netlist
         # column says what was simulated
         text = (f"Configuration {name}, verdict {report['verdict']}."
-                + (f" Goals: {goals}." if goals else "") + "\n\n"
+                + (f" Other figures: {goals}." if goals else "") + "\n\n"
                 + table(rows, names, values, limits.get("kind") == "models"))
         sections.append(text)
 

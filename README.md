@@ -45,9 +45,10 @@ pins; the macro's own pins are those of the table under Pins.
 Limits are the specification's. Every figure below comes from extracted columns (the drawn column
 and its sense amplifier, extracted with wiring capacitance) with the control block, row decoder,
 header and output latches as schematics, unless the table says otherwise. The run named CI is the
-`.ci/run` on a clean clone of commit f1cee3d, whose circuits, benches and configurations are those
-of this revision. It took 24.3 minutes on 8 cores and 180.5 CPU minutes, and ended SIGNOFF OPEN on
-both configurations.
+`.ci/run` on a clean clone of commit c680abe, whose circuits, benches and configurations are those
+of this revision. It took 27.6 minutes on 8 cores and 198.8 CPU minutes, and ended SIGNOFF PASS on
+sram16x16 and SIGNOFF OPEN on the column's own configuration. doc/datasheet.md gives every figure
+at every corner.
 
 | row | limit | result | netlist | corners | bench, run |
 |---|---|---|---|---|---|
@@ -63,22 +64,24 @@ both configurations.
 | read_margin_mean, _sigma (own rows) | mean minus 4 sigma above 0 | 1.08 V: 181.8 and 13.0 mV (129.7 mV); 1.32 V: 201.4 and 13.4 mV, 100 samples | schematic bitcell | fs | readstab, CI |
 | read_yield (own row) | both reads right | 2 of 2 at ss and sf; split at SAE 110.1 and 109.1 mV with the offset | extracted columns | ss sf | readyield, CI |
 | read_yield_offset (own row) | 33 mV or more | 37.0 mV ss, 36.6 mV sf | extracted columns | ss sf | readyield, CI |
-| wake_time | 80 ns or less | 61.35 ns tt, 62.27 ss, 60.91 ff, 61.79 sf, 61.14 fs | extracted columns | all five | wake under the sequencer, `signoff sim` |
-| wake_retention | 256 bits | 256 bits at each corner | extracted columns | all five | wake under the sequencer, `signoff sim` |
-| supply_current | 150 uA or less, 50 MHz | 138.7 uA (plan's budget 100 uA not reached) | extracted columns | tt | power, CI |
+| wake_time | 80 ns or less | 61.35 ns tt, 62.27 ss, 60.91 ff, 61.79 sf, 61.14 fs | extracted columns | all five | wake under the sequencer, CI |
+| wake_retention | 256 bits | 256 bits at each corner | extracted columns | all five | wake under the sequencer, CI |
+| supply_current | 150 uA or less, 50 MHz | 138.6 uA (plan's budget 100 uA not reached) | extracted columns | tt | power, CI |
 | sleep_leakage (stretch) | 1 uA or less | 1.043 uA, **not met** | extracted columns | ff | sleep, CI |
 | column_write_read (column) | 4 bits | 4 at every corner; open, since the bench's control, decoder, header and latch have no layout | extracted column | all five | column, CI |
-| model_read_access | 10 % or less | 0.04 % (ss) to 0.29 % (ff); access 1.05 to 2.36 ns | model against the extracted column | all five | model, `signoff sim` on commit d1a611d |
-| sequencer_bench | no failed check | 0 of 779 checks | RTL and model | none (Icarus) | seqtb, `signoff sim` of e700db9 |
-| sequencer_reset | no unknown output after reset | 0 | RTL and model | none (Icarus) | seqtb, `signoff sim` of e700db9 |
-| sequencer_slack_slow | 0 ns or more, 5 % derate | 0.452 ns (hold; setup 7.419 ns) | routed layout | slow library | seqflow, `signoff sim` of e700db9 |
-| sequencer_slack_fast | 0 ns or more, 5 % derate | 0.159 ns (hold; setup 7.639 ns) | routed layout | fast library | seqflow, `signoff sim` of e700db9 |
-| sequencer_route | 0 | 0 | routed layout | | seqflow, `signoff sim` of e700db9 |
-| sequencer_routed_bench, _reset (own rows) | no failed check, no unknown output | 0 and 0, zero delay | routed netlist | none (Icarus) | seqflow, `signoff sim` of e700db9 |
+| model_read_access | 10 % or less | 0.04 % (ss) to 0.29 % (ff); access 1.05 to 2.36 ns | model against the extracted column | all five | model, CI |
+| sequencer_bench | no failed check | 0 of 779 checks | RTL and model | none (Icarus) | seqtb, CI |
+| sequencer_reset | no unknown output after reset | 0 | RTL and model | none (Icarus) | seqtb, CI |
+| sequencer_slack_slow | 0 ns or more, 5 % derate | 0.452 ns (hold; setup 7.419 ns) | routed layout | slow library | seqflow, CI |
+| sequencer_slack_fast | 0 ns or more, 5 % derate | 0.159 ns (hold; setup 7.639 ns) | routed layout | fast library | seqflow, CI |
+| sequencer_route | 0 | 0 | routed layout | | seqflow, CI |
+| sequencer_routed_bench, _reset (own rows) | no failed check, no unknown output | 0 and 0, zero delay | routed netlist | none (Icarus) | seqflow, CI |
 
-The wake rows come from `signoff sim` runs of this revision, in which the wake bench takes SLEEP,
-ISO and CS from the wake-up sequencer (rtl/wake_sequencer.sv) co-simulated in Icarus
-(doc/notes/wake_sequencer_cosim.md).
+In the wake bench the wake-up sequencer (rtl/wake_sequencer.sv) runs in Icarus inside ngspice and
+drives SLEEP, ISO and CS through kit buffers (doc/notes/wake_sequencer_cosim.md). The planted
+faults are caught in the same run: the footer fault by boost_level, the replica load fault by
+read_yield, the sequencer fault by sequencer_bench, and the missing bitline via by LVS in the
+column's configuration.
 
 signoff labels these runs 'on the schematic' in its table because the blocks other than the column
 and the amplifier, and the kit's sg13g2_inv_1 output loads, have no layout. The benches that run a
@@ -172,10 +175,10 @@ their gates from the one file.
 ## Building and checking
 
 The project needs ngspice 45, Python 3 with the packages in requirements.txt and the klayout
-module, KLayout itself for the picture, the IHP SG13G2 PDK under `PDK_ROOT`, Icarus Verilog 13 with ngspice's d_cosim
-library for Icarus (ivlng) for the wake bench,
-Yosys and OpenROAD with the stock OpenROAD flow under `FLOW_HOME` for the sequencer, and
-`signoff`, the sign-off command installed on the machine. The last line that
+module, KLayout itself for the picture, the IHP SG13G2 PDK under `PDK_ROOT`, Icarus Verilog 13
+with ngspice's d_cosim library for Icarus (ivlng) for the wake bench, Yosys and OpenROAD with the
+stock OpenROAD flow under `FLOW_HOME` for the sequencer, and `signoff`, the sign-off command
+installed on the machine. The last line that
 `signoff run` prints is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that
 every failure is on the pending list, signoff/pending.
 
@@ -192,4 +195,6 @@ PASS or SIGNOFF OPEN and checkerboard_tt is met. One bench at one corner runs wi
 crossings of the range that the locked corners leave out (doc/notes/crossings.md). The model's
 records too long for CI are make targets: `make march` (March C- on the model) and `make model-pvt`
 (model and transistor read access over supply and temperature, doc/model_tacc.png), with results in
-doc/notes/model.md.
+doc/notes/model.md. After `make check`, `make datasheet RUN="..."` writes the datasheet's electrical
+table and its plots (doc/read.png, boost.png, wmargin.png, wake.png) from that run's folders in
+build/signoff, and refuses a run whose input files differ from the tree.

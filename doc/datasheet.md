@@ -66,6 +66,11 @@ bitline below ground until the wordline falls.
 
 Setup and hold times have no bench of their own, so only the benches' 5 ns is shown to work.
 
+![read of word 5 at ss, -40 C](read.png)
+
+The plot shows the read bench's read of word 5 at ss, 1.08 V and -40 C, on column 0: the clock,
+the wordline, the two bitlines splitting until SAE, and Q0 (CI run, extracted columns).
+
 ## Power-down and wake-up
 
 | step | SLEEP | ISO | READY | state |
@@ -97,16 +102,71 @@ reset the outputs are SLEEP 0, ISO 1 and READY 0, and the first active edge is t
 The first read is taken at the second edge after the first edge that sees the request fall, so
 Q is correct at most three clock periods plus tacc after the request.
 
-WAKE_TABLE
+The wake bench runs the macro with the sequencer co-simulated in Icarus inside ngspice, its
+outputs reaching the macro's pins through kit buffers on VDD. The array is preloaded, a word is
+written at the last ready edge before power-down, VDDP is bled to 0 V during sleep, and the wake
+request falls 0.2 ns after an edge, the worst phase. The first read's request is held from half a
+period before READY rises. All 16 words are then read back.
+
+| corner | wake request to correct Q | bits retained |
+|---|---|---|
+| tt, 1.20 V, 27 C | 61.35 ns | 256 of 256 |
+| ss, 1.08 V, -40 C | 62.27 ns | 256 of 256 |
+| ff, 1.32 V, 85 C | 60.91 ns | 256 of 256 |
+| sf, 1.08 V, -40 C | 61.79 ns | 256 of 256 |
+| fs, 1.32 V, 85 C | 61.14 ns | 256 of 256 |
+
+Wake bench, extracted columns, CI. The sequencer's own testbench (RTL with the model) and its
+routed netlist are in doc/notes/sequencer.md.
+
+![wake-up at ss](wake.png)
 
 ## Electrical characteristics
 
 The table is written from the sign-off run's own tables by tools/datasheet_table.py, which also
 checks that every input file of the run is unchanged in this tree. Each cell gives the value at
 that corner, or the range of the values at that corner where a bench measures more than one
-(two writes, two temperatures or two supplies).
+(two writes, two temperatures or two supplies). The logic rows have no transistor corner and
+are listed under tt.
 
 <!-- electrical table: written by tools/datasheet_table.py -->
+From the sign-off run CI of commit c680abe (clean-clone .ci/run) (spec/table.md and spec/values.csv of build/signoff), written by tools/datasheet_table.py.
+
+Configuration sram16x16, verdict PASS. Other figures: write_margin_4sigma_mv 217.4, read_margin_4sigma_mv 129.7.
+
+| row | limit | unit | tt | ss | ff | sf | fs | netlist | status |
+|---|---|---|---|---|---|---|---|---|---|
+| checkerboard_tt | at least 512, at most 512 | bits | 512 |  |  |  |  | extracted columns | met |
+| checkerboard | at least 512, at most 512 | bits | 512 | 512 | 512 | 512 | 512 | extracted columns | met |
+| read_access | at most 5 | ns |  | 2.42 to 2.435 |  |  |  | extracted columns | met |
+| sa_offset | at most 12 | mV | 6.108 | 6.206 |  | 6.018 |  | extracted amplifier | met |
+| boost_level | at least -200, at most -100 | mV | -146 to -145.8 | -136.4 to -135.8 | -153.7 to -153.6 | -124 to -123.7 | -170.1 to -170 | extracted column | met |
+| access_stress | at most 1.52 | V | 1.346 | 1.216 | 1.474 | 1.204 | 1.49 | extracted column | met |
+| write_margin_mean | at least 50 | mV |  |  |  | 280.8 |  | extracted column | met |
+| write_margin_sigma | no limit | mV |  |  |  | 15.86 |  | extracted column | measured (stretch) |
+| wake_time | at most 80 | ns | 61.35 | 62.27 | 60.91 | 61.79 | 61.14 | extracted columns | met |
+| wake_retention | at least 256, at most 256 | bits | 256 | 256 | 256 | 256 | 256 | extracted columns | met |
+| sleep_leakage | at most 1 | uA |  |  | 1.043 |  |  | extracted columns | missed (stretch) |
+| supply_current | at most 150 | uA | 138.6 |  |  |  |  | extracted columns | met |
+| model_read_access | at most 10 | % | 0.2302 | 0.03597 | 0.2902 | 0.06921 | 0.2674 | model against extracted column | met |
+| sequencer_bench | at most 0 |  | 0 |  |  |  |  | RTL and model | met |
+| sequencer_reset | at most 0 |  | 0 |  |  |  |  | RTL | met |
+| sequencer_slack_slow | at least 0 | ns | 0.452 |  |  |  |  | routed gate level | met |
+| sequencer_slack_fast | at least 0 | ns | 0.159 |  |  |  |  | routed gate level | met |
+| sequencer_route | at most 0 |  | 0 |  |  |  |  | routed gate level | met |
+| write_flip | at least 1 |  |  |  |  | 1 |  | extracted column | met |
+| read_margin_mean | at least 0 | mV |  |  |  |  | 181.8 to 201.4 | schematic bitcell | met |
+| read_margin_sigma | no limit | mV |  |  |  |  | 13.03 to 13.37 | schematic bitcell | measured (stretch) |
+| read_yield | at least 2, at most 2 | bits |  | 2 |  | 2 |  | extracted columns | met |
+| read_yield_offset | at least 33 | mV |  | 37 |  | 36.63 |  | extracted columns | met |
+| sequencer_routed_bench | at most 0 |  | 0 |  |  |  |  | routed gate level | met |
+| sequencer_routed_reset | at most 0 |  | 0 |  |  |  |  | routed gate level | met |
+
+Configuration column, verdict OPEN. Other figures: sense_amp.area_um2 71.21, column.area_um2 362.6, sense_amp.wiring_fF 16.59, column.wiring_fF 106.3.
+
+| row | limit | unit | tt | ss | ff | sf | fs | netlist | status |
+|---|---|---|---|---|---|---|---|---|---|
+| column_write_read | at least 4, at most 4 |  | 4 | 4 | 4 | 4 | 4 | extracted column | met on the schematic |
 <!-- end of electrical table -->
 
 | corner | process | VDD | temperature | passives |
@@ -186,7 +246,18 @@ in Icarus with them, and compares it with one transistor read cycle of the extra
 the schematic periphery. The access times of this comparison are those of one column with the
 other fifteen as line charge, so they are shorter than the read bench's whole macro at ss.
 
-MODEL_TABLE
+| corner | model tacc | transistor tacc | error | split at SAE, model / transistors |
+|---|---|---|---|---|
+| tt | 1.476 ns | 1.473 ns | +0.23 % | 285 / 275 mV |
+| ss | 2.362 ns | 2.363 ns | -0.04 % | 237 / 235 mV |
+| ff | 1.054 ns | 1.051 ns | +0.29 % | 320 / 300 mV |
+| sf | 1.894 ns | 1.893 ns | +0.07 % | 229 / 224 mV |
+| fs | 1.275 ns | 1.272 ns | +0.27 % | 337 / 323 mV |
+
+Model bench, model against the extracted column with the schematic periphery, CI. The row
+model_read_access allows 10 %. At every corner the output latch enable, not the amplifier, sets
+the time of Q, so the access time checks the replica loop and the latch more than the split; the
+split itself comes out 1 to 7 % larger in the model.
 
 ![read access over supply and temperature, model against transistors](model_tacc.png)
 
@@ -197,4 +268,19 @@ process with errors of 0.05 to 0.26 % against the transistors (`make model-pvt`,
 
 ## Not met or not built
 
-PENDING_SECTION
+Every limit of the specification is met at every corner except the stretch limit on leakage in
+power-down, and one row of the column's own configuration stays open. signoff/pending lists both
+with their reasons.
+
+| item | state | reason |
+|---|---|---|
+| sleep_leakage (stretch) | 1.043 uA at ff against 1 uA, not met | the header alone leaks 392 nA at ff 85 C, and the array and the always-on gates the rest |
+| column_write_read (column configuration) | 4 bits at every corner, open | the bench runs the extracted column with the schematic control, decoder, header and output latch, and signoff counts a row on blocks without layout as met on the schematic only |
+| supply current against the plan's budget | 138.7 uA against 100 uA | the limit of 150 uA is met; the control block's own lines take the largest share |
+| setup and hold of the inputs | not characterised | no bench moves the inputs closer to the edge than 5 ns |
+| skew of the replica row under mismatch | in no bench | the decoder's rows and the replica row differ in their select gate; the review found a failure only with every device at 4 sigma at once (doc/design_review.rst, V1) |
+| wiring corner | not run | the extraction is nominal; the replica timing follows its MOS capacitor more than the bitline wire (V3) |
+| model writes and sleep | design values | the model's boost, flip level and VDDP decay in sleep are not measured by the model bench; only its read is compared with the transistors |
+| retention rail for the array | not built | later work in the specification |
+
+The CI run itself takes more CPU time than the project's budget, which is on the pending list too.

@@ -43,3 +43,13 @@ trapezoidal undershoot of 93 nV reads as a wrong bit. The read itself was right.
 Trapezoidal integration would cut the checkerboard by about a third, but it stops at two of the
 three corners tried, so the benches keep gear. The check's lower bound of 0 V would also have to
 change before a method with undershoot could be used.
+
+## Inputs moved into the cycle's own activity
+
+A further rig run at tt moved the clock's fall and the input changes from 5 ns to 1.5 ns after the
+edge, inside the self-timed pulses of the cycle, so that their time points would fall among points
+that the cycle takes anyway. It took 1890 time points and 8521 iterations against 2003 and 9058,
+6 % fewer, which was not worth a change to the stimulus, and was not taken.
+
+The best figure after the four attempts is the clean-clone run of commit c680abe: 198.8 CPU
+minutes against 160 (doc/notes/cpu_time.md).

@@ -280,3 +280,29 @@ moves the wake time by 0.03 % or less. The sf runs at trtol 15 and 30 ran side b
 iteration from 19.4 to 23.5 ms, so their seconds compare less well than their iterations. Over the
 five corners trtol 30 saves about 4,400 iterations a corner, near 95 s at 21 ms an iteration, or
 about 8 CPU minutes in a whole run.
+
+## Clean-clone run with the model and the sequencer
+
+`.ci/run` on a clean clone of commit c680abe, on a machine of 8 cores with `signoff run`'s own
+parallel runs, took 27.6 minutes of wall time and 198.8 CPU minutes (197.7 user and 1.1 system,
+from the script's own `times` line; `/usr/bin/time` gives 11,863 s and 64 s). Both configurations
+ran every check, and the three planted faults of sram16x16 and the layout fault of the column were
+caught. Analysis seconds from each run's log, and the model bench's own cpu_s:
+
+| bench | runs | CPU s | note |
+|---|---|---|---|
+| checkerboard | 5 | 7056 | 1342 to 1471 s a corner, the same 58,368 to 63,291 iterations as the run of f1cee3d at 23 ms an iteration against 21 |
+| wake, trtol 30 under the sequencer | 5 | 2196 | 405 to 468 s a corner |
+| read | 2 | 291 | |
+| model | 5 | 267 | 50 to 59 s a corner |
+| power, trtol 30 | 1 | 268 | |
+| column (column configuration) | 5 | 228 | |
+| readyield | 2 | 215 | |
+| sleep | 1 | 23 | |
+| everything else | | about 1380 | wmargin, saoffset, readstab, write, seqtb, seqflow, the fault reruns, tests, layout, DRC, LVS and extraction |
+
+The checkerboard is 59 % of the run. Its iteration count is that of the earlier runs, and the
+time of an iteration grew with the load of the machine, which ran eight simulations side by side
+for most of the run. The whole run misses the budget of 160 CPU minutes, and the 180 planned with
+the model bench and the sequencer's flow, and cpu_budget stays on the pending list with the four
+attempts of doc/attempts/.
