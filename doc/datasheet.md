@@ -62,7 +62,7 @@ bitline below ground until the wordline falls.
 | internal cycle, CLK to the end of precharge | 4.49 ns | ss, 1.08 V, -40 C; control bench, schematic, `make crossings` (doc/notes/crossings.md) |
 | cycle time run at every corner | 10 ns (100 MHz) | checkerboard bench, 512 bits at each corner, CI |
 | bitline split at SAE | 211 to 213 mV at ss, 203 mV at sf, 250 to 302 mV at tt, ff and fs | read bench, extracted columns |
-| setup and hold of CS, WE, A, D | not characterised | every bench changes the inputs half a period from the edge (5 ns at 100 MHz) |
+| setup and hold of CS, WE, A, D | not characterised | every bench changes the inputs half a period from the edge (5 ns in the checkerboard at 100 MHz) |
 
 Setup and hold times have no bench of their own, so only the benches' 5 ns is shown to work.
 
@@ -87,7 +87,8 @@ raises ISO one edge later and SLEEP one edge after that, so no cycle is in fligh
 When the request falls, SLEEP falls at the next edge, and ISO falls and READY rises one edge later,
 after VDDP has had a full clock period. The macro's CS is the user's request AND READY, so a request
 made while READY is low waits for the first edge at which READY is high. After the sequencer's
-reset the outputs are SLEEP 0, ISO 1 and READY 0, and the first active edge is the second one.
+reset the outputs are SLEEP 0, ISO 1 and READY 0. ISO falls and READY rises at the second edge
+after the reset, so the first cycle is taken at the third.
 
 ```
  sleep request  ___/‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾\_________________________
