@@ -61,7 +61,7 @@ bitline below ground until the wordline falls.
 | read access tacc, every corner | see the model section | model bench, transistor read on the extracted column |
 | internal cycle, CLK to the end of precharge | 4.49 ns | ss, 1.08 V, -40 C; control bench, schematic, `make crossings` (doc/notes/crossings.md) |
 | cycle time run at every corner | 10 ns (100 MHz) | checkerboard bench, 512 bits at each corner, CI |
-| bitline split at SAE | 211 to 213 mV at ss, 203 mV at sf, 250 to 302 mV at tt, ff and fs | read bench, extracted columns |
+| bitline split at SAE | 211 to 213 mV at ss (CI); 203 mV at sf, 250 to 302 mV at tt, ff and fs (`signoff sim` at each corner, doc/notes/replica_split.md) | read bench, extracted columns |
 | setup and hold of CS, WE, A, D | not characterised | every bench changes the inputs half a period from the edge (5 ns in the checkerboard at 100 MHz) |
 
 Setup and hold times have no bench of their own, so only the benches' 5 ns is shown to work.
@@ -202,12 +202,13 @@ Every one of the 100 write-margin samples flips within its wordline pulse (write
 
 | figure | value | condition and source |
 |---|---|---|
-| supply current, 50 MHz, alternating reads and writes | 138.7 uA (limit 150) | tt; power bench, extracted columns, CI |
+| supply current, 50 MHz, alternating reads and writes | 138.6 uA (limit 150) | tt; power bench, extracted columns, CI |
 | energy per read | 2.85 pJ (control 1.45, precharge 0.72, latches 0.29, amplifiers 0.26, decoder 0.14) | tt; energy bench, schematic copy of the macro, `signoff sim` of commit 8cf46ea |
 | energy per write | 3.01 pJ (control 1.71, write drivers 0.90, precharge 0.25, decoder 0.16) | tt; energy bench, schematic copy of the macro, `signoff sim` of commit 8cf46ea |
 | supply current in power-down | 1.043 uA (stretch limit 1 uA, not met) | ff, 1.32 V, 85 C; sleep bench, extracted columns, CI |
 
-In power-down the header's own off-current is 392 nA at ff (header bench, `make crossings`).
+In power-down the header's own off-current is 392 nA at ff (header bench, schematic, `make crossings`,
+doc/notes/crossings.md).
 
 ## Write assist
 
@@ -221,11 +222,11 @@ extracted column, CI).
 
 | figure | value |
 |---|---|
-| bitcell | 4.10 x 1.53 um, 6.27 um2, ordinary rules |
-| column (16 cells, precharge, write driver with boost, sense amplifier) | 4.10 x 77.05 um |
+| bitcell | 4.10 x 1.53 um, 6.27 um2, ordinary rules (drawn, `make layout`) |
+| column (16 cells, precharge, write driver with boost, sense amplifier) | 4.10 x 77.05 um (drawn, `make layout`) |
 | DRC, LVS | 0 errors, match (column configuration, CI) |
-| bitline capacitance, amplifier isolated | 25.0 to 25.5 fF (column_loads bench, extracted) |
-| boost capacitor | cap_cmim 1.64 x 1.64 um, 4.30 fF |
+| bitline capacitance, amplifier isolated | 25.0 to 25.5 fF over the five corners (column_loads bench, extracted, `signoff sim`, doc/notes/extracted_bitline.md) |
+| boost capacitor | cap_cmim 1.64 x 1.64 um, 4.30 fF (drawn; 1.5 fF/um2 and 40 aF/um of edge) |
 
 ![drawn column](column.png)
 
@@ -275,9 +276,9 @@ with their reasons.
 
 | item | state | reason |
 |---|---|---|
-| sleep_leakage (stretch) | 1.043 uA at ff against 1 uA, not met | the header alone leaks 392 nA at ff 85 C, and the array and the always-on gates the rest |
+| sleep_leakage (stretch) | 1.043 uA at ff against 1 uA, not met (sleep bench, extracted columns, CI) | the header alone leaks 392 nA at ff 85 C (header bench, schematic, `make crossings`), and the other blocks on VDD the rest |
 | column_write_read (column configuration) | 4 bits at every corner, open | the bench runs the extracted column with the schematic control, decoder, header and output latch, and signoff counts a row on blocks without layout as met on the schematic only |
-| supply current against the plan's budget | 138.7 uA against 100 uA | the limit of 150 uA is met; the control block's own lines take the largest share |
+| supply current against the plan's budget | 138.6 uA against 100 uA (power bench, extracted columns, CI) | the limit of 150 uA is met; the control block takes the largest share of each cycle's energy (energy bench, schematic) |
 | setup and hold of the inputs | not characterised | no bench moves the inputs closer to the edge than 5 ns |
 | skew of the replica row under mismatch | in no bench | the decoder's rows and the replica row differ in their select gate; the review found a failure only with every device at 4 sigma at once (doc/design_review.rst, V1) |
 | wiring corner | not run | the extraction is nominal; the replica timing follows its MOS capacitor more than the bitline wire (V3) |
