@@ -90,7 +90,7 @@ signoff/column.toml --only CHECK -j 1`.
 | write | extracted column, fs | 3330 | 7905 | 9.5 | 5 corners, and the footer fault at 5 |
 | saoffset | extracted amplifier, one sample, tt | 10598 | 23366 | 3.4 | 100 samples at tt, ss, sf |
 | wmargin | extracted column, one sample, sf (transient part) | 1952 | 4706 | 11.1 | 100 samples at sf |
-| read | macro with extracted columns, ss -40 C, node names rewritten by hand | | | 210 | 2 (ss at -40 and 85 C), once the names are fixed |
+| read | macro with extracted columns, ss -40 C, a copy of the deck with its node names rewritten for the extracted columns | | | 210 | 2 (ss at -40 and 85 C), once the names are fixed |
 
 `signoff run signoff/column.toml -j 2` took 202 s of wall time and 347 s of CPU, against 94 s and
 124 s while the column bench drove the column from sources at fixed times.
