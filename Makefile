@@ -1,12 +1,12 @@
 CONFIG := signoff/sram16x16.toml
 PYTHON ?= python3
-BENCHES := checkerboard read power sleep wake energy readyield
+BENCHES := checkerboard read power sleep energy readyield
 CORNER ?= tt
 
 KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 PYTHON_EXE ?= python3
 
-.PHONY: all benches fresh test checkerboard sim check crossings clean layout layout-png model model-defaults march model-pvt datasheet
+.PHONY: all benches fresh test checkerboard starts sim check crossings clean layout layout-png model model-defaults march model-pvt datasheet
 
 all: benches
 
@@ -33,6 +33,25 @@ layout:
 # picture of the drawn column for the documentation
 layout-png: layout
 	KLAYOUT_PATH=$(KLAYOUT_PATH) klayout -zz -rd gds=build/gds/column.gds -rd png=doc/column.png -r layout/column_png.py
+
+# the checkerboard at every corner from both initial contents of the array, its inverse (the
+# committed deck) and the checkerboard itself; a run that fails is kept and the loop goes on,
+# results in doc/notes/bench_start.md
+STARTS_CORNERS := tt ss ff sf fs
+STARTS_LOGS := $(foreach corner,$(STARTS_CORNERS),build/starts/inverse.$(corner).log build/starts/checkerboard.$(corner).log)
+
+# make -j N starts runs N at a time
+starts: layout
+	rm -rf build/starts && mkdir -p build/starts
+	$(PYTHON) tools/macro_bench.py --only checkerboard --start checkerboard --out build/starts
+	$(MAKE) $(STARTS_LOGS)
+	$(PYTHON) tools/starts_table.py build/starts $(STARTS_CORNERS)
+
+build/starts/inverse.%.log:
+	-signoff sim $(CONFIG) checkerboard --corner $* --out build/starts/inverse.$* > $@ 2>&1
+
+build/starts/checkerboard.%.log:
+	-signoff sim corners/starts.toml checkerboard_from_checkerboard --corner $* --out build/starts/checkerboard.$* > $@ 2>&1
 
 # one bench at one corner, for example make sim BENCH=write CORNER=sf
 sim:

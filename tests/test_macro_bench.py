@@ -290,29 +290,33 @@ def test_yield_missing_sae_prints_nothing(tmp_path):
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 SEQUENCER_LINES = ("vclk", "rclk", "vreq", "rreq", "vrst_n", "rrst_n", "vsleep_req", "rsleep_req",
-                   "abridge", "asequencer", ".model")
+                   "vpor", "rpor", "abridge", "asequencer", "aiso_por", ".model")
 
 
 def run_sequencer(tmp_path, root):
-    """The wake bench's clock, request and sequencer lines alone, without the macro; returns the
-    times at which each analog sequencer output crosses half the supply, rising and falling."""
-    lines = [line for line in macro_bench.build_wake().splitlines() if line.startswith(SEQUENCER_LINES)]
-    build = macro_bench.sequencer_build(macro_bench.WAKE_TRTOL).replace("$ROOT", str(root))
+    """The checkerboard's clock, request and sequencer lines alone, without the macro; returns the
+    level of each analog sequencer output at the start and the times at which it crosses half the
+    supply, rising and falling."""
+    lines = [line for line in macro_bench.build_checkerboard().splitlines() if line.startswith(SEQUENCER_LINES)]
+    build = macro_bench.sequencer_build(macro_bench.FUNCTIONAL_TRTOL).replace("$ROOT", str(root))
     deck = "\n".join(["sequencer alone", f".param vdd={VDD}", "vdd vdd 0 {vdd}", *lines, ".control",
-                      "set num_threads=1", build, "tran 20p 230n",
+                      "set num_threads=1", build, "tran 20p 680n",
                       "wrdata edges.txt v(sleep_seq) v(iso_seq) v(cs_seq)", ".endc", ".end"])
     (tmp_path / "sequencer.sp").write_text(deck)
     result = subprocess.run(["ngspice", "-b", "sequencer.sp"], cwd=tmp_path, capture_output=True, text=True,
                             timeout=60)
     crossings = {"sleep": [], "iso": [], "cs": []}
+    starts = {}
     path = tmp_path / "edges.txt"
     rows = [[float(x) for x in line.split()] for line in path.read_text().splitlines()] if path.exists() else []
+    if rows:
+        starts = {name: rows[0][2 * index + 1] > VDD / 2 for index, name in enumerate(crossings)}
     for before, after in zip(rows, rows[1:]):
         for index, name in enumerate(crossings):
             was, now = before[2 * index + 1] > VDD / 2, after[2 * index + 1] > VDD / 2
             if was != now:
                 crossings[name].append((round(after[0] * 1e9, 2), now))
-    return crossings, result.returncode
+    return starts, crossings, result.returncode
 
 
 def follows(crossings, edges):
@@ -321,37 +325,117 @@ def follows(crossings, edges):
             and all(0 < time - edge < 0.5 and rise == up for (time, rise), (edge, up) in zip(crossings, edges)))
 
 
-def test_sequencer_runs_the_wake_sequence(tmp_path):
-    crossings, code = run_sequencer(tmp_path, ROOT)
+def test_sequencer_runs_the_checkerboard_sequence(tmp_path):
+    starts, crossings, code = run_sequencer(tmp_path, ROOT)
     assert code == 0
 
-    # power down after the write at 70 ns, wake from the request at 150.2 ns
-    assert follows(crossings["sleep"], [(110, True), (170, False)])
-    assert follows(crossings["iso"][1:], [(30, False), (90, True), (190, False)])
-    assert crossings["iso"][0][1] and crossings["iso"][0][0] < 2
+    # ISO is high from the operating point on, through the sequencer's reset, until the second edge
+    assert starts == {"sleep": False, "iso": True, "cs": False}
+    assert follows(crossings["iso"], [(20, False), (520, True), (620, False)])
 
-    # REQ rises at 40 and 180 ns; CS takes the first at once and waits for READY at 190 ns
+    # power down after the last write at 500 ns, wake from the request at 580.2 ns
+    assert follows(crossings["sleep"], [(540, True), (600, False)])
+
+    # REQ rises at 25 and 610 ns; CS takes the first at once and waits for READY at 620 ns
     cs = crossings["cs"]
-    assert len(cs) == 3 and cs[0][0] == pytest.approx(40, abs=0.5) and cs[0][1]
-    assert follows(cs[1:], [(70, False), (190, True)])
+    assert len(cs) == 3 and cs[0][0] == pytest.approx(25, abs=0.5) and cs[0][1]
+    assert follows(cs[1:], [(500, False), (620, True)])
 
 
 def test_sequencer_without_its_source_stops_the_run(tmp_path):
-    crossings, code = run_sequencer(tmp_path, tmp_path)
+    _, crossings, code = run_sequencer(tmp_path, tmp_path)
     assert code != 0
     assert crossings == {"sleep": [], "iso": [], "cs": []}
 
 
-def test_wake_deck_takes_sleep_iso_and_cs_from_the_sequencer():
-    deck = macro_bench.build_wake()
+def test_checkerboard_takes_sleep_iso_and_cs_from_the_sequencer():
+    deck = macro_bench.build_checkerboard()
     assert not re.search(r"(?m)^v(sleep|iso|cs) ", deck)
     for pin, source in (("sleep", "sleep_seq"), ("iso", "iso_seq"), ("cs", "cs_seq")):
         assert re.search(rf"(?m)^xbuf_{pin} {pin} {source} vdd 0 sg13g2_buf_\d+$", deck)
     assert re.search(r"(?m)^xsram clk cs we .* sleep iso vdd 0 sram16x16$", deck)
     control = deck[deck.index(".control"):]
-    trtol = macro_bench.WAKE_TRTOL
+    trtol = macro_bench.FUNCTIONAL_TRTOL
     assert control.index("iverilog") < control.index(f"set xtrtol={trtol}") < control.index("tran ")
     assert f".options trtol={trtol} klu" in deck
     for delay in re.findall(r"(?:rise_delay|fall_delay|t_rise|t_fall)=(\S+)", deck):
         assert float(delay) <= 0.1e-9
     assert float(re.search(r"d_cosim .* delay=(\S+)", deck)[1]) <= 0.3e-9
+
+
+def test_checkerboard_reads_32_words_16_after_the_wake():
+    deck = macro_bench.build_checkerboard()
+    control = deck[deck.index(".control"):]
+    before, after = control.split("let wake_ok = 0")
+    assert before.count("meas tran qv find") == 256 and after.count("meas tran qv find") == 256
+    # the first read after the wake is at 640 ns, checked 0.5 ns before the next edge at 660 ns
+    assert re.search(r"meas tran qv find v\(q0\) at=659.5000n", after)
+    assert control.index("let wake_ok = 0") < control.index('echo "wake_bits_ok')
+    assert "tran 500p 810.0000n 0 500p\n" in control and " uic" not in control
+
+
+@pytest.mark.parametrize("inverse", [True, False])
+def test_checkerboard_starts_from_either_contents(inverse):
+    deck = macro_bench.build_checkerboard(start_inverse=inverse)
+    # word 0 of the checkerboard holds 0 in bit 0, of its inverse 1
+    one = "{vdd}" if inverse else "{0}"
+    assert f".ic v(xsram.xcolumn0.xcell0_q)={one} " in deck
+
+
+def start_deck(levels, words):
+    """Sources at the nodes that start_check reads, at the levels given (missing nodes left out)."""
+    nodes, check = macro_bench.start_check(words)
+    names = [node[2:-1] for node in nodes]
+    sources = [f"v{index} {name} 0 {levels[name]}" for index, name in enumerate(names) if name in levels]
+    return sources, check, names
+
+
+def expected_levels(words):
+    levels = {"xsram.vddp": VDD}
+    for bit in range(16):
+        levels[f"xsram.xlatch{bit}.qn"], levels[f"xsram.xlatch{bit}.qp"] = VDD, 0
+        for word, value in words.items():
+            one = value >> bit & 1
+            levels[macro_bench.CELL_NODE.format(bit=bit, word=word, side="q")] = VDD if one else 0
+            levels[macro_bench.CELL_NODE.format(bit=bit, word=word, side="qb")] = 0 if one else VDD
+    return levels
+
+
+def run_start(tmp_path, levels, words):
+    sources, check, _ = start_deck(levels, words)
+    deck = "\n".join(["start check", f"vdd vdd 0 {VDD}", *sources, ".control", "set num_threads=1", "tran 1n 2n",
+                      check, 'echo "passed = 1"', ".endc", ".end"])
+    (tmp_path / "start.sp").write_text(deck)
+    result = subprocess.run(["ngspice", "-b", "start.sp"], cwd=tmp_path, capture_output=True, text=True, timeout=60)
+    return result.returncode, result.stdout
+
+
+WORDS = {3: 0x5555, 12: 0xA5A5}
+
+
+def test_start_check_passes_the_initial_state(tmp_path):
+    code, out = run_start(tmp_path, expected_levels(WORDS), WORDS)
+    assert code == 0 and "passed = 1" in out
+
+
+@pytest.mark.parametrize("node", ["xsram.xcolumn1.xcell3_q", "xsram.xcolumn0.xcell12_qb", "xsram.xlatch5.qp"])
+def test_start_check_stops_on_a_flipped_latch(tmp_path, node):
+    levels = expected_levels(WORDS)
+    levels[node] = VDD - levels[node]
+    code, out = run_start(tmp_path, levels, WORDS)
+    assert code != 0 and "passed" not in out
+    assert "operating point: 1 supplies or latches away" in out
+
+
+def test_start_check_stops_on_a_low_periphery_supply(tmp_path):
+    levels = expected_levels(WORDS)
+    levels["xsram.vddp"] = 0.5
+    code, out = run_start(tmp_path, levels, WORDS)
+    assert code != 0 and "passed" not in out
+
+
+def test_start_check_stops_on_a_missing_node(tmp_path):
+    levels = expected_levels(WORDS)
+    del levels["xsram.xcolumn7.xcell12_q"]
+    code, out = run_start(tmp_path, levels, WORDS)
+    assert code != 0 and "passed" not in out

@@ -94,8 +94,10 @@ def wmargin_plot(run, target, label):
 
 def wake_plot(run, target, label):
     names = ["CLK", "SLEEP", "ISO", "VDDP", "CS", "Q1"]
-    time, signals = waves(run / "wake" / "ss" / "waves.txt", names)
-    stack(time, signals, (40, 240), f"wake-up at ss, sequencer co-simulated, extracted columns ({label})", target)
+    time, signals = waves(run / "checkerboard" / "ss" / "wake_waves.txt", names)
+    # from the last write before the power-down to the second read after the wake
+    stack(time, signals, (480, 680), f"power-down and wake-up in the checkerboard at ss, sequencer co-simulated, "
+          f"extracted columns ({label})", target)
 
 
 PLOTS = {"read": read_plot, "boost": boost_plot, "wmargin": wmargin_plot, "wake": wake_plot}

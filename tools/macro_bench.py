@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Write the macro benches (benches/checkerboard.sp, read.sp, power.sp, wake.sp, sleep.sp, energy.sp,
+"""Write the macro benches (benches/checkerboard.sp, read.sp, power.sp, sleep.sp, energy.sp,
 readyield.sp)."""
 
 import argparse
@@ -126,16 +126,16 @@ def preload(words, cell_node=CELL_NODE):
     return "\n".join(lines)
 
 
-def check_lines(checks):
-    """Each check is (time, bit, expected); counts the bits read back right into ok."""
-    lines = ["let ok = 0", "let vhalf = v(vdd)[0] / 2"]
+def check_lines(checks, counter="ok"):
+    """Each check is (time, bit, expected); counts the bits read back right into counter."""
+    lines = [f"let {counter} = 0", "let vhalf = v(vdd)[0] / 2"]
     for time, bit, expected in checks:
         lines.append("let qv = -1")
         lines.append(f"meas tran qv find v(q{bit}) at={seconds(time)}")
         if expected:
-            lines.append("if qv > vhalf * 1.6\n  let ok = ok + 1\nend")
+            lines.append(f"if qv > vhalf * 1.6\n  let {counter} = {counter} + 1\nend")
         else:
-            lines.append("if qv >= 0 and qv < vhalf * 0.4\n  let ok = ok + 1\nend")
+            lines.append(f"if qv >= 0 and qv < vhalf * 0.4\n  let {counter} = {counter} + 1\nend")
     return "\n".join(lines)
 
 
@@ -146,23 +146,46 @@ def read_checks(stimulus, cycle, value, margin):
 
 # Step control of the checkerboard, which judges bits: trtol 30 against ngspice's 7, at the
 # sign-off's reltol 1e-4. trtol 50 or reltol 1e-3 lets a Newton iterate run away to NaN, which ends
-# the run (doc/notes/timestep_too_small.md).
-FUNCTIONAL_OPTIONS = ".options trtol=30 klu"
-# The wake bench went back to trtol 15 after a stop at sf at trtol 30, 6 ns into the header's
-# turn-on, once the replica line had been sized again. Under the sequencer, with SLEEP from a kit
-# buffer, it runs at trtol 30 again: every corner passed, with the wake time within 0.03 % of trtol
-# 15 and about a fifth fewer iterations (doc/notes/wake_sequencer_cosim.md).
-WAKE_TRTOL = 30
-WAKE_OPTIONS = f".options trtol={WAKE_TRTOL} klu"
+# the run (doc/notes/timestep_too_small.md). ngspice takes trtol to 1 in a circuit with XSPICE
+# devices unless xtrtol is set, so the checkerboard under the sequencer sets it to the same value.
+FUNCTIONAL_TRTOL = 30
+FUNCTIONAL_OPTIONS = f".options trtol={FUNCTIONAL_TRTOL} klu"
 # The power bench takes the checkerboard's step control: side by side at tt it gave 138.649 uA
 # against 138.673 uA with the sign-off's own, in 290 s of CPU against 513 s.
 POWER_OPTIONS = FUNCTIONAL_OPTIONS
 
 
 def tran_line(stop):
-    """Transient from the initial conditions with the largest step set to 500 ps; left to
-    itself, ngspice takes a largest step of tstop/50, which is longer than a 10 ns cycle."""
-    return f"tran 500p {seconds(stop)} 0 500p uic"
+    """Transient from its operating point, found with every preloaded cell and output latch held at
+    its initial condition, so the periphery starts at its active levels rather than powering up
+    from 0 V. The largest step is 500 ps; left to itself, ngspice takes tstop/50, which is longer
+    than a 10 ns cycle."""
+    return f"tran 500p {seconds(stop)} 0 500p"
+
+
+def start_check(words, cell_node=CELL_NODE):
+    """Nodes to save, and control lines that end the run unless its first point, the operating
+    point, holds VDDP at the supply and every preloaded cell and output latch at its initial state.
+    A failed operating point can end as a transient one with latches anywhere, so it fails here."""
+    pairs = [(f"xsram.xlatch{bit}.qn", f"xsram.xlatch{bit}.qp") for bit in range(BITS)]
+    for word, value in words.items():
+        for bit in range(BITS):
+            q = cell_node.format(bit=bit, word=word, side="q")
+            qb = cell_node.format(bit=bit, word=word, side="qb")
+            pairs.append((q, qb) if value >> bit & 1 else (qb, q))
+    nodes = ["v(xsram.vddp)"] + [f"v({node})" for pair in pairs for node in pair]
+    # nodes are counted where they hold their state, so a node that is missing or can't be read
+    # counts as away
+    lines = ["let start_good = 0", "let level = -1", "let level = v(xsram.vddp)[0] / v(vdd)[0]",
+             "if level > 0.95\n  let start_good = start_good + 1\nend"]
+    for high, low in pairs:
+        lines += ["let level = -1", f"let level = (v({high})[0] - v({low})[0]) / v(vdd)[0]",
+                  "if level > 0.8\n  let start_good = start_good + 1\nend"]
+    lines += [f"let start_bad = {len(pairs) + 1} - start_good",
+              "if start_bad > 0\n"
+              '  echo "operating point: $&start_bad supplies or latches away from the initial state"\n'
+              "  quit 1\nend"]
+    return nodes, "\n".join(lines)
 
 
 def deck(title, body, control, options=None):
@@ -175,38 +198,89 @@ def deck(title, body, control, options=None):
 
 
 def supplies(sleep="0", iso=None):
-    """Bench supplies. The run starts from 0 V on every node without an initial condition, with
-    ISO held for the first 15 ns, which resets the control block while VDDP ramps up."""
+    """Bench supplies, with ISO held for the first 15 ns, which holds the control block in reset
+    through the operating point and the first clock edge."""
     iso = iso or "pwl(0 {vdd} 15n {vdd} 15.1n 0)"
     return ("vdd vdd 0 {vdd}\nvload vload 0 {vdd}\n"
             f"vsleep sleep_src 0 {sleep}\nrsleep sleep_src sleep {R_SOURCE}\n"
             f"viso iso_src 0 {iso}\nriso iso_src iso {R_SOURCE}")
 
 
-def build_checkerboard():
-    stimulus = Stimulus(period=10e-9, first_edge=10e-9)
-    stimulus.add("idle")
-    checks = []
-    for inverse in (False, True):
-        for word in range(WORDS):
-            stimulus.add("write", word, checkerboard(word, inverse))
-        for word in range(WORDS):
-            cycle = stimulus.add("read", word)
-            checks += read_checks(stimulus, cycle, checkerboard(word, inverse), 0.5e-9)
+def build_checkerboard(start_inverse=True):
+    """Checkerboard and its inverse under the wake-up sequencer, with a power-down between the
+    inverse's writes and its reads. start_inverse picks the array's initial contents, the inverse
+    (every first write flips) or the checkerboard itself."""
+    fast, slow = 10e-9, 20e-9
+    stimulus = Stimulus(period=fast, first_edge=10e-9)
+    # the sequencer leaves reset at the first edge and lowers ISO at the second
+    for _ in range(2):
+        stimulus.add("idle")
+    read_checks_before, wake_checks = [], []
+    for word in range(WORDS):
+        stimulus.add("write", word, checkerboard(word))
+    for word in range(WORDS):
+        cycle = stimulus.add("read", word)
+        read_checks_before += read_checks(stimulus, cycle, checkerboard(word), 0.5e-9)
+    for word in range(WORDS - 1):
+        stimulus.add("write", word, checkerboard(word, inverse=True))
+
+    # 50 MHz from the sleep request: the last write at the last ready edge, ISO and SLEEP up an
+    # edge apart, the request falling 0.2 ns after an edge (the worst phase), SLEEP down at the
+    # next edge and ISO a period later
+    last_write = stimulus.add("write", WORDS - 1, checkerboard(WORDS - 1, inverse=True), period=slow)
+    for _ in range(5):
+        stimulus.add("idle", period=slow)
+    request = stimulus.edge(last_write + 4) + 0.2e-9
+    # REQ of the first read goes up half a period before READY does, so CS waits for READY
+    stimulus.add("held", 1, period=slow)
+    # the first read after the wake turns every output: Q still holds word 15's checkerboard
+    first_read = stimulus.add("read", 1, period=slow)
+    wake_checks += read_checks(stimulus, first_read, checkerboard(1, inverse=True), 0.5e-9)
+    for word in [0] + list(range(2, WORDS)):
+        cycle = stimulus.add("read", word)
+        wake_checks += read_checks(stimulus, cycle, checkerboard(word, inverse=True), 0.5e-9)
     stop = stimulus.edge(len(stimulus.cycles))
-    start = {word: checkerboard(word, inverse=True) for word in range(WORDS)}
-    body = "\n".join([supplies(), stimulus.clock(stop), stimulus.inputs(), macro_instance(),
-                      preload(start)])
+
+    # d_cosim passes level changes only, so RST_N starts high and falls to give the reset an edge
+    reset = pulse_train([(0, True), (1e-9, False), (stimulus.edge(0) / 2, True)])
+    sleep_request = pulse_train([(0, False), (stimulus.change(last_write), True), (request, False)])
+    bleed = pulse_train([(0, False), (stimulus.edge(last_write + 2) + 2e-9, True),
+                         (stimulus.edge(last_write + 4) - 2e-9, False)])
+    start = {word: checkerboard(word, inverse=start_inverse) for word in range(WORDS)}
+    body = "\n".join([
+        "vdd vdd 0 {vdd}\nvload vload 0 {vdd}",
+        stimulus.clock(stop), stimulus.inputs(request="req"),
+        "* wake-up sequencer in Icarus, on the bench clock",
+        sequencer(reset, sleep_request),
+        "* kit cells on VDD between the sequencer and the macro",
+        "xbuf_sleep sleep sleep_seq vdd 0 sg13g2_buf_2",
+        "* ISO resets every register of the control block and clamps 17 rows and 16 latches",
+        "xbuf_iso iso iso_seq vdd 0 sg13g2_buf_4",
+        "xbuf_cs cs cs_seq vdd 0 sg13g2_buf_2",
+        "* bench bleeder: stands for the periphery leakage of a long sleep, so VDDP starts the wake from 0 V",
+        f"vbleed bleed 0 {bleed}",
+        "xbleed xsram.vddp bleed 0 0 sg13_lv_nmos w=4u l=0.13u ad=1.16p as=1.16p pd=8.6u ps=8.6u",
+        macro_instance(), preload(start)])
+
     waves = ["v(clk)", "v(xsram.wl0)", "v(xsram.bl0)", "v(xsram.blb0)", "v(xsram.sae)", "v(q0)"]
-    control = "\n".join([save_lines(waves[1:] + ["v(xsram.boost)", "v(xsram.vddp)"]),
-                         tran_line(stop), check_lines(checks),
-                         'echo "bits_ok = $&ok"',
-                         "* the first write, to word 0",
-                         write_timing_lines(stimulus.edge(1), stimulus.period),
-                         "* waveforms for the datasheet plot", "set wr_singlescale",
-                         "wrdata waves.txt " + " ".join(waves)])
-    return deck("checkerboard: whole macro writes and reads a checkerboard and its inverse", body, control,
-                FUNCTIONAL_OPTIONS)
+    wake_waves = ["v(clk)", "v(sleep)", "v(iso)", "v(xsram.vddp)", "v(cs)", "v(q1)"]
+    nodes, check = start_check(start)
+    saved = waves[1:] + ["v(xsram.boost)", "v(sleep)", "v(iso)", "v(cs)"] + nodes
+    control = "\n".join([
+        sequencer_build(FUNCTIONAL_TRTOL), save_lines(saved), tran_line(stop), check,
+        check_lines(read_checks_before, "read_ok"), check_lines(wake_checks, "wake_ok"),
+        "let ok = read_ok + wake_ok",
+        'echo "bits_ok = $&ok"', 'echo "wake_bits_ok = $&wake_ok"',
+        settle_lines(stimulus.edge(first_read), stimulus.length(first_read), request, "t_wake_ns"),
+        "* the first write, to word 0",
+        write_timing_lines(stimulus.edge(2), fast),
+        "* waveforms for the datasheet plots", "set wr_singlescale",
+        "wrdata waves.txt " + " ".join(waves),
+        "wrdata wake_waves.txt " + " ".join(wake_waves)])
+    contents = "its inverse" if start_inverse else "the checkerboard"
+    return deck(f"checkerboard: whole macro writes and reads a checkerboard and its inverse, with a power-down "
+                f"and wake-up under the sequencer before the last reads; the array starts with {contents}",
+                body, control, FUNCTIONAL_OPTIONS)
 
 
 def save_lines(extra=()):
@@ -282,7 +356,8 @@ def build_read():
                       preload(words)])
     sense = ["v(xsram.sae)"] + [f"v(xsram.bl{bit}) v(xsram.blb{bit})" for bit in range(BITS)]
     waves = ["v(clk)", "v(xsram.wl5)", "v(xsram.bl0)", "v(xsram.blb0)", "v(xsram.sae)", "v(q0)"]
-    lines = [save_lines(sense + waves[1:2]), tran_line(stop), "let vhalf = v(vdd)[0] / 2"]
+    nodes, check = start_check(words)
+    lines = [save_lines(sense + waves[1:2] + nodes), tran_line(stop), check, "let vhalf = v(vdd)[0] / 2"]
     for cycle in reads[1:]:
         edge = stimulus.edge(cycle)
         lines.append(f"* read of word {stimulus.cycles[cycle][1]}")
@@ -550,8 +625,9 @@ def build_readyield():
     saves = ["v(xsram.sae)", "v(xsram.qle)", "v(xsram.bl0)", "v(xsram.blb0)", "v(xsram.bl1)",
              "v(xsram.blb1)", "v(xsram.wl5_c0)",
              "v(xsram.wl10_c0)", "v(xsram.xlatch0.qn)"]
+    nodes, check = start_check(words)
     control = "\n".join([
-        save_lines(saves), tran_line(stop), "let vhalf = v(vdd)[0] / 2",
+        save_lines(saves + nodes), tran_line(stop), check, "let vhalf = v(vdd)[0] / 2",
         yield_lines(reads, f"{-WEAK_WORDLINE_MV / 1000 + 0.02:.3f}"), 'echo "bits_ok = $&ok"'])
     return deck("readyield: reads of a 4-sigma-weak cell against a 4-sigma amplifier offset, with the control's "
                 "own timing", body_text, control)
@@ -586,26 +662,33 @@ def pulse_train(levels):
 # XSPICE bridges and d_cosim default to 1 ns, which would add 3 ns to every sequencer output.
 # d_cosim holds each output 100 ps after the input that caused it. With 10 ps it cut the time step
 # back to each output instead, the solver then cut it again behind the co-simulator's own time, and
-# Icarus stopped on the time reversal (wake bench at tt).
+# Icarus stopped on the time reversal (first co-simulated run at tt).
 BRIDGE_DELAY = 10e-12
 SEQUENCER_DELAY = 100e-12
 SEQUENCER_SOURCE = "rtl/wake_sequencer.sv"
 SEQUENCER_IMAGE = "wake_sequencer.vvp"
+# the sequencer's reset sets ISO 1.1 ns after the start
+POR_END = 3e-9
 
 
 def sequencer(reset, sleep_request):
     """Sources of the sequencer's inputs, its bridges and its Icarus instance; the outputs SLEEP, ISO
-    and CS come out as analog nodes sleep_seq, iso_seq and cs_seq, READY stays digital."""
+    and CS come out as analog nodes sleep_seq, iso_seq and cs_seq, READY stays digital. Every
+    d_cosim output is 0 until Icarus has run, so the always-on domain's power-on reset (POR) holds
+    ISO high through the operating point and until the sequencer's own reset has set it."""
     delay = number(BRIDGE_DELAY)
     return "\n".join([
         f"vrst_n rst_n_src 0 {reset}\nrrst_n rst_n_src rst_n {R_SOURCE}",
         f"vsleep_req sleep_req_src 0 {sleep_request}\nrsleep_req sleep_req_src sleep_req {R_SOURCE}",
-        "abridge_in [clk rst_n sleep_req req] [clk_d rst_n_d sleep_req_d req_d] bridge_in",
+        f"vpor por_src 0 {pulse_train([(0, True), (POR_END, False)])}\nrpor por_src por {R_SOURCE}",
+        "abridge_in [clk rst_n sleep_req req por] [clk_d rst_n_d sleep_req_d req_d por_d] bridge_in",
         f".model bridge_in adc_bridge in_low={{vdd/2}} in_high={{vdd/2}} rise_delay={delay} fall_delay={delay}",
         "asequencer [clk_d rst_n_d sleep_req_d req_d] [sleep_d iso_d ready_d cs_d] wake_sequencer",
         f'.model wake_sequencer d_cosim simulation="ivlng" sim_args=["{SEQUENCER_IMAGE}"] '
         f"delay={number(SEQUENCER_DELAY)}",
-        "abridge_out [sleep_d iso_d cs_d] [sleep_seq iso_seq cs_seq] bridge_out",
+        "aiso_por [iso_d por_d] iso_held iso_por",
+        f".model iso_por d_or rise_delay={delay} fall_delay={delay}",
+        "abridge_out [sleep_d iso_held cs_d] [sleep_seq iso_seq cs_seq] bridge_out",
         f".model bridge_out dac_bridge out_low=0 out_high={{vdd}} t_rise={number(EDGE)} t_fall={number(EDGE)}"])
 
 
@@ -618,74 +701,21 @@ def sequencer_build(trtol):
             f"set xtrtol={trtol}")
 
 
-def build_wake():
-    period = 20e-9
-    stimulus = Stimulus(period=period, first_edge=10e-9)
-    for _ in range(2):
-        stimulus.add("idle")
-    stimulus.add("read", 0)
-    last_write = stimulus.add("write", 7, 0x1234)
-    for _ in range(5):
-        stimulus.add("idle")
-    request = stimulus.edge(7) + 0.2e-9
-    # REQ of the first read goes up with its address half a period before READY does, so CS must
-    # wait for READY inside the sequencer
-    stimulus.add("held", 1)
-    first_read = stimulus.add("read", 1)
-    # the wake time is taken on the first read alone, so the retention reads after it run at 100 MHz
-    order = [0] + list(range(2, WORDS))
-    reads = [first_read] + [stimulus.add("read", word, period=10e-9) for word in order]
-    stop = stimulus.edge(len(stimulus.cycles))
-    expected = {word: checkerboard(word) for word in range(WORDS)}
-    expected[7] = 0x1234
-
-    # d_cosim passes level changes only, so RST_N starts high and falls to give the reset an edge
-    reset = pulse_train([(0, True), (1e-9, False), (stimulus.edge(0) / 2, True)])
-    sleep_request = pulse_train([(0, False), (stimulus.change(last_write), True), (request, False)])
-    # SLEEP rises two edges after the last ready edge and falls at the first edge after the request
-    bleed = pulse_train([(0, False), (stimulus.edge(last_write + 2) + 2e-9, True),
-                         (stimulus.edge(7) - 2e-9, False)])
-    checks = []
-    for cycle in reads:
-        word = stimulus.cycles[cycle][1]
-        checks += read_checks(stimulus, cycle, expected[word], 0.5e-9)
-    body = "\n".join([
-        "vdd vdd 0 {vdd}\nvload vload 0 {vdd}",
-        stimulus.clock(stop), stimulus.inputs(request="req"),
-        "* wake-up sequencer in Icarus, on the bench clock",
-        sequencer(reset, sleep_request),
-        "* kit cells on VDD between the sequencer and the macro",
-        "xbuf_sleep sleep sleep_seq vdd 0 sg13g2_buf_2",
-        "* ISO resets every register of the control block and clamps 17 rows and 16 latches",
-        "xbuf_iso iso iso_seq vdd 0 sg13g2_buf_4",
-        "xbuf_cs cs cs_seq vdd 0 sg13g2_buf_2",
-        "* bench bleeder: stands for the periphery leakage of a long sleep, so VDDP starts the wake from 0 V",
-        f"vbleed bleed 0 {bleed}",
-        "xbleed xsram.vddp bleed 0 0 sg13_lv_nmos w=4u l=0.13u ad=1.16p as=1.16p pd=8.6u ps=8.6u",
-        macro_instance(), preload(expected)])
-    edge = stimulus.edge(first_read)
-    control = "\n".join([
-        sequencer_build(WAKE_TRTOL),
-        save_lines(["v(xsram.vddp)", "v(sleep)", "v(iso)", "v(cs)", "v(req)", "v(sleep_req)"]),
-        tran_line(stop),
-        check_lines(checks),
-        'echo "bits_ok = $&ok"',
-        settle_lines(edge, period, request, "t_wake_ns"),
-        "* waveforms for the datasheet plot", "set wr_singlescale",
-        "wrdata waves.txt v(clk) v(sleep) v(iso) v(xsram.vddp) v(cs) v(q1)"])
-    return deck("wake: power-down and wake-up from a periphery at 0 V under the wake-up sequencer, with a "
-                "write at the last ready edge", body, control, WAKE_OPTIONS)
-
-
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--out", default="benches", type=pathlib.Path)
+    parser.add_argument("--only", help="write this bench alone")
+    parser.add_argument("--start", choices=["inverse", "checkerboard"], default="inverse",
+                        help="the checkerboard bench's initial array contents")
     args = parser.parse_args()
-    builders = {"checkerboard": build_checkerboard, "read": build_read, "power": build_power,
-                "sleep": build_sleep, "wake": build_wake, "energy": build_energy,
+    builders = {"checkerboard": lambda: build_checkerboard(args.start == "inverse"), "read": build_read,
+                "power": build_power, "sleep": build_sleep, "energy": build_energy,
                 "readyield": build_readyield}
+    if args.only and args.only not in builders:
+        parser.error(f"no bench named {args.only}")
     for name, build in builders.items():
-        (args.out / f"{name}.sp").write_text(build())
+        if args.only in (None, name):
+            (args.out / f"{name}.sp").write_text(build())
 
 
 if __name__ == "__main__":

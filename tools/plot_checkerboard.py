@@ -12,7 +12,7 @@ import numpy as np  # noqa: E402
 NAMES = ["CLK", "WL0", "BL0", "BLB0", "SAE", "Q0"]
 
 
-def main(source, target, start_ns=155.0, stop_ns=200.0):
+def main(source, target, start_ns=165.0, stop_ns=210.0):
     data = np.loadtxt(source)
     if data.ndim != 2 or data.shape[1] != len(NAMES) + 1:
         raise SystemExit(f"{source}: expected {len(NAMES) + 1} columns")
@@ -24,7 +24,8 @@ def main(source, target, start_ns=155.0, stop_ns=200.0):
         axis.set_ylabel(f"{name} (V)", rotation=0, labelpad=28)
         axis.set_ylim(-0.3, 1.4)
     axes[-1].set_xlabel("time (ns)")
-    figure.suptitle("checkerboard bench at tt, schematic: writes to words 14 and 15, reads of words 0 and 1", fontsize=9)
+    figure.suptitle("checkerboard bench at tt, extracted columns: writes to words 14 and 15, reads of words 0 and 1",
+                    fontsize=9)
     figure.tight_layout()
     figure.savefig(target)
 
