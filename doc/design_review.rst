@@ -113,7 +113,7 @@ Cases of the second review
        wake bench with rtl/wake_sequencer.sv co-simulated in Icarus: the first read's request is
        held from 180 ns, CS reaches the macro only after the edge at 190 ns where READY rises,
        and the read at 210 ns moves every output (t_wake_ns printed at all five corners,
-       doc/notes/wake_sequencer_cosim.md).
+       doc/notes/checkerboard_sequencer.md).
    * - S2
      - Read stability is never run with mismatch, so a weak access device and a strong
        pull-down can flip a cell on read at fs.

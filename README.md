@@ -78,7 +78,7 @@ at every corner.
 | sequencer_routed_bench, _reset (own rows) | no failed check, no unknown output | 0 and 0, zero delay | routed netlist | none (Icarus) | seqflow, CI |
 
 In the wake bench the wake-up sequencer (rtl/wake_sequencer.sv) runs in Icarus inside ngspice and
-drives SLEEP, ISO and CS through kit buffers (doc/notes/wake_sequencer_cosim.md). The planted
+drives SLEEP, ISO and CS through kit buffers (doc/notes/checkerboard_sequencer.md). The planted
 faults are caught in the same run: the footer fault by boost_level, the replica load fault by
 read_yield, the sequencer fault by sequencer_bench, and the missing bitline via by LVS in the
 column's configuration.

@@ -255,7 +255,7 @@ stopped the whole checkerboard at sf and at ss, so every bench keeps gear.
 
 The wake bench now takes SLEEP, ISO and CS from the wake-up sequencer in Icarus (d_cosim), through
 kit buffers, and runs at trtol 30 with `xtrtol` set to match, since ngspice otherwise takes trtol
-to 1 for a circuit with XSPICE devices (doc/notes/wake_sequencer_cosim.md). Compiling the sequencer
+to 1 for a circuit with XSPICE devices (doc/notes/checkerboard_sequencer.md). Compiling the sequencer
 takes well under a second. `signoff sim signoff/sram16x16.toml wake --corner C`, extracted columns,
 one thread, two runs side by side:
 

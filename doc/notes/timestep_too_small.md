@@ -101,5 +101,5 @@ sf and ss, in about the same time, and was not kept.
 Under the wake-up sequencer the wake bench runs at trtol 30 again. SLEEP and ISO now come from kit
 buffers on VDD and the header is on from the start of the run, and the bench ran all five corners
 at trtol 30 with 256 bits and the wake time within 0.03 % of trtol 15
-(doc/notes/wake_sequencer_cosim.md). The margin of trtol 30 is not known, so a change to the
+(doc/notes/checkerboard_sequencer.md). The margin of trtol 30 is not known, so a change to the
 periphery that moves the step history can bring the stop back.

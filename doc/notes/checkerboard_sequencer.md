@@ -1,17 +1,20 @@
-# Wake bench under the wake-up sequencer
+# The checkerboard under the wake-up sequencer
 
-The wake bench (benches/wake.sp, written by tools/macro_bench.py) takes SLEEP, ISO and CS of the
-macro from the wake-up sequencer, rtl/wake_sequencer.sv, which runs in Icarus inside ngspice
-through XSPICE's d_cosim (simulation "ivlng"). The bench's own clock, reset, sleep request and
-read request go into the sequencer through input bridges, and its outputs reach the macro through
-kit standard cells on VDD, the always-on domain. WE, A and D stay PWL sources of the bench.
+The checkerboard bench (benches/checkerboard.sp, written by tools/macro_bench.py) takes SLEEP, ISO
+and CS of the macro from the wake-up sequencer, rtl/wake_sequencer.sv, which runs in Icarus inside
+ngspice through XSPICE's d_cosim (simulation "ivlng"). The bench's own clock, reset, sleep request
+and read request go into the sequencer through input bridges, and its outputs reach the macro
+through kit standard cells on VDD, the always-on domain. WE, A and D stay PWL sources of the bench.
+Until the previous revision this was a separate wake bench of 18 cycles. The power-down and
+wake-up are now the tail of the checkerboard, so the reads after the wake read the inverse that
+the bench's own writes put in the array, and no second whole-macro run is paid for.
 
 | signal | source | path into the macro |
 |---|---|---|
 | CLK | bench PWL, 1 kohm | macro pin, and an adc_bridge into the sequencer |
 | RST_N, SLEEP_REQ, REQ | bench PWL, 1 kohm each | adc_bridge into the sequencer |
 | SLEEP | sequencer register | dac_bridge, sg13g2_buf_2 on VDD |
-| ISO | sequencer register | dac_bridge, sg13g2_buf_4 on VDD |
+| ISO | sequencer register, ORed with the bench's power-on reset until 3 ns | d_or, dac_bridge, sg13g2_buf_4 on VDD |
 | CS | REQ and READY in the sequencer | dac_bridge, sg13g2_buf_2 on VDD |
 | READY | sequencer register | stays digital, no analog load |
 
@@ -19,6 +22,12 @@ The input bridges switch at half the supply with 10 ps of delay, d_cosim holds e
 after its input, and the output bridges ramp in 100 ps into the kit cells, which set the real edge
 at the macro's pins. Without a macro the bridge outputs cross half the supply 0.16 ns after CLK
 or REQ does (the sequencer alone, as tests/test_macro_bench.py runs it).
+
+Every d_cosim output is 0 until Icarus has run, so at the operating point the sequencer's ISO
+would be low and the control block's registers would settle anywhere. The bench's power-on reset
+(POR, a PWL source high until 3 ns) is ORed into ISO in the digital domain, so ISO is high from
+the operating point on. The sequencer's own reset sets ISO 1.1 ns after the start, before POR
+falls, so the macro sees one unbroken ISO pulse that the sequencer alone ends.
 
 The Icarus image is never committed. The deck's control block builds it in the run's own folder
 with `iverilog -g2012` from rtl/wake_sequencer.sv before the transient, and a failed build ends
@@ -28,33 +37,40 @@ wake_time and wake_retention not measured.
 
 ## Sequence
 
-Edges are 20 ns apart from 10 ns, and the 15 reads after the first run at 10 ns.
+Edges are 10 ns apart from 10 ns, 20 ns apart from the sleep request to the first read after the
+wake, and 10 ns apart again for the 15 reads after it.
 
 | time | bench | sequencer | macro |
 |---|---|---|---|
-| 0 to 5 ns | RST_N pulses low from 1 ns | reset: SLEEP 0, ISO 1, READY 0 | VDDP ramps, control block held by ISO |
-| 30 ns | | ISO falls, READY rises | |
-| 50 ns | REQ high from 40 ns | CS high | read of word 0 |
-| 70 ns | SLEEP_REQ high from 60 ns | READY falls, so CS falls after the edge | write of 0x1234 to word 7, the last ready edge |
-| 90 ns | | ISO rises | wordlines clamped |
-| 110 ns | | SLEEP rises | header off, VDDP bled to 0 V from 112 to 148 ns |
-| 150.2 ns | SLEEP_REQ falls, 0.2 ns after an edge (worst phase) | | |
-| 170 ns | | SLEEP falls | header on |
-| 180 ns | REQ high with address 1 | CS stays low, READY is low | |
-| 190 ns | | ISO falls, READY rises, CS rises | no cycle, ISO was high at the edge |
-| 210 ns | | | first read, word 1 |
-| 230 to 380 ns | | | reads of word 0 and words 2 to 15 |
+| 0 | POR high until 3 ns | outputs 0 until Icarus runs | operating point with ISO high and VDDP at VDD (doc/notes/bench_start.md) |
+| 1 to 5 ns | RST_N pulses low | reset: SLEEP 0, ISO 1, READY 0 | control block held by ISO |
+| 20 ns | | ISO falls, READY rises | |
+| 30 to 180 ns | REQ high from 25 ns | CS high | writes of the checkerboard to words 0 to 15 |
+| 190 to 340 ns | | | reads of words 0 to 15 |
+| 350 to 490 ns | | | writes of the inverse to words 0 to 14 |
+| 500 ns | SLEEP_REQ high from 495 ns | READY falls, so CS falls after the edge | write of the inverse to word 15, the last ready edge |
+| 520 ns | | ISO rises | wordlines clamped |
+| 540 ns | | SLEEP rises | header off, VDDP bled to 0 V from 542 to 578 ns |
+| 580.2 ns | SLEEP_REQ falls, 0.2 ns after an edge (worst phase) | | |
+| 600 ns | | SLEEP falls | header on |
+| 610 ns | REQ high with address 1 | CS stays low, READY is low | |
+| 620 ns | | ISO falls, READY rises, CS rises | no cycle, ISO was high at the edge |
+| 640 ns | | | first read, word 1 |
+| 660 to 800 ns | | | reads of word 0 and words 2 to 15 |
 
 RST_N starts high and falls at 1 ns because d_cosim passes changes of level only. A reset held
 from time zero never reaches the registers, which then leave power-on through the default branch
 of their case statement instead of the reset.
 
-The request of the first read is held from 180 ns, half a period before READY rises, so the only
-gate between that request and the macro is the sequencer's own READY. A cycle started at 190 ns
-would read word 1 into Q before 210 ns, and the first read would then move no output, so
-t_wake_ns would not be printed. CS falls just after the edge of the last write, when READY falls,
-so the write itself checks the macro's hold time on CS against the sequencer's output delay. Word
-7 is read back after the wake.
+bits_ok counts the 32 reads (512 bits), wake_bits_ok the 16 reads after the wake (256 bits), and
+t_wake_ns runs from the fall of SLEEP_REQ to the last output crossing in the first read after the
+wake. That read is of word 1, whose inverse is the complement of word 15's checkerboard that Q
+holds through the power-down, so every output moves in it. The request of the first read is held
+from 610 ns, half a period before READY rises, so the only gate between that request and the
+macro is the sequencer's own READY. A cycle started at 620 ns would read word 1 into Q before
+640 ns, and the first read would then move no output, so t_wake_ns would not be printed. CS falls
+just after the edge of the last write, when READY falls, so the write itself checks the macro's
+hold time on CS against the sequencer's output delay.
 
 ## Step control
 
@@ -87,7 +103,10 @@ Fix: the output delay is 100 ps. An output that comes within that delay of the e
 passed on from that step, which is then never cut back for it. No run of the table below printed a
 reversal.
 
-## Results
+## Results of the separate wake bench
+
+These runs are of the wake bench of the previous revision, 18 cycles with a read and a write
+before the power-down.
 
 `signoff sim signoff/sram16x16.toml wake --corner C`, extracted columns with the schematic
 periphery, kit cells as transistors, one thread, two runs side by side on a machine shared with
