@@ -188,44 +188,139 @@ TOY = """
 .subckt leaf A Y VDD VSS
 .ends leaf
 .subckt pair A Y VDD VDDP VSS
-* a comment
-x1 A m VDD VSS leaf
-x2 m Y VDDP VSS leaf wn=1u
 .ends pair
 .subckt top A Y VDD VSS
+* a comment
 xh VDD VDDP VSS header
-xp A Y VDD VDDP VSS pair
+xp A Y VDD VDDP VSS pair wn=1u
 c1 Y VSS 1f
 .ends top
 .subckt header VDD VDDP VSS
 .ends header
 """
+TOY_BLOCKS = {"pair": {"VDD": "array", "VDDP": "periphery"}, "header": {"VDD": "header", "VDDP": "header"}}
 
 
 def test_split_supplies_known_answer(monkeypatch):
-    monkeypatch.setattr(macro_bench, "BLOCKS", {"leaf": "leaf", "header": "header"})
-    found = macro_bench.subcircuits([TOY])
-    text, ports, branches = macro_bench.split_supplies("top", found)
-    assert ports == ["A", "Y", "VDD_header", "VDD_leaf", "VSS", "VDDP_header", "VDDP_leaf"]
+    monkeypatch.setattr(macro_bench, "BLOCKS", TOY_BLOCKS)
+    text, ports, branches = macro_bench.split_supplies("top", macro_bench.subcircuits([TOY]))
+    assert ports == ["A", "Y", "VDD_header", "VDD_array", "VSS", "VDDP_header", "VDDP_periphery"]
+    assert branches == ["VDD_header", "VDDP_header", "VDD_array", "VDDP_periphery"]
     assert "xh VDD_header VDDP_header VSS header" in text
-    assert "xp A Y VDD_leaf VDDP_leaf VSS pair_split" in text
-    assert "x2 m Y VDDP_leaf VSS leaf wn=1u" in text
-    assert ".subckt pair_split A Y VDD_leaf VDDP_leaf VSS" in text
+    # the cell keeps its own name, so an extracted netlist still takes its place
+    assert "xp A Y VDD_array VDDP_periphery VSS pair wn=1u" in text
     assert "c1 Y VSS 1f" in text
-    assert "comment" not in text
+    assert "comment" not in text and "pair_split" not in text
 
 
-def test_split_supplies_keeps_every_macro_instance():
+def test_split_supplies_refuses_a_short_instance(monkeypatch):
+    monkeypatch.setattr(macro_bench, "BLOCKS", TOY_BLOCKS)
+    found = macro_bench.subcircuits([TOY.replace("xp A Y VDD VDDP VSS pair", "xp A Y VDD VSS pair")])
+    with pytest.raises(ValueError, match="xp gives 4 nodes"):
+        macro_bench.split_supplies("top", found)
+
+
+def test_split_supplies_refuses_a_supply_outside_the_blocks(monkeypatch):
+    monkeypatch.setattr(macro_bench, "BLOCKS", TOY_BLOCKS)
+    found = macro_bench.subcircuits([TOY.replace("c1 Y VSS 1f", "c1 Y VDD 1f")])
+    with pytest.raises(ValueError, match="c1 in top"):
+        macro_bench.split_supplies("top", found)
+
+
+def test_split_supplies_of_the_macro():
     here = pathlib.Path(__file__).resolve().parents[1] / "cells"
     found = macro_bench.subcircuits((here / f"{cell}.sp").read_text()
-                                    for cell in ["column", "sram16x16", *macro_bench.BLOCKS])
+                                    for cell in ["sram16x16", *macro_bench.BLOCKS])
     text, _, branches = macro_bench.split_supplies("sram16x16", found)
-    for name in ("sram16x16", "column"):
-        split = re.search(rf"(?ms)^\.subckt {name}_split .*?^\.ends", text)[0]
-        assert len(re.findall(r"(?m)^[xc]", split)) == len(found[name][1])
+    assert len(re.findall(r"(?m)^[xc]", text)) == len(found["sram16x16"][1])
+    assert len(re.findall(r"(?m)^xcolumn\d+ .* VDD_array VDDP_column_periphery VSS column$", text)) == 16
     assert set(branches) == {"VDD_header", "VDDP_header", "VDDP_control", "VDD_control", "VDDP_decoder",
-                             "VDD_decoder", "VDD_array", "VDDP_precharge", "VDDP_write_driver",
-                             "VDDP_sense_amp", "VDD_latch"}
+                             "VDD_decoder", "VDD_array", "VDDP_column_periphery", "VDD_latch"}
+
+
+def test_energy_deck_runs_the_column_cell():
+    deck = macro_bench.build_energy()
+    assert ".subckt column_split" not in deck and ".subckt sram16x16_split" in deck
+    assert re.search(r"(?m)^xsram clk .* sram16x16_split$", deck)
+    assert len(re.findall(r"(?m)^vammeter_VDDP?_\w+ vddp? vddp?_\w+ 0$", deck)) == 9
+    # the extracted column is flat, so its cells' nodes are xcellN_q
+    assert ".ic v(xsram.xcolumn0.xcell0_q)=" in deck
+    assert "meas tran iavg avg i(vdd) from=110.0000n to=270.0000n" in deck
+
+
+def test_power_writes_flip_every_bit_and_turn_every_data_line():
+    stimulus, contents = macro_bench.power_stimulus()
+    held = dict(contents)
+    operations = [op for op, _, _ in stimulus.cycles]
+    assert operations == ["idle"] + ["write", "read"] * 6
+    assert set(stimulus.lengths) == {20e-9}
+    written = []
+    for cycle, (op, word, data) in enumerate(stimulus.cycles):
+        if op == "write":
+            assert data == held[word] ^ 0xFFFF
+            held[word] = data
+            assert stimulus.cycles[cycle + 1][:2] == ("read", word)
+            written.append(data)
+    assert all(data == last ^ 0xFFFF for last, data in zip(written, written[1:]))
+    assert {word for op, word, _ in stimulus.cycles if op == "write"} == {3, 11, 12}
+
+
+def test_flip_checks_known_answer():
+    stimulus, contents = macro_bench.power_stimulus()
+    checks = macro_bench.flip_checks(stimulus, contents, macro_bench.WINDOW_START)
+    assert len(checks) == 4 * 16
+    # the window opens with the first write of word 11, which holds the checkerboard's 0x5555
+    before, after, node, value = checks[0]
+    assert (before, after) == (pytest.approx(110e-9), pytest.approx(129.5e-9))
+    assert node == "xsram.xcolumn0.xcell11_q" and value == 0
+    assert checks[1][2:] == ("xsram.xcolumn1.xcell11_q", 1)
+    assert checks[16][2:] == ("xsram.xcolumn0.xcell3_q", 1)
+
+
+def test_flip_checks_refuse_a_write_that_keeps_a_bit():
+    stimulus = macro_bench.Stimulus(period=20e-9, first_edge=10e-9)
+    stimulus.add("write", 3, 0xAAAA)
+    stimulus.add("write", 3, 0x5554)
+    with pytest.raises(ValueError, match="cycle 1"):
+        macro_bench.flip_checks(stimulus, {3: 0x5555}, 0)
+
+
+def test_flip_checks_leave_writes_before_the_window_alone():
+    stimulus = macro_bench.Stimulus(period=20e-9, first_edge=10e-9)
+    stimulus.add("write", 3, 0xAAAA)
+    stimulus.add("write", 3, 0x5555)
+    checks = macro_bench.flip_checks(stimulus, {3: 0xAAAA}, 1)
+    assert [value for _, _, _, value in checks] == [1, 0] * 8
+    assert checks[0][0] == pytest.approx(30e-9)
+
+
+def test_flip_lines_count_cells_that_flip(tmp_path):
+    # a and b flip, f flips from just below ground; c stays, d flips the wrong way, e sits at half
+    # the supply, and the last node is not in the circuit
+    sources = "\n".join([step("a", 2, True), step("b", 2, False), "vc c 0 0", step("d", 2, True),
+                         f"ve e 0 {VDD / 2}", "vf f 0 pwl(0 -1e-7 2n -1e-7 2.1n 1.2)"])
+    checks = [(1e-9, 3e-9, "a", 1), (1e-9, 3e-9, "b", 0), (1e-9, 3e-9, "c", 1), (1e-9, 3e-9, "d", 0),
+              (1e-9, 3e-9, "e", 1), (1e-9, 3e-9, "f", 1), (1e-9, 3e-9, "missing", 1)]
+    control = "tran 10p 4n\n" + macro_bench.flip_lines(checks) + '\necho "flips_ok = $&flips"'
+    figures, _ = run(tmp_path, sources, control)
+    assert figures["flips_ok"] == 3
+
+
+def test_flip_lines_take_the_write_edge(tmp_path):
+    # a cell that flips after the end of its window is not counted
+    sources = step("a", 3.5, True)
+    control = "tran 10p 4n\n" + macro_bench.flip_lines([(1e-9, 3e-9, "a", 1)]) + '\necho "flips_ok = $&flips"'
+    figures, _ = run(tmp_path, sources, control)
+    assert figures["flips_ok"] == 0
+
+
+def test_power_deck_prints_the_current_only_if_every_write_flipped():
+    deck = macro_bench.build_power()
+    control = deck[deck.index(".control"):]
+    assert control.index("tran ") < control.index("let flips = 0") < control.index('echo "idd_ua')
+    assert "if iavg < 0 and flips = 64" in control
+    assert "v(xsram.xcolumn15.xcell11_q)" in control.splitlines()[2]
+    assert "meas tran iavg avg i(vdd) from=110.0000n to=270.0000n" in control
 
 
 def yield_sources(high_drop=0.035, low_end=1.0, q_rises=True, qle_fall=21.5, sae_rise=21.0):

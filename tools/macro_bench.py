@@ -10,10 +10,8 @@ WORDS = 16
 BITS = 16
 EDGE = 100e-12
 R_SOURCE = 1000
-# a cell's storage node in the drawn column, whose extracted netlist is flat (xcell3_q), and in a
-# column built from the schematic blocks (xcell3.q)
+# a cell's storage node in the drawn column, whose extracted netlist is flat (xcell3_q)
 CELL_NODE = "xsram.xcolumn{bit}.xcell{word}_{side}"
-SCHEMATIC_CELL_NODE = "xsram.xcolumn{bit}.xcell{word}.{side}"
 
 
 def checkerboard(word, inverse=False):
@@ -293,36 +291,92 @@ def build_read():
                 body, "\n".join(lines))
 
 
+# Three words written in turn, so that every write flips its word and also turns every data line;
+# with two words, one write in two would leave the data lines as they were.
+POWER_WORDS = (3, 12, 11)
+# the averaging window of the power and energy benches opens at the third write, once the periphery
+# has settled from reset
+WINDOW_START = 5
+
+
 def power_stimulus():
-    """Six writes and six reads at 50 MHz, alternating between two words and their data."""
+    """Six writes and six reads at 50 MHz, each read of the word just written. Every write puts the
+    inverse of its word's contents into it. Returns the stimulus and the array's starting contents,
+    the checkerboard, which gives word 12 the inverse of words 3 and 11."""
     stimulus = Stimulus(period=20e-9, first_edge=10e-9)
     stimulus.add("idle")
+    contents = {word: checkerboard(word) for word in range(WORDS)}
+    held = dict(contents)
     for index in range(6):
-        word = 3 + index % 2 * 8
-        stimulus.add("write", word, checkerboard(index % 2))
+        word = POWER_WORDS[index % len(POWER_WORDS)]
+        held[word] ^= 0xFFFF
+        stimulus.add("write", word, held[word])
         stimulus.add("read", word)
-    return stimulus
+    return stimulus, contents
+
+
+def flip_checks(stimulus, contents, first, cell_node=CELL_NODE):
+    """Every bit written from cycle first on, as (before, after, node, value): the cell's Q is taken
+    at the write's clock edge and 0.5 ns before the next edge, and value is the bit written. A write
+    that leaves any bit of its word as it was is refused."""
+    held = dict(contents)
+    checks = []
+    for cycle, (op, word, data) in enumerate(stimulus.cycles):
+        if op != "write":
+            continue
+        old, held[word] = held[word], data
+        if cycle < first:
+            continue
+        if old ^ data != (1 << BITS) - 1:
+            raise ValueError(f"the write of cycle {cycle} leaves bits of word {word} as they were "
+                             f"({old:#06x} to {data:#06x})")
+        before = stimulus.edge(cycle)
+        after = before + stimulus.length(cycle) - 0.5e-9
+        for bit in range(BITS):
+            checks.append((before, after, cell_node.format(bit=bit, word=word, side="q"), data >> bit & 1))
+    return checks
+
+
+def flip_lines(checks):
+    """Counts into flips the cells whose Q went from one rail to the other across their write. A
+    measure that fails keeps the half supply that it starts from, which counts as neither rail; a
+    low Q can sit a few hundred nanovolts below ground, so no sign is required of it."""
+    lines = ["let flips = 0", "let vhalf = v(vdd)[0] / 2"]
+    for before, after, node, value in checks:
+        lines += ["let vbefore = vhalf", "let vafter = vhalf",
+                  f"meas tran vbefore find v({node}) at={seconds(before)}",
+                  f"meas tran vafter find v({node}) at={seconds(after)}"]
+        low, high = ("vbefore", "vafter") if value else ("vafter", "vbefore")
+        lines.append(f"if {low} < vhalf * 0.4 and {high} > vhalf * 1.6\n  let flips = flips + 1\nend")
+    return "\n".join(lines)
 
 
 def build_power():
-    stimulus = power_stimulus()
-    start, stop = stimulus.edge(5), stimulus.edge(5 + 8)
+    stimulus, contents = power_stimulus()
+    start, stop = stimulus.edge(WINDOW_START), stimulus.edge(len(stimulus.cycles))
+    flips = flip_checks(stimulus, contents, WINDOW_START)
     body = "\n".join([supplies(), stimulus.clock(stop), stimulus.inputs(), macro_instance(),
-                      preload({word: checkerboard(word) for word in range(WORDS)})])
+                      preload(contents)])
+    cells = sorted({f"v({node})" for _, _, node, _ in flips})
     control = "\n".join([
-        save_lines(), tran_line(stop),
+        save_lines(cells), tran_line(stop),
+        "* every write in the window must flip every bit of its word",
+        flip_lines(flips), 'echo "flips_ok = $&flips"',
         "let iavg = -1",
         f"meas tran iavg avg i(vdd) from={seconds(start)} to={seconds(stop)}",
-        "if iavg < 0\n  let idd = -iavg * 1e6\n  echo \"idd_ua = $&idd\"\nend"])
-    return deck("power: supply current at 50 MHz, alternating writes and reads", body, control,
-                POWER_OPTIONS)
+        f"if iavg < 0 and flips = {len(flips)}\n  let idd = -iavg * 1e6\n  echo \"idd_ua = $&idd\"\nend"])
+    return deck("power: supply current at 50 MHz, alternating reads and writes that flip every bit",
+                body, control, POWER_OPTIONS)
 
 
-# supply branches of the energy bench, by the cell that draws from them
+# block that each supply port of a cell feeds in the energy bench; the columns' VDD is the array's,
+# and their VDDP feeds the precharge, the write driver and the amplifier
 SUPPLIES = ("VDD", "VDDP")
-BLOCKS = {"bitcell": "array", "precharge": "precharge", "write_driver": "write_driver",
-          "sense_amp": "sense_amp", "control": "control", "row_decoder": "decoder",
-          "output_latch": "latch", "power_header": "header"}
+BLOCKS = {"column": {"VDD": "array", "VDDP": "column_periphery"},
+          "control": {"VDD": "control", "VDDP": "control"},
+          "row_decoder": {"VDD": "decoder", "VDDP": "decoder"},
+          "output_latch": {"VDD": "latch"},
+          "power_header": {"VDD": "header", "VDDP": "header"}}
 
 
 def subcircuits(texts):
@@ -337,39 +391,33 @@ def subcircuits(texts):
     return found
 
 
-def split_supplies(name, found, made=None):
-    """Copy of subcircuit name in which every block listed in BLOCKS takes each supply through a
-    port of its own (VDD_array, VDDP_sense_amp, ...). Returns the new subcircuits' text, the new
-    port list and the branch ports."""
-    made = {} if made is None else made
+def split_supplies(name, found):
+    """Copy of subcircuit name in which every instance of a cell in BLOCKS takes each supply through
+    a port of its own, named after the supply and the block (VDD_array, VDDP_control). The cells
+    themselves are kept, so an extracted cell still takes the place of its schematic. Returns the
+    copy's text, its ports and the branch ports. A supply left on any other line is refused, since
+    its current would be in no branch."""
     ports, body = found[name]
     lines, branches = [], []
     for line in body:
         words = line.split()
-        if words[0][0].lower() != "x":
-            lines.append(line)
-            continue
         end = next((i for i, word in enumerate(words) if "=" in word), len(words))
         model, nodes = words[end - 1], words[1:end - 1]
-        if model in BLOCKS:
+        if words[0][0].lower() == "x" and model in BLOCKS:
             child_ports = found[model][0]
-            nodes = [f"{node}_{BLOCKS[model]}" if port in SUPPLIES else node
-                     for port, node in zip(child_ports, nodes)]
-            branches += [node for port, node in zip(child_ports, nodes) if port in SUPPLIES]
-            new_model = model
-        elif model in found:
-            if model not in made:
-                made[model] = split_supplies(model, found, made)
-            _, new_ports, child_branches = made[model]
-            given = dict(zip(found[model][0], nodes))
-            nodes = [given[port] if port in given else
-                     f"{given[port.split('_', 1)[0]]}_{port.split('_', 1)[1]}" for port in new_ports]
-            branches += [node for port, node in zip(new_ports, nodes) if port in child_branches]
-            new_model = f"{model}_split"
-        else:
-            lines.append(line)
-            continue
-        lines.append(" ".join([words[0], *nodes, new_model, *words[end:]]))
+            if len(nodes) != len(child_ports):
+                raise ValueError(f"{words[0]} gives {len(nodes)} nodes to the {len(child_ports)} ports of {model}")
+            for index, (port, node) in enumerate(zip(child_ports, nodes)):
+                if port not in BLOCKS[model]:
+                    continue
+                if node not in SUPPLIES:
+                    raise ValueError(f"{words[0]} takes {port} from {node}, which is no supply")
+                nodes[index] = f"{node}_{BLOCKS[model][port]}"
+                branches.append(nodes[index])
+            line = " ".join([words[0], *nodes, *words[end - 1:]])
+        elif set(words[1:]) & set(SUPPLIES):
+            raise ValueError(f"{words[0]} in {name} is on a supply but no block of the energy bench")
+        lines.append(line)
     branches = list(dict.fromkeys(branches))
     new_ports = []
     for port in ports:
@@ -378,9 +426,8 @@ def split_supplies(name, found, made=None):
         else:
             new_ports.append(port)
     new_ports += [branch for branch in branches if branch not in new_ports]
-    text = "\n".join(made[child][0] for child in made if f"{child}_split" in " ".join(lines).split())
-    own = f".subckt {name}_split {' '.join(new_ports)}\n" + "\n".join(lines) + f"\n.ends {name}_split"
-    return (text + "\n" + own if text else own), new_ports, branches
+    text = f".subckt {name}_split {' '.join(new_ports)}\n" + "\n".join(lines) + f"\n.ends {name}_split"
+    return text, new_ports, branches
 
 
 def charge_lines(branches, windows):
@@ -416,35 +463,38 @@ def charge_lines(branches, windows):
 
 def build_energy():
     here = pathlib.Path(__file__).resolve().parents[1] / "cells"
-    found = subcircuits((here / f"{cell}.sp").read_text()
-                        for cell in ["column", "sram16x16", *BLOCKS])
+    found = subcircuits((here / f"{cell}.sp").read_text() for cell in ["sram16x16", *BLOCKS])
     netlist, ports, branches = split_supplies("sram16x16", found)
-    stimulus = power_stimulus()
+    stimulus, contents = power_stimulus()
     write, read = len(stimulus.cycles) - 2, len(stimulus.cycles) - 1
-    start, stop = stimulus.edge(5), stimulus.edge(len(stimulus.cycles))
+    start, stop = stimulus.edge(WINDOW_START), stimulus.edge(len(stimulus.cycles))
+    flips = flip_checks(stimulus, contents, WINDOW_START)
     pins = {"VSS": "0"}
     instance = "xsram " + " ".join(pins.get(port, port.lower()) for port in ports) + " sram16x16_split"
     meters = "\n".join(f"vammeter_{branch} {branch.split('_', 1)[0].lower()} {branch.lower()} 0"
-                        for branch in branches)
+                       for branch in branches)
     loads = "\n".join(f"xload{i} ql{i} q{i} vload 0 sg13g2_inv_1" for i in range(BITS))
     body = "\n".join([
         supplies(), stimulus.clock(stop), stimulus.inputs(),
-        "* the macro with a supply branch for each block, copied from cells/sram16x16.sp and cells/column.sp",
+        "* the macro of cells/sram16x16.sp with a supply branch for each block; its columns are the",
+        "* column cell itself, so the drawn column's extracted netlist takes their place",
         netlist, instance, "* bench ammeters, one a branch", meters,
         "* kit inverter on every output, on a supply of its own", loads,
-        preload({word: checkerboard(word) for word in range(WORDS)}, SCHEMATIC_CELL_NODE)])
+        preload(contents)])
     windows = {"write": (stimulus.edge(write), stimulus.edge(write + 1)),
                "read": (stimulus.edge(read), stimulus.edge(read + 1)),
                "idle": (stimulus.edge(read) + 6e-9, stimulus.edge(read) + stimulus.period / 2 - 0.5e-9)}
     saved = " ".join(f"i(vammeter_{branch})" for branch in branches)
+    cells = " ".join(sorted({f"v({node})" for _, _, node, _ in flips}))
     control = "\n".join([
-        f"save v(vdd) i(vdd) v(clk) v(vddp) {saved}", tran_line(stop),
+        f"save v(vdd) i(vdd) v(clk) v(vddp) {saved} {cells}", tran_line(stop),
+        flip_lines(flips), 'echo "flips_ok = $&flips"',
         charge_lines(branches, windows),
         "let iavg = 1",
         f"meas tran iavg avg i(vdd) from={seconds(start)} to={seconds(stop)}",
         "if iavg < 0\n  let iavg_ua = -iavg * 1e6\n  echo \"iavg_ua = $&iavg_ua\"\nend"])
     return deck("energy: energy of a read and a write and the current between cycles, block by block",
-                body, control)
+                body, control, POWER_OPTIONS)
 
 
 # read yield case: a cell 4 sigma weak in read current against an amplifier offset of its mean plus
