@@ -1,8 +1,13 @@
 # Supply current
 
-The macro draws 138.7 uA at tt, 50 MHz, alternating reads and writes, against the specification's
-150 uA and the plan's budget of 100 uA (power bench, extracted columns, replica gate 4 x 2.6 um).
-The first cut drew 189.9 uA in the power bench on the schematic. The plan's 100 uA is not reached.
+The macro draws 142.3 uA at tt, 50 MHz, alternating reads and writes in which every write flips
+every bit of its word, against the specification's 150 uA and the plan's budget of 100 uA (power
+bench of commit 92abaca, extracted columns). The power bench's earlier writes flipped nothing, and
+on them the macro drew 138.7 uA with the replica gate at 4 x 2.6 um. The first cut drew 189.9 uA in
+the power bench on the schematic. The plan's 100 uA is not reached. doc/notes/flipping_writes.md
+gives the present stimulus and the energy of each block on extracted columns.
+
+The sections below record the runs on the earlier stimulus, whose writes flipped nothing.
 
 ## Where the energy goes
 
@@ -65,8 +70,9 @@ read bitline swing are where it can come from.
 
 With the columns extracted, each bitline is 25 fF against 7.8 fF, and the replica line's gate
 capacitor had to grow to keep about 200 mV of split at SAE (doc/notes/replica_split.md). The
-energy bench keeps schematic columns, since it splits the column's supply by block, so it shows
-the replica's cost but not the bitlines'.
+energy bench then kept schematic columns, since it split the column's supply by block, so it
+showed the replica's cost but not the bitlines'. It now runs the column cell itself, extracted, and
+meters the array and the column periphery apart (doc/notes/flipping_writes.md).
 
 | figure | before | after |
 |---|---|---|
