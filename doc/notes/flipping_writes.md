@@ -24,7 +24,7 @@ was.
 
 Every run is at tt with extracted columns and the schematic control, row decoder, output latches
 and header (`signoff sim signoff/sram16x16.toml power --corner tt`). The limit of 150 uA is met,
-and the plan's 120 uA aim is not.
+and the plan's budget of 100 uA is not reached.
 
 The flips themselves cost little: the array draws 0.08 pJ in a write of 16 flipping cells. What
 moved the current is the data path. With two words in turn, a write that flips its word has the
@@ -58,8 +58,8 @@ Energy bench at tt, commit 92abaca (`signoff sim signoff/sram16x16.toml energy -
 extracted columns. Its flips_ok is 64, and its average current over the power bench's window is
 142.37 uA against the power bench's 142.33 uA.
 
-A write and a read take 6.82 pJ together, which is 142 uA at 1.2 V and 40 ns. The 120 uA aim needs
-5.76 pJ, so about 1.1 pJ less. The control block takes 47 % of the energy and the column periphery
+A write and a read take 6.82 pJ together, which is 142 uA at 1.2 V and 40 ns. A current of 120 uA
+would need 5.76 pJ, about 1.1 pJ less. The control block takes 47 % of the energy and the column periphery
 42 %. On schematic columns the same periphery took 0.98 pJ of a read and 1.15 pJ of a write
 (energy bench, commit 8cf46ea, on the earlier stimulus). The extracted bitline carries 25 fF against 7.8 fF, so the precharge
 restores more charge after each read, and in a write the driver and its boost capacitor move a
