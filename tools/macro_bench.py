@@ -152,6 +152,10 @@ FUNCTIONAL_OPTIONS = f".options trtol={FUNCTIONAL_TRTOL} klu"
 # The power bench takes the checkerboard's step control: side by side at tt it gave 138.649 uA
 # against 138.673 uA with the sign-off's own, in 290 s of CPU against 513 s.
 POWER_OPTIONS = FUNCTIONAL_OPTIONS
+# The read and read yield benches keep ngspice's own step control. From an operating point that
+# needed gmin stepping, Sparse took 0.6 s an iteration at ss against 20 ms with KLU, so they take
+# KLU (doc/notes/bench_start.md).
+READ_OPTIONS = ".options klu"
 
 
 def tran_line(stop):
@@ -364,7 +368,7 @@ def build_read():
         lines.append(split_lines(edge))
     lines += ["* waveforms for the datasheet plot", "set wr_singlescale", "wrdata waves.txt " + " ".join(waves)]
     return deck("read: read access of the macro, clock to data out, two reads that turn every output",
-                body, "\n".join(lines))
+                body, "\n".join(lines), READ_OPTIONS)
 
 
 # Three words written in turn, so that every write flips its word and also turns every data line;
@@ -684,7 +688,7 @@ def build_readyield():
         save_lines(saves + nodes), tran_line(stop), check, "let vhalf = v(vdd)[0] / 2",
         yield_lines(reads, f"{-WEAK_WORDLINE_MV / 1000 + 0.02:.3f}"), 'echo "bits_ok = $&ok"'])
     return deck("readyield: reads of a 4-sigma-weak cell against a 4-sigma amplifier offset, with the control's "
-                "own timing", body_text, control)
+                "own timing", body_text, control, READ_OPTIONS)
 
 
 def build_sleep():

@@ -1,0 +1,64 @@
+# Start of the macro benches
+
+## Failure
+
+Every macro bench started its transient with `uic`, so each periphery node without an initial
+condition started at 0 V, and the periphery powered up through the header under reset in the
+first nanoseconds of every access bench. The step control that CI used worked only from the
+initial states that CI happened to use. Two read and write patterns on sixteen extracted columns,
+with the checkerboard's own step control (gear, reltol 1e-4, trtol 30, KLU), stopped at sf at
+2.67 ns with 'timestep too small; trouble with node "sleep"', under reset and before any input
+moved, when the array started from the checkerboard instead of its inverse. VDDP was still at 0.62
+to 0.77 V at 4 ns. A cut of one such deck ran through with SLEEP driven through 1 ohm, with trtol
+15, or with VDDP starting at VDD, which is a change of step history and not a cure. The node named
+is the first node of the deck that fails the convergence test, not the one that runs away
+(doc/notes/timestep_too_small.md).
+
+## Fix
+
+The macro benches (checkerboard, read, readyield, power, energy) take their transient from an
+operating point (`tran` without `uic`). While ngspice finds it, every preloaded cell and output
+latch is held by its `.ic`, and ISO is high, so the control block is in reset and VDDP sits at
+VDD through the header. The power-up is left to the wake-up at the checkerboard's tail, where
+VDDP is bled to 0 V and the header turns on again under the sequencer.
+
+A failed operating point can end as a transient one with latches anywhere, so each bench checks
+its first time point (tools/macro_bench.py, start_check): VDDP at 95 % of VDD or more, and every
+preloaded cell and every output latch with its two nodes at least 80 % of VDD apart in the
+preloaded direction. A node that is missing or can't be read counts as away. Otherwise the deck
+prints the count of nodes away and ends ngspice with exit code 1 before any figure is printed, so
+every row of that bench fails. tests/test_macro_bench.py runs the check on sources at the right
+levels, with one cell or latch flipped, with VDDP low and with a node missing.
+
+In the checkerboard the sequencer drives ISO. Every d_cosim output is 0 until Icarus has run, so
+the bench's power-on reset is ORed into ISO until 3 ns, after the sequencer's own reset has set it
+(doc/notes/checkerboard_sequencer.md).
+
+At sf the operating point needs ngspice's dynamic gmin stepping, which completes, and the check
+passes.
+
+## Runs
+
+`signoff sim signoff/sram16x16.toml checkerboard --corner sf` (the committed deck, which starts
+from the inverse) and `signoff sim corners/starts.toml checkerboard_from_checkerboard --corner sf`
+(the same deck written with `--start checkerboard`), on commit 1a6cbf4, extracted columns with the
+schematic periphery, two runs side by side:
+
+| initial contents | bits_ok | wake_bits_ok | t_wake_ns | time points | iterations | analysis s |
+|---|---|---|---|---|---|---|
+| inverse | 512 | 256 | 61.788 | 13626 | 60859 | 1248.5 |
+| checkerboard | 512 | 256 | 61.788 | 13636 | 60828 | 1233.9 |
+
+Read bench at ss from the operating point (commit 332f429): read access 2.435 ns at -40 C and
+2.421 ns at 85 C, split at SAE 211.0 and 213.0 mV, the same as the runs that started with `uic`.
+
+## Solver
+
+The read and readyield decks ran with ngspice's default Sparse solver. From the operating point,
+which at ss needs gmin stepping, the readyield bench at ss had not ended after 25 minutes (it took
+92 s from `uic`). Cut to 12 ns outside signoff, the deck took 425 s with Sparse, about 0.6 s an
+iteration, and 60 s with KLU, 20 ms an iteration, of which about 50 s are the operating point.
+Skipping the direct Newton attempt (`noopiter`) saved 7 s and was not taken. Fix: read and
+readyield take KLU like the other macro benches (READ_OPTIONS in tools/macro_bench.py). The
+readyield bench at ss then read 2 of 2 with a split of 110.1 mV and 37.0 mV of offset applied,
+66.2 s of analysis, 3261 iterations (commit after 332f429), as it did from `uic`.
