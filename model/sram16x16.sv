@@ -18,6 +18,7 @@ module sram16x16_model #(
   parameter real T_WL_ON_NS = `SRAM16X16_T_WL_ON_NS,
   parameter real I_CELL_UA = `SRAM16X16_I_CELL_UA,
   parameter real C_BL_FF = `SRAM16X16_C_BL_FF,
+  parameter real T_RWL_ON_NS = `SRAM16X16_T_RWL_ON_NS,
   parameter real I_RBL_UA = `SRAM16X16_I_RBL_UA,
   parameter real C_RBL_FF = `SRAM16X16_C_RBL_FF,
   parameter real V_TRIP_V = `SRAM16X16_V_TRIP_V,
@@ -34,12 +35,10 @@ module sram16x16_model #(
   parameter real T_QLE_Q_NS = `SRAM16X16_T_QLE_Q_NS,
 
   // write assist
-  parameter real C_BOOST_FF = `SRAM16X16_C_BOOST_FF,
-  parameter real C_BL_WRITE_FF = `SRAM16X16_C_BL_WRITE_FF,
-  parameter real C_NBL_FF = `SRAM16X16_C_NBL_FF,
-  parameter real DRAIN_FRACTION = `SRAM16X16_DRAIN_FRACTION,
+  parameter real V_BOOST_V = `SRAM16X16_V_BOOST_V,
   parameter real V_FLIP_V = `SRAM16X16_V_FLIP_V,
   parameter real T_CLK_BOOST_NS = `SRAM16X16_T_CLK_BOOST_NS,
+  parameter real T_WRITE_WL_OFF_NS = `SRAM16X16_T_WRITE_WL_OFF_NS,
 
   // internal end of a cycle, precharge back on
   parameter real T_READ_END_NS = `SRAM16X16_T_READ_END_NS,
@@ -92,7 +91,7 @@ module sram16x16_model #(
   real t_sae_ns, split_v, t_so_ns, t_qle_ns, t_q_ns;
 
   function automatic real sense_time(input real vp);
-    return T_CLK_RWL_NS + C_RBL_FF * (vp - V_TRIP_V) / I_RBL_UA + T_TRIP_SAE_NS;
+    return T_CLK_RWL_NS + T_RWL_ON_NS + C_RBL_FF * (vp - V_TRIP_V) / I_RBL_UA + T_TRIP_SAE_NS;
   endfunction
 
   function automatic real bitline_split(input real t_sae);
@@ -105,11 +104,11 @@ module sram16x16_model #(
     return T_SA_NS + TAU_SA_NS * $ln(V_SWING_V / split);
   endfunction
 
-  // boosted low level of the 0-side bitline, less the drain of the written cell
+  // boosted low level of the 0-side bitline, which the plate's swing sets in proportion to VDDP
   real v_boost;
 
   function automatic real boost_level(input real vp);
-    return -vp * C_BOOST_FF / (C_BOOST_FF + C_BL_WRITE_FF + C_NBL_FF) * (1.0 - DRAIN_FRACTION);
+    return V_BOOST_V * vp / VDD_V;
   endfunction
 
   // cycle bookkeeping
@@ -175,9 +174,10 @@ module sram16x16_model #(
 
     good = vp >= VDDP_GOOD_FRACTION * VDD_V;
 
+    // the cell flips only if the boost takes its bitline below the flip level while the wordline is high
     #(T_CLK_BOOST_NS);
     v_boost = boost_level(vddp_at($realtime));
-    good = good && (v_boost <= V_FLIP_V);
+    good = good && (v_boost <= V_FLIP_V) && (T_CLK_BOOST_NS < T_WRITE_WL_OFF_NS);
 
     #(T_WRITE_END_NS - T_CLK_BOOST_NS);
     if (corrupted == id)

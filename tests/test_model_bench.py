@@ -14,11 +14,12 @@ VDD = 1.2
 
 # a tt-like parameter set with the amplifier path, not QLE, setting Q
 PARAMS = {
-    "VDD_V": 1.2, "T_CLK_WL_NS": 0.87, "T_WL_ON_NS": 0.03, "T_CLK_RWL_NS": 0.85, "I_CELL_UA": 40.0, "C_BL_FF": 40.0,
-    "I_RBL_UA": 1000.0, "C_RBL_FF": 250.0, "V_TRIP_V": 0.4, "T_TRIP_SAE_NS": 0.05, "T_SA_NS": 0.08,
-    "TAU_SA_NS": 0.1, "V_SWING_V": 0.6, "T_SAE_QLE_NS": 0.1, "T_QLE_OPEN_NS": 0.6, "T_SO_Q_NS": 0.07,
-    "T_QLE_Q_NS": 0.05, "T_CLK_BOOST_NS": 1.7, "T_READ_END_NS": 2.0, "T_WRITE_END_NS": 3.0, "T_HEADER_NS": 1.0,
-    "TAU_WAKE_NS": 3.0,
+    "VDD_V": 1.2, "T_CLK_WL_NS": 0.87, "T_WL_ON_NS": 0.03, "T_CLK_RWL_NS": 0.83, "T_RWL_ON_NS": 0.02,
+    "I_CELL_UA": 40.0, "C_BL_FF": 40.0, "I_RBL_UA": 1000.0, "C_RBL_FF": 250.0, "V_TRIP_V": 0.4,
+    "T_TRIP_SAE_NS": 0.05, "T_SA_NS": 0.08, "TAU_SA_NS": 0.1, "V_SWING_V": 0.6, "T_SAE_QLE_NS": 0.1,
+    "T_QLE_OPEN_NS": 0.6, "T_SO_Q_NS": 0.07, "T_QLE_Q_NS": 0.05, "V_BOOST_V": -0.15, "V_FLIP_V": 0.3,
+    "T_CLK_BOOST_NS": 1.7, "T_WRITE_WL_OFF_NS": 2.2, "T_READ_END_NS": 2.0, "T_WRITE_END_NS": 3.0,
+    "T_HEADER_NS": 1.0, "TAU_WAKE_NS": 3.0, "TAU_SLEEP_NS": 5e4, "VDDP_SLEEP_V": 0.15,
     **model_bench.FIXED,
 }
 
@@ -56,12 +57,22 @@ def test_sense_fit_refuses_a_time_that_grows_with_split_or_one_split():
         model_bench.sense_fit(-0.1, 0.10, 0.3, 0.05, 0.6)
 
 
-def test_replica_capacitance_from_current_time_and_drop():
-    assert model_bench.replica_capacitance(1000.0, 0.2, 0.8) == pytest.approx(250.0)
+def test_step_capacitance_from_charge_and_step():
+    assert model_bench.step_capacitance(8.0, 0.2) == pytest.approx(40.0)
     with pytest.raises(model_bench.MeasureError):
-        model_bench.replica_capacitance(1000.0, -0.2, 0.8)
+        model_bench.step_capacitance(-8.0, 0.2)
     with pytest.raises(model_bench.MeasureError):
-        model_bench.replica_capacitance(1000.0, 0.2, 0.0)
+        model_bench.step_capacitance(8.0, 0.0)
+
+
+def test_turn_on_delay_from_the_charge_a_held_line_draws():
+    # 1000 uA from 50 ps after the half point draws 450 fC in a 0.5 ns window
+    assert model_bench.turn_on_delay(0.5, 450.0, 1000.0) == pytest.approx(0.05)
+    # a line already conducting 50 ps before the half point draws more than its window's worth
+    assert model_bench.turn_on_delay(0.5, 550.0, 1000.0) == pytest.approx(-0.05)
+    for window, charge, current in [(0.5, 450.0, 0.0), (0.5, -450.0, 1000.0), (0.5, 1100.0, 1000.0), (0.0, 1.0, 1.0)]:
+        with pytest.raises(model_bench.MeasureError):
+            model_bench.turn_on_delay(window, charge, current)
 
 
 def test_error_is_signed_against_the_transistors():
@@ -72,11 +83,16 @@ def test_error_is_signed_against_the_transistors():
 
 
 def test_access_equations_by_hand():
-    # t_sae = 0.85 + 250 * 0.8 / 1000 + 0.05 = 1.1; split = 40 * 0.2 / 40 = 0.2 V
+    # t_sae = 0.83 + 0.02 + 250 * 0.8 / 1000 + 0.05 = 1.1; split = 40 * (1.1 - 0.9) / 40 = 0.2 V
+    assert model_bench.model_sense_time(PARAMS) == pytest.approx(1.1)
+    assert model_bench.model_split(PARAMS) == pytest.approx(0.2)
     t_so = 1.1 + 0.08 + 0.1 * math.log(0.6 / 0.2)
     assert model_bench.model_access(PARAMS) == pytest.approx(t_so + 0.07)
     slow_latch = {**PARAMS, "T_SAE_QLE_NS": 0.5}
     assert model_bench.model_access(slow_latch) == pytest.approx(1.1 + 0.5 + 0.05)
+    # the replica line's turn-on delays SAE and adds to the split
+    late = {**PARAMS, "T_RWL_ON_NS": 0.07}
+    assert model_bench.model_split(late) == pytest.approx(0.25)
 
 
 def test_model_in_icarus_reads_by_its_equations(tmp_path):
@@ -88,6 +104,24 @@ def test_model_in_icarus_reads_by_its_equations(tmp_path):
     heavy = model_bench.run_model({**PARAMS, "C_BL_FF": 80.0}, tmp_path)
     assert heavy["split_model_mv"] == pytest.approx(100.0, abs=0.5)
     assert heavy["tacc_model_ns"] - figures["tacc_model_ns"] == pytest.approx(0.1 * math.log(2), abs=2e-3)
+
+    # the printed times are those of the cycle's steps after the clock edge
+    assert figures["t_clk_sae_model_ns"] == pytest.approx(1.1, abs=1e-3)
+    assert figures["t_clk_so_model_ns"] == pytest.approx(1.1 + 0.08 + 0.1 * math.log(3), abs=1e-3)
+    assert figures["t_clk_qle_model_ns"] == pytest.approx(1.2, abs=1e-3)
+
+    # twice the replica line's capacitance puts SAE 0.2 ns later and the split 0.2 V higher
+    slow = model_bench.run_model({**PARAMS, "C_RBL_FF": 500.0}, tmp_path)
+    assert slow["t_clk_sae_model_ns"] == pytest.approx(1.3, abs=1e-3)
+    assert slow["split_model_mv"] == pytest.approx(400.0, abs=0.5)
+
+
+def test_a_replica_current_off_by_a_prefix_still_reads(tmp_path):
+    # a replica current in mA for uA puts SAE near 200 ns, which the model bench must still time
+    slip = {**PARAMS, "I_RBL_UA": 1.0}
+    figures = model_bench.run_model(slip, tmp_path)
+    assert figures["t_clk_sae_model_ns"] == pytest.approx(model_bench.model_sense_time(slip), abs=1e-3)
+    assert figures["tacc_model_ns"] == pytest.approx(model_bench.model_access(slip), abs=2e-3)
 
 
 def test_model_with_too_little_split_fails_the_bench(tmp_path):
@@ -125,25 +159,74 @@ def test_a_missing_crossing_prints_no_figure(tmp_path):
     assert "trise" not in figures
 
 
-def test_cell_current_and_turn_on_from_the_floating_bitline():
+def test_cell_current_and_turn_on_from_the_split():
     # 40 uA on 40 fF is 1 V/ns, starting 50 ps after the wordline's half point
-    current, turn_on = model_bench.cell_fit(40.0, 1.2, 1.1, 0.9)
+    samples = (0.15, 0.35)
+    current, turn_on = model_bench.cell_fit(40.0, samples, 0.0, 0.1, 0.3)
     assert current == pytest.approx(40.0)
     assert turn_on == pytest.approx(0.05)
+    for before, first, second in [(0.0, 0.3, 0.1), (0.2, 0.1, 0.3)]:
+        with pytest.raises(model_bench.MeasureError):
+            model_bench.cell_fit(40.0, samples, before, first, second)
     with pytest.raises(model_bench.MeasureError):
-        model_bench.cell_fit(40.0, 1.2, 0.9, 1.1)
-    with pytest.raises(model_bench.MeasureError):
-        model_bench.cell_fit(40.0, 1.0, 1.1, 0.9)
+        model_bench.cell_fit(40.0, (0.35, 0.15), 0.0, 0.1, 0.3)
 
 
-def test_model_power_down_and_isolation(tmp_path):
-    binary = tmp_path / "power_down.vvp"
-    subprocess.run(["iverilog", "-g2012", "-o", str(binary), "model/sram16x16.sv", "tests/cases/model_power_down.sv"],
+def test_cell_samples_end_at_the_control_runs_sae():
+    control = {"t_clk_wl_ns": 0.97, "t_clk_sae_ns": 1.14}
+    assert model_bench.cell_samples(control) == pytest.approx((0.12, 0.17))
+    with pytest.raises(model_bench.MeasureError):
+        model_bench.cell_samples({"t_clk_wl_ns": 0.97, "t_clk_sae_ns": 1.0})
+
+
+def test_wordline_follows_the_measured_shape():
+    offsets = [-0.05, -0.02, 0.0, 0.02, 0.06, 0.08, 0.12]
+    pwl = model_bench.wordline_pwl(offsets, 3.0)
+    assert pwl == ("pwl(0 0 2.9350n 0 2.9500n {0.1*vdd} 2.9800n {0.3*vdd} 3.0000n {0.5*vdd} 3.0200n {0.7*vdd} "
+                   "3.0600n {0.9*vdd} 3.0800n {0.95*vdd} 3.1200n {0.98*vdd} 3.2000n {vdd})")
+    control = {f"t_rwl_{percent}_ns": offset for percent, offset in zip([10, 30, 70, 90, 95, 98],
+                                                                       offsets[:2] + offsets[3:])}
+    assert model_bench.wordline_offsets(control, "rwl") == offsets
+    assert model_bench.wordline_pwl(offsets, 3.0, 3.5).endswith("3.2000n {vdd} 3.5000n {vdd} 3.6000n 0)")
+    for bad in [offsets[:6], [-0.02, -0.05] + offsets[2:]]:
+        with pytest.raises(model_bench.MeasureError):
+            model_bench.wordline_pwl(bad, 3.0)
+    with pytest.raises(model_bench.MeasureError):
+        model_bench.wordline_pwl(offsets, 0.05)
+    with pytest.raises(model_bench.MeasureError):
+        model_bench.wordline_pwl(offsets, 3.0, 3.1)
+
+
+# Checks of the case files that fail on the model's tt defaults, each with its reason. They stay in
+# and are run; the test fails if any other check fails or if a listed one passes.
+LISTED_MISSES = {
+    "model_power_down": {
+        "read before VDDP is up is unknown": "the case sleeps 3 us, and VDDP's decay measured at tt has a time "
+                                             "constant of about 80 us, so VDDP is still above 90 % of VDD at the read",
+    },
+}
+
+
+def run_case(tmp_path, name):
+    binary = tmp_path / f"{name}.vvp"
+    subprocess.run(["iverilog", "-g2012", "-o", str(binary), "model/sram16x16.sv", f"tests/cases/{name}.sv"],
                    cwd=ROOT, check=True)
     result = subprocess.run(["vvp", "-n", str(binary)], capture_output=True, text=True, timeout=60)
     counts = re.search(r"^(\d+) passed, (\d+) failed$", result.stdout, re.M)
     assert counts, result.stdout
-    assert (int(counts[1]), int(counts[2])) == (13, 0), result.stdout
+    failed = set(re.findall(r"^failed: (.*?) \(", result.stdout, re.M))
+    return int(counts[1]), int(counts[2]), failed
+
+
+def test_model_power_down_and_isolation(tmp_path):
+    passed, failed, names = run_case(tmp_path, "model_power_down")
+    misses = set(LISTED_MISSES["model_power_down"])
+    assert names == misses
+    assert (passed, failed) == (13 - len(misses), len(misses))
+
+
+def test_model_sleep_decays_to_its_settled_level(tmp_path):
+    assert run_case(tmp_path, "model_sleep_decay") == (5, 0, set())
 
 
 def test_header_delay_and_time_constant_from_two_crossings():
@@ -153,3 +236,77 @@ def test_header_delay_and_time_constant_from_two_crossings():
     assert model_bench.header_fit(low, high) == pytest.approx((delay, tau))
     with pytest.raises(model_bench.MeasureError):
         model_bench.header_fit(high, low)
+
+
+def test_settled_level_on_an_exponential_leakage():
+    # 30 nA at 1.2 V falling e-fold every 0.5 V, against 4 nA from the header
+    low = 0.03 * math.exp(-1.2)
+    assert model_bench.settled_level(1.2, 0.03, 0.6, low, 0.004) == pytest.approx(0.6 + 0.5 * math.log(0.004 / low))
+    # a header stronger than the periphery at the low level holds VDDP above it
+    assert model_bench.settled_level(1.2, 0.03, 0.6, low, 0.02) == pytest.approx(0.6 + 0.5 * math.log(0.02 / low))
+    assert model_bench.settled_level(1.2, 0.03, 0.6, low, 1.0) == 1.2
+    assert model_bench.settled_level(1.2, 0.03, 0.6, low, 1e-9) == 0.0
+    assert model_bench.settled_level(1.2, 0.03, 0.6, low, 0.0) == 0.0
+    for args in [(0.6, 0.03, 1.2, low, 0.004), (1.2, low, 0.6, 0.03, 0.004), (1.2, 0.03, 0.6, -low, 0.004),
+                 (1.2, 0.03, 0.0, low, 0.004)]:
+        with pytest.raises(model_bench.MeasureError):
+            model_bench.settled_level(*args)
+
+
+def test_sleep_fit_counts_every_column():
+    # periphery 14 + 16 * 1 nA at 1.2 V and 4 + 16 * 0.25 nA at 0.6 V, against 8 nA from the header,
+    # so VDDP settles at 0.6 V; 500 + 16 * 40 fC over the upper 0.6 V
+    sleep = {"i_header_low_ua": 0.008, "i_control_low_ua": 0.004, "q_header_fc": 100.0, "q_control_fc": 400.0}
+    column = {"i_column_low_ua": 0.00025, "i_column_top_ua": 0.001, "q_column_fc": 40.0}
+    fit = model_bench.sleep_fit(sleep, column, 1.2, 0.014)
+    assert fit["VDDP_SLEEP_V"] == pytest.approx(0.6)
+    assert fit["I_SLEEP_UA"] == pytest.approx(0.03)
+    assert fit["C_VDDP_FF"] == pytest.approx((500 + 16 * 40) / 0.6)
+    assert fit["TAU_SLEEP_NS"] == pytest.approx(1900 * 0.6 / 0.03)
+    with pytest.raises(model_bench.MeasureError):
+        model_bench.sleep_fit({**sleep, "q_control_fc": -1000.0}, column, 1.2, 0.014)
+    with pytest.raises(model_bench.MeasureError):
+        model_bench.sleep_fit(sleep, {**column, "i_column_low_ua": 0.002}, 1.2, 0.014)
+
+
+def test_pulse_edges_cross_half_at_the_given_times():
+    assert model_bench.pulse_pwl("{vdd}", 1.0, 2.0, 0.2, 0.1) == \
+        "pwl(0 0 0.9000n 0 1.1000n {vdd} 1.9500n {vdd} 2.0500n 0)"
+    for rise, fall, edge in [(1.0, 1.1, 0.2), (0.05, 2.0, 0.2), (1.0, 2.0, 0.0)]:
+        with pytest.raises(model_bench.MeasureError):
+            model_bench.pulse_pwl("{vdd}", rise, fall, edge, edge)
+
+
+def test_charge_through_a_source_in_fc(tmp_path):
+    # 100 fF stepped down 0.2 V gives back 20 fC, into the stepping source and out of a reversed sense source
+    sources = ("vstep a 0 pwl(0 1.2 1n 1.2 1.2n 1.0)\nvsense a b 0\nc1 b 0 100f\n"
+               "vback c 0 pwl(0 1.2 1n 1.2 1.2n 1.0)\nvrev d c 0\nc2 d 0 50f")
+    lines = "\n".join([model_bench.charge_lines("q_step", "vstep", "0.5n", "2n"),
+                       model_bench.charge_lines("q_sense", "vsense", "0.5n", "2n", sign=-1),
+                       model_bench.charge_lines("q_rev", "vrev", "0.5n", "2n"),
+                       model_bench.measure_lines(["q_step", "q_sense", "q_rev"])])
+    figures = ngspice(tmp_path, sources, lines)
+    assert figures["q_sense"] == pytest.approx(20.0, rel=0.01)
+    assert figures["q_step"] == pytest.approx(20.0, rel=0.01)
+    assert figures["q_rev"] == pytest.approx(10.0, rel=0.01)
+
+
+def test_model_write_needs_the_boost_below_the_flip_level_in_the_pulse(tmp_path):
+    assert run_case(tmp_path, "model_write_pulse") == (4, 0, set())
+
+
+def test_pvt_table_reads_every_run_and_refuses_a_missing_figure(tmp_path):
+    import model_pvt
+
+    figures = {"vdd_v": 1.2, "temp_c": 27, "tacc_model_ns": 1.5, "tacc_spice_ns": 1.45, "tacc_err_signed_pct": 3.45,
+               "split_model_mv": 280, "split_spice_mv": 275, "split_err_signed_pct": 1.8, "cpu_s": 60}
+    for name, vdd in [("a", 1.32), ("b", 1.08)]:
+        folder = tmp_path / "spec" / "model" / name
+        folder.mkdir(parents=True)
+        (folder / "command.log").write_text("".join(f"{key} = {value}\n" for key, value in {**figures, "vdd_v": vdd}.items()))
+    points = model_pvt.collect(tmp_path)
+    assert [point["vdd_v"] for point in points] == [1.08, 1.32]
+    assert "| 1.08 | 27 | 1.500 | 1.450 | +3.45 | 280 / 275 | +1.8 |" in model_pvt.table(points)
+    (tmp_path / "spec" / "model" / "a" / "command.log").write_text("vdd_v = 1.2\n")
+    with pytest.raises(model_bench.MeasureError):
+        model_pvt.collect(tmp_path)

@@ -1,7 +1,7 @@
 #!/usr/bin/env python3
 """Model bench: block runs at one corner give the parameters of model/sram16x16.sv, the model reads
-once in Icarus, and one transistor read cycle on the same netlists gives the access time it is held
-to."""
+once in Icarus, and one transistor read cycle on the same netlists, from which no parameter is taken,
+gives the access time and the bitline split at SAE that the model is held to."""
 
 import argparse
 import math
@@ -17,6 +17,7 @@ MODEL = ROOT / "model" / "sram16x16.sv"
 WORDLINES = [f"wl{row}" for row in range(16)]
 DATA = [f"d{bit}" for bit in range(16)]
 ROW = 3
+COLUMNS = 16
 
 # read bitline split steps of the sense-amplifier run, mV
 SPLITS_MV = (100, 300)
@@ -28,18 +29,16 @@ WORDLINE_LOAD_FF = 2.94
 DATA_LOAD_FF = 6.0
 LINE_WIRE_FF = 14.0
 
-# parameters that the block runs here do not measure: the boost capacitor and the flip level come
-# from the write and wmargin benches, the offset from the read yield row
-FIXED = {
-    "TAU_SLEEP_NS": 1000.0,
-    "VDDP_SLEEP_V": 0.0,
-    "V_OFFSET_V": 0.033,
-    "C_BOOST_FF": 4.3,
-    "C_BL_WRITE_FF": 25.0,
-    "C_NBL_FF": 3.0,
-    "DRAIN_FRACTION": 0.1,
-    "V_FLIP_V": 0.15,
-}
+# clock edges of the control run and the transistor read, ns; both start from an operating point
+# with ISO high, which it drops at 1 ns
+READ_CLK_NS = 2.0
+WRITE_CLK_NS = 12.0
+
+# step of the bitline's charge run, V
+BITLINE_STEP_V = 0.2
+
+# the read yield row's offset, a 4-sigma figure that no nominal run gives
+FIXED = {"V_OFFSET_V": 0.033}
 
 OSDI = ["psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi"]
 
@@ -69,6 +68,15 @@ def parse_figures(text, names):
     return figures
 
 
+def step_capacitance(charge_fc, step_v):
+    """Capacitance in fF that gives back charge_fc when its node steps down by step_v."""
+    if step_v <= 0:
+        raise MeasureError("a charge step needs a positive step")
+    if charge_fc <= 0:
+        raise MeasureError(f"the line gave back no charge in its step ({charge_fc} fC)")
+    return charge_fc / step_v
+
+
 def sense_fit(split_a, time_a, split_b, time_b, swing):
     """tau and the fixed delay t0 of t = t0 + tau * ln(swing / split) through two (split, time)
     points."""
@@ -80,16 +88,22 @@ def sense_fit(split_a, time_a, split_b, time_b, swing):
     return tau, time_b - tau * math.log(swing / split_b)
 
 
-def replica_capacitance(current_ua, time_ns, drop_v):
-    """Replica bitline capacitance in fF that takes time_ns to fall drop_v at current_ua."""
-    if current_ua <= 0 or time_ns <= 0 or drop_v <= 0:
-        raise MeasureError("replica discharge needs positive current, time and drop")
-    return current_ua * time_ns / drop_v
+def turn_on_delay(window_ns, charge_fc, current_ua):
+    """Delay in ns after a wordline's half point at which a line held at one level would have drawn,
+    at its settled current, the charge that it drew over the window."""
+    if current_ua <= 0 or window_ns <= 0:
+        raise MeasureError("turn-on needs a positive settled current and window")
+    if charge_fc <= 0:
+        raise MeasureError(f"the line drew no charge after its wordline rose ({charge_fc} fC)")
+    delay = window_ns - charge_fc / current_ua
+    if not -window_ns < delay < window_ns:
+        raise MeasureError(f"turn-on delay {delay:.4g} ns outside its window")
+    return delay
 
 
 def error_pct(model, reference):
     if reference <= 0:
-        raise MeasureError("reference access time not positive")
+        raise MeasureError("reference figure not positive")
     return 100.0 * (model - reference) / reference
 
 
@@ -102,23 +116,60 @@ def header_fit(t_low, t_high):
     return t_low - tau * math.log(10.0 / 9.0), tau
 
 
-def parameters(bitline, cell, control, sense, latch, header):
+def settled_level(top_v, top_ua, low_v, low_ua, header_ua):
+    """Level where VDDP stops falling in sleep: the periphery's leakage, exponential in VDDP through
+    its currents at the top and low levels, equals the header's off-current at the low level, which
+    hardly changes below it. 0 V if the header passes nothing."""
+    if not top_v > low_v > 0:
+        raise MeasureError("the sleep levels are not two positive levels, top first")
+    if not top_ua > low_ua > 0:
+        raise MeasureError(f"the periphery's leakage does not fall with VDDP ({top_ua} and {low_ua} uA)")
+    if header_ua <= 0:
+        return 0.0
+    slope = (top_v - low_v) / math.log(top_ua / low_ua)
+    return min(max(low_v + slope * math.log(header_ua / low_ua), 0.0), top_v)
+
+
+def sleep_fit(sleep, column, top_v, top_ua, columns=COLUMNS):
+    """Settled VDDP, the current that discharges VDDP at the start of sleep, the periphery's
+    capacitance on VDDP over the upper half of the supply and the decay's time constant. sleep is
+    the sleep run of the header, control and decoder, column the column's run, top_ua the control
+    and decoder's leakage at top_v from the control run; currents in uA, charges in fC."""
+    low_v = 0.5 * top_v
+    top = top_ua + columns * column["i_column_top_ua"]
+    low = sleep["i_control_low_ua"] + columns * column["i_column_low_ua"]
+    level = settled_level(top_v, top, low_v, low, sleep["i_header_low_ua"])
+    charge = sleep["q_header_fc"] + sleep["q_control_fc"] + columns * column["q_column_fc"]
+    capacitance = step_capacitance(charge, top_v - low_v)
+    return {
+        "VDDP_SLEEP_V": level,
+        "I_SLEEP_UA": top,
+        "C_VDDP_FF": capacitance,
+        "TAU_SLEEP_NS": capacitance * (top_v - level) / top,
+    }
+
+
+def parameters(control, bitline, replica, cell, sense, latch, header, write, flip, sleep):
     """Model parameters from the block figures, in the model's units (ns, V, uA, fF)."""
     delay, tau_wake = header_fit(header["t_vddp_low_ns"], header["t_vddp_high_ns"])
-    i_cell, wordline_on = cell_fit(bitline["c_bl_ff"], cell["cell_v0_v"], cell["cell_v1_v"], cell["cell_v2_v"])
+    c_bl = step_capacitance(bitline["q_bl_fc"], BITLINE_STEP_V)
+    c_rbl = step_capacitance(replica["q_rbl_fc"], control["vddp_v"] - control["v_trip_v"])
+    i_cell, wordline_on = cell_fit(c_bl, cell_samples(control), cell["cell_s0_v"], cell["cell_s1_v"],
+                                   cell["cell_s2_v"])
+    replica_on = turn_on_delay(REPLICA_WINDOW_NS, replica["q_on_fc"], replica["i_rbl_ua"])
     swing = 0.5 * control["vddp_v"]
     tau, fixed = sense_fit(SPLITS_MV[0] * 1e-3, sense["t_sense_a_ns"], SPLITS_MV[1] * 1e-3, sense["t_sense_b_ns"],
                            swing)
-    drop = control["vddp_v"] - control["v_trip_v"]
     return {
         "VDD_V": control["vdd_v"],
         "T_CLK_WL_NS": control["t_clk_wl_ns"],
         "T_CLK_RWL_NS": control["t_clk_rwl_ns"],
         "T_WL_ON_NS": wordline_on,
         "I_CELL_UA": i_cell,
-        "C_BL_FF": bitline["c_bl_ff"],
-        "I_RBL_UA": bitline["i_rbl_ua"],
-        "C_RBL_FF": replica_capacitance(bitline["i_rbl_ua"], control["t_rwl_trip_ns"], drop),
+        "C_BL_FF": c_bl,
+        "T_RWL_ON_NS": replica_on,
+        "I_RBL_UA": replica["i_rbl_ua"],
+        "C_RBL_FF": c_rbl,
         "V_TRIP_V": control["v_trip_v"],
         "T_TRIP_SAE_NS": control["t_trip_sae_ns"],
         "T_SA_NS": fixed,
@@ -128,19 +179,34 @@ def parameters(bitline, cell, control, sense, latch, header):
         "T_QLE_OPEN_NS": control["t_qle_open_ns"],
         "T_SO_Q_NS": latch["t_so_q_ns"],
         "T_QLE_Q_NS": latch["t_qle_q_ns"],
+        "V_BOOST_V": write["v_boost_v"],
+        "V_FLIP_V": flip["v_flip_v"],
         "T_CLK_BOOST_NS": control["t_clk_boost_ns"],
+        "T_WRITE_WL_OFF_NS": control["t_write_wl_off_ns"],
         "T_READ_END_NS": control["t_read_end_ns"],
         "T_WRITE_END_NS": control["t_write_end_ns"],
         "T_HEADER_NS": delay,
         "TAU_WAKE_NS": tau_wake,
+        "TAU_SLEEP_NS": sleep["TAU_SLEEP_NS"],
+        "VDDP_SLEEP_V": sleep["VDDP_SLEEP_V"],
         **FIXED,
     }
 
 
+def model_sense_time(p):
+    return (p["T_CLK_RWL_NS"] + p["T_RWL_ON_NS"] + p["C_RBL_FF"] * (p["VDD_V"] - p["V_TRIP_V"]) / p["I_RBL_UA"] +
+            p["T_TRIP_SAE_NS"])
+
+
+def model_split(p):
+    """Bitline split in V at SAE by the model's equations."""
+    return p["I_CELL_UA"] * (model_sense_time(p) - p["T_CLK_WL_NS"] - p["T_WL_ON_NS"]) / p["C_BL_FF"]
+
+
 def model_access(p):
     """Clock to Q of a read by the model's equations, which the tests hold the Icarus model to."""
-    t_sae = p["T_CLK_RWL_NS"] + p["C_RBL_FF"] * (p["VDD_V"] - p["V_TRIP_V"]) / p["I_RBL_UA"] + p["T_TRIP_SAE_NS"]
-    split = p["I_CELL_UA"] * (t_sae - p["T_CLK_WL_NS"] - p["T_WL_ON_NS"]) / p["C_BL_FF"]
+    t_sae = model_sense_time(p)
+    split = model_split(p)
     resolve = p["T_SA_NS"]
     if split < p["V_SWING_V"]:
         resolve += p["TAU_SA_NS"] * math.log(p["V_SWING_V"] / split)
@@ -158,14 +224,31 @@ def measure_lines(names):
     return "\n".join(f'echo "{name} = $&{name}"' for name in names)
 
 
-def column_lines(wordline_source):
-    """The extracted column with its lines held idle by the bench, and the given wordline source."""
+def charge_lines(name, source, start, stop, sign=1):
+    """Charge in fC through a voltage source from its + terminal to its - terminal over a window,
+    times sign, left in the vector name."""
+    return (f"let {name} = 0\nmeas tran {name}_c integ i({source}) from={start} to={stop}\n"
+            f"let {name} = {sign} * {name}_c * 1e15")
+
+
+def pulse_pwl(level, rise_ns, fall_ns, rise_edge_ns, fall_edge_ns):
+    """PWL of a pulse from 0 V to level whose edges cross half the level at rise_ns and fall_ns."""
+    points = [rise_ns - rise_edge_ns / 2, rise_ns + rise_edge_ns / 2, fall_ns - fall_edge_ns / 2,
+              fall_ns + fall_edge_ns / 2]
+    if rise_edge_ns <= 0 or fall_edge_ns <= 0 or points[0] <= 0 or points[2] <= points[1]:
+        raise MeasureError(f"no pulse from {rise_ns} to {fall_ns} ns with edges of {rise_edge_ns} and {fall_edge_ns} ns")
+    return f"pwl(0 0 {points[0]:.4f}n 0 {points[1]:.4f}n {level} {points[2]:.4f}n {level} {points[3]:.4f}n 0)"
+
+
+def column_lines(wordline_source, sae="0", sai="0"):
+    """The extracted column with its lines held idle by the bench, and the given wordline, SAE and
+    SAI sources."""
     others = "\n".join(f"r{line} wl_off {line} 200" for line in WORDLINES if line != f"wl{ROW}")
     return f"""xcol bl blb {' '.join(WORDLINES)} pre_n dw wen boost sae sai so sob vdd vddp 0 column
 vdd  vdd  0 {{vdd}}
 vddp vddp 0 {{vdd}}
-vsai sai_s 0 0
-vsae sae_s 0 0
+vsai sai_s 0 {sai}
+vsae sae_s 0 {sae}
 vwen wen_s 0 0
 vboost boost_s 0 0
 vdw dw_s 0 0
@@ -185,47 +268,158 @@ rwl wl{ROW}_s wl{ROW} 200
 
 
 def bitline_deck(header, netlist):
-    replicas = "\n".join(f"xrc{i} rbl vdd rwl vdd 0 replica_cell" for i in range(16))
-    return f"""{title_and_includes("bitline capacitance and replica current", header, netlist)}
+    return f"""{title_and_includes("bitline capacitance", header, netlist)}
 * extracted column in its read state before SAE: precharge off, amplifier on the bitlines
 {column_lines(f"vwl wl{ROW}_s 0 0")}
 vpre pre_n_s 0 {{vdd}}
 rpre pre_n_s pre_n 1k
 
-* BLB steps down 200 mV by its own source, which takes the line's charge
-vblb blb 0 pwl(0 {{vdd}} 1n {{vdd}} 1.2n {{vdd-0.2}})
+* BLB steps down by its own source, which takes the line's charge; the step waits 2 ns for the
+* amplifier's nodes to settle from their initial conditions, which couple into the line
+vblb blb 0 pwl(0 {{vdd}} 2n {{vdd}} 2.2n {{vdd-{BITLINE_STEP_V}}})
 vbl  bl  0 {{vdd}}
-
-* sixteen replica cells on a line held a quarter of the supply down
-{replicas}
-vrbl rbl 0 {{0.75*vdd}}
-vrwl rwl_s 0 pwl(0 0 3n 0 3.1n {{vdd}})
-rrwl rwl_s rwl 200
 
 .control
 set num_threads=1
-tran 2p 4.5n 0 20p
-meas tran qstep integ i(vblb) from=0.9n to=2n
-meas tran irbl avg i(vrbl) from=4n to=4.5n
-let c_bl_ff = qstep / 0.2 * 1e15
-let i_rbl_ua = -irbl * 1e6
-{measure_lines(["c_bl_ff", "i_rbl_ua"])}
+tran 2p 3.5n 0 20p
+{charge_lines("q_bl_fc", "vblb", "1.9n", "3n")}
+{measure_lines(["q_bl_fc"])}
 rusage traniter tranpoints trantime
 .endc
 .end
 """
 
 
-# bitline samples of the cell run after the wordline's half point, ns
-CELL_SAMPLES_NS = (0.15, 0.35)
+# replica run, ns: the line goes to mid-swing once precharge is off, RWL has its half point at
+# REPLICA_RWL_NS, and the charge step follows once RWL is low again
+REPLICA_MIDDLE_NS = 1.8
+REPLICA_RWL_NS = 2.3
+REPLICA_WINDOW_NS = 0.5
 
 
-def cell_deck(header, netlist, wordline_edge_ns):
-    """Row 3 reads a 1 onto a floating BLB: precharge released at 2 ns, the wordline raised at 3 ns
-    with the control run's edge, BLB sampled before the wordline and twice after its half point."""
-    first, second = CELL_SAMPLES_NS
+def replica_deck(header, netlist, vddp, v_trip, rwl_offsets_ns):
+    """The control block alone in a read with RWL driven by the bench: its replica bitline is held
+    at the middle of its swing while RWL rises with the control run's shape (current and turn-on),
+    then stepped from VDDP to the trip level with RWL low (charge)."""
+    middle = 0.5 * (vddp + v_trip)
+    rwl_off = REPLICA_RWL_NS + REPLICA_WINDOW_NS + 0.1
+    line_back = rwl_off + 0.3
+    step = line_back + 0.4
+    stop = step + 0.4
+    inputs = "\n".join(f"r{pin} low_s {pin} 1k" for pin in ["we", "a0", "a1", "a2", "a3"] + DATA)
+    rwl = wordline_pwl(rwl_offsets_ns, REPLICA_RWL_NS, rwl_off)
+    rbl = (f"pwl(0 {vddp:.5f} {REPLICA_MIDDLE_NS}n {vddp:.5f} {REPLICA_MIDDLE_NS + 0.1:.4f}n {middle:.5f} "
+           f"{line_back:.4f}n {middle:.5f} {line_back + 0.1:.4f}n {vddp:.5f} {step:.4f}n {vddp:.5f} "
+           f"{step + 0.2:.4f}n {v_trip:.5f})")
+    return f"""{title_and_includes("replica bitline", header, netlist)}
+vdd  vdd  0 {{vdd}}
+vddp vddp 0 {vddp:.5f}
+vclk clk_s 0 pwl(0 0 0.45n 0 0.55n {{vdd}})
+viso iso_s 0 pwl(0 {{vdd}} 0.15n {{vdd}} 0.25n 0)
+vcs  cs_s  0 {{vdd}}
+vlow low_s 0 0
+rclk clk_s clk 1k
+riso iso_s iso 1k
+rcs  cs_s  cs  1k
+{inputs}
+vrwl rwl_s 0 {rwl}
+rrwl rwl_s rwl 200
+
+xctl clk cs we a0 a1 a2 a3 {' '.join(DATA)} iso rwl ar0 ar1 ar2 ar3
++ {' '.join(f"dw{bit}" for bit in range(16))} wlen pre_n wen boost sae sai qle vddp vdd 0 control
+* sixteen columns as line charge
+{line_loads(16, wordlines=False)}
+
+* the replica bitline inside the control block, held by the bench
+vrbl xctl.rbl 0 {rbl}
+
+.control
+set num_threads=1
+tran 2p {stop:.4f}n 0 20p
+let half = 0.5*{vddp:.5f}
+let trwl = -1
+meas tran trwl when v(rwl)=$&half rise=1 from={REPLICA_RWL_NS - 0.2:.4f}n to={rwl_off:.4f}n
+let pre_min = -1
+meas tran pre_min min v(pre_n) from={REPLICA_MIDDLE_NS - 0.1:.4f}n to={stop:.4f}n
+let iidle = 1
+meas tran iidle avg i(vrbl) from={REPLICA_RWL_NS - 0.4:.4f}n to={REPLICA_RWL_NS - 0.2:.4f}n
+{charge_lines("q_rbl_fc", "vrbl", f"{step - 0.05:.4f}n", f"{stop:.4f}n")}
+if trwl > 0
+  let tend = trwl + {REPLICA_WINDOW_NS}e-9
+  let tsettle = tend - 0.1e-9
+  meas tran irun avg i(vrbl) from=$&tsettle to=$&tend
+  meas tran qon integ i(vrbl) from=$&trwl to=$&tend
+  let i_rbl_ua = -irun * 1e6
+  let i_idle_ua = -iidle * 1e6
+  let q_on_fc = -qon * 1e15
+  let pre_min_v = pre_min
+{measure_lines(REPLICA_FIGURES)}
+end
+rusage traniter tranpoints trantime
+.endc
+.end
+"""
+
+
+REPLICA_FIGURES = ["i_rbl_ua", "i_idle_ua", "q_on_fc", "q_rbl_fc", "pre_min_v"]
+
+
+# the cell run samples its bitline split at the control run's SAE time after the wordline's half point
+# and this long before it, ns
+CELL_SPACING_NS = 0.05
+
+# levels of the wordline's rise, as fractions of the supply, whose times the control run measures and
+# the cell run repeats
+WORDLINE_SHAPE = (0.1, 0.3, 0.5, 0.7, 0.9, 0.95, 0.98)
+
+
+def wordline_pwl(offsets_ns, at_ns, fall_ns=None):
+    """PWL of a wordline that crosses each level of WORDLINE_SHAPE at at_ns plus its offset (0 at
+    the half point), starting from 0 V half a step before the first level and holding the supply
+    after the last, then falling in 0.1 ns from fall_ns if given."""
+    if len(offsets_ns) != len(WORDLINE_SHAPE):
+        raise MeasureError(f"{len(offsets_ns)} wordline times for {len(WORDLINE_SHAPE)} levels")
+    if any(later <= earlier for earlier, later in zip(offsets_ns, offsets_ns[1:])):
+        raise MeasureError("the wordline's level times do not rise")
+    start = offsets_ns[0] - 0.5 * (offsets_ns[1] - offsets_ns[0])
+    end = offsets_ns[-1] + 2.0 * (offsets_ns[-1] - offsets_ns[-2])
+    if at_ns + start <= 0:
+        raise MeasureError("the wordline would start before time 0")
+    points = [f"{at_ns + start:.4f}n 0"]
+    points += [f"{at_ns + offset:.4f}n {{{fraction:g}*vdd}}" for offset, fraction in zip(offsets_ns, WORDLINE_SHAPE)]
+    points += [f"{at_ns + end:.4f}n {{vdd}}"]
+    if fall_ns is not None:
+        if fall_ns <= at_ns + end:
+            raise MeasureError("the wordline falls before it is fully up")
+        points += [f"{fall_ns:.4f}n {{vdd}}", f"{fall_ns + 0.1:.4f}n 0"]
+    return f"pwl(0 0 {' '.join(points)})"
+
+
+def wordline_offsets(control, line="wl"):
+    """Times of the control run's wordline (wl) or replica wordline (rwl) at the levels of
+    WORDLINE_SHAPE, ns after its half point."""
+    return [0.0 if fraction == 0.5 else control[f"t_{line}_{round(fraction * 100)}_ns"] for fraction in WORDLINE_SHAPE]
+
+
+def cell_samples(control):
+    """Sample times of the cell run after the wordline's half point, ns: the control run's SAE and
+    CELL_SPACING_NS before it."""
+    sense = control["t_clk_sae_ns"] - control["t_clk_wl_ns"]
+    if sense <= CELL_SPACING_NS:
+        raise MeasureError(f"SAE {sense:.3f} ns after the wordline leaves no room for the cell samples")
+    return sense - CELL_SPACING_NS, sense
+
+
+def cell_deck(header, netlist, offsets_ns, samples_ns, sae_edge_ns, sai_delay_ns):
+    """Row 3 reads a 1 onto floating bitlines: precharge released at 2 ns, the wordline raised with
+    the control run's shape, its half point at 3 ns, and the amplifier fired with the control run's
+    SAE edge and SAI spacing at the later sample time; the split is sampled before the wordline and
+    at the two sample times after its half point."""
+    first, second = samples_ns
+    sae = pulse_pwl("{vdd}", 3 + second, 3.9, sae_edge_ns, sae_edge_ns)
+    sai = pulse_pwl("{vdd}", 3 + second + max(sai_delay_ns, 0.0), 3.9, sae_edge_ns, sae_edge_ns)
     return f"""{title_and_includes("cell read current", header, netlist)}
-{column_lines(f"vwl wl{ROW}_s 0 pwl(0 0 3n 0 {3 + wordline_edge_ns:.4f}n {{vdd}})")}
+{column_lines(f"vwl wl{ROW}_s 0 {wordline_pwl(offsets_ns, 3.0)}", sae, sai)}
 vpre pre_n_s 0 pwl(0 0 2n 0 2.1n {{vdd}})
 rpre pre_n_s pre_n 1k
 
@@ -234,19 +428,17 @@ set num_threads=1
 tran 2p 4n 0 20p
 meas tran vsup find v(vdd) at=0.5n
 let half = 0.5*vsup
+let split = v(bl) - v(blb)
 let twl = -1
 meas tran twl when v(wl{ROW})=half rise=1 from=2.5n to=3.9n
-let cell_v0_v = -1
-let cell_v1_v = -1
-let cell_v2_v = -1
 if twl > 0
   let t0 = twl - 0.2e-9
-  let t1 = twl + {first}e-9
-  let t2 = twl + {second}e-9
-  meas tran cell_v0_v find v(blb) at=t0
-  meas tran cell_v1_v find v(blb) at=t1
-  meas tran cell_v2_v find v(blb) at=t2
-{measure_lines(["cell_v0_v", "cell_v1_v", "cell_v2_v"])}
+  let t1 = twl + {first:.5f}e-9
+  let t2 = twl + {second:.5f}e-9
+  meas tran cell_s0_v find split at=t0
+  meas tran cell_s1_v find split at=t1
+  meas tran cell_s2_v find split at=t2
+{measure_lines(CELL_FIGURES)}
 end
 rusage traniter tranpoints trantime
 .endc
@@ -254,40 +446,171 @@ rusage traniter tranpoints trantime
 """
 
 
-def cell_fit(c_bl_ff, before, first, second):
+CELL_FIGURES = ["cell_s0_v", "cell_s1_v", "cell_s2_v"]
+
+
+def cell_fit(c_bl_ff, samples_ns, before, first, second):
     """Cell current in uA and the wordline turn-on delay in ns after the wordline's half point, from
-    the floating bitline before the wordline and at the two sample times."""
-    early, late = CELL_SAMPLES_NS
-    slope = (first - second) / (late - early)
+    the bitline split before the wordline and at the two sample times."""
+    early, late = samples_ns
+    if late <= early:
+        raise MeasureError("the cell samples are not in order")
+    slope = (second - first) / (late - early)
     if slope <= 0:
-        raise MeasureError("the bitline does not fall in the cell run")
-    if before < first:
-        raise MeasureError("the bitline rose before the first sample")
-    return c_bl_ff * slope, early - (before - first) / slope
+        raise MeasureError("the split does not grow in the cell run")
+    if first < before:
+        raise MeasureError("the split fell before the first sample")
+    return c_bl_ff * slope, early - (first - before) / slope
+
+
+def write_deck(header, netlist, timing):
+    """Row 3 of the extracted column written from 0 to 1, precharge, write enable, boost and wordline
+    driven with the control run's write cycle from a clock edge at 1 ns; the other rows hold 0, so
+    they leak into the boosted BLB. The amplifier is isolated (SAI high), as in the write bench."""
+    clock = 1.0
+    edges = timing["edges"]
+    pre = pulse_pwl("{vdd}", clock + timing["pre_on"], clock + timing["pre_off"], edges["pre"], edges["pre"])
+    wen = pulse_pwl("{vdd}", clock + timing["wen_on"], clock + timing["wen_off"], edges["wen"], edges["wen"])
+    boost = pulse_pwl("{vdd}", clock + timing["boost_on"], clock + timing["boost_off"], edges["boost"], edges["boost"])
+    wordline = pulse_pwl("{vdd}", clock + timing["wl_on"], clock + timing["wl_off"], edges["wl"], edges["wl"])
+    stop = clock + timing["pre_off"] + 0.5
+    cells = "\n".join(f".ic v(xcol.xcell{row}_q)=0 v(xcol.xcell{row}_qb)={{vdd}}" for row in range(16))
+    others = "\n".join(f"r{line} wl_off {line} 200" for line in WORDLINES if line != f"wl{ROW}")
+    return f"""{title_and_includes("boosted write", header, netlist)}
+xcol bl blb {' '.join(WORDLINES)} pre_n dw wen boost sae sai so sob vdd vddp 0 column
+vdd  vdd  0 {{vdd}}
+vddp vddp 0 {{vdd}}
+vpre pre_n_s 0 {pre}
+vwen wen_s 0 {wen}
+vboost boost_s 0 {boost}
+vwl wl{ROW}_s 0 {wordline}
+vdw dw_s 0 {{vdd}}
+vsai sai_s 0 {{vdd}}
+vsae sae_s 0 0
+rpre pre_n_s pre_n 1k
+rwen wen_s wen 1k
+rboost boost_s boost 1k
+rdw dw_s dw 1k
+rsai sai_s sai 1k
+rsae sae_s sae 1k
+rwl wl{ROW}_s wl{ROW} 200
+vwl_off wl_off 0 0
+{others}
+
+{cells}
+.ic v(xcol.xsa_sn)={{vdd}} v(xcol.xsa_snb)={{vdd}}
+
+.control
+set num_threads=1
+tran 2p {stop:.4f}n 0 20p
+meas tran vsup find v(vdd) at=0.5n
+let half = 0.5*vsup
+let tb0 = -1
+let tb1 = -1
+meas tran tb0 when v(boost)=half rise=1
+meas tran tb1 when v(boost)=half fall=1
+let v_boost_v = 1
+if tb0 > 0 & tb1 > tb0
+  meas tran v_boost_v min v(blb) from=$&tb0 to=$&tb1
+  let dq = v(xcol.xcell{ROW}_q) - v(xcol.xcell{ROW}_qb)
+  meas tran dqend find dq at={stop - 0.1:.4f}n
+  let write_flip_spice = 0
+  if dqend > 0
+    let write_flip_spice = 1
+  end
+{measure_lines(["v_boost_v", "write_flip_spice"])}
+end
+rusage traniter tranpoints trantime
+.endc
+.end
+"""
+
+
+# flip run: BLB ramp from the supply, slow from FLIP_SLOW_FROM_V down to FLIP_LOWEST_V, V and ns
+FLIP_SLOW_FROM_V = 0.8
+FLIP_LOWEST_V = -0.2
+FLIP_RAMP_NS = 10.0
+
+
+def flip_deck(header, netlist):
+    """Flip level of row 3 in the extracted column: the cell holds 0 with its wordline high and BL
+    held at the supply, and BLB is taken down slowly through 10 ohm until the cell flips; the other
+    rows hold 1, which a negative BLB does not disturb."""
+    cells = "\n".join(
+        f".ic v(xcol.xcell{row}_q)={0 if row == ROW else '{vdd}'} v(xcol.xcell{row}_qb)={'{vdd}' if row == ROW else 0}"
+        for row in range(16))
+    others = "\n".join(f"r{line} wl_off {line} 200" for line in WORDLINES if line != f"wl{ROW}")
+    stop = 1.0 + FLIP_RAMP_NS
+    return f"""{title_and_includes("cell flip level", header, netlist)}
+xcol bl blb {' '.join(WORDLINES)} pre_n dw wen boost sae sai so sob vdd vddp 0 column
+vdd  vdd  0 {{vdd}}
+vddp vddp 0 {{vdd}}
+vpre pre_n_s 0 {{vdd}}
+vwen wen_s 0 0
+vboost boost_s 0 0
+vdw dw_s 0 0
+vsai sai_s 0 {{vdd}}
+vsae sae_s 0 0
+vwl wl{ROW}_s 0 {{vdd}}
+rpre pre_n_s pre_n 1k
+rwen wen_s wen 1k
+rboost boost_s boost 1k
+rdw dw_s dw 1k
+rsai sai_s sai 1k
+rsae sae_s sae 1k
+rwl wl{ROW}_s wl{ROW} 200
+vwl_off wl_off 0 0
+{others}
+
+* bitlines forced through 10 ohm
+vbl bl_s 0 {{vdd}}
+vblb blb_s 0 pwl(0 {{vdd}} 0.5n {{vdd}} 1n {FLIP_SLOW_FROM_V} {stop:.4f}n {FLIP_LOWEST_V})
+rbl bl_s bl 10
+rblb blb_s blb 10
+
+{cells}
+.ic v(xcol.xsa_sn)={{vdd}} v(xcol.xsa_snb)={{vdd}}
+
+.control
+set num_threads=1
+tran 5p {stop:.4f}n 0 20p
+let dq = v(xcol.xcell{ROW}_q) - v(xcol.xcell{ROW}_qb)
+let v_flip_v = 1e9
+if vecmax(dq) > 0
+  meas tran v_flip_v find v(blb) when dq=0 cross=1
+end
+if v_flip_v < 1e8
+{measure_lines(["v_flip_v"])}
+end
+rusage traniter tranpoints trantime
+.endc
+.end
+"""
 
 
 def macro_sources(write):
     """Supplies through the header and the control inputs through 1 kohm, as the column bench has
-    them: ISO holds the control block in reset for 15 ns, then a read of row 3 at 20 ns and, in the
-    control run, a write of row 3 at 30 ns."""
+    them, from an operating point with ISO high: ISO drops at 1 ns, then a read of row 3 at 2 ns and,
+    in the control run, a write of row 3 at 12 ns."""
     inputs = "\n".join(f"r{pin} low_s {pin} 1k" for pin in DATA[1:])
     words = " ".join(DATA)
     data_lines = " ".join(f"dw{bit}" for bit in range(16))
     lines = " ".join(WORDLINES)
     if write:
-        cs = "pwl(0 0 14.95n 0 15.05n {vdd})"
-        we = "pwl(0 0 24.95n 0 25.05n {vdd})"
+        cs = "pwl(0 0 0.95n 0 1.05n {vdd})"
+        we = f"pwl(0 0 {WRITE_CLK_NS - 5.05}n 0 {WRITE_CLK_NS - 4.95}n {{vdd}})"
     else:
-        cs = "pwl(0 0 14.95n 0 15.05n {vdd} 24.95n {vdd} 25.05n 0)"
+        cs = f"pwl(0 0 0.95n 0 1.05n {{vdd}} {READ_CLK_NS + 4.95}n {{vdd}} {READ_CLK_NS + 5.05}n 0)"
         we = "0"
     return f"""vdd   vdd   0 {{vdd}}
 vload vload 0 {{vdd}}
 vsleep sleep_s 0 0
 rsleep sleep_s sleep 1k
-xheader sleep vdd vddp 0 power_header
+xheader sleep vdd vddp_header 0 power_header
+vperiphery vddp_header vddp 0
 
-vclk clk_s 0 pulse(0 {{vdd}} 9.95n 0.1n 0.1n 4.9n 10n)
-viso iso_s 0 pwl(0 {{vdd}} 14.95n {{vdd}} 15.05n 0)
+vclk clk_s 0 pulse(0 {{vdd}} {READ_CLK_NS - 0.05}n 0.1n 0.1n 4.9n 10n)
+viso iso_s 0 pwl(0 {{vdd}} 0.95n {{vdd}} 1.05n 0)
 vcs  cs_s  0 {cs}
 vwe  we_s  0 {we}
 vd0  d0_s  0 {{vdd}}
@@ -310,11 +633,12 @@ xdec ar0 ar1 ar2 ar3 wlen iso {lines} rwl vddp vdd 0 row_decoder
 """
 
 
-def line_loads(columns):
+def line_loads(columns, wordlines=True):
     """Line and wordline charge of the given number of columns, with the macro's wire on the
     column lines."""
     lines = [f"c{line}_load {line} 0 {columns * charge + LINE_WIRE_FF:.2f}f" for line, charge in COLUMN_LOADS_FF.items()]
-    lines += [f"c{wl}_load {wl} 0 {columns * WORDLINE_LOAD_FF:.2f}f" for wl in WORDLINES]
+    if wordlines:
+        lines += [f"c{wl}_load {wl} 0 {columns * WORDLINE_LOAD_FF:.2f}f" for wl in WORDLINES]
     lines += [f"cdw{bit}_load dw{bit} 0 {DATA_LOAD_FF}f" for bit in range(1 if columns < 16 else 0, 16)]
     return "\n".join(lines)
 
@@ -329,37 +653,58 @@ def crossings(edges):
     return "\n".join(lines)
 
 
+def edge_crossings(name, node, direction, start, stop):
+    """Half, 20 % and 80 % crossings of one edge, named name, name20 and name80."""
+    return [(name, node, "half", direction, start, stop), (f"{name}20", node, "low", direction, start, stop),
+            (f"{name}80", node, "high", direction, start, stop)]
+
+
 def all_found(names):
     return " & ".join(f"{name} > 0" for name in names)
 
 
-CONTROL_FIGURES = ["vdd_v", "vddp_v", "v_trip_v", "t_clk_wl_ns", "t_wl_edge_ns", "t_clk_rwl_ns", "t_rwl_trip_ns", "t_trip_sae_ns",
-                   "t_clk_sae_ns",
-                   "t_sae_edge_ns", "t_sae_sai_ns", "t_sae_qle_ns", "t_qle_edge_ns", "t_qle_open_ns",
-                   "t_read_end_ns", "t_clk_boost_ns", "t_write_end_ns"]
+SHAPE_PERCENTS = [round(fraction * 100) for fraction in WORDLINE_SHAPE if fraction != 0.5]
+WORDLINE_FIGURES = [f"t_{line}_{percent}_ns" for line in ("wl", "rwl") for percent in SHAPE_PERCENTS]
+
+CONTROL_FIGURES = ["vdd_v", "vddp_v", "i_periphery_ua", "v_trip_v", "t_clk_wl_ns", "t_wl_edge_ns", *WORDLINE_FIGURES,
+                   "t_clk_rwl_ns",
+                   "t_rwl_trip_ns", "t_trip_sae_ns", "t_clk_sae_ns", "t_sae_edge_ns", "t_sae_sai_ns", "t_sae_qle_ns",
+                   "t_qle_edge_ns", "t_qle_open_ns", "t_read_end_ns",
+                   "t_w_pre_ns", "t_w_pre_edge_ns", "t_w_wen_ns", "t_w_wen_edge_ns", "t_w_wl_ns", "t_clk_boost_ns",
+                   "t_boost_edge_ns", "t_write_wl_off_ns", "t_w_boost_off_ns", "t_w_wen_off_ns", "t_write_end_ns"]
 
 
 def control_deck(header, netlist):
+    read = (f"{READ_CLK_NS}n", f"{READ_CLK_NS + 5}n")
+    read_end = (f"{READ_CLK_NS + 0.2}n", f"{READ_CLK_NS + 5.9}n")
+    write = (f"{WRITE_CLK_NS}n", f"{WRITE_CLK_NS + 5.9}n")
+    write_end = (f"{WRITE_CLK_NS + 0.2}n", f"{WRITE_CLK_NS + 5.9}n")
     edges = [
-        ("tclk", "clk", "half", "rise", "19.5n", "20.5n"),
-        ("twl", f"wl{ROW}", "half", "rise", "20n", "25n"),
-        ("twl20", f"wl{ROW}", "low", "rise", "20n", "25n"),
-        ("twl80", f"wl{ROW}", "high", "rise", "20n", "25n"),
-        ("trwl", "rwl", "half", "rise", "20n", "25n"),
-        ("ttrip", "xctl.trip", "half", "rise", "20n", "25n"),
-        ("tsae", "sae", "half", "rise", "20n", "25n"),
-        ("tsae20", "sae", "low", "rise", "20n", "25n"),
-        ("tsae80", "sae", "high", "rise", "20n", "25n"),
-        ("tsai", "sai", "half", "rise", "20n", "25n"),
-        ("tqle", "qle", "half", "rise", "20n", "25n"),
-        ("tqle20", "qle", "low", "rise", "20n", "25n"),
-        ("tqle80", "qle", "high", "rise", "20n", "25n"),
-        ("tqlef", "qle", "half", "fall", "20n", "25.9n"),
-        ("tend", "pre_n", "half", "fall", "20.2n", "25.9n"),
-        ("tclk_w", "clk", "half", "rise", "29.5n", "30.5n"),
-        ("tboost", "boost", "half", "rise", "30n", "35.9n"),
-        ("tend_w", "pre_n", "half", "fall", "30.2n", "35.9n"),
+        ("tclk", "clk", "half", "rise", f"{READ_CLK_NS - 0.5}n", f"{READ_CLK_NS + 0.5}n"),
+        *edge_crossings("twl", f"wl{ROW}", "rise", *read),
+        *[(f"t{line}{percent}", node, f"level{percent}", "rise", *read)
+          for line, node in (("wl", f"wl{ROW}"), ("rwl", "rwl")) for percent in SHAPE_PERCENTS],
+        ("trwl", "rwl", "half", "rise", *read),
+        ("ttrip", "xctl.trip", "half", "rise", *read),
+        *edge_crossings("tsae", "sae", "rise", *read),
+        ("tsai", "sai", "half", "rise", *read),
+        *edge_crossings("tqle", "qle", "rise", *read),
+        ("tqlef", "qle", "half", "fall", f"{READ_CLK_NS}n", f"{READ_CLK_NS + 5.9}n"),
+        ("tend", "pre_n", "half", "fall", *read_end),
+        ("tclk_w", "clk", "half", "rise", f"{WRITE_CLK_NS - 0.5}n", f"{WRITE_CLK_NS + 0.5}n"),
+        *edge_crossings("tpre_w", "pre_n", "rise", *write),
+        *edge_crossings("twen_w", "wen", "rise", *write),
+        ("twl_w", f"wl{ROW}", "half", "rise", *write),
+        *edge_crossings("tboost", "boost", "rise", *write),
+        ("twlf_w", f"wl{ROW}", "half", "fall", *write),
+        ("tboostf", "boost", "half", "fall", *write),
+        ("twenf_w", "wen", "half", "fall", *write),
+        ("tend_w", "pre_n", "half", "fall", *write_end),
     ]
+    stop = WRITE_CLK_NS + 6
+    shape_levels = "\n".join(f"let level{percent} = {percent / 100:g}*vsup" for percent in SHAPE_PERCENTS)
+    shape_times = "\n".join(f"let t_{line}_{percent}_ns = (t{line}{percent} - t{line})*1e9"
+                             for line in ("wl", "rwl") for percent in SHAPE_PERCENTS)
     return f"""{title_and_includes("control and row decoder", header, netlist)}
 {macro_sources(write=True)}
 * sixteen columns and their output latches as line charge
@@ -367,13 +712,16 @@ def control_deck(header, netlist):
 
 .control
 set num_threads=1
-save v(vdd) v(vddp) v(clk) v(wl{ROW}) v(rwl) v(sae) v(sai) v(qle) v(pre_n) v(boost) v(xctl.rbl) v(xctl.trip)
-tran 10p 36n 0 100p uic
-meas tran vsup find v(vdd) at=1n
+save v(vdd) v(vddp) i(vperiphery) v(clk) v(wl{ROW}) v(rwl) v(sae) v(sai) v(qle) v(pre_n) v(wen) v(boost) v(xctl.rbl) v(xctl.trip)
+tran 10p {stop}n 0 100p
+meas tran vsup find v(vdd) at=0.5n
 let half = 0.5*vsup
 let low = 0.2*vsup
 let high = 0.8*vsup
+{shape_levels}
 {crossings(edges)}
+meas tran iperiphery avg i(vperiphery) from=0.2n to=0.6n
+let i_periphery_ua = iperiphery * 1e6
 let vtrip = -1
 let vddp_v = -1
 if ttrip > 0 & tclk > 0
@@ -384,6 +732,7 @@ let vdd_v = vsup
 let v_trip_v = vtrip
 let t_clk_wl_ns = (twl - tclk)*1e9
 let t_wl_edge_ns = (twl80 - twl20)*1e9/0.6
+{shape_times}
 let t_clk_rwl_ns = (trwl - tclk)*1e9
 let t_rwl_trip_ns = (ttrip - trwl)*1e9
 let t_trip_sae_ns = (tsae - ttrip)*1e9
@@ -394,7 +743,16 @@ let t_sae_qle_ns = (tqle - tsae)*1e9
 let t_qle_edge_ns = (tqle80 - tqle20)*1e9/0.6
 let t_qle_open_ns = (tqlef - tqle)*1e9
 let t_read_end_ns = (tend - tclk)*1e9
+let t_w_pre_ns = (tpre_w - tclk_w)*1e9
+let t_w_pre_edge_ns = (tpre_w80 - tpre_w20)*1e9/0.6
+let t_w_wen_ns = (twen_w - tclk_w)*1e9
+let t_w_wen_edge_ns = (twen_w80 - twen_w20)*1e9/0.6
+let t_w_wl_ns = (twl_w - tclk_w)*1e9
 let t_clk_boost_ns = (tboost - tclk_w)*1e9
+let t_boost_edge_ns = (tboost80 - tboost20)*1e9/0.6
+let t_write_wl_off_ns = (twlf_w - tclk_w)*1e9
+let t_w_boost_off_ns = (tboostf - tclk_w)*1e9
+let t_w_wen_off_ns = (twenf_w - tclk_w)*1e9
 let t_write_end_ns = (tend_w - tclk_w)*1e9
 if {all_found([edge[0] for edge in edges] + ["vtrip"])}
 {measure_lines(CONTROL_FIGURES)}
@@ -403,6 +761,18 @@ rusage traniter tranpoints trantime
 .endc
 .end
 """
+
+
+def write_timing(control):
+    """Edges of the write cycle from the control run, ns after the clock edge."""
+    return {
+        "pre_on": control["t_w_pre_ns"], "pre_off": control["t_write_end_ns"],
+        "wen_on": control["t_w_wen_ns"], "wen_off": control["t_w_wen_off_ns"],
+        "boost_on": control["t_clk_boost_ns"], "boost_off": control["t_w_boost_off_ns"],
+        "wl_on": control["t_w_wl_ns"], "wl_off": control["t_write_wl_off_ns"],
+        "edges": {"pre": control["t_w_pre_edge_ns"], "wen": control["t_w_wen_edge_ns"],
+                  "boost": control["t_boost_edge_ns"], "wl": control["t_wl_edge_ns"]},
+    }
 
 
 def sense_deck(header, netlist, c_bl_ff, sae_edge_ns, sai_delay_ns):
@@ -515,16 +885,22 @@ rusage traniter tranpoints trantime
 """
 
 
+READ_FIGURES = ["tacc_spice_ns", "t_clk_sae_spice_ns", "split_spice_mv", "t_clk_so_spice_ns", "t_clk_qle_spice_ns"]
+
+
 def read_deck(header, netlist):
     """One read of a 1 on row 3, the column bench's circuit: extracted column 0 with its output
     latch, the schematic control and decoder, fifteen columns as line charge."""
     cells = "\n".join(
         f".ic v(xcol.xcell{row}_q)={'{vdd}' if row == ROW else 0} v(xcol.xcell{row}_qb)={0 if row == ROW else '{vdd}'}"
         for row in range(16))
+    window = (f"{READ_CLK_NS}n", f"{READ_CLK_NS + 5}n")
     edges = [
-        ("tclk", "clk", "half", "rise", "19.5n", "20.5n"),
-        ("tsae", "sae", "half", "rise", "20n", "25n"),
-        ("tq", "q", "half", "rise", "20n", "25.9n"),
+        ("tclk", "clk", "half", "rise", f"{READ_CLK_NS - 0.5}n", f"{READ_CLK_NS + 0.5}n"),
+        ("tsae", "sae", "half", "rise", *window),
+        ("tso", "so", "half", "rise", *window),
+        ("tqle", "qle", "half", "rise", *window),
+        ("tq", "q", "half", "rise", f"{READ_CLK_NS}n", f"{READ_CLK_NS + 5.9}n"),
     ]
     lines = " ".join(WORDLINES)
     return f"""{title_and_includes("transistor read cycle", header, netlist)}
@@ -543,9 +919,9 @@ xlq ql q vload 0 sg13g2_inv_1
 
 .control
 set num_threads=1
-save v(vdd) v(clk) v(q) v(sae) v(bl) v(blb)
-tran 10p 26n 0 100p uic
-meas tran vsup find v(vdd) at=1n
+save v(vdd) v(clk) v(q) v(sae) v(so) v(qle) v(bl) v(blb)
+tran 10p {READ_CLK_NS + 6}n 0 100p
+meas tran vsup find v(vdd) at=0.5n
 let half = 0.5*vsup
 let dbl = v(bl) - v(blb)
 {crossings(edges)}
@@ -553,12 +929,14 @@ let split = -1
 if tsae > 0
   meas tran split find dbl at=tsae
 end
-meas tran qbefore find v(q) at=19.5n
+meas tran qbefore find v(q) at={READ_CLK_NS - 0.5}n
 let tacc_spice_ns = (tq - tclk)*1e9
 let t_clk_sae_spice_ns = (tsae - tclk)*1e9
+let t_clk_so_spice_ns = (tso - tclk)*1e9
+let t_clk_qle_spice_ns = (tqle - tclk)*1e9
 let split_spice_mv = split*1e3
-if {all_found(["tclk", "tsae", "tq", "split"])} & qbefore < half
-{measure_lines(["tacc_spice_ns", "t_clk_sae_spice_ns", "split_spice_mv"])}
+if {all_found([edge[0] for edge in edges] + ["split"])} & qbefore < half
+{measure_lines(READ_FIGURES)}
 end
 rusage traniter tranpoints trantime
 .endc
@@ -566,9 +944,9 @@ rusage traniter tranpoints trantime
 """
 
 
-def header_deck(header, netlist):
-    """Header waking a periphery of 2 pF from 0 V, as the header bench has it, SLEEP falling through
-    1 kohm at 2 ns."""
+def header_deck(header, netlist, c_vddp_ff):
+    """Header waking the periphery's capacitance on VDDP from 0 V, SLEEP falling through 1 kohm at
+    2 ns."""
     edges = [
         ("tsleep", "sleep", "half", "fall", "1n", "3n"),
         ("tlow", "vddp", "low", "rise", "2n", "39n"),
@@ -579,7 +957,7 @@ vdd vdd 0 {{vdd}}
 vsleep sleep_s 0 pwl(0 {{vdd}} 2n {{vdd}} 2.1n 0)
 rsleep sleep_s sleep 1k
 xheader sleep vdd vddp 0 power_header
-cvddp vddp 0 2p
+cvddp vddp 0 {c_vddp_ff:.1f}f
 
 .ic v(vddp)=0 v(xheader.gate)={{vdd}}
 
@@ -596,6 +974,88 @@ let t_vddp_high_ns = (thigh - tsleep)*1e9
 if {all_found([edge[0] for edge in edges])}
 {measure_lines(["t_vddp_low_ns", "t_vddp_high_ns"])}
 end
+rusage traniter tranpoints trantime
+.endc
+.end
+"""
+
+
+SLEEP_FIGURES = ["i_header_low_ua", "i_control_low_ua", "q_header_fc", "q_control_fc"]
+SLEEP_COLUMN_FIGURES = ["i_column_low_ua", "i_column_top_ua", "q_column_fc"]
+
+
+def sleep_deck(header, netlist):
+    """Header off, control and decoder held by ISO, each on VDDP through its own sense source: VDDP
+    held at half the supply for the leakage, then taken up to the supply for the charge."""
+    inputs = "\n".join(f"r{pin} low_s {pin} 1k" for pin in ["clk", "cs", "we", "a0", "a1", "a2", "a3"] + DATA)
+    return f"""{title_and_includes("sleep levels, header, control and decoder", header, netlist)}
+vdd  vdd  0 {{vdd}}
+vsleep sleep_s 0 {{vdd}}
+rsleep sleep_s sleep 1k
+viso iso_s 0 {{vdd}}
+riso iso_s iso 1k
+vlow low_s 0 0
+{inputs}
+
+xheader sleep vdd vddp_header 0 power_header
+xctl clk cs we a0 a1 a2 a3 {' '.join(DATA)} iso rwl ar0 ar1 ar2 ar3
++ {' '.join(f"dw{bit}" for bit in range(16))} wlen pre_n wen boost sae sai qle vddp_control vdd 0 control
+xdec ar0 ar1 ar2 ar3 wlen iso {' '.join(WORDLINES)} rwl vddp_control vdd 0 row_decoder
+{line_loads(16)}
+
+* VDDP from the bench; the header's current into it and the blocks' out of it
+vvddp vddp 0 pwl(0 {{0.5*vdd}} 0.1n {{0.5*vdd}} 0.2n {{vdd}})
+vheader vddp_header vddp 0
+vcontrol vddp vddp_control 0
+
+.control
+set num_threads=1
+tran 2p 0.8n 0 10p
+meas tran iheader find i(vheader) at=0.05n
+meas tran icontrol find i(vcontrol) at=0.05n
+let i_header_low_ua = iheader * 1e6
+let i_control_low_ua = icontrol * 1e6
+{charge_lines("q_header_fc", "vheader", "0.05n", "0.8n", sign=-1)}
+{charge_lines("q_control_fc", "vcontrol", "0.05n", "0.8n")}
+{measure_lines(SLEEP_FIGURES)}
+rusage traniter tranpoints trantime
+.endc
+.end
+"""
+
+
+def sleep_column_deck(header, netlist):
+    """The extracted column with its inputs at their levels in sleep (all low) and VDDP from the
+    bench: held at half the supply, taken up to the supply for the charge, then held at the supply."""
+    cells = "\n".join(
+        f".ic v(xcol.xcell{row}_q)={'{vdd}' if row % 2 else 0} v(xcol.xcell{row}_qb)={0 if row % 2 else '{vdd}'}"
+        for row in range(16))
+    inputs = "\n".join(f"r{pin} low_s {pin} 1k" for pin in ["pre_n", "dw", "wen", "boost", "sae", "sai"] + WORDLINES)
+    return f"""{title_and_includes("sleep levels, column", header, netlist)}
+.param level=0.5
+xcol bl blb {' '.join(WORDLINES)} pre_n dw wen boost sae sai so sob vdd vddp_column 0 column
+vdd  vdd  0 {{vdd}}
+vlow low_s 0 0
+{inputs}
+vvddp vddp 0 pwl(0 {{level*vdd}} 0.1n {{level*vdd}} 0.2n {{vdd}})
+vcolumn vddp vddp_column 0
+
+{cells}
+
+.control
+set num_threads=1
+tran 2p 0.8n 0 10p
+meas tran icolumn find i(vcolumn) at=0.05n
+let i_column_low_ua = icolumn * 1e6
+{charge_lines("q_column_fc", "vcolumn", "0.05n", "0.8n")}
+echo "i_column_low_ua = $&i_column_low_ua"
+echo "q_column_fc = $&q_column_fc"
+alterparam level=1
+reset
+tran 2p 0.1n 0 10p
+meas tran icolumn find i(vcolumn) at=0.05n
+let i_column_top_ua = icolumn * 1e6
+echo "i_column_top_ua = $&i_column_top_ua"
 rusage traniter tranpoints trantime
 .endc
 .end
@@ -629,17 +1089,24 @@ module model_read;
     @(Q[0]);
     $display("tacc_model_ns = %.6f", $realtime - t_clk);
     $display("t_clk_sae_model_ns = %.6f", dut.t_sae_ns);
+    $display("t_clk_so_model_ns = %.6f", dut.t_so_ns);
+    $display("t_clk_qle_model_ns = %.6f", dut.t_qle_ns);
     $display("split_model_mv = %.4f", dut.split_v * 1e3);
     $display("q_model = %b", Q[0]);
     $finish;
   end
 
+  // a model read slower than 10 us is a fault of its parameters, not a hang
   initial begin
-    #100 $display("model read never changed Q");
+    #10000 $display("model read never changed Q");
     $finish;
   end
 endmodule
 """
+
+
+MODEL_FIGURES = ["tacc_model_ns", "t_clk_sae_model_ns", "t_clk_so_model_ns", "t_clk_qle_model_ns", "split_model_mv",
+                 "q_model"]
 
 
 def run_model(params, folder):
@@ -656,7 +1123,7 @@ def run_model(params, folder):
         log.write(result.stdout + result.stderr)
     if result.returncode != 0:
         raise MeasureError("the model run failed")
-    figures = parse_figures(result.stdout, ["tacc_model_ns", "t_clk_sae_model_ns", "split_model_mv", "q_model"])
+    figures = parse_figures(result.stdout, MODEL_FIGURES)
     if figures["q_model"] != 1:
         raise MeasureError("the model read a wrong bit")
     return figures
@@ -690,39 +1157,71 @@ def simulate(folder, name, deck, figures):
         raise MeasureError(f"{name} run: {error}")
 
 
+def sleep_run(folder, header, netlist, control):
+    sleep = simulate(folder, "sleep", sleep_deck(header, netlist), SLEEP_FIGURES)
+    column = simulate(folder, "sleep_column", sleep_column_deck(header, netlist), SLEEP_COLUMN_FIGURES)
+    return sleep_fit(sleep, column, control["vdd_v"], control["i_periphery_ua"])
+
+
 def bench(folder, header, netlist):
     corner = os.environ.get("SIGNOFF_CORNER", "tt")
     source = run_name(corner)
     spiceinit(folder)
     control = simulate(folder, "control", control_deck(header, netlist), CONTROL_FIGURES)
-    bitline = simulate(folder, "bitline", bitline_deck(header, netlist), ["c_bl_ff", "i_rbl_ua"])
-    cell = simulate(folder, "cell", cell_deck(header, netlist, control["t_wl_edge_ns"]),
-                    ["cell_v0_v", "cell_v1_v", "cell_v2_v"])
+    bitline = simulate(folder, "bitline", bitline_deck(header, netlist), ["q_bl_fc"])
+    replica = simulate(folder, "replica",
+                       replica_deck(header, netlist, control["vddp_v"], control["v_trip_v"],
+                                    wordline_offsets(control, "rwl")),
+                       REPLICA_FIGURES)
+    if replica["pre_min_v"] < 0.9 * control["vddp_v"]:
+        raise MeasureError("precharge returned during the replica run")
+    if abs(replica["i_idle_ua"]) > 0.01 * replica["i_rbl_ua"]:
+        raise MeasureError(f"the replica line draws {replica['i_idle_ua']:.3g} uA before RWL rises")
+    cell = simulate(folder, "cell",
+                    cell_deck(header, netlist, wordline_offsets(control), cell_samples(control),
+                              control["t_sae_edge_ns"], control["t_sae_sai_ns"]),
+                    CELL_FIGURES)
+    c_bl = step_capacitance(bitline["q_bl_fc"], BITLINE_STEP_V)
     sense = simulate(folder, "sense",
-                     sense_deck(header, netlist, bitline["c_bl_ff"], control["t_sae_edge_ns"], control["t_sae_sai_ns"]),
+                     sense_deck(header, netlist, c_bl, control["t_sae_edge_ns"], control["t_sae_sai_ns"]),
                      ["t_sense_a_ns", "t_sense_b_ns", "t_so_edge_ns"])
     latch = simulate(folder, "latch", latch_deck(header, netlist, sense["t_so_edge_ns"], control["t_qle_edge_ns"]),
                      ["t_qle_q_ns", "t_so_q_ns"])
-    header_run = simulate(folder, "header", header_deck(header, netlist), ["t_vddp_low_ns", "t_vddp_high_ns"])
-    params = parameters(bitline, cell, control, sense, latch, header_run)
+    write = simulate(folder, "write", write_deck(header, netlist, write_timing(control)),
+                     ["v_boost_v", "write_flip_spice"])
+    flip = simulate(folder, "flip", flip_deck(header, netlist), ["v_flip_v"])
+    sleep = sleep_run(folder, header, netlist, control)
+    header_run = simulate(folder, "header", header_deck(header, netlist, sleep["C_VDDP_FF"]),
+                          ["t_vddp_low_ns", "t_vddp_high_ns"])
+    params = parameters(control, bitline, replica, cell, sense, latch, header_run, write, flip, sleep)
     (folder / f"sram16x16_{corner}.svh").write_text(defaults_header(params, source))
 
     model = run_model(params, folder)
-    spice = simulate(folder, "read", read_deck(header, netlist),
-                     ["tacc_spice_ns", "t_clk_sae_spice_ns", "split_spice_mv"])
+    spice = simulate(folder, "read", read_deck(header, netlist), READ_FIGURES)
 
     figures = {"temp_c": float(os.environ["SIGNOFF_TEMP"])}
     figures.update({name.lower(): value for name, value in params.items() if name not in FIXED})
     figures.update({
+        "i_sleep_ua": sleep["I_SLEEP_UA"],
+        "c_vddp_ff": sleep["C_VDDP_FF"],
+        "write_flip_spice": write["write_flip_spice"],
+        "t_rwl_trip_ns": control["t_rwl_trip_ns"],
         "t_sense_a_ns": sense["t_sense_a_ns"],
         "t_sense_b_ns": sense["t_sense_b_ns"],
         "t_clk_sae_model_ns": model["t_clk_sae_model_ns"],
         "t_clk_sae_spice_ns": spice["t_clk_sae_spice_ns"],
+        "t_clk_so_model_ns": model["t_clk_so_model_ns"],
+        "t_clk_so_spice_ns": spice["t_clk_so_spice_ns"],
+        "t_clk_qle_model_ns": model["t_clk_qle_model_ns"],
+        "t_clk_qle_spice_ns": spice["t_clk_qle_spice_ns"],
         "split_model_mv": model["split_model_mv"],
         "split_spice_mv": spice["split_spice_mv"],
         "tacc_model_ns": model["tacc_model_ns"],
         "tacc_spice_ns": spice["tacc_spice_ns"],
     })
+    split = error_pct(model["split_model_mv"], spice["split_spice_mv"])
+    figures["split_err_signed_pct"] = split
+    figures["split_err_pct"] = abs(split)
     signed = error_pct(model["tacc_model_ns"], spice["tacc_spice_ns"])
     figures["tacc_err_signed_pct"] = signed
     figures["tacc_err_pct"] = abs(signed)

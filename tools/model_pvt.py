@@ -15,7 +15,7 @@ sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
 from model_bench import MeasureError, parse_figures  # noqa: E402
 
 FIGURES = ["vdd_v", "temp_c", "tacc_model_ns", "tacc_spice_ns", "tacc_err_signed_pct", "split_model_mv",
-           "split_spice_mv", "cpu_s"]
+           "split_spice_mv", "split_err_signed_pct", "cpu_s"]
 
 
 def collect(folder):
@@ -31,12 +31,14 @@ def collect(folder):
 
 
 def table(points):
-    lines = ["| VDD (V) | temp (C) | model tacc (ns) | transistor tacc (ns) | error (%) | split, model / transistors (mV) |",
-             "|---|---|---|---|---|---|"]
+    lines = ["| VDD (V) | temp (C) | model tacc (ns) | transistor tacc (ns) | error (%) | split, model / transistors (mV) "
+             "| split error (%) |",
+             "|---|---|---|---|---|---|---|"]
     for point in points:
         lines.append(f"| {point['vdd_v']:.2f} | {point['temp_c']:.0f} | {point['tacc_model_ns']:.3f} | "
                      f"{point['tacc_spice_ns']:.3f} | {point['tacc_err_signed_pct']:+.2f} | "
-                     f"{point['split_model_mv']:.0f} / {point['split_spice_mv']:.0f} |")
+                     f"{point['split_model_mv']:.0f} / {point['split_spice_mv']:.0f} | "
+                     f"{point['split_err_signed_pct']:+.1f} |")
     return "\n".join(lines)
 
 
@@ -71,8 +73,9 @@ def main():
         sys.exit(f"model pvt: {len(points)} runs found, {args.points} expected")
     print(table(points))
     worst = max(abs(point["tacc_err_signed_pct"]) for point in points)
+    worst_split = max(abs(point["split_err_signed_pct"]) for point in points)
     cpu = sum(point["cpu_s"] for point in points)
-    print(f"\nlargest error {worst:.2f} %, {cpu:.0f} CPU s over {len(points)} runs")
+    print(f"\nlargest error {worst:.2f} % (access), {worst_split:.2f} % (split), {cpu:.0f} CPU s over {len(points)} runs")
     plot(points, args.png)
 
 
