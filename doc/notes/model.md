@@ -5,9 +5,9 @@ whose read timing is built from the same steps as the circuit: decoder and wordl
 discharge, replica bitline and sense enable, amplifier decision, output latch. The periphery supply
 VDDP is a real number that falls in sleep and ramps back through the header. The input registers
 and the cycle count are clocked logic cleared by ISO, as in the control block, and each cycle they
-start runs its steps as real-number delays. The tt parameters are
-in model/sram16x16_tt.svh, which the model bench writes (`make model-defaults`). The model includes
-that file by its path from the project's root, so it is compiled from the root:
+start runs its steps as real-number delays. The tt parameters are in model/sram16x16_tt.svh, which
+the model bench writes (`make model-defaults`). The model includes that file by its path from the
+project's root, so it is compiled from the root:
 
     iverilog -g2012 -o build/model/sim.vvp model/sram16x16.sv your_bench.sv
 
@@ -32,7 +32,7 @@ edge:
 | step | equation |
 |---|---|
 | replica wordline, selected wordline | T_CLK_RWL_NS, T_CLK_WL_NS (half of VDD) |
-| replica bitline trip, sense enable | t_sae = T_CLK_RWL_NS + C_RBL_FF (vp - V_TRIP_V) / I_RBL_UA + T_TRIP_SAE_NS |
+| replica bitline trip, sense enable | t_sae = T_CLK_RWL_NS + T_RWL_ON_NS + C_RBL_FF (vp - V_TRIP_V) / I_RBL_UA + T_TRIP_SAE_NS |
 | bitline split at SAE | split = I_CELL_UA (t_sae - T_CLK_WL_NS - T_WL_ON_NS) / C_BL_FF |
 | amplifier decision (SO at half VDDP) | t_so = t_sae + T_SA_NS + TAU_SA_NS ln(V_SWING_V / split) |
 | output latch enable | t_qle = t_sae + T_SAE_QLE_NS, open for T_QLE_OPEN_NS |
@@ -40,18 +40,26 @@ edge:
 
 The read returns an unknown word if vp is below 90 % of VDD_V, if the split is below V_OFFSET_V
 (the read yield bench's offset), or if the amplifier decides after QLE has closed. The cycle ends
-internally at T_READ_END_NS, when precharge returns.
+internally at T_READ_END_NS, when precharge returns. Which of the two paths sets Q is not assumed:
+the model takes the later one, and the model bench prints both the model's and the transistors' SO
+and QLE times.
 
 ## Write
 
-The word is written at T_WRITE_END_NS, when the wordline has fallen and precharge returns. At
-T_CLK_BOOST_NS the 0-side bitline is boosted, from the VDDP of that moment (vp), to
+At T_CLK_BOOST_NS the 0-side bitline is boosted, from the VDDP of that moment (vp), to
 
-    v_boost = -vp * C_BOOST_FF / (C_BOOST_FF + C_BL_WRITE_FF + C_NBL_FF) * (1 - DRAIN_FRACTION)
+    v_boost = V_BOOST_V vp / VDD_V
 
-where DRAIN_FRACTION is the share of the peak that the written cell drains back once it flips. The
-word becomes unknown if v_boost does not reach the cell's flip level V_FLIP_V, or if VDDP was below
-90 % of VDD_V at the edge.
+since the plate swings by VDDP and couples a fixed share of it into the bitline. The cell flips
+when its bitline is taken below its flip level V_FLIP_V with the wordline high, so the word becomes
+unknown if v_boost is above V_FLIP_V, if the boost comes at or after the wordline's fall
+(T_WRITE_WL_OFF_NS), or if VDDP was below 90 % of VDD_V at the edge. Both levels are bitline levels
+with the wordline at the supply, measured on the drawn column at the corner. The word is written at
+T_WRITE_END_NS, when precharge returns.
+
+At every corner the boosted level is 340 to 670 mV below the flip level (table under Model bench),
+so the nominal cell writes with or without the boost. The boost's margin against mismatch is the
+write margin rows' (wmargin bench), which the model does not repeat.
 
 ## Supply, isolation and power-down
 
@@ -70,111 +78,203 @@ $finish or by running out of events as it would without the model.
 | SLEEP high while ISO is low | the whole array and Q unknown, since the clamps are off while VDDP falls |
 | SLEEP high with ISO high | array and Q kept (array and output latches on VDD) |
 
-tests/cases/model_power_down.sv checks each of these cases (tests/test_model_bench.py).
+tests/cases/model_power_down.sv checks each of these cases, tests/cases/model_write_pulse.sv the
+write's flip level and pulse, and tests/cases/model_sleep_decay.sv the decay of VDDP in sleep
+(tests/test_model_bench.py). One check of model_power_down.sv fails on the tt defaults and stays in
+as a listed miss in tests/test_model_bench.py: 'read before VDDP is up is unknown' sleeps 3 us and
+expects VDDP to have fallen, but the decay measured at tt has a time constant of 82 us, so VDDP is
+still at 1.16 V when the header turns back on and the early read succeeds. model_sleep_decay.sv
+makes the same early read after a hundredth and after ten times the decay's time constant.
 
 ## Parameters
 
-Each parameter that the read uses is measured by a block run of the model bench at the corner, on
-the netlists of the macro: the extracted column and sense amplifier, the schematic control block,
-row decoder, output latch and header, and the kit's inverter as the load on Q.
+Each parameter is measured by a block run of the model bench at the corner, on the netlists of the
+macro: the extracted column and sense amplifier, the schematic control block, row decoder, output
+latch and header, and the kit's inverter as the load on Q. The tt column is from the tt run under
+Model bench.
 
 | parameter | tt | block run | how |
 |---|---|---|---|
-| T_CLK_WL_NS | 0.965 | control | control and row decoder with sixteen columns' line charge, CLK to row 3's wordline at half VDD |
-| T_CLK_RWL_NS | 0.897 | control | CLK to RWL at half VDD |
+| T_CLK_WL_NS | 0.969 | control | control and row decoder with sixteen columns' line charge, CLK to row 3's wordline at half VDD |
+| T_CLK_RWL_NS | 0.901 | control | CLK to RWL at half VDD |
 | V_TRIP_V | 0.310 | control | RBL level when the trip inverter's output crosses half VDD |
-| C_RBL_FF | 228 | control, bitline | I_RBL_UA times the RWL-to-trip time over the fall (VDDP - V_TRIP_V) |
 | T_TRIP_SAE_NS | 0.060 | control | trip to SAE at half VDD |
-| T_SAE_QLE_NS, T_QLE_OPEN_NS | 0.231, 0.397 | control | SAE to QLE rising, QLE high time |
+| T_SAE_QLE_NS, T_QLE_OPEN_NS | 0.232, 0.396 | control | SAE to QLE rising, QLE high time |
 | T_READ_END_NS, T_WRITE_END_NS | 1.95, 3.05 | control | CLK to PRE_N falling in a read and in a write |
-| C_BL_FF | 39.2 | bitline | charge into BLB of the extracted column, stepped down 200 mV with the amplifier on the bitlines (SAI low) |
-| I_RBL_UA | 1125 | bitline | sixteen replica cells on a line held at 0.75 VDD, RWL high |
-| I_CELL_UA, T_WL_ON_NS | 77.4, 0.028 | cell | row 3 of the extracted column reads a 1 onto a floating BLB, the wordline through 200 ohm with the control run's edge; slope of BLB between 0.15 and 0.35 ns after the wordline's half point times C_BL_FF, and the line's start time from the level before the wordline |
-| T_SA_NS, TAU_SA_NS | 0.076, 0.030 | sense | extracted amplifier between two bitlines of C_BL_FF, splits of 100 and 300 mV, SAE and SAI with the control run's edge and spacing; SAE to SO at half VDD, fitted with V_SWING_V at half VDDP |
+| T_CLK_BOOST_NS, T_WRITE_WL_OFF_NS | 1.71, 2.24 | control | CLK to BOOST rising and to row 3's wordline falling in a write |
+| C_RBL_FF | 190.5 | replica | the control block alone in a read with RWL held low: charge of its replica bitline stepped from VDDP to V_TRIP_V, over that step |
+| I_RBL_UA | 1089 | replica | the same line held at the middle of its swing, current 0.4 to 0.5 ns after RWL's half point |
+| T_RWL_ON_NS | 0.031 | replica | RWL raised with the control run's shape; 0.5 ns less the charge the held line drew over the 0.5 ns after RWL's half point, over I_RBL_UA |
+| C_BL_FF | 39.7 | bitline | charge into BLB of the extracted column, stepped down 200 mV with the amplifier on the bitlines (SAI low) |
+| I_CELL_UA, T_WL_ON_NS | 88.7, 0.052 | cell | row 3 of the extracted column reads a 1 onto floating bitlines, the wordline driven with the control run's shape and the amplifier fired with its SAE edge and SAI spacing; split before the wordline, at the control run's SAE time after the wordline's half point and 50 ps before it; slope times C_BL_FF, and the line's start |
+| T_SA_NS, TAU_SA_NS | 0.077, 0.030 | sense | extracted amplifier between two bitlines of C_BL_FF, splits of 100 and 300 mV, SAE and SAI with the control run's edge and spacing; SAE to SO at half VDD, fitted with V_SWING_V at half VDDP |
 | T_SO_Q_NS, T_QLE_Q_NS | 0.070, 0.108 | latch | output latch loaded by the kit inverter, Q rising: SO with QLE open, and QLE with SO set |
-| T_HEADER_NS, TAU_WAKE_NS | 3.34, 1.37 | header | header waking 2 pF of periphery from 0 V (as the header bench), VDDP's 10 % and 90 % crossings after SLEEP falls |
+| V_BOOST_V | -0.144 | write | row 3 of the extracted column written from 0 to 1 with the control run's precharge, write enable, boost and wordline edges, the other rows holding 0; lowest BLB while BOOST is high |
+| V_FLIP_V | 0.362 | flip | row 3 holding 0 with its wordline and BL at the supply, BLB taken down at 0.1 V/ns through 10 ohm; BLB when the cell's nodes cross |
+| VDDP_SLEEP_V, TAU_SLEEP_NS | 0.18, 81600 | sleep, sleep_column, control | see below |
+| T_HEADER_NS, TAU_WAKE_NS | 3.41, 1.40 | header | header waking the periphery's capacitance from the sleep runs (2.40 pF at tt) from 0 V, VDDP's 10 % and 90 % crossings after SLEEP falls |
 
-The write and supply parameters are not measured by the model bench. They are fixed in
-tools/model_bench.py: C_BOOST_FF 4.3 (the drawn cap_cmim), C_BL_WRITE_FF 25.0 (column_loads
-bench, amplifier isolated), C_NBL_FF 3.0 and DRAIN_FRACTION 0.1 (which put v_boost at -144 mV at
-tt, against -124 to -170 mV from the write bench over the corners), V_FLIP_V 0.15 (write margin
-mean of 281 mV at sf on a boosted level near -124 mV), V_OFFSET_V 0.033 (the read yield row's
-offset), and TAU_SLEEP_NS 1000 and VDDP_SLEEP_V 0 for the fall of VDDP in sleep, which takes
-microseconds or longer on the periphery's leakage.
+The control run gives the shapes that the other runs repeat: the wordline's and RWL's times at 10,
+30, 70, 90, 95 and 98 % of VDD around their half points, and the edges of SAE, PRE_N, WEN and BOOST.
+The wordline's slow top (90 % about 60 ps and 98 % about 125 ps after its half point at ff) sets
+when the cell reaches its full current, so a straight ramp through the 20 % and 80 % times would
+overstate the split.
+
+The sleep levels come from three runs in the macro's power-down state (ISO high, SLEEP high, every
+control input low). The control run's operating point gives the control block's and decoder's
+leakage at VDD, which its header supplies before the cycles start. The sleep run holds VDDP at half
+the supply behind the header, control block and decoder, each on its own sense source, and then
+takes it up to the supply, and the sleep_column run does the same to one column, with a second
+operating point at the supply. I_SLEEP_UA is the leakage at VDD of the control block, the decoder
+and sixteen columns. The periphery's leakage is taken as exponential in VDDP through its values at
+VDD and VDD/2, and VDDP_SLEEP_V is where it equals the header's off-current at VDD/2, which hardly
+changes below it; a level below 0 V is taken as 0 V. C_VDDP_FF is the charge of the upper half step
+over VDD/2, and TAU_SLEEP_NS = C_VDDP_FF (VDD_V - VDDP_SLEEP_V) / I_SLEEP_UA, so the model's decay
+starts at the measured discharge rate. A sweep of the leakage from VDD to 0 V gave 0.13 to 0.16 V at
+tt, against 0.18 V here, and stopped converging at -40 C (doc/notes/model_bench_runs.md), so the
+settled level is known to a few tens of millivolts.
+
+V_OFFSET_V, 0.033 V, is the one parameter that no run of the model bench measures. It is the read
+yield row's offset, a 4-sigma figure of the mismatch runs, and is fixed in tools/model_bench.py.
 
 ## Model bench
 
-The command bench `model` (tools/model_bench.py) runs the six block decks above, writes the
-parameters (sram16x16_CORNER.svh in its run folder), reads row 3 in Icarus with those parameters,
-then runs one transistor read cycle: the column bench's circuit with extracted column 0, its output
-latch and a kit inverter on Q, the schematic control, row decoder and header, and fifteen columns as
-line charge, driven through 1 kohm with 100 ps edges. ISO holds the control block in reset for
-15 ns, and the read of a 1 on row 3 starts at 20 ns. Every deck includes $SIGNOFF_HEADER and
-$SIGNOFF_NETLIST. A failed run, a measure that found nothing or a model read of the wrong value
-stops the bench with a non-zero exit. It prints every parameter, the split at SAE and CLK to SAE of
-both, both access times, tacc_err_signed_pct and tacc_err_pct (the row model_read_access, 10 % or
-less), and cpu_s.
+The command bench `model` (tools/model_bench.py) runs the block decks above, writes the parameters
+(sram16x16_CORNER.svh in its run folder), reads row 3 in Icarus with those parameters, then runs
+one transistor read cycle: the column bench's circuit with extracted column 0, its output latch and
+a kit inverter on Q, the schematic control, row decoder and header, and fifteen columns as line
+charge, driven through 1 kohm with 100 ps edges. No parameter is taken from this read. The control
+run and the read start from an operating point with ISO high and every bitcell and latch held by its
+initial condition; ISO falls at 1 ns and the read of a 1 on row 3 starts at 2 ns. Every deck includes
+$SIGNOFF_HEADER and $SIGNOFF_NETLIST. A failed run, a measure that found nothing, a replica run in
+which precharge returned or the line drew more than 1 % of its current before RWL rose, or a model
+read of the wrong value stops the bench with a non-zero exit.
 
-Runs `signoff sim signoff/sram16x16.toml model --corner C --out build/model/C` on commit d1a611d,
-extracted column and amplifier, the other blocks schematic; access times are CLK to Q at half VDD:
+The bench prints every parameter, the sleep current and capacitance, whether the transistor write
+flipped the cell, the model's and the transistors' CLK to SAE, SO and QLE, the split at SAE and the
+access time of both, and cpu_s. Two rows read it:
 
-| corner | model tacc (ns) | transistor tacc (ns) | error (%) | split at SAE, model / transistors (mV) | CPU s |
+| row | figure | limit |
+|---|---|---|
+| model_read_access | tacc_err_pct, the model's CLK to Q against the transistor read's | 10 % or less |
+| model_split | split_err_pct, the model's bitline split at its own SAE against the transistor read's split at its SAE | 10 % or less |
+
+Runs `signoff sim signoff/sram16x16.toml model --corner C --out build/model-repair/final-C` on commit
+25046f0, model against the extracted column and amplifier with the schematic periphery; times are
+CLK to the signal at half VDD:
+
+| corner | tacc, model / transistors (ns) | error (%) | split at SAE, model / transistors (mV) | error (%) | SAE, model / transistors (ns) |
 |---|---|---|---|---|---|
-| tt | 1.476 | 1.473 | +0.23 | 285 / 275 | 42.2 |
-| ss | 2.362 | 2.363 | -0.04 | 237 / 235 | 40.9 |
-| ff | 1.054 | 1.051 | +0.29 | 320 / 300 | 41.7 |
-| sf | 1.894 | 1.893 | +0.07 | 229 / 224 | 44.3 |
-| fs | 1.275 | 1.272 | +0.27 | 337 / 323 | 42.4 |
+| tt | 1.488 / 1.478 | +0.65 | 283.1 / 275.8 | +2.65 | 1.148 / 1.141 |
+| ss | 2.382 / 2.378 | +0.18 | 237.2 / 235.1 | +0.89 | 1.815 / 1.809 |
+| ff | 1.060 / 1.051 | +0.84 | 312.8 / 298.9 | +4.68 | 0.826 / 0.820 |
+| sf | 1.914 / 1.903 | +0.60 | 233.5 / 224.9 | +3.82 | 1.466 / 1.456 |
+| fs | 1.283 / 1.274 | +0.71 | 330.9 / 323.4 | +2.33 | 0.997 / 0.991 |
 
-The access time agrees this closely because of the read path. At every corner QLE, not the
-amplifier, sets Q (t_qle + T_QLE_Q_NS is 0.12 to 0.28 ns later than t_so + T_SO_Q_NS), and SAE is
-timed by the replica loop, whose delays come from the control run with the same blocks and loads.
-The split, which sets the amplifier's decision and the read yield, is 1 to 7 % larger in the model.
-What is left of the error is in the parts that the model composes: line charge in place of fifteen
-columns, and the latch's delays taken with bench edges of the measured slope.
+Both rows are met at every corner. The model's SAE is 6 to 10 ps late, which puts its split 1 to
+5 % above the transistors'. In both the model and the transistors QLE, not the amplifier, sets Q:
+SO rises 102 to 195 ps before QLE in the model and 79 to 118 ps before it in the transistors, and Q
+follows QLE by T_QLE_Q_NS. The access time therefore follows the SAE time, and a fault in the
+bitline's own parameters shows in model_split rather than in model_read_access.
+
+The other parameters of the same runs:
+
+| parameter | tt | ss | ff | sf | fs |
+|---|---|---|---|---|---|
+| T_CLK_WL_NS, T_CLK_RWL_NS | 0.969, 0.901 | 1.533, 1.429 | 0.696, 0.645 | 1.227, 1.146 | 0.845, 0.781 |
+| T_WL_ON_NS, T_RWL_ON_NS | 0.052, 0.031 | 0.112, 0.050 | 0.025, 0.021 | 0.081, 0.039 | 0.037, 0.027 |
+| I_CELL_UA, C_BL_FF | 88.7, 39.7 | 54.7, 39.3 | 118.1, 39.7 | 58.8, 39.7 | 114.0, 39.7 |
+| I_RBL_UA, C_RBL_FF, V_TRIP_V | 1089, 190.5, 0.310 | 586, 163.4, 0.156 | 1588, 204.2, 0.440 | 673, 183.6, 0.279 | 1458, 195.2, 0.347 |
+| T_TRIP_SAE_NS | 0.060 | 0.079 | 0.047 | 0.063 | 0.059 |
+| T_SA_NS, TAU_SA_NS | 0.077, 0.030 | 0.128, 0.062 | 0.047, 0.019 | 0.098, 0.045 | 0.061, 0.023 |
+| T_SAE_QLE_NS, T_QLE_OPEN_NS | 0.232, 0.396 | 0.373, 0.440 | 0.163, 0.359 | 0.289, 0.424 | 0.204, 0.372 |
+| T_SO_Q_NS, T_QLE_Q_NS | 0.070, 0.108 | 0.110, 0.194 | 0.051, 0.071 | 0.095, 0.158 | 0.059, 0.082 |
+| V_BOOST_V, V_FLIP_V | -0.144, 0.362 | -0.133, 0.249 | -0.152, 0.476 | -0.122, 0.221 | -0.168, 0.504 |
+| T_CLK_BOOST_NS, T_WRITE_WL_OFF_NS | 1.714, 2.241 | 2.543, 3.224 | 1.305, 1.757 | 2.086, 2.663 | 1.531, 2.039 |
+| T_READ_END_NS, T_WRITE_END_NS | 1.950, 3.046 | 2.934, 4.511 | 1.467, 2.328 | 2.396, 3.674 | 1.729, 2.741 |
+| T_HEADER_NS, TAU_WAKE_NS | 3.41, 1.40 | 5.31, 1.71 | 2.37, 1.27 | 4.22, 1.55 | 2.97, 1.34 |
+| I_SLEEP_UA, C_VDDP_FF | 0.030, 2405 | 0.0016, 2364 | 1.465, 2450 | 0.0066, 2396 | 0.305, 2419 |
+| VDDP_SLEEP_V, TAU_SLEEP_NS | 0.18, 8.2e4 | 0.26, 1.2e6 | 0, 2.2e3 | 0.23, 3.1e5 | 0, 1.0e4 |
+
+The transistor write flipped the cell at every corner. The boost is -122 mV (sf) to -168 mV (fs),
+within 3 mV of the write bench's -123.7 and -170.1 mV in the clean-clone CI run of c680abe.
 
 CPU time is of one thread, taken by the bench from its own process and its children (ngspice and
-Icarus), with one other model bench beside it. Of the 41 to 44 s, ngspice's transient analysis takes
-19 to 20 s in the control run (two cycles) and 15 to 17 s in the transistor read, under 1 s in each
-of the other five runs, and the rest is the start-up of seven ngspice runs with the kit's models.
+Icarus). The five runs above took 61.2 to 66.6 s each, two model benches at a time beside other
+simulations on the machine. Run side by side at tt, the bench of commit 1a5d03f took 54.8 s and
+this one 60.8 s. Of a run, ngspice's transient analyses take 38 to 45 s over about 5,050 time points
+and 15,050 iterations: the control run 19 to 22 s (two cycles), the transistor read 10 to 14 s,
+the replica run about 4 s, the sleep run 1.4 to 1.6 s and the flip run 1.0 to 2.0 s, and each of
+the other seven under 1 s. Most of the rest is the operating points of the control, read, replica
+and sleep runs, each of which needs gmin stepping.
+
+## Cell read current cut to one fifth
+
+In a copy of commit 25046f0 whose tools/model_bench.py divides I_CELL_UA by five, `signoff sim
+signoff/sram16x16.toml model --corner ss --out build/fifth-ss` gave:
+
+| figure | clean (ss run above) | current cut |
+|---|---|---|
+| i_cell_ua | 54.66 | 10.93 |
+| split_model_mv / split_spice_mv | 237.2 / 235.1 | 47.4 / 235.1 |
+| split_err_pct | 0.89 | 79.8 (model_split missed) |
+| t_clk_so_model_ns, t_clk_qle_model_ns | 1.994, 2.189 | 2.093, 2.189 |
+| tacc_err_pct | 0.18 | 0.18 (model_read_access met) |
+
+model_split catches the weak cell; model_read_access does not, because QLE still sets Q in the
+model (SO plus T_SO_Q_NS at 2.203 ns against QLE plus T_QLE_Q_NS at 2.382 ns).
 
 ## March test
 
 `make march` runs March C- (up w0; up r0 w1; up r1 w0; down r0 w1; down r1 w0; up r0) over all 16
 words on the model at its tt defaults, 50 MHz, once with a solid background (0000 and FFFF) and once
 with a checkerboard (5555 and AAAA on alternate words, and the inverse), 160 reads in all. Run on
-commit d2ed432 (the tt parameters of the model bench on d1a611d): 160 passed, 0 failed.
+commit eeb9158 (the tt parameters of the model bench on 25046f0): 160 passed, 0 failed. tb/seqtb.sh
+on the same commit: 779 checks, 0 failures, 0 unknowns.
 
 ## Supply and temperature
 
 `make model-pvt` runs the model bench at tt process over the specification's supply and temperature
-range, each point with its own block runs, and draws doc/model_tacc.png. Run on commit d1a611d
-(`signoff sim ... model --corner tt --at vdd=1.08,1.2,1.32 --at temp=-40,27,85`), model against the
-extracted column with the schematic periphery:
+range, each point with its own block runs, prints the table below and draws doc/model_tacc.png. Run
+`signoff sim signoff/sram16x16.toml model --corner tt --at vdd=1.08,1.2,1.32 --at temp=-40,27,85 -j 2
+--out build/model-repair/pvt` on commit eeb9158 (its working tree differed only in doc/notes), then
+tools/model_pvt.py on that folder; model against the extracted column with the schematic periphery:
 
-| VDD (V) | temp (C) | model tacc (ns) | transistor tacc (ns) | error (%) | split, model / transistors (mV) |
-|---|---|---|---|---|---|
-| 1.08 | -40 | 1.890 | 1.889 | +0.05 | 249 / 243 |
-| 1.20 | -40 | 1.453 | 1.451 | +0.13 | 286 / 275 |
-| 1.32 | -40 | 1.181 | 1.178 | +0.24 | 321 / 306 |
-| 1.08 | 27 | 1.870 | 1.869 | +0.07 | 250 / 244 |
-| 1.20 | 27 | 1.476 | 1.473 | +0.23 | 285 / 275 |
-| 1.32 | 27 | 1.221 | 1.218 | +0.22 | 319 / 305 |
-| 1.08 | 85 | 1.869 | 1.867 | +0.10 | 247 / 242 |
-| 1.20 | 85 | 1.503 | 1.499 | +0.26 | 280 / 271 |
-| 1.32 | 85 | 1.261 | 1.258 | +0.25 | 313 / 299 |
+| VDD (V) | temp (C) | model tacc (ns) | transistor tacc (ns) | error (%) | split, model / transistors (mV) | split error (%) |
+|---|---|---|---|---|---|---|
+| 1.08 | -40 | 1.907 | 1.901 | +0.32 | 248 / 244 | +1.9 |
+| 1.20 | -40 | 1.467 | 1.457 | +0.71 | 286 / 275 | +3.8 |
+| 1.32 | -40 | 1.193 | 1.183 | +0.84 | 320 / 307 | +4.3 |
+| 1.08 | 27 | 1.883 | 1.877 | +0.35 | 247 / 245 | +0.8 |
+| 1.20 | 27 | 1.488 | 1.478 | +0.65 | 283 / 276 | +2.7 |
+| 1.32 | 27 | 1.233 | 1.222 | +0.93 | 317 / 305 | +3.9 |
+| 1.08 | 85 | 1.877 | 1.872 | +0.29 | 243 / 242 | +0.5 |
+| 1.20 | 85 | 1.513 | 1.502 | +0.76 | 278 / 271 | +2.5 |
+| 1.32 | 85 | 1.270 | 1.260 | +0.80 | 309 / 299 | +3.6 |
 
-The nine runs took 410 CPU seconds, two at a time. Access time falls by about 0.6 ns over the supply
-range. At 1.08 V the cold end is the slowest by 20 ps and at 1.32 V the hot end by 80 ps, the
+The nine runs took 604 CPU seconds, two at a time. Access time falls by about 0.6 ns over the supply
+range. At 1.08 V the cold end is the slowest by 30 ps and at 1.32 V the hot end by 80 ps, the
 temperature inversion of low-threshold devices near their lowest supply.
+
+The plot below was drawn from the same sweep on commit d1a611d, with the bench that worked the
+replica capacitance back from the control run; it was not redrawn from this run. Its access times
+lie within 20 ps of the table above.
 
 ![read access over supply and temperature](../model_tacc.png)
 
-## Planted fault
+## Planted faults
+
+tests/faults/model_trip_delay_prefix.patch scales the control run's trip-to-SAE delay by 1e12 where
+the model takes nanoseconds, a slip of the unit prefix in tools/model_bench.py. In a patched copy
+of commit 25046f0, `signoff sim signoff/sram16x16.toml model --corner ss --out build/fault-ss` gave
+T_TRIP_SAE_NS 79.2, the model's SAE at 81.0 ns and Q at 81.5 ns against 2.378 ns, so tacc_err_pct
+3330 and split_err_pct 46800: model_read_access and model_split are both missed. Its [[fault]]
+entry in signoff/sram16x16.toml reruns model_read_access at every corner.
 
 tests/faults/replica_load_length.patch gives the replica bitline's gate capacitor (xcrbl in
 control.sp) L 0.26 um in place of 2.6 um. In a copy of commit d2ed432 with the patch, the model
-bench at ss moved as follows (the ss run above for the clean figures):
+bench of that commit, which still worked the replica capacitance back from the control run's
+RWL-to-trip time, moved at ss as follows:
 
 | figure | clean | patched |
 |---|---|---|
@@ -185,9 +285,9 @@ bench at ss moved as follows (the ss run above for the clean figures):
 | tacc_spice_ns | 2.363 | 2.221 |
 | tacc_err_pct | 0.04 | 0.16 |
 
-The model follows the fault, so model_read_access stays met; the read yield row catches it.
-`signoff sim signoff/sram16x16.toml readyield --corner ss` on a patched copy of commit d07a8c9,
-whose cells and readyield bench are those of d2ed432, gave bits_ok 0 (read_yield missed, against 2
-in the clean-clone CI run of f1cee3d), with a split at SAE of 2.9 mV for the weak cell against the
-offset, where that run had 110.1 mV. The [[fault]] entry in signoff/sram16x16.toml reruns
-read_yield at ss and sf.
+The model followed the fault, so model_read_access stayed met; the present bench was not run on
+this patch. The read yield row catches it. `signoff sim signoff/sram16x16.toml readyield --corner
+ss` on a patched copy of commit d07a8c9, whose cells and readyield bench are those of d2ed432, gave
+bits_ok 0 (read_yield missed, against 2 in the clean-clone CI run of f1cee3d), with a split at SAE
+of 2.9 mV for the weak cell against the offset, where that run had 110.1 mV. The [[fault]] entry in
+signoff/sram16x16.toml reruns read_yield at ss and sf.
