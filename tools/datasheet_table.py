@@ -32,6 +32,7 @@ NETLIST = {
     "sleep_leakage": "extracted columns",
     "supply_current": "extracted columns",
     "model_read_access": "model against extracted column",
+    "model_split": "model against extracted column",
     "sequencer_bench": "RTL and model",
     "sequencer_reset": "RTL",
     "sequencer_slack_slow": "routed gate level",
