@@ -120,7 +120,6 @@ tran 10p 90n 0 100p
 meas tran vsup find v(vdd) at=1n
 let vh = 0.5*vsup
 let dbl = v(bl) - v(blb)
-let adbl = abs(dbl)
 
 * reads at 10 and 70 ns
 foreach c 1 4
@@ -157,9 +156,22 @@ foreach c 1 4
   meas tran tsob$c when v(sob)=$&vh cross=1 td=$&t0
   let split$c = -9
   meas tran split$c find dbl when v(sae)=$&vh rise=1 td=$&t0
-  let swing$c = -9
   let t1 = t0 + 9e-9
-  meas tran swing$c max adbl from=$&t0 to=$&t1
+  let swing$c = -9
+  let bltop = -1
+  let blbtop = -1
+  let bllow = -1
+  let blblow = -1
+  meas tran bltop find v(bl) at=tclk$c
+  meas tran blbtop find v(blb) at=tclk$c
+  meas tran bllow min v(bl) from=$&t0 to=$&t1
+  meas tran blblow min v(blb) from=$&t0 to=$&t1
+  if tclk$c > 0 & bllow > -1 & blblow > -1
+    let swing$c = bltop - bllow
+    if blbtop - blblow > swing$c
+      let swing$c = blbtop - blblow
+    end
+  end
 end
 
 * write at 30 ns
@@ -230,15 +242,15 @@ if q1 > 0.8*vsup & q4 < 0.2*vsup
   let q_ok = 1
 end
 
-* order of the edges: precharge off before the wordline, SAI and SAE after the replica, the wordline
-* ended after SAE, QLE inside SAE, precharge back after the wordline, all within the cycle
+* order of the edges: precharge off before the wordline, SAE after the replica, SAI after SAE, the
+* wordline ended after SAE, QLE inside SAE, precharge back after the wordline, all within the cycle
 let seq_ok = 1
 foreach c 1 4
   let tend = tclk$c + 19e-9
   if tclk$c < 0 | tpre_r$c < tclk$c | twl_r$c < tpre_r$c | twl_f$c < twl_r$c | tpre_f$c < twl_f$c | tpre_f$c > tend | trwl_r$c < tpre_r$c
     let seq_ok = 0
   end
-  if tsae_r$c < trwl_r$c | tsai_r$c < trwl_r$c | twl_f$c < tsae_r$c | tqle_r$c < tsae_r$c | tqle_f$c < tqle_r$c | tsae_f$c < tqle_f$c | tsae_f$c > tend
+  if tsae_r$c < trwl_r$c | tsai_r$c < tsae_r$c | twl_f$c < tsae_r$c | tqle_r$c < tsae_r$c | tqle_f$c < tqle_r$c | tsae_f$c < tqle_f$c | tsae_f$c > tend
     let seq_ok = 0
   end
 end
@@ -259,8 +271,9 @@ let t_sae_ns = (tsae_r1 - tclk1)*1e9
 let split_mv = split1*1e3
 let split_back_mv = split4*1e3
 let bl_swing_mv = swing1*1e3
+let bl_swing_back_mv = swing4*1e3
 let t_wl_after_sae_ps = (twl_f1 - tsae_r1)*1e12
-let t_sai_before_sae_ps = (tsae_r1 - tsai_r1)*1e12
+let t_sai_after_sae_ps = (tsai_r1 - tsae_r1)*1e12
 let t_qle_ns = (tqle_f1 - tqle_r1)*1e9
 let t_so_after_qle_ps = (tso1 - tqle_r1)*1e12
 let t_wl_high_ns = (twl_f2 - twl_r2)*1e9
@@ -289,9 +302,12 @@ end
 if tsae_r4 > 0 & split4 > -9
   echo "split_back_mv = $&split_back_mv"
 end
-echo "bl_swing_mv = $&bl_swing_mv"
+if swing1 > -9 & swing4 > -9
+  echo "bl_swing_mv = $&bl_swing_mv"
+  echo "bl_swing_back_mv = $&bl_swing_back_mv"
+end
 echo "t_wl_after_sae_ps = $&t_wl_after_sae_ps"
-echo "t_sai_before_sae_ps = $&t_sai_before_sae_ps"
+echo "t_sai_after_sae_ps = $&t_sai_after_sae_ps"
 echo "t_qle_ns = $&t_qle_ns"
 echo "t_so_after_qle_ps = $&t_so_after_qle_ps"
 echo "t_wl_high_ns = $&t_wl_high_ns"

@@ -1,5 +1,6 @@
 * sense amplifier input offset, one mismatch sample
 .include sg13g2_stdcell.spice
+.include cells/control.sp
 
 vddp vddp 0 {vdd}
 vdd vdd 0 {vdd}
@@ -16,9 +17,16 @@ rblb blbs blb 5k
 cbl bl 0 25.5f
 cblb blb 0 25.5f
 
-* enable and isolation rise together
-vsae sae 0 pwl(0 0 100p 0 150p {vdd})
-vsai sai 0 pwl(0 0 100p 0 150p {vdd})
+* sense enable and isolation from the control block's own gates, fed by a falling replica line
+* The other 15 amplifiers and the 14 fF wire of each line are line charge, as in the control bench
+* (column_loads bench, extracted column: SAE 4.31 fF, SAI 1.41 fF a column), and the replica sense gate
+* carries the wordline enable driver of cells/control.sp.
+vkill kill_s 0 pwl(0 0 100p 0 200p {vdd})
+rkill kill_s kill 1k
+vwen wen_b 0 {vdd}
+xtiming kill wen_b sae sai vddp 0 sense_timing
+cl_sae sae 0 79f
+cl_sai sai 0 35f
 
 xsa bl blb sae sai so sob vddp 0 sense_amp
 
@@ -45,6 +53,18 @@ while step < 7
 * 10 ps steps: 20 samples gave the same sigma as 2 ps steps at ss (5.256 mV) and 5.419 against
 * 5.422 mV at tt, one sample a search step apart, in a third of the CPU time
   tran 10p 3n
+  if step = 0
+    let half_supply = v(vddp)[0] / 2
+    let tsae = -1
+    let tsai = -1
+    meas tran tsae when v(sae)=half_supply rise=1
+    meas tran tsai when v(sai)=half_supply rise=1
+    let lag = -1
+    if tsae > 0 & tsai > 0
+      let lag = (tsai - tsae) * 1e12
+    end
+    set lag_text = "$&lag"
+  end
   let last = length(v(so)) - 1
   let supply = v(vddp)[0]
   let so_end = v(so)[last]
@@ -88,9 +108,13 @@ end
 if (lo_moved = 1) & (hi_moved = 1) & (broken = 0)
   let offset_mv = 1000 * (lo + hi) / 2
   echo "offset_mv = $&offset_mv"
+  if $lag_text > 0
+    echo "sai_lag_ps = $lag_text"
+  end
 else
   echo "offset search found no decision crossing within +-100 mV"
 end
+rusage traniter tranpoints trantime
 .endc
 
 .end

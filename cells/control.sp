@@ -47,9 +47,11 @@ xgb1 gob goq VDDP VSS gate_inv wn=0.45u wp=0.9u
 xgb2 go gob VDDP VSS gate_inv wn=1.2u wp=2.4u
 xiwr rd wr VDDP VSS gate_inv
 
-* cycle end: a read after the first tap of the delay line, a write once the second tap has
-* ended the wordline and the replica wordline has fallen
-xrt rterm_b rd tap1 VDDP VSS gate_nand2
+* cycle end: a read at the second tap of the delay line, a write once the second tap has ended the
+* wordline and the replica wordline has fallen
+* A read ends at the second tap because SAE comes three gates after the trip; ended at the first, QLE
+* stayed open 0.33 ns at ss, against 0.74 ns now.
+xrt rterm_b rd tap2 VDDP VSS gate_nand2
 xirw rwlb RWL VDDP VSS gate_inv
 xwt wterm_b wr tap2 rwlb VDDP VSS gate_nand3
 xrgo rgo isob rterm_b wterm_b VDDP VSS gate_nand3
@@ -59,15 +61,15 @@ xpr1 pren_b go WEN VDDP VSS gate_nor2 wn=1u wp=4u
 * 8 um pull-up for about 110 fF of precharge gates and wire
 xpr2 PRE_N pren_b VDDP VSS gate_inv wn=3u wp=8u
 
-* wordline enable, once precharge is off, ended with SAE in a read and by the second tap in a write
+* wordline enable, once precharge is off, ended by the read sense gate in a read and by the second tap
+* in a write
 * Taking it from PRE_N keeps the enable about three stages behind the address predecode. In a read the
-* trip holds the enable off after SAE has fallen, until precharge has returned.
+* trip holds the enable off after the sense gate has fallen, until precharge has returned.
 xstp stopb rd trip wr tap2 VDDP VSS gate_a22oi
 xwl1 wlen_x PRE_N stopb VDDP VSS gate_nand2 wn=1u wp=1u
-* a copy of SAE with a light load ends the enable
-xkil kill rdgo_b RBL VDDP VSS gate_nor2 wn=0.6u wp=4u
-* 65 fF of row gates and wire
-xwl2 WLEN wlen_x kill VDDP VSS gate_nor2 wn=4u wp=8u
+* 6 um pull-down for the 16 row gates and wire, so the wordline starts to fall just after SAE; with
+* 10 um it was already 28 ps past its half-supply fall when SAE got there (control bench, ss)
+xwl2 WLEN wlen_x kill VDDP VSS gate_nor2 wn=6u wp=12u
 
 * write driver enable and boost, each for about 70 fF over 16 columns
 xwe1 wen_b go wr VDDP VSS gate_nand2
@@ -75,17 +77,18 @@ xwe2 WEN wen_b VDDP VSS gate_inv wn=1.5u wp=3u
 xbo1 boost_b go wr tap1 VDDP VSS gate_nand3
 xbo2 BOOST boost_b VDDP VSS gate_inv wn=1.5u wp=3u
 
-* sense enable and isolation, one stage from the replica bitline
-* Both are gates with a series pull-up that switch high on the falling line. SAI rises just after
-* SAE, so the amplifier keeps taking the split while its tail turns on; isolating it first cost a
-* weak cell's read at ss (doc/notes/read_yield.md).
+* read sense gate, then sense enable and isolation
+* The one gate on the replica line both ends the wordline enable and, two gates later, raises SAE, so
+* SAE never waits for a level that the line may not reach once RWL has fallen. The 16 um series
+* pull-up sets its threshold 8 to 58 mV above the trip inverter's (dc, over the corners), and the line
+* goes on falling for the three gates to RWL's fall, so the trip that ends the cycle always follows.
 xrg1 rdgo_b go rd VDDP VSS gate_nand2
-xse SAE rdgo_b RBL VDDP VSS gate_nor2 wn=2u wp=12u
-xsi SAI rdgo_b RBL wen_b VDDP VSS gate_o21ai wn=1u wp=5u
+xkil kill rdgo_b RBL VDDP VSS gate_nor2 wn=1u wp=16u
+xsense kill wen_b SAE SAI VDDP VSS sense_timing
 
-* output latch enable, from SAE to the first tap
-xt1b tap1_b tap1 VDDP VSS gate_inv
-xql1 qle_b SAE tap1_b VDDP VSS gate_nand2
+* output latch enable, from SAE to the second tap
+xt2b tap2_b tap2 VDDP VSS gate_inv
+xql1 qle_b SAE tap2_b VDDP VSS gate_nand2
 xql2 QLE qle_b VDDP VSS gate_inv wn=1.5u wp=3u
 
 * replica bitline
@@ -119,9 +122,25 @@ xcrbl VSS RBL VSS VSS sg13_lv_nmos w=4u l=2.6u ad=1.16p as=1.16p pd=8.58u ps=8.5
 xsen trip RBL VDDP VSS gate_inv wn=0.45u wp=2.4u
 
 * delay line from the trip, long-channel inverters
-* The first tap ends a read and raises BOOST in a write, the second ends the write wordline.
+* The first tap raises BOOST in a write, the second ends a read and the write wordline.
 xd1 line1 trip VDDP VSS gate_inv wn=0.3u wp=0.6u l=0.5u
 xd2 tap1 line1 VDDP VSS gate_inv wn=0.3u wp=0.6u l=0.5u
 xd3 line3 tap1 VDDP VSS gate_inv wn=0.3u wp=0.6u l=0.5u
 xd4 tap2 line3 VDDP VSS gate_inv wn=0.3u wp=0.6u l=0.5u
 .ends control
+
+* sense enable and isolation, a subcircuit of its own so that the offset bench drives the amplifier
+* through the same gates and edges
+.subckt sense_timing KILL WEN_B SAE SAI VDDP VSS
+
+* 16 um pull-up for about 83 fF of amplifier tails and wire
+xse1 kill_b KILL VDDP VSS gate_inv wn=3u wp=6u
+xse2 SAE kill_b VDDP VSS gate_inv wn=8u wp=16u
+
+* SAI is SAE delayed by two gates, or held high by WEN_B in a write
+* The amplifier keeps its bitlines while the tail turns on, since isolating it ahead of SAE cost a
+* weak cell's read at ss (doc/notes/read_yield.md). The inverter's pull-down as wide as its pull-up
+* switches it early on SAE's edge and keeps the lag near 115 ps at ss.
+xsi1 sense_n SAE VDDP VSS gate_inv wn=3u wp=3u
+xsi2 SAI WEN_B sense_n VDDP VSS gate_nand2 wn=5u wp=10u
+.ends sense_timing

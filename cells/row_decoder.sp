@@ -42,7 +42,7 @@ xr14 lo2 hi3 WL14 isob WLEN ISO VDDP VSS row_decoder_row
 xr15 lo3 hi3 WL15 isob WLEN ISO VDDP VSS row_decoder_row
 
 * replica row, always selected, a NAND2 in place of the NAND3 and 1.5 times the driver pull-up, so
-* RWL leads the wordlines by about the delay of the SAE gate
+* RWL leads the wordlines (by about 180 ps at ss)
 * Its load is the 16 replica cells of the control block, the gate load and wire of a wordline.
 xrsel rsel_b isob WLEN VDDP VSS gate_nand2 wn=1.2u wp=1.2u
 xrdrv RWL rsel_b VDDP VSS gate_inv wn=2.4u wp=4.5u
@@ -56,10 +56,12 @@ cwlen WLEN VSS 5f
 * The clamp runs from VSS with its gate on ISO, so it holds the line low while VDDP is off or ramping.
 .subckt row_decoder_row LO HI WL ISOB WLEN ISO VDDP VSS
 xsel sel LO HI VDDP VSS gate_nor2 wn=0.3u wp=1.2u
-* WLEN nearest the output, since it arrives after the address
-xen  selb ISOB sel WLEN VDDP VSS gate_nand3 wn=1.2u wp=1.8u
-* 3 um pull-up for 25 fF of wordline, rise near 40 ps, and a 2.4 um pull-down that ends a read soon after SAE
-xdrv WL selb VDDP VSS gate_inv wn=2.4u wp=3.0u
+* WLEN nearest the output, since it arrives after the address; 3 um pull-ups for the driver's gate
+xen  selb ISOB sel WLEN VDDP VSS gate_nand3 wn=1.2u wp=3u
+* 3 um pull-up for about 47 fF of wordline and a 4.8 um pull-down, so that the wordline falls two fast
+* gates after WLEN, just after SAE
+* The heavier gate slows the rise, which makes RWL lead by about 180 ps rather than 100 ps at ss.
+xdrv WL selb VDDP VSS gate_inv wn=4.8u wp=3.0u
 * clamp 0.6 um, holds the idle line against leakage and coupling while VDDP is off
 xcl  WL ISO VSS VSS sg13_lv_nmos w=0.6u l=0.13u ad=0.174p as=0.174p pd=1.78u ps=1.78u
 .ends row_decoder_row
