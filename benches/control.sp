@@ -174,6 +174,17 @@ foreach c 1 4
   end
 end
 
+* how far the replica line falls past its level at the trip, which ends the read, once RWL has
+* fallen; the sense gate fires first, so the trip depends on this overshoot
+let ttrip = -1
+let rbl_trip = -1
+let rbl_low = -1
+meas tran ttrip when v(xctl.trip)=$&vh rise=1 from=9n to=18n
+if ttrip > 0
+  meas tran rbl_trip find v(xctl.rbl) at=ttrip
+  meas tran rbl_low min v(xctl.rbl) from=9n to=18n
+end
+
 * write at 30 ns
 let tclk2 = -1
 meas tran tclk2 when v(clk)=$&vh rise=1 td=29n
@@ -305,6 +316,10 @@ end
 if swing1 > -9 & swing4 > -9
   echo "bl_swing_mv = $&bl_swing_mv"
   echo "bl_swing_back_mv = $&bl_swing_back_mv"
+end
+if ttrip > 0 & rbl_low > -1
+  let rbl_past_trip_mv = (rbl_trip - rbl_low)*1e3
+  echo "rbl_past_trip_mv = $&rbl_past_trip_mv"
 end
 echo "t_wl_after_sae_ps = $&t_wl_after_sae_ps"
 echo "t_sai_after_sae_ps = $&t_sai_after_sae_ps"

@@ -39,7 +39,8 @@ one of the two reads wrong (bits_ok 1, clean-clone CI run of commit 4c1eecf): SA
 
 The split is the smaller of the two reads. QLE stays open from SAE to the first tap of the delay
 line, two long-channel stages after the replica trip, which leaves more than 280 ps after the
-latch has flipped at both corners.
+latch has flipped at both corners. With the read sense gate of doc/notes/read_timing.md QLE
+closes at the second tap instead, and the figures of the final runs are in the datasheet.
 
 ## Isolation ahead of SAE lost a read
 
@@ -54,3 +55,6 @@ Fix: the SAI gate's pull-up is 5 um, so SAI rises just after SAE (11 ps later in
 bench at ss, 61 ps in the macro) and the amplifier keeps taking the split while its tail turns on. Both reads are then right
 at ss and sf. The cost is a little bitline charge drawn by the amplifier's falling nodes before
 isolation.
+
+Since then SAI is SAE delayed by two gates in every read (doc/notes/read_timing.md), so it lags by
+construction: 52 ps at ff to 115 ps at ss in the control bench.

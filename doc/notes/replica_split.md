@@ -34,8 +34,10 @@ pull-up, so at sf it fires early against a slow cell and at fs late against a fa
 1.08 V the spread is 155 to 231 mV. The read yield bench shows that the lowest figure, at sf, still
 reads a 4-sigma-weak cell against a 4-sigma offset right.
 
-The replica row now leads the real rows, which the plan did not have; the change has had no review
-of its own yet (signoff/pending, replica_row_review).
+The replica row now leads the real rows, which the plan did not have; the change was reviewed on
+its own (doc/design_review.rst, V1 to V3). Since the read sense gate came in (doc/notes/read_timing.md)
+SAE is two inverters after the gate that sees the line, and the split at SAE is given there at
+every corner.
 
 ## Extracted bitline
 
