@@ -13,7 +13,7 @@ same on the extracted column.
 |---|---|---|
 | weak cell | 80 mV less wordline | a source in series with the wordline of rows 5 and 10 at column 0, the access device's 4-sigma Vt shift (sigma about 20 mV) |
 | offset | 36 mV aimed, 33 mV needed | as the weak wordline rises, a bench capacitor pulls the bitline that must stay high down, driven by an inverted copy of that wordline |
-| offset needed | 32.3 mV | the largest mean plus 4 sigma of the extracted amplifier's saoffset runs, at ss (mean -7.4, sigma 6.22 mV); tt 30.6 mV, sf 30.9 mV; 100 samples each, 25.5 fF bitline |
+| offset needed | 32.8 mV | the mean plus 4 sigma of the extracted amplifier's saoffset runs with the control's own sense gates, at ss (mean -3.6, sigma 7.31 mV) and sf (mean -3.5, sigma 7.32 mV); tt 34.1 mV (mean -3.1, sigma 7.75 mV); 100 samples each, 25.5 fF bitline, commit 6e972b1 |
 
 The bench prints the offset it applied (offset_mv): from the moment the weak wordline leaves its
 low level to SAE, the drop of the high bitline of column 0 against the high bitline of column 1,
@@ -32,6 +32,18 @@ readyield bench, extracted columns, replica gate 4 x 2.6 um:
 |---|---|---|---|---|
 | ss | 2 of 2 | 110.1 mV | 37.0 mV | 281 ps |
 | sf | 2 of 2 | 109.2 mV | 36.6 mV | 282 ps |
+
+With the read sense gate and SAI two gates behind SAE (doc/notes/read_timing.md), `signoff sim
+signoff/sram16x16.toml readyield --corner C` on commit 6e972b1 gives:
+
+| corner | bits_ok | split at SAE, offset included | offset applied | QLE closes after the output latch flips |
+|---|---|---|---|---|
+| ss | 2 of 2 | 110.4 mV | 34.9 mV | 551 ps |
+| sf | 2 of 2 | 108.0 mV | 34.6 mV | 515 ps |
+
+The fixture applies less of its 36 mV than before, because SAE now comes later in the wordline's
+rise, but still more than the 32.8 mV needed. QLE closes at the second tap now, which doubles its
+margin.
 
 Before the replica line was sized again for the extracted bitline, the same bench at ss latched
 one of the two reads wrong (bits_ok 1, clean-clone CI run of commit 4c1eecf): SAE fired at about
