@@ -216,7 +216,10 @@ def model_access(p):
 # decks
 
 def title_and_includes(title, header, netlist):
-    return f"* model bench, {title}\n\n.include {header}\n.include {netlist}\n"
+    """Title line and includes of a block deck. Every deck takes KLU: the transistor read's operating
+    point at ss, which needs gmin stepping, failed with ngspice's Sparse solver and converged with
+    KLU (doc/notes/bench_start.md)."""
+    return f"* model bench, {title}\n\n.include {header}\n.include {netlist}\n.options klu\n"
 
 
 def measure_lines(names):

@@ -62,3 +62,9 @@ Skipping the direct Newton attempt (`noopiter`) saved 7 s and was not taken. Fix
 readyield take KLU like the other macro benches (READ_OPTIONS in tools/macro_bench.py). The
 readyield bench at ss then read 2 of 2 with a split of 110.1 mV and 37.0 mV of offset applied,
 66.2 s of analysis, 3261 iterations (commit after 332f429), as it did from `uic`.
+
+The model bench's transistor read, which also starts from an operating point, failed at ss once
+the read sense gate was in (commit 6e972b1): dynamic and true gmin stepping and source stepping
+all failed with Sparse, and the transient operating point stopped on 'timestep too small'. The same
+deck with KLU converged by dynamic gmin stepping and read in 2107 iterations. Fix: every block deck
+of the model bench takes KLU (tools/model_bench.py, title_and_includes).
