@@ -314,3 +314,144 @@ the read (WL falls 261 ps after SAE at ss, the bitline swings 560 mV, precharge 
 CLK), SAE's 195 ps edge at ss -40 C (offset sigma 5.34 mV with 50 ps edges against 5.38 mV with
 250 ps ramps, 30 samples), the write path (wordline high 1.443 ns and BOOST 0.870 ns after it at
 sf, vneg -125.4 mV), and ISO (SAE and RWL below 0.1 V under ISO, and RWL clamped from VSS).
+
+Findings of the review of the drawn column, the model and the sequencer
+-----------------------------------------------------------------------
+
+The drawn and extracted column, the model with its bench, the sequencer with its flow and the
+datasheet were reviewed with runs of commit 61aa65b. G4, G5 and G8 belong to the later steps
+(retention rail, drawn periphery, assembled macro) and stay open here, and so do H1 to H4 of the
+review of those steps' plan.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 30 20
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - G1
+     - The model's agreement row cannot fail on the model's own equations: the replica
+       capacitance was worked back from the control run's RWL-to-trip time, and Q is timed by
+       QLE. With the cell current cut to one fifth, model_read_access still passed at 0.04 %.
+     - serious
+     - The replica line's capacitance comes from a charge step, the transistor read has no
+       parameter taken from it, and the model's split at SAE is held to the transistors' by the
+       row model_split. A planted slip in the model bench, the trip-to-SAE delay scaled by the
+       wrong prefix (tests/faults/model_trip_delay_prefix.patch), is a fault of the configuration.
+     - model bench at every corner (model_read_access, model_split) and the fault check, CI. The
+       review's case run once at ss: model_split missed at 79.8 %, model_read_access still met at
+       0.18 % (doc/notes/model.md).
+   * - G2
+     - The model's boosted level, flip level and sleep levels are constants, and its write check
+       compares a level never above 0 V with a flip level of +0.15 V.
+     - moderate
+     - Boosted level from a boosted-write run, flip level from a bitcell ramp, sleep current,
+       VDDP capacitance and settled level from operating points, all at the corner; a write fails
+       in the model when the boost does not reach the flip level within the wordline pulse.
+     - model bench at every corner, CI; tests/cases/model_write_pulse.sv and
+       model_sleep_decay.sv in the tests.
+   * - G3
+     - SAE and SAI come from two gates whose sizes set which rises first; a lead of SAI had
+       already lost a weak read at ss, and the offset bench ramps both from one source.
+     - serious
+     - SAI is SAE delayed by an inverter and a NAND2 in a read (sense_timing in control.sp), and
+       the offset bench drives the amplifier through the same subcircuit
+       (doc/notes/read_timing.md).
+     - control bench at every corner: SAI 52 to 115 ps after SAE (schematic control, commit
+       6e972b1); saoffset on the extracted amplifier, 100 samples: sigma 7.75, 7.31 and 7.32 mV
+       at tt, ss and sf (row sa_offset); readyield at ss and sf (rows read_yield,
+       read_yield_offset), CI.
+   * - G4
+     - The drawn amplifier's SAE gate bar runs under SN's Metal2 track only, which gives a
+       systematic offset of about -5.5 mV.
+     - moderate
+     - Open: the amplifier is redrawn with the column for the retention rail, with SAE brought
+       in symmetrically. With SAE from the control's own gates the means are -3.1 to -3.6 mV.
+     - saoffset means, CI.
+   * - G5
+     - A user misses setup and hold, pin capacitances, access time against load, the wake
+       inrush and a Liberty view; the sequencer's SDC assumes 0 ns hold and 6 ns setup at the
+       macro.
+     - moderate
+     - Open: belongs to the macro's assembly and views, after the periphery is drawn.
+     - none yet.
+   * - G6
+     - Comments and notes disagree with the runs: the write driver's capacitor, the amplifier's
+       sigma, the decoder's wordline load, three sets of sf wordline figures, and a pending row
+       that no longer exists.
+     - minor
+     - Corrected in write_driver.sp, sense_amp.sp, row_decoder.sp, benches/wmargin.sp,
+       doc/notes/replica_split.md and doc/notes/write_pulse_width.md; the wmargin bench takes the
+       sf wordline figures of the checkerboard run named in its deck.
+     - the runs named in each comment and note.
+   * - G7
+     - The power bench never flips a cell while it averages, and the energy figures come from
+       a schematic run of an older commit.
+     - serious
+     - Every write in the power bench's window writes the inverse of its word, and the deck
+       prints idd_ua only if all 64 cells flipped; the energy bench runs the extracted column cell
+       with the supplies split at the macro's level (doc/notes/flipping_writes.md).
+     - power bench at tt (row supply_current), CI; energy bench at tt (`signoff sim`).
+   * - G8
+     - The replica bitline's load is a MOS gate while the real bitline is extracted metal, so
+       the split follows the NMOS threshold, and no wiring corner is run.
+     - moderate
+     - Open: the control block with a drawn replica bitline and a metal or cap_cmim load, with
+       read and readyield at the worst wiring, belong to the drawn periphery.
+     - none yet.
+   * - G9
+     - The read wordline falls about 0.4 ns after SAE at ss, so the 0-side bitline swings 530 mV
+       where 211 mV was needed.
+     - moderate
+     - One gate on the replica line ends WLEN and raises SAE two gates later; faster WLEN and
+       wordline pull-downs (doc/notes/read_timing.md).
+     - control bench at every corner (bl_swing_mv): 275 mV at ss, 272 at sf, 325 at tt, 343 at ff,
+       365 at fs (schematic control, commit 6e972b1).
+   * - G10
+     - CI took 236 to 243 CPU minutes, about CI's whole limit on 2 cores; the wake bench
+       repeated sixteen whole-array reads at five corners.
+     - serious
+     - The power-down and wake-up are the tail of the checkerboard under the co-simulated
+       sequencer, and the separate wake bench left CI.
+     - the clean-clone `.ci/run`, doc/notes/cpu_time.md.
+   * - G11
+     - doc/column.png is too small to read a device in.
+     - minor
+     - The picture shows the column upright beside close-ups of the amplifier and a bitcell pair
+       (layout/column_png.py).
+     - `make layout-png`.
+   * - G12
+     - The macro benches start with `uic`, so the periphery powers up in every access bench, and
+       at sf the run stopped at 2.67 ns when the array started from the checkerboard.
+     - serious
+     - Every macro bench starts from an operating point with the cells and latches held by their
+       initial conditions, and stops without figures unless that point holds them and VDDP
+       (doc/notes/bench_start.md); the power-up is left to the wake-up.
+     - `make starts`: the checkerboard at every corner from both initial contents
+       (doc/notes/bench_start.md); CI.
+   * - H1
+     - No clamp holds VSSA inside a fixed window at every corner.
+     - moderate
+     - Open: retention rail.
+     - none yet.
+   * - H2
+     - CI would run past 120 minutes on 2 cores once the rail and the periphery add their rows.
+     - serious
+     - The wake-up is the tail of the checkerboard (G10); the rail and the periphery pay for
+       their runs within 200 CPU minutes.
+     - the clean-clone `.ci/run`, doc/notes/cpu_time.md.
+   * - H3
+     - The plan's leakage budgets could not be reached, and the header's 392 nA is most of the
+       total.
+     - moderate
+     - Open: retention rail, with the header brought to 0.2 uA.
+     - none yet.
+   * - H4
+     - The footer is sized at the wrong temperature, and its cost shows in the split, not in the
+       access time.
+     - moderate
+     - Open: retention rail, footer sized at ss 85 C and judged on the split and read_yield.
+     - none yet.

@@ -180,15 +180,15 @@ def test_cell_samples_end_at_the_control_runs_sae():
 
 
 def test_wordline_follows_the_measured_shape():
-    offsets = [-0.05, -0.02, 0.0, 0.02, 0.06, 0.08, 0.12]
+    offsets = [-0.05, -0.02, 0.0, 0.02, 0.06, 0.08]
     pwl = model_bench.wordline_pwl(offsets, 3.0)
     assert pwl == ("pwl(0 0 2.9350n 0 2.9500n {0.1*vdd} 2.9800n {0.3*vdd} 3.0000n {0.5*vdd} 3.0200n {0.7*vdd} "
-                   "3.0600n {0.9*vdd} 3.0800n {0.95*vdd} 3.1200n {0.98*vdd} 3.2000n {vdd})")
-    control = {f"t_rwl_{percent}_ns": offset for percent, offset in zip([10, 30, 70, 90, 95, 98],
+                   "3.0600n {0.9*vdd} 3.0800n {0.95*vdd} 3.1200n {vdd})")
+    control = {f"t_rwl_{percent}_ns": offset for percent, offset in zip([10, 30, 70, 90, 95],
                                                                        offsets[:2] + offsets[3:])}
     assert model_bench.wordline_offsets(control, "rwl") == offsets
-    assert model_bench.wordline_pwl(offsets, 3.0, 3.5).endswith("3.2000n {vdd} 3.5000n {vdd} 3.6000n 0)")
-    for bad in [offsets[:6], [-0.02, -0.05] + offsets[2:]]:
+    assert model_bench.wordline_pwl(offsets, 3.0, 3.5).endswith("3.1200n {vdd} 3.5000n {vdd} 3.6000n 0)")
+    for bad in [offsets[:5], [-0.02, -0.05] + offsets[2:]]:
         with pytest.raises(model_bench.MeasureError):
             model_bench.wordline_pwl(bad, 3.0)
     with pytest.raises(model_bench.MeasureError):

@@ -372,8 +372,8 @@ REPLICA_FIGURES = ["i_rbl_ua", "i_idle_ua", "q_on_fc", "q_rbl_fc", "pre_min_v"]
 CELL_SPACING_NS = 0.05
 
 # levels of the wordline's rise, as fractions of the supply, whose times the control run measures and
-# the cell run repeats
-WORDLINE_SHAPE = (0.1, 0.3, 0.5, 0.7, 0.9, 0.95, 0.98)
+# the cell run repeats; a read wordline ended at SAE stops short of 98 % at ff and fs
+WORDLINE_SHAPE = (0.1, 0.3, 0.5, 0.7, 0.9, 0.95)
 
 
 def wordline_pwl(offsets_ns, at_ns, fall_ns=None):
