@@ -95,28 +95,28 @@ Model bench.
 
 | parameter | tt | block run | how |
 |---|---|---|---|
-| T_CLK_WL_NS | 0.969 | control | control and row decoder with sixteen columns' line charge, CLK to row 3's wordline at half VDD |
-| T_CLK_RWL_NS | 0.901 | control | CLK to RWL at half VDD |
+| T_CLK_WL_NS | 1.057 | control | control and row decoder with sixteen columns' line charge, CLK to row 3's wordline at half VDD |
+| T_CLK_RWL_NS | 0.937 | control | CLK to RWL at half VDD |
 | V_TRIP_V | 0.310 | control | RBL level when the trip inverter's output crosses half VDD |
-| T_TRIP_SAE_NS | 0.060 | control | trip to SAE at half VDD |
-| T_SAE_QLE_NS, T_QLE_OPEN_NS | 0.232, 0.396 | control | SAE to QLE rising, QLE high time |
-| T_READ_END_NS, T_WRITE_END_NS | 1.95, 3.05 | control | CLK to PRE_N falling in a read and in a write |
-| T_CLK_BOOST_NS, T_WRITE_WL_OFF_NS | 1.71, 2.24 | control | CLK to BOOST rising and to row 3's wordline falling in a write |
-| C_RBL_FF | 190.5 | replica | the control block alone in a read with RWL held low: charge of its replica bitline stepped from VDDP to V_TRIP_V, over that step |
+| T_TRIP_SAE_NS | 0.125 | control | trip to SAE at half VDD; SAE comes from the read sense gate, which fires before the trip, so this is the sense gate's lead over the trip subtracted from its delay to SAE |
+| T_SAE_QLE_NS, T_QLE_OPEN_NS | 0.213, 0.641 | control | SAE to QLE rising, QLE high time |
+| T_READ_END_NS, T_WRITE_END_NS | 2.27, 3.35 | control | CLK to PRE_N falling in a read and in a write |
+| T_CLK_BOOST_NS, T_WRITE_WL_OFF_NS | 1.66, 2.29 | control | CLK to BOOST rising and to row 3's wordline falling in a write |
+| C_RBL_FF | 177.1 | replica | the control block alone in a read with RWL held low: charge of its replica bitline stepped from VDDP to V_TRIP_V, over that step |
 | I_RBL_UA | 1089 | replica | the same line held at the middle of its swing, current 0.4 to 0.5 ns after RWL's half point |
-| T_RWL_ON_NS | 0.031 | replica | RWL raised with the control run's shape; 0.5 ns less the charge the held line drew over the 0.5 ns after RWL's half point, over I_RBL_UA |
+| T_RWL_ON_NS | 0.030 | replica | RWL raised with the control run's shape; 0.5 ns less the charge the held line drew over the 0.5 ns after RWL's half point, over I_RBL_UA |
 | C_BL_FF | 39.7 | bitline | charge into BLB of the extracted column, stepped down 200 mV with the amplifier on the bitlines (SAI low) |
-| I_CELL_UA, T_WL_ON_NS | 88.7, 0.052 | cell | row 3 of the extracted column reads a 1 onto floating bitlines, the wordline driven with the control run's shape and the amplifier fired with its SAE edge and SAI spacing; split before the wordline, at the control run's SAE time after the wordline's half point and 50 ps before it; slope times C_BL_FF, and the line's start |
-| T_SA_NS, TAU_SA_NS | 0.077, 0.030 | sense | extracted amplifier between two bitlines of C_BL_FF, splits of 100 and 300 mV, SAE and SAI with the control run's edge and spacing; SAE to SO at half VDD, fitted with V_SWING_V at half VDDP |
-| T_SO_Q_NS, T_QLE_Q_NS | 0.070, 0.108 | latch | output latch loaded by the kit inverter, Q rising: SO with QLE open, and QLE with SO set |
+| I_CELL_UA, T_WL_ON_NS | 69.7, 0.039 | cell | row 3 of the extracted column reads a 1 onto floating bitlines, the wordline driven with the control run's shape and the amplifier fired with its SAE edge and SAI spacing; split before the wordline, at the control run's SAE time after the wordline's half point and 50 ps before it; slope times C_BL_FF, and the line's start |
+| T_SA_NS, TAU_SA_NS | 0.062, 0.028 | sense | extracted amplifier between two bitlines of C_BL_FF, splits of 100 and 300 mV, SAE and SAI with the control run's edge and spacing; SAE to SO at half VDD, fitted with V_SWING_V at half VDDP |
+| T_SO_Q_NS, T_QLE_Q_NS | 0.069, 0.109 | latch | output latch loaded by the kit inverter, Q rising: SO with QLE open, and QLE with SO set |
 | V_BOOST_V | -0.144 | write | row 3 of the extracted column written from 0 to 1 with the control run's precharge, write enable, boost and wordline edges, the other rows holding 0; lowest BLB while BOOST is high |
 | V_FLIP_V | 0.362 | flip | row 3 holding 0 with its wordline and BL at the supply, BLB taken down at 0.1 V/ns through 10 ohm; BLB when the cell's nodes cross |
-| VDDP_SLEEP_V, TAU_SLEEP_NS | 0.18, 81600 | sleep, sleep_column, control | see below |
-| T_HEADER_NS, TAU_WAKE_NS | 3.41, 1.40 | header | header waking the periphery's capacitance from the sleep runs (2.40 pF at tt) from 0 V, VDDP's 10 % and 90 % crossings after SLEEP falls |
+| VDDP_SLEEP_V, TAU_SLEEP_NS | 0.16, 80300 | sleep, sleep_column, control | see below |
+| T_HEADER_NS, TAU_WAKE_NS | 3.44, 1.41 | header | header waking the periphery's capacitance from the sleep runs (2.64 pF at tt) from 0 V, VDDP's 10 % and 90 % crossings after SLEEP falls |
 
 The control run gives the shapes that the other runs repeat: the wordline's and RWL's times at 10,
-30, 70, 90, 95 and 98 % of VDD around their half points, and the edges of SAE, PRE_N, WEN and BOOST.
-The wordline's slow top (90 % about 60 ps and 98 % about 125 ps after its half point at ff) sets
+30, 70, 90 and 95 % of VDD around their half points, and the edges of SAE, PRE_N, WEN and BOOST.
+The wordline's slow top (90 % about 60 ps after its half point at ff) sets
 when the cell reaches its full current, so a straight ramp through the 20 % and 80 % times would
 overstate the split.
 
@@ -159,50 +159,60 @@ access time of both, and cpu_s. Two rows read it:
 | model_read_access | tacc_err_pct, the model's CLK to Q against the transistor read's | 10 % or less |
 | model_split | split_err_pct, the model's bitline split at its own SAE against the transistor read's split at its SAE | 10 % or less |
 
-Runs `signoff sim signoff/sram16x16.toml model --corner C --out build/model-repair/final-C` on commit
-25046f0, model against the extracted column and amplifier with the schematic periphery; times are
-CLK to the signal at half VDD:
+Runs `signoff sim signoff/sram16x16.toml model --corner C` on the tree of commit 813fbaa (run before
+its commit, so model/sram16x16_tt.svh names 35d2b5e-dirty), with the read sense
+gate of doc/notes/read_timing.md, model against the extracted column and amplifier with the
+schematic periphery; times are CLK to the signal at half VDD:
 
 | corner | tacc, model / transistors (ns) | error (%) | split at SAE, model / transistors (mV) | error (%) | SAE, model / transistors (ns) |
 |---|---|---|---|---|---|
-| tt | 1.488 / 1.478 | +0.65 | 283.1 / 275.8 | +2.65 | 1.148 / 1.141 |
-| ss | 2.382 / 2.378 | +0.18 | 237.2 / 235.1 | +0.89 | 1.815 / 1.809 |
-| ff | 1.060 / 1.051 | +0.84 | 312.8 / 298.9 | +4.68 | 0.826 / 0.820 |
-| sf | 1.914 / 1.903 | +0.60 | 233.5 / 224.9 | +3.82 | 1.466 / 1.456 |
-| fs | 1.283 / 1.274 | +0.71 | 330.9 / 323.4 | +2.33 | 0.997 / 0.991 |
+| tt | 1.559 / 1.554 | +0.31 | 248.4 / 255.0 | 2.58 | 1.237 / 1.235 |
+| ss | 2.496 / 2.494 | +0.08 | 211.8 / 214.0 | 1.02 | 1.966 / 1.961 |
+| ff | 1.112 / 1.108 | +0.37 | 260.1 / 263.5 | 1.28 | 0.889 / 0.887 |
+| sf | 2.016 / 2.012 | +0.22 | 207.7 / 207.3 | 0.19 | 1.594 / 1.589 |
+| fs | 1.341 / 1.337 | +0.29 | 281.2 / 289.8 | 2.97 | 1.068 / 1.067 |
 
-Both rows are met at every corner. The model's SAE is 6 to 10 ps late, which puts its split 1 to
-5 % above the transistors'. In both the model and the transistors QLE, not the amplifier, sets Q:
-SO rises 102 to 195 ps before QLE in the model and 79 to 118 ps before it in the transistors, and Q
-follows QLE by T_QLE_Q_NS. The access time therefore follows the SAE time, and a fault in the
-bitline's own parameters shows in model_split rather than in model_read_access.
+Both rows are met at every corner. In both the model and the transistors QLE, not the amplifier,
+sets Q: SO rises 97 to 192 ps before QLE in the model and 80 to 162 ps before it in the
+transistors, and Q follows QLE by T_QLE_Q_NS. The access time therefore follows the SAE time, and a
+fault in the bitline's own parameters shows in model_split rather than in model_read_access.
 
 The other parameters of the same runs:
 
 | parameter | tt | ss | ff | sf | fs |
 |---|---|---|---|---|---|
-| T_CLK_WL_NS, T_CLK_RWL_NS | 0.969, 0.901 | 1.533, 1.429 | 0.696, 0.645 | 1.227, 1.146 | 0.845, 0.781 |
-| T_WL_ON_NS, T_RWL_ON_NS | 0.052, 0.031 | 0.112, 0.050 | 0.025, 0.021 | 0.081, 0.039 | 0.037, 0.027 |
-| I_CELL_UA, C_BL_FF | 88.7, 39.7 | 54.7, 39.3 | 118.1, 39.7 | 58.8, 39.7 | 114.0, 39.7 |
-| I_RBL_UA, C_RBL_FF, V_TRIP_V | 1089, 190.5, 0.310 | 586, 163.4, 0.156 | 1588, 204.2, 0.440 | 673, 183.6, 0.279 | 1458, 195.2, 0.347 |
-| T_TRIP_SAE_NS | 0.060 | 0.079 | 0.047 | 0.063 | 0.059 |
-| T_SA_NS, TAU_SA_NS | 0.077, 0.030 | 0.128, 0.062 | 0.047, 0.019 | 0.098, 0.045 | 0.061, 0.023 |
-| T_SAE_QLE_NS, T_QLE_OPEN_NS | 0.232, 0.396 | 0.373, 0.440 | 0.163, 0.359 | 0.289, 0.424 | 0.204, 0.372 |
-| T_SO_Q_NS, T_QLE_Q_NS | 0.070, 0.108 | 0.110, 0.194 | 0.051, 0.071 | 0.095, 0.158 | 0.059, 0.082 |
-| V_BOOST_V, V_FLIP_V | -0.144, 0.362 | -0.133, 0.249 | -0.152, 0.476 | -0.122, 0.221 | -0.168, 0.504 |
-| T_CLK_BOOST_NS, T_WRITE_WL_OFF_NS | 1.714, 2.241 | 2.543, 3.224 | 1.305, 1.757 | 2.086, 2.663 | 1.531, 2.039 |
-| T_READ_END_NS, T_WRITE_END_NS | 1.950, 3.046 | 2.934, 4.511 | 1.467, 2.328 | 2.396, 3.674 | 1.729, 2.741 |
-| T_HEADER_NS, TAU_WAKE_NS | 3.41, 1.40 | 5.31, 1.71 | 2.37, 1.27 | 4.22, 1.55 | 2.97, 1.34 |
-| I_SLEEP_UA, C_VDDP_FF | 0.030, 2405 | 0.0016, 2364 | 1.465, 2450 | 0.0066, 2396 | 0.305, 2419 |
-| VDDP_SLEEP_V, TAU_SLEEP_NS | 0.18, 8.2e4 | 0.26, 1.2e6 | 0, 2.2e3 | 0.23, 3.1e5 | 0, 1.0e4 |
+| T_CLK_WL_NS, T_CLK_RWL_NS | 1.057, 0.937 | 1.674, 1.488 | 0.766, 0.674 | 1.350, 1.200 | 0.920, 0.811 |
+| T_WL_ON_NS, T_RWL_ON_NS | 0.039, 0.030 | 0.082, 0.049 | 0.019, 0.020 | 0.054, 0.038 | 0.029, 0.026 |
+| I_CELL_UA, C_BL_FF | 69.7, 39.7 | 39.7, 39.3 | 100.0, 39.7 | 43.5, 39.7 | 93.8, 39.6 |
+| I_RBL_UA, C_RBL_FF, V_TRIP_V | 1089, 177.1, 0.310 | 585, 153.0, 0.150 | 1588, 187.3, 0.438 | 673, 172.0, 0.277 | 1458, 180.6, 0.348 |
+| T_TRIP_SAE_NS | 0.125 | 0.186 | 0.090 | 0.151 | 0.111 |
+| T_SA_NS, TAU_SA_NS | 0.062, 0.028 | 0.096, 0.052 | 0.042, 0.019 | 0.074, 0.040 | 0.054, 0.022 |
+| T_SAE_QLE_NS, T_QLE_OPEN_NS | 0.213, 0.641 | 0.336, 0.738 | 0.153, 0.590 | 0.264, 0.664 | 0.191, 0.625 |
+| T_SO_Q_NS, T_QLE_Q_NS | 0.069, 0.109 | 0.110, 0.194 | 0.051, 0.071 | 0.094, 0.159 | 0.059, 0.082 |
+| V_BOOST_V, V_FLIP_V | -0.144, 0.362 | -0.133, 0.249 | -0.152, 0.476 | -0.122, 0.221 | -0.167, 0.504 |
+| T_CLK_BOOST_NS, T_WRITE_WL_OFF_NS | 1.660, 2.295 | 2.482, 3.308 | 1.261, 1.796 | 2.039, 2.732 | 1.480, 2.083 |
+| T_READ_END_NS, T_WRITE_END_NS | 2.269, 3.349 | 3.319, 4.980 | 1.756, 2.541 | 2.735, 4.029 | 2.043, 3.013 |
+| T_HEADER_NS, TAU_WAKE_NS | 3.44, 1.41 | 5.35, 1.72 | 2.40, 1.28 | 4.26, 1.57 | 3.00, 1.35 |
+| I_SLEEP_UA, C_VDDP_FF | 0.034, 2643 | 0.0019, 2595 | 1.6, 2693 | 0.0079, 2633 | 0.33, 2657 |
+| VDDP_SLEEP_V, TAU_SLEEP_NS | 0.16, 8.0e+04 | 0.23, 1.2e+06 | 0.00, 2.2e+03 | 0.19, 3.0e+05 | 0.00, 1.1e+04 |
 
-The transistor write flipped the cell at every corner. The boost is -122 mV (sf) to -168 mV (fs),
-within 3 mV of the write bench's -123.7 and -170.1 mV in the clean-clone CI run of c680abe.
+The transistor write flipped the cell at every corner. The boost is -122 mV (sf) to -167 mV (fs),
+within 3 mV of the write bench's -123.7 and -170.1 mV.
+
+Before the read sense gate, on commit 25046f0, the same bench gave tacc_err_pct 0.18 to 0.84 % and
+split_err_pct 0.89 to 4.68 %.
+
+## Wordline that stopped short of 98 %
+
+Once the read wordline was ended at SAE, the model bench stopped at ff and fs: the control run's
+measure of the wordline at 98 % of VDD found nothing, because the read wordline now falls before
+it gets there. Fix: the wordline shape that the control run measures and the cell and replica runs
+repeat ends at 95 % (WORDLINE_SHAPE in tools/model_bench.py).
 
 CPU time is of one thread, taken by the bench from its own process and its children (ngspice and
-Icarus). The five runs above took 61.2 to 66.6 s each, two model benches at a time beside other
-simulations on the machine. Run side by side at tt, the bench of commit 1a5d03f took 54.8 s and
-this one 60.8 s. Of a run, ngspice's transient analyses take 38 to 45 s over about 5,050 time points
+Icarus). The five runs above took 77.4 to 87.7 s each, two model benches at a time beside six
+other simulations on the machine; on commit 25046f0, with two others beside them, they took 61.2
+to 66.6 s, and side by side at tt the bench of commit 1a5d03f took 54.8 s against 60.8 s. Of a run, ngspice's transient analyses take 38 to 45 s over about 5,050 time points
 and 15,050 iterations: the control run 19 to 22 s (two cycles), the transistor read 10 to 14 s,
 the replica run about 4 s, the sleep run 1.4 to 1.6 s and the flip run 1.0 to 2.0 s, and each of
 the other seven under 1 s. Most of the rest is the operating points of the control, read, replica
