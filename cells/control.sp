@@ -133,14 +133,15 @@ xd4 tap2 line3 VDDP VSS gate_inv wn=0.3u wp=0.6u l=0.5u
 * through the same gates and edges
 .subckt sense_timing KILL WEN_B SAE SAI VDDP VSS
 
-* 16 um pull-up for about 83 fF of amplifier tails and wire
-xse1 kill_b KILL VDDP VSS gate_inv wn=3u wp=6u
-xse2 SAE kill_b VDDP VSS gate_inv wn=8u wp=16u
+* 8 um pull-up for about 83 fF of amplifier tails and wire; twice these sizes drew 5 uA more of the
+* 150 uA supply current at tt (power bench)
+xse1 kill_b KILL VDDP VSS gate_inv wn=1.5u wp=3u
+xse2 SAE kill_b VDDP VSS gate_inv wn=4u wp=8u
 
 * SAI is SAE delayed by two gates, or held high by WEN_B in a write
 * The amplifier keeps its bitlines while the tail turns on, since isolating it ahead of SAE cost a
 * weak cell's read at ss (doc/notes/read_yield.md). The inverter's pull-down as wide as its pull-up
 * switches it early on SAE's edge and keeps the lag near 115 ps at ss.
-xsi1 sense_n SAE VDDP VSS gate_inv wn=3u wp=3u
-xsi2 SAI WEN_B sense_n VDDP VSS gate_nand2 wn=5u wp=10u
+xsi1 sense_n SAE VDDP VSS gate_inv wn=1.5u wp=1.5u
+xsi2 SAI WEN_B sense_n VDDP VSS gate_nand2 wn=2.5u wp=5u
 .ends sense_timing

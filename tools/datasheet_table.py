@@ -42,6 +42,7 @@ NETLIST = {
     "read_margin_sigma": "schematic bitcell",
     "read_yield": "extracted columns",
     "read_yield_offset": "extracted columns",
+    "read_split": "extracted columns",
     "sequencer_routed_bench": "routed gate level",
     "sequencer_routed_reset": "routed gate level",
     "column_write_read": "extracted column",

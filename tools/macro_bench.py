@@ -156,6 +156,10 @@ POWER_OPTIONS = FUNCTIONAL_OPTIONS
 # needed gmin stepping, Sparse took 0.6 s an iteration at ss against 20 ms with KLU, so they take
 # KLU (doc/notes/bench_start.md).
 READ_OPTIONS = ".options klu"
+# The energy bench stopped at tt on a Newton runaway at 35.5 ns with the power bench's trtol 30, once
+# the control had its read sense gate (doc/notes/flipping_writes.md). It is a characterisation bench
+# that no row reads, so it keeps ngspice's own step control.
+ENERGY_OPTIONS = READ_OPTIONS
 
 
 def tran_line(stop):
@@ -577,7 +581,7 @@ def build_energy():
         f"meas tran iavg avg i(vdd) from={seconds(start)} to={seconds(stop)}",
         "if iavg < 0\n  let iavg_ua = -iavg * 1e6\n  echo \"iavg_ua = $&iavg_ua\"\nend"])
     return deck("energy: energy of a read and a write and the current between cycles, block by block",
-                body, control, POWER_OPTIONS)
+                body, control, ENERGY_OPTIONS)
 
 
 # read yield case: a cell 4 sigma weak in read current against an amplifier offset of its mean plus

@@ -296,8 +296,15 @@ RWL-to-trip time, moved at ss as follows:
 | tacc_err_pct | 0.04 | 0.16 |
 
 The model followed the fault, so model_read_access stayed met; the present bench was not run on
-this patch. The read yield row catches it. `signoff sim signoff/sram16x16.toml readyield --corner
-ss` on a patched copy of commit d07a8c9, whose cells and readyield bench are those of d2ed432, gave
-bits_ok 0 (read_yield missed, against 2 in the clean-clone CI run of f1cee3d), with a split at SAE
-of 2.9 mV for the weak cell against the offset, where that run had 110.1 mV. The [[fault]] entry in
-signoff/sram16x16.toml reruns read_yield at ss and sf.
+this patch. The read yield row caught it on the control of d07a8c9: `signoff sim
+signoff/sram16x16.toml readyield --corner ss` on a patched copy of commit d07a8c9 gave bits_ok 0,
+with a split at SAE of 2.9 mV for the weak cell against the offset, where the clean-clone CI run of
+f1cee3d had 110.1 mV.
+
+Since the read sense gate ends the wordline, the patched macro reads the weak cell right: the
+readyield bench on a patched copy of commit 35d2b5e gave 2 of 2 at ss and at sf, so read_yield no
+longer sees the fault. The split at SAE of a nominal cell does: `signoff sim signoff/sram16x16.toml
+read --corner ss --at temp=-40` on a patched copy of commit 3ac8c43 gave split_mv 82.1 and tacc_ns
+2.412, against 212.5 mV and 2.556 ns clean. The row read_split (at least the plan's 200 mV, at ss at
+both temperature ends, from the read access runs) now holds the [[fault]] entry, which reruns the
+read bench at ss on a patched copy.
