@@ -141,7 +141,7 @@ xse2 SAE kill_b VDDP VSS gate_inv wn=4u wp=8u
 * SAI is SAE delayed by two gates, or held high by WEN_B in a write
 * The amplifier keeps its bitlines while the tail turns on, since isolating it ahead of SAE cost a
 * weak cell's read at ss (doc/notes/read_yield.md). The inverter's pull-down as wide as its pull-up
-* switches it early on SAE's edge and keeps the lag near 115 ps at ss.
+* switches it early on SAE's edge and keeps the lag near 160 ps at ss (control bench).
 xsi1 sense_n SAE VDDP VSS gate_inv wn=1.5u wp=1.5u
 xsi2 SAI WEN_B sense_n VDDP VSS gate_nand2 wn=2.5u wp=5u
 .ends sense_timing

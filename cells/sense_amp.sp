@@ -4,7 +4,7 @@
 xiso_bl  BL  SAI SN  VDDP sg13_lv_pmos w=0.50u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u
 xiso_blb BLB SAI SNB VDDP sg13_lv_pmos w=0.50u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u
 
-* latch pair, 0.6 um2 each: 7.7 mV offset sigma at tt extracted against 12 mV, at half the node charge of 1.2 um2
+* latch pair, 0.6 um2 each: 7.5 mV offset sigma at tt extracted against 12 mV, at half the node charge of 1.2 um2
 xn_sn    SN  SNB TAIL VSS sg13_lv_nmos w=2.00u l=0.30u ad=0.68p as=0.68p pd=5.36u ps=5.36u
 xn_snb   SNB SN  TAIL VSS sg13_lv_nmos w=2.00u l=0.30u ad=0.68p as=0.68p pd=5.36u ps=5.36u
 

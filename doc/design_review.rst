@@ -3,7 +3,7 @@ Design review
 
 The plan of sram16x16 was reviewed twice by reading only, before any circuit existed, then the
 first cut was reviewed with runs of its benches, and the plan for the drawn column was read once
-more. The change to the replica row was reviewed on its own. Each row below is a case that held, with its fix and the test or run that covers it.
+more. The change to the replica row was reviewed on its own, and the drawn column, the model and the sequencer were reviewed with runs. Each row below is a case that held, with its fix and the test or run that covers it.
 Results name the run that made them and say schematic, model or extracted.
 
 Findings of the first review
@@ -360,10 +360,10 @@ review of those steps' plan.
      - SAI is SAE delayed by an inverter and a NAND2 in a read (sense_timing in control.sp), and
        the offset bench drives the amplifier through the same subcircuit
        (doc/notes/read_timing.md).
-     - control bench at every corner: SAI 52 to 115 ps after SAE (schematic control, commit
-       6e972b1); saoffset on the extracted amplifier, 100 samples: sigma 7.75, 7.31 and 7.32 mV
-       at tt, ss and sf (row sa_offset); readyield at ss and sf (rows read_yield,
-       read_yield_offset), CI.
+     - control bench at every corner: SAI 67 to 158 ps after SAE (schematic control, commit
+       e3a2302); saoffset on the extracted amplifier, 100 samples, commit e3a2302: sigma 7.55,
+       7.19 and 7.36 mV at tt, ss and sf (row sa_offset); readyield at ss and sf (rows
+       read_yield, read_yield_offset), CI.
    * - G4
      - The drawn amplifier's SAE gate bar runs under SN's Metal2 track only, which gives a
        systematic offset of about -5.5 mV.
@@ -394,7 +394,8 @@ review of those steps' plan.
      - Every write in the power bench's window writes the inverse of its word, and the deck
        prints idd_ua only if all 64 cells flipped; the energy bench runs the extracted column cell
        with the supplies split at the macro's level (doc/notes/flipping_writes.md).
-     - power bench at tt (row supply_current), CI; energy bench at tt (`signoff sim`).
+     - power bench at tt (row supply_current), CI; energy bench at tt (`signoff sim`). The
+       sense gates of G3 raised the current to 151.2 uA (J1).
    * - G8
      - The replica bitline's load is a MOS gate while the real bitline is extracted metal, so
        the split follows the NMOS threshold, and no wiring corner is run.
@@ -408,8 +409,8 @@ review of those steps' plan.
      - moderate
      - One gate on the replica line ends WLEN and raises SAE two gates later; faster WLEN and
        wordline pull-downs (doc/notes/read_timing.md).
-     - control bench at every corner (bl_swing_mv): 275 mV at ss, 272 at sf, 325 at tt, 343 at ff,
-       365 at fs (schematic control, commit 6e972b1).
+     - control bench at every corner (bl_swing_mv): 259 mV at ss, 262 at sf, 307 at tt, 329 at ff,
+       344 at fs (schematic control, commit e3a2302).
    * - G10
      - CI took 236 to 243 CPU minutes, about CI's whole limit on 2 cores; the wake bench
        repeated sixteen whole-array reads at five corners.
@@ -455,3 +456,37 @@ review of those steps' plan.
      - moderate
      - Open: retention rail, footer sized at ss 85 C and judged on the split and read_yield.
      - none yet.
+
+Cases found in the runs of the repairs
+--------------------------------------
+
+The clean-clone CI run of commit 3ac8c43, the first with the read sense gate of G3 and G9, failed
+on two items. Both are repaired here.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 30 20
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - J1
+     - Supply current 151.228 uA at tt against at most 150 uA (row supply_current missed), from
+       142.33 uA before the sense gates; SAI's NAND2 of 5 and 10 um switched its own load and 32
+       isolation gates in every cycle.
+     - serious
+     - The four gates of sense_timing at half size; the timing moved by less than the review's
+       aims (doc/notes/sense_timing_current.md).
+     - power bench at tt (row supply_current), CI; control, read, readyield and saoffset runs of
+       commit e3a2302 in that note.
+   * - J2
+     - The planted replica load fault (tests/faults/replica_load_length.patch) no longer failed
+       read_yield: with the wordline ended by the sense gate the patched macro read the weak cell
+       right at ss and sf, at 82 mV of nominal split.
+     - moderate
+     - Row read_split holds the read bench's split at SAE to the plan's 200 mV at ss at both
+       temperature ends, from the read access runs, and the fault's entry names it
+       (doc/notes/model.md, planted faults).
+     - fault check, CI: the patched read at ss gave split_mv 82.1 (commit 3ac8c43).

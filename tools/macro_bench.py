@@ -586,9 +586,9 @@ def build_energy():
 
 # read yield case: a cell 4 sigma weak in read current against an amplifier offset of its mean plus
 # 4 sigma, both applied at the ports of column 0. The access device's sigma Vt is about 20 mV. The
-# offset needed is 32.8 mV at ss and at sf (34.1 at tt; saoffset on the extracted amplifier with the
-# extracted bitline's 25.5 fF and the control's own sense gates, 100 samples), and the bench applies
-# 36 mV.
+# offset needed is 31.9 mV at ss and 32.5 mV at sf (32.7 at tt; saoffset on the extracted amplifier
+# with the extracted bitline's 25.5 fF and the control's own sense gates, 100 samples, commit
+# e3a2302), and the bench applies 36 mV.
 WEAK_WORDLINE_MV = 80
 OFFSET_MV = 36
 # the extracted bitline and the amplifier's inputs as the fixture's capacitor sees them: sized for

@@ -45,20 +45,23 @@ and the wire of each line as line charge, so it sees the control block's own edg
 
 ## Read timing at every corner
 
-`signoff sim signoff/sram16x16.toml control --corner C` on commit 6e972b1 with the bench's
-rbl_past_trip_mv added: control block and row decoder as schematics, one schematic column with
-its output latch, the other 15 columns as wordline and line loads. Swing is the 0-side bitline's
-fall from its precharged level in the first read.
+`signoff sim signoff/sram16x16.toml control --corner C` on commit e3a2302, whose sense_timing
+gates are at half the sizes of commit 6e972b1 (doc/notes/sense_timing_current.md): control block
+and row decoder as schematics, one schematic column with its output latch, the other 15 columns as
+wordline and line loads. Swing is the 0-side bitline's fall from its precharged level in the first
+read.
 
 | corner | CLK to SAE (ns) | split at SAE (mV) | bitline swing (mV) | wordline fall after SAE (ps) | SAI after SAE (ps) | QLE open (ns) | line past the trip (mV) | internal cycle (ns) |
 |---|---|---|---|---|---|---|---|---|
-| tt | 1.226 | 252.1 | 324.7 | 42.7 | 72.7 | 0.643 | 369.6 | 3.34 |
-| ss | 1.948 | 212.5 | 274.9 | 66.9 | 115.2 | 0.743 | 203.8 | 4.96 |
-| ff | 0.880 | 259.5 | 343.2 | 29.6 | 51.5 | 0.593 | 496.2 | 2.53 |
-| sf | 1.580 | 205.6 | 272.2 | 56.9 | 89.9 | 0.666 | 332.1 | 4.02 |
-| fs | 1.059 | 285.8 | 365.2 | 33.9 | 63.8 | 0.627 | 408.9 | 3.00 |
+| tt | 1.239 | 270.9 | 307.5 | 22.8 | 97.5 | 0.620 | 370.8 | 3.20 |
+| ss | 1.968 | 232.6 | 258.7 | 36.5 | 157.6 | 0.704 | 207.0 | 4.74 |
+| ff | 0.889 | 273.7 | 328.8 | 15.4 | 67.2 | 0.579 | 496.9 | 2.44 |
+| sf | 1.594 | 222.0 | 261.6 | 34.6 | 120.2 | 0.640 | 334.5 | 3.86 |
+| fs | 1.072 | 303.1 | 343.6 | 14.6 | 85.0 | 0.607 | 411.8 | 2.87 |
 
-At ss the swing is 275 mV against 530 mV before, inside the aim of 300 mV. At the fast corners it
-stays above 300 mV, because the split at SAE is larger there too. The internal cycle at ss
-(4.96 ns) is longer than before because a read now ends at the second tap, and it still fits the
-plan's 5 ns.
+At ss the swing is 259 mV against 530 mV before the sense gate, inside the aim of 300 mV. At the
+fast corners it stays above 300 mV, because the split at SAE is larger there too. The internal
+cycle at ss (4.74 ns) is longer than with the first tap because a read now ends at the second tap,
+and it fits the plan's 5 ns. On commit 6e972b1, with the sense gates at twice these sizes, SAI
+followed SAE by 52 to 115 ps and the split at SAE was 206 to 286 mV (the same bench); the larger
+gates drew 5 uA more supply current at tt.

@@ -13,7 +13,7 @@ same on the extracted column.
 |---|---|---|
 | weak cell | 80 mV less wordline | a source in series with the wordline of rows 5 and 10 at column 0, the access device's 4-sigma Vt shift (sigma about 20 mV) |
 | offset | 36 mV aimed, 33 mV needed | as the weak wordline rises, a bench capacitor pulls the bitline that must stay high down, driven by an inverted copy of that wordline |
-| offset needed | 32.8 mV | the mean plus 4 sigma of the extracted amplifier's saoffset runs with the control's own sense gates, at ss (mean -3.6, sigma 7.31 mV) and sf (mean -3.5, sigma 7.32 mV); tt 34.1 mV (mean -3.1, sigma 7.75 mV); 100 samples each, 25.5 fF bitline, commit 6e972b1 |
+| offset needed | 32.5 mV | the mean plus 4 sigma of the extracted amplifier's saoffset runs with the control's own sense gates, at ss (mean -3.11, sigma 7.19 mV, 31.9 mV) and sf (mean -3.03, sigma 7.36 mV, 32.5 mV); tt 32.7 mV (mean -2.47, sigma 7.55 mV); 100 samples each, 25.5 fF bitline, commit e3a2302 (on commit 6e972b1, with sense gates of twice the size: 32.8 mV at ss and sf, 34.1 mV at tt) |
 
 The bench prints the offset it applied (offset_mv): from the moment the weak wordline leaves its
 low level to SAE, the drop of the high bitline of column 0 against the high bitline of column 1,
@@ -41,8 +41,16 @@ signoff/sram16x16.toml readyield --corner C` on commit 6e972b1 gives:
 | ss | 2 of 2 | 110.4 mV | 34.9 mV | 551 ps |
 | sf | 2 of 2 | 108.0 mV | 34.6 mV | 515 ps |
 
+With the sense gates at half size (commit e3a2302, doc/notes/sense_timing_current.md) the same
+runs give:
+
+| corner | bits_ok | split at SAE, offset included | offset applied | QLE closes after the output latch flips |
+|---|---|---|---|---|
+| ss | 2 of 2 | 125.4 mV | 34.2 mV | 516 ps |
+| sf | 2 of 2 | 120.1 mV | 34.7 mV | 487 ps |
+
 The fixture applies less of its 36 mV than before, because SAE now comes later in the wordline's
-rise, but still more than the 32.8 mV needed. QLE closes at the second tap now, which doubles its
+rise, but still more than the 32.5 mV needed. QLE closes at the second tap now, which doubles its
 margin.
 
 Before the replica line was sized again for the extracted bitline, the same bench at ss latched
@@ -69,4 +77,5 @@ at ss and sf. The cost is a little bitline charge drawn by the amplifier's falli
 isolation.
 
 Since then SAI is SAE delayed by two gates in every read (doc/notes/read_timing.md), so it lags by
-construction: 52 ps at ff to 115 ps at ss in the control bench.
+construction: 52 ps at ff to 115 ps at ss in the control bench on commit 6e972b1, and 67 ps at ff
+to 158 ps at ss on commit e3a2302, whose sense gates are at half the size.
