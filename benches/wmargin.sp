@@ -3,9 +3,9 @@
 .include cells/column.sp
 
 * write cycle, also used for the dc run where noted; the wordline width twlw and the wordline-to-BOOST
-* delay tboost are the macro's at sf (checkerboard bench cut after its first write, schematic:
-* t_wl_high_ns 1.363, t_wl_boost_ns 0.782); the other edges are this bench's own
-.param tstart=0.5n twen=0.1n twl=0.2n twlw=1.36n tboost=0.78n tend=0.15n tpre=0.3n tedge=0.1n
+* delay tboost are the macro's at sf (checkerboard bench at sf, extracted columns, commit e3a2302,
+* make starts: t_wl_high_ns 1.410, t_wl_boost_ns 0.694); the other edges are this bench's own
+.param tstart=0.5n twen=0.1n twl=0.2n twlw=1.41n tboost=0.69n tend=0.15n tpre=0.3n tedge=0.1n
 * bitline ramp of the dc run, slow across the flip region
 .param vramp_hi=0.7 vramp_lo=-0.4 tramp=1n tslow=22n
 .param mode=0

@@ -156,10 +156,12 @@ POWER_OPTIONS = FUNCTIONAL_OPTIONS
 # needed gmin stepping, Sparse took 0.6 s an iteration at ss against 20 ms with KLU, so they take
 # KLU (doc/notes/bench_start.md).
 READ_OPTIONS = ".options klu"
-# The energy bench stopped at tt on a Newton runaway at 35.5 ns with the power bench's trtol 30, once
-# the control had its read sense gate (doc/notes/flipping_writes.md). It is a characterisation bench
-# that no row reads, so it keeps ngspice's own step control.
-ENERGY_OPTIONS = READ_OPTIONS
+# The energy bench stopped at tt on a Newton runaway near 35.3 ns with the power bench's options and
+# with ngspice's own step control, once the control had its read sense gate; with abstol at 100 pA,
+# which its nine ammeters' branch currents must otherwise settle to within 1 pA, it ran past that
+# point at both, and to the end at trtol 30 with its average current within 0.2 % of the power
+# bench's (doc/notes/flipping_writes.md).
+ENERGY_OPTIONS = f"{POWER_OPTIONS} abstol=1e-10"
 
 
 def tran_line(stop):

@@ -52,6 +52,30 @@ schematic periphery, two runs side by side:
 Read bench at ss from the operating point (commit 332f429): read access 2.435 ns at -40 C and
 2.421 ns at 85 C, split at SAE 211.0 and 213.0 mV, the same as the runs that started with `uic`.
 
+## Every corner from both starts
+
+`make -j 5 starts` on commit e3a2302 (the sense gates at half size, doc/notes/sense_timing_current.md)
+runs the committed checkerboard, which starts from the inverse, and the same deck written with
+`--start checkerboard`, at all five corners: extracted columns, schematic periphery, the sequencer
+in Icarus, five to eight simulations side by side on 8 cores. Table from tools/starts_table.py:
+
+| corner | initial contents | result | bits_ok | wake_bits_ok | t_wake_ns | time points | iterations | analysis s |
+|---|---|---|---|---|---|---|---|---|
+| tt | inverse | ran to the end | 512 | 256 | 61.4445 | 15989 | 70187 | 1777.26 |
+| tt | checkerboard | ran to the end | 512 | 256 | 61.4445 | 16005 | 70162 | 1764.92 |
+| ss | inverse | ran to the end | 512 | 256 | 62.4289 | 15113 | 68190 | 1721.65 |
+| ss | checkerboard | ran to the end | 512 | 256 | 62.4289 | 15097 | 68084 | 1716.96 |
+| ff | inverse | ran to the end | 512 | 256 | 60.975 | 15910 | 68275 | 1716.32 |
+| ff | checkerboard | ran to the end | 512 | 256 | 60.975 | 15933 | 68264 | 2003.35 |
+| sf | inverse | ran to the end | 512 | 256 | 61.9187 | 15139 | 67045 | 1972.18 |
+| sf | checkerboard | ran to the end | 512 | 256 | 61.9188 | 15152 | 67147 | 1962.99 |
+| fs | inverse | ran to the end | 512 | 256 | 61.2172 | 16310 | 70670 | 2063.39 |
+| fs | checkerboard | ran to the end | 512 | 256 | 61.2172 | 16336 | 70667 | 2070.4 |
+
+Both starts give the same bits and the same wake time to 0.1 ps at every corner, with iteration
+counts within 0.2 %. The seconds of a run follow the machine's load more than the start: 24.5 to
+29.3 ms an iteration here.
+
 ## Solver
 
 The read and readyield decks ran with ngspice's default Sparse solver. From the operating point,

@@ -89,3 +89,35 @@ the two-word energy deck with abstol at 1e-10 took 804 s against 1372 s (3447 po
 iterations against 4113 and 67318), and its totals and every block above 0.01 pJ moved by 0.1 % or
 less. The bench keeps the sign-off's options all the same. No row reads the energy bench, so
 `signoff run` does not run it.
+
+## Energy bench stopped on the present control
+
+On commits 3ac8c43 and e3a2302, with the read sense gate and its sense_timing gates, the energy bench
+at tt stopped with 'timestep too small' between 35.2 and 35.5 ns, about 5 ns after the first
+write's edge: at trtol 30 (the power bench's options), at ngspice's own trtol, and at ngspice's own
+trtol with a largest step of 100 ps instead of 500 ps. The power bench, the same circuit without
+the ammeters, ran through on both commits. With abstol at 1e-10 A, which the ammeters' branch
+currents must settle to rather than 1 pA, a copy of the deck of e3a2302 ran past 35.3 ns both at
+ngspice's own trtol (stopped by hand at 131 ns to free the machine for CI) and at trtol 30, which
+ran to the end. The bench now takes trtol 30 with abstol 1e-10 (ENERGY_OPTIONS in
+tools/macro_bench.py). The cause of the stop is not known beyond the runaway of
+doc/notes/timestep_too_small.md; abstol moved where Newton works, and the margin of the bench at
+other corners or contents has not been run.
+
+Energy bench at tt on commit e3a2302 with those options, extracted columns, 94,612 iterations and
+5,204 time points in 2,602 s (ngspice on the deck that `signoff sim` wrote, options edited):
+
+| block | read (pJ) | write (pJ) | between cycles (uA) |
+|---|---|---|---|
+| control | 1.556 | 1.838 | 0.101 |
+| column periphery (precharge, write driver, amplifier) | 0.943 | 1.867 | 0.550 |
+| row decoder | 0.187 | 0.253 | 0.019 |
+| output latches | 0.283 | 0.000 | 0.019 |
+| array | 0.000 | 0.083 | 0.005 |
+| header | 0.000 | 0.000 | 0.006 |
+| total | 2.970 | 4.042 | 0.700 |
+
+Its flips_ok is 64 and its average current 146.44 uA, against 146.13 uA of the power bench on the
+same netlist. Against commit 92abaca the read costs 0.17 pJ less in the columns, whose bitlines
+swing less since the sense gate ends the wordline, and 0.14 pJ more in the control block, whose
+sense gates are new.

@@ -14,7 +14,17 @@ The same four long-channel inverters time both BOOST (after two) and the end of 
 (after four). In the macro at sf (checkerboard bench cut after its first write, schematic) the
 wordline is high for 1.338 ns and BOOST rises 0.757 ns after it, with VDDP at least 1.0577 V.
 
-The wmargin bench takes these two figures. Its 100 mismatch samples at sf (schematic) all flipped,
-200.6 to 266.0 ps after the wordline rose, before BOOST. Write margin with assist: mean 291.0 mV,
-sigma 17.8 mV, mean minus 4 sigma 219.9 mV, the same as with the first cut's 1.61 ns and 0.50 ns.
-The boosted level in that bench is -117.3 to -123.8 mV.
+The wmargin bench took these two figures then. Its 100 mismatch samples at sf (schematic) all
+flipped, 200.6 to 266.0 ps after the wordline rose, before BOOST. Write margin with assist: mean
+291.0 mV, sigma 17.8 mV, mean minus 4 sigma 219.9 mV, the same as with the first cut's 1.61 ns
+and 0.50 ns. The boosted level in that bench is -117.3 to -123.8 mV.
+
+## Figures of the present macro
+
+The bench's comment and this note had drifted apart (1.363 and 0.782 ns in the deck, 1.338 and
+0.757 ns here, 1.392 and 0.700 ns in the control bench). The wmargin bench now takes the figures
+of one named run: the checkerboard at sf on commit e3a2302, extracted columns with the schematic
+periphery (`make starts`, the run from the inverse, which is the committed deck), where the
+wordline is high for 1.410 ns, BOOST rises 0.694 ns after it, and VDDP stays at 1.061 V or more.
+The control bench at sf on the same commit, with one schematic column, gives 1.391 and 0.700 ns.
+The write margin rows of the CI run are taken with these edges.
