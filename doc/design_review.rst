@@ -385,7 +385,8 @@ review of those steps' plan.
      - minor
      - Corrected in write_driver.sp, sense_amp.sp, row_decoder.sp, benches/wmargin.sp,
        doc/notes/replica_split.md and doc/notes/write_pulse_width.md; the wmargin bench takes the
-       sf wordline figures of the checkerboard run named in its deck.
+       sf wordline figures of the checkerboard run named in its deck (1.410 and 0.694 ns, sf,
+       commit e3a2302).
      - the runs named in each comment and note.
    * - G7
      - The power bench never flips a cell while it averages, and the energy figures come from
@@ -394,8 +395,9 @@ review of those steps' plan.
      - Every write in the power bench's window writes the inverse of its word, and the deck
        prints idd_ua only if all 64 cells flipped; the energy bench runs the extracted column cell
        with the supplies split at the macro's level (doc/notes/flipping_writes.md).
-     - power bench at tt (row supply_current), CI; energy bench at tt (`signoff sim`). The
-       sense gates of G3 raised the current to 151.2 uA (J1).
+     - power bench at tt (row supply_current), CI: 146.1 uA on commit e271f66; energy bench at
+       tt (doc/notes/flipping_writes.md). The sense gates of G3 had raised the current to
+       151.2 uA (J1).
    * - G8
      - The replica bitline's load is a MOS gate while the real bitline is extracted metal, so
        the split follows the NMOS threshold, and no wiring corner is run.
@@ -416,7 +418,9 @@ review of those steps' plan.
        repeated sixteen whole-array reads at five corners.
      - serious
      - The power-down and wake-up are the tail of the checkerboard under the co-simulated
-       sequencer, and the separate wake bench left CI.
+       sequencer, and the separate wake bench left CI: 14 % fewer iterations. Open all the same:
+       the clean-clone run of commit e271f66 took 275.3 CPU minutes at 32 ms an iteration
+       against 23 ms in the run of c680abe (pending row cpu_budget).
      - the clean-clone `.ci/run`, doc/notes/cpu_time.md.
    * - G11
      - doc/column.png is too small to read a device in.
@@ -431,7 +435,8 @@ review of those steps' plan.
      - Every macro bench starts from an operating point with the cells and latches held by their
        initial conditions, and stops without figures unless that point holds them and VDDP
        (doc/notes/bench_start.md); the power-up is left to the wake-up.
-     - `make starts`: the checkerboard at every corner from both initial contents
+     - `make starts` on commit e3a2302: the checkerboard at all five corners from both initial
+       contents, 512 and 256 bits in all ten runs, the same wake time to 0.1 ps
        (doc/notes/bench_start.md); CI.
    * - H1
      - No clamp holds VSSA inside a fixed window at every corner.

@@ -45,31 +45,33 @@ pins; the macro's own pins are those of the table under Pins.
 Limits are the specification's. Every figure below comes from extracted columns (the drawn column
 and its sense amplifier, extracted with wiring capacitance) with the control block, row decoder,
 header and output latches as schematics, unless the table says otherwise. The run named CI is the
-`.ci/run` on a clean clone of commit c680abe, whose circuits, benches and configurations are those
-of this revision. It took 27.6 minutes on 8 cores and 198.8 CPU minutes, and ended SIGNOFF PASS on
-sram16x16 and SIGNOFF OPEN on the column's own configuration. doc/datasheet.md gives every figure
-at every corner.
+`.ci/run` on a clean clone of commit e271f66, whose circuits, benches and configurations are those
+of this revision. It took 46.5 minutes on 8 cores and 275.3 CPU minutes, over the budget of 200
+(signoff/pending, doc/notes/cpu_time.md), and ended SIGNOFF PASS on sram16x16 and SIGNOFF OPEN on
+the column's own configuration. doc/datasheet.md gives every figure at every corner.
 
 | row | limit | result | netlist | corners | bench, run |
 |---|---|---|---|---|---|
 | checkerboard_tt | 512 bits | 512 bits | extracted columns | tt | checkerboard, CI |
 | checkerboard | 512 bits, every corner | 512 bits at each corner | extracted columns | tt ss ff sf fs | checkerboard, CI |
-| read_access | 5 ns or less, ss 1.08 V, -40 and 85 C | 2.435 ns at -40 C, 2.420 ns at 85 C; split at SAE 211 and 213 mV | extracted columns | ss | read, CI |
-| sa_offset | sigma 12 mV or less | 6.11 mV tt, 6.21 mV ss, 6.02 mV sf, 100 samples (means -6.2, -7.3, -6.8 mV) | extracted amplifier, 25.5 fF bitline | tt ss sf | saoffset, CI |
-| boost_level | -200 to -100 mV | -123.7 mV (sf) to -170.1 mV (fs) | extracted column | all five | write, CI |
+| read_access | 5 ns or less, ss 1.08 V, -40 and 85 C | 2.590 ns at -40 C, 2.572 ns at 85 C | extracted columns | ss | read, CI |
+| read_split (own row) | 200 mV or more, the plan's budget | 229.9 mV at -40 C, 229.5 mV at 85 C | extracted columns | ss | read, CI |
+| sa_offset | sigma 12 mV or less | 7.55 mV tt, 7.19 mV ss, 7.36 mV sf, 100 samples (means -2.5, -3.1, -3.0 mV) | extracted amplifier, 25.5 fF bitline | tt ss sf | saoffset, CI |
+| boost_level | -200 to -100 mV | -123.7 mV (sf) to -170.2 mV (fs) | extracted column | all five | write, CI |
 | access_stress | 1.52 V or less | 1.490 V at fs | extracted column | all five | write, CI |
 | write_margin_mean | 50 mV or more | 280.8 mV, 100 samples | extracted column | sf | wmargin, CI |
-| write_margin_sigma and goal write_margin_4sigma_mv | mean minus 4 sigma 50 mV or more | sigma 15.9 mV; mean minus 4 sigma 217.4 mV | extracted column | sf | wmargin, CI |
+| write_margin_sigma and goal write_margin_4sigma_mv | mean minus 4 sigma 50 mV or more | sigma 15.9 mV; mean minus 4 sigma 217.3 mV | extracted column | sf | wmargin, CI |
 | write_flip (own row) | every sample flips | 100 of 100 | extracted column | sf | wmargin, CI |
 | read_margin_mean, _sigma (own rows) | mean minus 4 sigma above 0 | 1.08 V: 181.8 and 13.0 mV (129.7 mV); 1.32 V: 201.4 and 13.4 mV, 100 samples | schematic bitcell | fs | readstab, CI |
-| read_yield (own row) | both reads right | 2 of 2 at ss and sf; split at SAE 110.1 and 109.1 mV with the offset | extracted columns | ss sf | readyield, CI |
-| read_yield_offset (own row) | 33 mV or more | 37.0 mV ss, 36.6 mV sf | extracted columns | ss sf | readyield, CI |
-| wake_time | 80 ns or less | 61.35 ns tt, 62.27 ss, 60.91 ff, 61.79 sf, 61.14 fs | extracted columns | all five | wake under the sequencer, CI |
-| wake_retention | 256 bits | 256 bits at each corner | extracted columns | all five | wake under the sequencer, CI |
-| supply_current | 150 uA or less, 50 MHz | 138.6 uA (plan's budget 100 uA not reached) | extracted columns | tt | power, CI |
-| sleep_leakage (stretch) | 1 uA or less | 1.043 uA, **not met** | extracted columns | ff | sleep, CI |
+| read_yield (own row) | both reads right | 2 of 2 at ss and sf; split at SAE 125.4 and 120.1 mV with the offset | extracted columns | ss sf | readyield, CI |
+| read_yield_offset (own row) | 33 mV or more | 34.2 mV ss, 34.7 mV sf (32.5 mV needed) | extracted columns | ss sf | readyield, CI |
+| wake_time | 80 ns or less | 61.44 ns tt, 62.43 ss, 60.98 ff, 61.92 sf, 61.22 fs | extracted columns | all five | checkerboard under the sequencer, CI |
+| wake_retention | 256 bits | 256 bits at each corner | extracted columns | all five | checkerboard under the sequencer, CI |
+| supply_current | 150 uA or less, 50 MHz, every write flipping its word | 146.1 uA (plan's budget 100 uA not reached) | extracted columns | tt | power, CI |
+| sleep_leakage (stretch) | 1 uA or less | 1.045 uA, **not met** | extracted columns | ff | sleep, CI |
 | column_write_read (column) | 4 bits | 4 at every corner; open, since the bench's control, decoder, header and latch have no layout | extracted column | all five | column, CI |
-| model_read_access | 10 % or less | 0.04 % (ss) to 0.29 % (ff); access 1.05 to 2.36 ns | model against the extracted column | all five | model, CI |
+| model_read_access | 10 % or less | 0.20 % (ss) to 0.37 % (ff); access 1.12 to 2.54 ns | model against the extracted column | all five | model, CI |
+| model_split (own row) | 10 % or less | 0.07 % (sf) to 2.36 % (ff) | model against the extracted column | all five | model, CI |
 | sequencer_bench | no failed check | 0 of 779 checks | RTL and model | none (Icarus) | seqtb, CI |
 | sequencer_reset | no unknown output after reset | 0 | RTL and model | none (Icarus) | seqtb, CI |
 | sequencer_slack_slow | 0 ns or more, 5 % derate | 0.452 ns (hold; setup 7.419 ns) | routed layout | slow library | seqflow, CI |

@@ -57,11 +57,11 @@ bitline below ground until the wordline falls.
 
 | parameter | value | condition and source |
 |---|---|---|
-| read access tacc, CLK to Q | 2.435 ns at -40 C, 2.420 ns at 85 C | ss, 1.08 V; read bench, extracted columns, CI |
+| read access tacc, CLK to Q | 2.590 ns at -40 C, 2.572 ns at 85 C | ss, 1.08 V; read bench, extracted columns, CI |
 | read access tacc, every corner | see the model section | model bench, transistor read on the extracted column |
-| internal cycle, CLK to the end of precharge | 4.49 ns | ss, 1.08 V, -40 C; control bench, schematic, `make crossings` (doc/notes/crossings.md) |
+| internal cycle, CLK to the end of precharge | 4.74 ns | ss, 1.08 V, -40 C; control bench, schematic control and column, `signoff sim` of commit e3a2302 (doc/notes/read_timing.md) |
 | cycle time run at every corner | 10 ns (100 MHz) | checkerboard bench, 512 bits at each corner, CI |
-| bitline split at SAE | 211 to 213 mV at ss (CI); 203 mV at sf, 250 to 302 mV at tt, ff and fs (`signoff sim` at each corner, doc/notes/replica_split.md) | read bench, extracted columns |
+| bitline split at SAE | 229.5 to 229.9 mV at ss (read bench, extracted columns, CI, row read_split); 222 mV at sf, 271 to 303 mV at tt, ff and fs (control bench, schematic column, commit e3a2302, doc/notes/read_timing.md) | |
 | setup and hold of CS, WE, A, D | not characterised | every bench changes the inputs half a period from the edge (5 ns in the checkerboard at 100 MHz) |
 
 Setup and hold times have no bench of their own, so only the benches' 5 ns is shown to work.
@@ -103,21 +103,25 @@ after the reset, so the first cycle is taken at the third.
 The first read is taken at the second edge after the first edge that sees the request fall, so
 Q is correct at most three clock periods plus tacc after the request.
 
-The wake bench runs the macro with the sequencer co-simulated in Icarus inside ngspice, its
-outputs reaching the macro's pins through kit buffers on VDD. The array is preloaded, a word is
-written at the last ready edge before power-down, VDDP is bled to 0 V during sleep, and the wake
-request falls 0.2 ns after an edge, the worst phase. The first read's request is held from half a
-period before READY rises. All 16 words are then read back.
+The power-down and wake-up are the tail of the checkerboard bench, which runs the macro with the
+sequencer co-simulated in Icarus inside ngspice, its outputs reaching the macro's pins through kit
+buffers on VDD. After the checkerboard's writes and reads the bench writes the inverse to all 16
+words, the last write at the last ready edge before power-down; VDDP is bled to 0 V during sleep,
+and the wake request falls 0.2 ns after an edge, the worst phase. The first read's request is held
+from half a period before READY rises. All 16 words are then read back
+(doc/notes/checkerboard_sequencer.md).
 
 | corner | wake request to correct Q | bits retained |
 |---|---|---|
-| tt, 1.20 V, 27 C | 61.35 ns | 256 of 256 |
-| ss, 1.08 V, -40 C | 62.27 ns | 256 of 256 |
-| ff, 1.32 V, 85 C | 60.91 ns | 256 of 256 |
-| sf, 1.08 V, -40 C | 61.79 ns | 256 of 256 |
-| fs, 1.32 V, 85 C | 61.14 ns | 256 of 256 |
+| tt, 1.20 V, 27 C | 61.44 ns | 256 of 256 |
+| ss, 1.08 V, -40 C | 62.43 ns | 256 of 256 |
+| ff, 1.32 V, 85 C | 60.98 ns | 256 of 256 |
+| sf, 1.08 V, -40 C | 61.92 ns | 256 of 256 |
+| fs, 1.32 V, 85 C | 61.22 ns | 256 of 256 |
 
-Wake bench, extracted columns, CI. The sequencer's own testbench (RTL with the model) and its
+Checkerboard bench, extracted columns, CI of commit e271f66. The same wake times and bits come
+from the checkerboard started from either initial contents at every corner (`make starts`,
+doc/notes/bench_start.md). The sequencer's own testbench (RTL with the model) and its
 routed netlist are in doc/notes/sequencer.md.
 
 ![wake-up at ss](wake.png)
@@ -131,25 +135,25 @@ that corner, or the range of the values at that corner where a bench measures mo
 are listed under tt.
 
 <!-- electrical table: written by tools/datasheet_table.py -->
-From the sign-off run CI of commit c680abe (clean-clone .ci/run) (spec/table.md and spec/values.csv of build/signoff), written by tools/datasheet_table.py.
+From the sign-off run CI of commit e271f66 (clean-clone .ci/run) (spec/table.md and spec/values.csv of build/signoff), written by tools/datasheet_table.py.
 
-Configuration sram16x16, verdict PASS. Other figures: write_margin_4sigma_mv 217.4, read_margin_4sigma_mv 129.7.
+Configuration sram16x16, verdict PASS. Other figures: write_margin_4sigma_mv 217.3, read_margin_4sigma_mv 129.7.
 
 | row | limit | unit | tt | ss | ff | sf | fs | netlist | status |
 |---|---|---|---|---|---|---|---|---|---|
 | checkerboard_tt | at least 512, at most 512 | bits | 512 |  |  |  |  | extracted columns | met |
 | checkerboard | at least 512, at most 512 | bits | 512 | 512 | 512 | 512 | 512 | extracted columns | met |
-| read_access | at most 5 | ns |  | 2.42 to 2.435 |  |  |  | extracted columns | met |
-| sa_offset | at most 12 | mV | 6.108 | 6.206 |  | 6.018 |  | extracted amplifier | met |
+| read_access | at most 5 | ns |  | 2.572 to 2.59 |  |  |  | extracted columns | met |
+| sa_offset | at most 12 | mV | 7.55 | 7.191 |  | 7.36 |  | extracted amplifier | met |
 | boost_level | at least -200, at most -100 | mV | -146 to -145.8 | -136.4 to -135.8 | -153.7 to -153.6 | -124 to -123.7 | -170.1 to -170 | extracted column | met |
 | access_stress | at most 1.52 | V | 1.346 | 1.216 | 1.474 | 1.204 | 1.49 | extracted column | met |
 | write_margin_mean | at least 50 | mV |  |  |  | 280.8 |  | extracted column | met |
 | write_margin_sigma | no limit | mV |  |  |  | 15.86 |  | extracted column | measured (stretch) |
-| wake_time | at most 80 | ns | 61.35 | 62.27 | 60.91 | 61.79 | 61.14 | extracted columns | met |
+| wake_time | at most 80 | ns | 61.44 | 62.43 | 60.98 | 61.92 | 61.22 | extracted columns | met |
 | wake_retention | at least 256, at most 256 | bits | 256 | 256 | 256 | 256 | 256 | extracted columns | met |
-| sleep_leakage | at most 1 | uA |  |  | 1.043 |  |  | extracted columns | missed (stretch) |
-| supply_current | at most 150 | uA | 138.6 |  |  |  |  | extracted columns | met |
-| model_read_access | at most 10 | % | 0.2302 | 0.03597 | 0.2902 | 0.06921 | 0.2674 | model against extracted column | met |
+| sleep_leakage | at most 1 | uA |  |  | 1.045 |  |  | extracted columns | missed (stretch) |
+| supply_current | at most 150 | uA | 146.1 |  |  |  |  | extracted columns | met |
+| model_read_access | at most 10 | % | 0.2805 | 0.2016 | 0.372 | 0.2159 | 0.2323 | model against extracted column | met |
 | sequencer_bench | at most 0 |  | 0 |  |  |  |  | RTL and model | met |
 | sequencer_reset | at most 0 |  | 0 |  |  |  |  | RTL | met |
 | sequencer_slack_slow | at least 0 | ns | 0.452 |  |  |  |  | routed gate level | met |
@@ -159,7 +163,9 @@ Configuration sram16x16, verdict PASS. Other figures: write_margin_4sigma_mv 217
 | read_margin_mean | at least 0 | mV |  |  |  |  | 181.8 to 201.4 | schematic bitcell | met |
 | read_margin_sigma | no limit | mV |  |  |  |  | 13.03 to 13.37 | schematic bitcell | measured (stretch) |
 | read_yield | at least 2, at most 2 | bits |  | 2 |  | 2 |  | extracted columns | met |
-| read_yield_offset | at least 33 | mV |  | 37 |  | 36.63 |  | extracted columns | met |
+| read_yield_offset | at least 33 | mV |  | 34.23 |  | 34.73 |  | extracted columns | met |
+| read_split | at least 200 | mV |  | 229.5 to 229.9 |  |  |  | extracted columns | met |
+| model_split | at most 10 | % | 0.1555 | 0.508 | 2.356 | 0.06518 | 2.302 | model against extracted column | met |
 | sequencer_routed_bench | at most 0 |  | 0 |  |  |  |  | routed gate level | met |
 | sequencer_routed_reset | at most 0 |  | 0 |  |  |  |  | routed gate level | met |
 
@@ -184,17 +190,17 @@ Mismatch runs use the kit's mismatch models with fixed seeds, 100 samples each.
 
 | figure | corner | mean | sigma | mean - 4 sigma | run |
 |---|---|---|---|---|---|
-| write margin with assist | sf, 1.08 V, -40 C | 280.8 mV | 15.9 mV | 217.4 mV (limit 50) | wmargin, extracted column, CI |
+| write margin with assist | sf, 1.08 V, -40 C | 280.8 mV | 15.9 mV | 217.3 mV (limit 50) | wmargin, extracted column, CI |
 | static read noise margin | fs, 1.08 V, 85 C | 181.8 mV | 13.0 mV | 129.7 mV | readstab, schematic bitcell, CI |
 | static read noise margin | fs, 1.32 V, 85 C | 201.4 mV | 13.4 mV | 147.9 mV | readstab, schematic bitcell, CI |
-| sense-amplifier offset | tt | -6.2 mV | 6.11 mV (limit 12) | | saoffset, extracted amplifier, CI |
-| sense-amplifier offset | ss | -7.3 mV | 6.21 mV | | saoffset, extracted amplifier, CI |
-| sense-amplifier offset | sf | -6.8 mV | 6.02 mV | | saoffset, extracted amplifier, CI |
+| sense-amplifier offset | tt | -2.5 mV | 7.55 mV (limit 12) | | saoffset, extracted amplifier with the control's sense gates, CI |
+| sense-amplifier offset | ss | -3.1 mV | 7.19 mV | | saoffset, extracted amplifier with the control's sense gates, CI |
+| sense-amplifier offset | sf | -3.0 mV | 7.36 mV | | saoffset, extracted amplifier with the control's sense gates, CI |
 
 Every one of the 100 write-margin samples flips within its wordline pulse (write_flip). A cell
 4 sigma weak in read current is read right against an offset of the amplifier's mean plus 4 sigma
-(37.0 mV at ss and 36.6 mV at sf, against 32.3 mV needed) with the control's own SAE and QLE timing
-(readyield bench, extracted columns, CI).
+(34.2 mV at ss and 34.7 mV at sf, against 31.9 and 32.5 mV needed) with the control's own SAE, SAI
+and QLE timing, with 125.4 and 120.1 mV of split at SAE (readyield bench, extracted columns, CI).
 
 ![write margin distribution](wmargin.png)
 
@@ -202,10 +208,11 @@ Every one of the 100 write-margin samples flips within its wordline pulse (write
 
 | figure | value | condition and source |
 |---|---|---|
-| supply current, 50 MHz, alternating reads and writes | 138.6 uA (limit 150) | tt; power bench, extracted columns, CI |
-| energy per read | 2.85 pJ (control 1.45, precharge 0.72, latches 0.29, amplifiers 0.26, decoder 0.14) | tt; energy bench, schematic copy of the macro, `signoff sim` of commit 8cf46ea |
-| energy per write | 3.01 pJ (control 1.71, write drivers 0.90, precharge 0.25, decoder 0.16) | tt; energy bench, schematic copy of the macro, `signoff sim` of commit 8cf46ea |
-| supply current in power-down | 1.043 uA (stretch limit 1 uA, not met) | ff, 1.32 V, 85 C; sleep bench, extracted columns, CI |
+| supply current, 50 MHz, alternating reads and writes, every write flipping its word | 146.1 uA (limit 150) | tt; power bench, extracted columns, CI |
+| energy per read | 2.97 pJ (control 1.56, column periphery 0.94, latches 0.28, decoder 0.19) | tt; energy bench, extracted columns, ngspice on the deck of commit e3a2302 with the options of e271f66 (doc/notes/flipping_writes.md) |
+| energy per write | 4.04 pJ (column periphery 1.87, control 1.84, decoder 0.25, array 0.08) | the same run |
+| current between cycles | 0.70 uA | the same run |
+| supply current in power-down | 1.045 uA (stretch limit 1 uA, not met) | ff, 1.32 V, 85 C; sleep bench, extracted columns, CI |
 
 In power-down the header's own off-current is 392 nA at ff (header bench, schematic, `make crossings`,
 doc/notes/crossings.md).
@@ -250,16 +257,17 @@ other fifteen as line charge, so they are shorter than the read bench's whole ma
 
 | corner | model tacc | transistor tacc | error | split at SAE, model / transistors |
 |---|---|---|---|---|
-| tt | 1.476 ns | 1.473 ns | +0.23 % | 285 / 275 mV |
-| ss | 2.362 ns | 2.363 ns | -0.04 % | 237 / 235 mV |
-| ff | 1.054 ns | 1.051 ns | +0.29 % | 320 / 300 mV |
-| sf | 1.894 ns | 1.893 ns | +0.07 % | 229 / 224 mV |
-| fs | 1.275 ns | 1.272 ns | +0.27 % | 337 / 323 mV |
+| tt | 1.580 ns | 1.576 ns | +0.28 % | 270.8 / 271.2 mV |
+| ss | 2.535 ns | 2.530 ns | +0.20 % | 231.2 / 232.4 mV |
+| ff | 1.125 ns | 1.121 ns | +0.37 % | 282.0 / 275.5 mV |
+| sf | 2.042 ns | 2.038 ns | +0.22 % | 222.5 / 222.6 mV |
+| fs | 1.359 ns | 1.356 ns | +0.23 % | 310.9 / 303.9 mV |
 
-Model bench, model against the extracted column with the schematic periphery, CI. The row
-model_read_access allows 10 %. At every corner the output latch enable, not the amplifier, sets
-the time of Q, so the access time checks the replica loop and the latch more than the split; the
-split itself comes out 1 to 7 % larger in the model.
+Model bench, model against the extracted column with the schematic periphery, CI of commit
+e271f66. The rows model_read_access and model_split allow 10 % each. At every corner the output
+latch enable, not the amplifier, sets the time of Q, so the access time checks the replica loop
+and the latch more than the split, which model_split holds on its own: the model's split is within
+2.4 % of the transistors' at every corner.
 
 ![read access over supply and temperature, model against transistors](model_tacc.png)
 
@@ -276,13 +284,17 @@ with their reasons.
 
 | item | state | reason |
 |---|---|---|
-| sleep_leakage (stretch) | 1.043 uA at ff against 1 uA, not met (sleep bench, extracted columns, CI) | the header alone leaks 392 nA at ff 85 C (header bench, schematic, `make crossings`), and the other blocks on VDD the rest |
+| sleep_leakage (stretch) | 1.045 uA at ff against 1 uA, not met (sleep bench, extracted columns, CI) | the header alone leaks 392 nA at ff 85 C (header bench, schematic, `make crossings`), and the other blocks on VDD the rest |
 | column_write_read (column configuration) | 4 bits at every corner, open | the bench runs the extracted column with the schematic control, decoder, header and output latch, and signoff counts a row on blocks without layout as met on the schematic only |
-| supply current against the plan's budget | 138.6 uA against 100 uA (power bench, extracted columns, CI) | the limit of 150 uA is met; the control block takes the largest share of each cycle's energy (energy bench, schematic) |
+| supply current against the plan's budget | 146.1 uA against 100 uA (power bench, extracted columns, CI) | the limit of 150 uA is met; the control block and the column periphery take most of each cycle's energy (energy bench, extracted columns) |
 | setup and hold of the inputs | not characterised | no bench moves the inputs closer to the edge than 5 ns |
 | skew of the replica row under mismatch | in no bench | the decoder's rows and the replica row differ in their select gate; the review found a failure only with every device at 4 sigma at once (doc/design_review.rst, V1) |
 | wiring corner | not run | the extraction is nominal; the replica timing follows its MOS capacitor more than the bitline wire (V3) |
-| model writes and sleep | design values | the model's boost, flip level and VDDP decay in sleep are not measured by the model bench; only its read is compared with the transistors |
-| retention rail for the array | not built | later work in the specification |
+| model writes and sleep | measured at each corner, compared with no transistor run | the model bench measures the boosted level, the flip level and the sleep levels by block runs (doc/notes/model.md); only the model's read is held to a transistor run by a row |
+| energy bench at other corners | not run | the bench ran at tt only, once its abstol was set (doc/notes/flipping_writes.md) |
+| drawn periphery (control, decoder, header, output latches) and a replica line of metal | not built | later work; until then column_write_read stays open and no wiring corner of the replica line is run (G8) |
+| retention rail for the array | not built | later work |
+| views for a user (timing, pin capacitances, Liberty) | not built | later work with the assembled macro (G5) |
 
-The CI run itself takes more CPU time than the project's budget, which is on the pending list too.
+The CI run itself takes more CPU time than the budget of 200 CPU minutes (275.3 in the CI of
+commit e271f66), which is on the pending list too (doc/notes/cpu_time.md).

@@ -306,3 +306,39 @@ time of an iteration grew with the load of the machine, which ran eight simulati
 for most of the run. The whole run misses the budget of 160 CPU minutes, and the 180 planned with
 the model bench and the sequencer's flow, and cpu_budget stays on the pending list with the four
 attempts of doc/attempts/.
+
+## Clean-clone run with the wake-up in the checkerboard
+
+`.ci/run` on a clean clone of commit e271f66, on a machine of 8 cores with `signoff run`'s own
+parallel runs, took 46.5 minutes of wall time and 275.3 CPU minutes (273.8 user and 1.6 system,
+from the script's own `times` line; `/usr/bin/time` gives 16,425 s and 95 s). Both configurations
+ran every check; sram16x16 ended SIGNOFF PASS with its four planted faults caught. The wake bench
+is gone: the power-down and wake-up are the tail of the checkerboard (810 ns under the sequencer).
+Analysis seconds and iterations from each run's log, and the model bench's own cpu_s:
+
+| bench | runs | iterations | CPU s | note |
+|---|---|---|---|---|
+| checkerboard with the wake-up | 5 | 67,045 to 70,670 a corner, 344,367 in all | 11,170 | 2,158 to 2,283 s a corner, 32.2 to 32.7 ms an iteration |
+| model | 5 | | 424 | cpu_s 70 to 90 a corner |
+| model fault (model_read_access at five corners on a patched copy) | 5 | | 480 | cpu_s |
+| column (column configuration) | 5 | | 469 | |
+| power, trtol 30 | 1 | 13,843 | 428 | 30.9 ms an iteration |
+| saoffset | 300 samples | | 410 | |
+| replica load fault (read at ss, both temperatures, patched copy) | 2 | | 372 | |
+| read | 2 | | 333 | |
+| readyield | 2 | | 284 | |
+| sleep | 1 | | 25 | |
+
+Against the run of commit c680abe the checkerboard and the wake bench together took 77,200 to
+82,700 iterations a corner, and the checkerboard with the wake-up at its tail takes 67,000 to
+70,700, 14 % fewer. The CPU time still grew, from 198.8 to 275.3 minutes, because an iteration
+took 32 ms in this run against 23 ms in that one, and the power bench 30.9 ms against 20.8 ms for
+the same kind of work. The make starts runs of the same netlists, eight side by side on the same
+machine two hours earlier, took 24.5 to 29.3 ms an iteration (doc/notes/bench_start.md). The
+machine is a virtual one whose speed an iteration varies by half between runs, so CPU seconds here
+compare less well than iterations. Scaled by 23 against 32 ms (an estimate, not a run), the checkerboard
+would take about 132 of its 186 minutes and the whole run about 195 CPU minutes: near the limit of
+200 and over the aim of 160. The model
+bench and its planted fault, 15 minutes together, are the next largest item after the
+checkerboard. cpu_budget stays on the pending list with the four attempts of doc/attempts/.
+

@@ -21,6 +21,8 @@ was.
 | words 3 and 11 in turn, each write of data that the word already held | 0 of 64 | 138.6 uA | power bench, CI of commit c680abe |
 | words 3 and 11 in turn, each write flipping its word | 64 of 64 | 135.71 uA | power bench, generator of commit 92abaca with the two words 3 and 11 |
 | words 3, 12 and 11 in turn, each write flipping its word and turning every data line | 64 of 64 | 142.33 uA | power bench, commit 92abaca |
+| the same, with the read sense gate (commit 3ac8c43) | 64 of 64 | 151.228 uA, over the limit | power bench, clean-clone CI run of commit 3ac8c43 |
+| the same, with the sense gates at half size (doc/notes/sense_timing_current.md) | 64 of 64 | 146.13 uA | power bench, clean-clone CI run of commit e271f66 |
 
 Every run is at tt with extracted columns and the schematic control, row decoder, output latches
 and header (`signoff sim signoff/sram16x16.toml power --corner tt`). The limit of 150 uA is met,

@@ -159,21 +159,24 @@ access time of both, and cpu_s. Two rows read it:
 | model_read_access | tacc_err_pct, the model's CLK to Q against the transistor read's | 10 % or less |
 | model_split | split_err_pct, the model's bitline split at its own SAE against the transistor read's split at its SAE | 10 % or less |
 
-Runs `signoff sim signoff/sram16x16.toml model --corner C` on the tree of commit 813fbaa (run before
-its commit, so model/sram16x16_tt.svh names 35d2b5e-dirty), with the read sense
-gate of doc/notes/read_timing.md, model against the extracted column and amplifier with the
-schematic periphery; times are CLK to the signal at half VDD:
+The model bench in the clean-clone CI run of commit e271f66, with the read sense gate of
+doc/notes/read_timing.md and its sense gates at half size (doc/notes/sense_timing_current.md), model
+against the extracted column and amplifier with the schematic periphery; times are CLK to Q at half
+VDD:
 
-| corner | tacc, model / transistors (ns) | error (%) | split at SAE, model / transistors (mV) | error (%) | SAE, model / transistors (ns) |
+| corner | tacc, model / transistors (ns) | error (%) | split at SAE, model / transistors (mV) | error (%) | cpu_s |
 |---|---|---|---|---|---|
-| tt | 1.559 / 1.554 | +0.31 | 248.4 / 255.0 | 2.58 | 1.237 / 1.235 |
-| ss | 2.496 / 2.494 | +0.08 | 211.8 / 214.0 | 1.02 | 1.966 / 1.961 |
-| ff | 1.112 / 1.108 | +0.37 | 260.1 / 263.5 | 1.28 | 0.889 / 0.887 |
-| sf | 2.016 / 2.012 | +0.22 | 207.7 / 207.3 | 0.19 | 1.594 / 1.589 |
-| fs | 1.341 / 1.337 | +0.29 | 281.2 / 289.8 | 2.97 | 1.068 / 1.067 |
+| tt | 1.580 / 1.576 | +0.28 | 270.8 / 271.2 | 0.16 | 69.9 |
+| ss | 2.535 / 2.530 | +0.20 | 231.2 / 232.4 | 0.51 | 90.3 |
+| ff | 1.125 / 1.121 | +0.37 | 282.0 / 275.5 | 2.36 | 89.0 |
+| sf | 2.042 / 2.038 | +0.22 | 222.5 / 222.6 | 0.07 | 87.4 |
+| fs | 1.359 / 1.356 | +0.23 | 310.9 / 303.9 | 2.30 | 87.2 |
+
+model/sram16x16_tt.svh is written by `make model-defaults` from the model bench at tt on commit
+6822ee5, whose circuits are those of e271f66.
 
 Both rows are met at every corner. In both the model and the transistors QLE, not the amplifier,
-sets Q: SO rises 97 to 192 ps before QLE in the model and 80 to 162 ps before it in the
+sets Q: on commit 813fbaa SO rose 97 to 192 ps before QLE in the model and 80 to 162 ps before it in the
 transistors, and Q follows QLE by T_QLE_Q_NS. The access time therefore follows the SAE time, and a
 fault in the bitline's own parameters shows in model_split rather than in model_read_access.
 
