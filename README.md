@@ -46,8 +46,9 @@ Limits are the specification's. Every figure below comes from extracted columns 
 and its sense amplifier, extracted with wiring capacitance) with the control block, row decoder,
 header and output latches as schematics, unless the table says otherwise. The run named CI is the
 `.ci/run` on a clean clone of commit e271f66, whose circuits, benches and configurations are those
-of this revision. It took 46.5 minutes on 8 cores and 275.3 CPU minutes, over the budget of 200
-(signoff/pending, doc/notes/cpu_time.md), and ended SIGNOFF PASS on sram16x16 and SIGNOFF OPEN on
+of this revision. It took 46.5 minutes on 8 cores and 275.3 CPU minutes (250.4 in a second run of
+commit 74f085e, documentation only since), over the budget of 200 (signoff/pending,
+doc/notes/cpu_time.md), and ended SIGNOFF PASS on sram16x16 and SIGNOFF OPEN on
 the column's own configuration. doc/datasheet.md gives every figure at every corner.
 
 | row | limit | result | netlist | corners | bench, run |

@@ -296,5 +296,5 @@ with their reasons.
 | retention rail for the array | not built | later work |
 | views for a user (timing, pin capacitances, Liberty) | not built | later work with the assembled macro (G5) |
 
-The CI run itself takes more CPU time than the budget of 200 CPU minutes (275.3 in the CI of
-commit e271f66), which is on the pending list too (doc/notes/cpu_time.md).
+The CI run itself takes more CPU time than the budget of 200 CPU minutes (250.4 and 275.3 in the CI runs of commits 74f085e and
+e271f66), which is on the pending list too (doc/notes/cpu_time.md).

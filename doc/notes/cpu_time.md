@@ -342,3 +342,10 @@ would take about 132 of its 186 minutes and the whole run about 195 CPU minutes:
 bench and its planted fault, 15 minutes together, are the next largest item after the
 checkerboard. cpu_budget stays on the pending list with the four attempts of doc/attempts/.
 
+A second clean-clone `.ci/run`, of commit 74f085e (documentation only since e271f66), took 41.6
+minutes of wall time and 250.4 CPU minutes (249.0 user and 1.5 system from the script's own
+`times` line; `/usr/bin/time` gives 14,939 s and 88 s), with the same table of rows, SIGNOFF PASS
+on sram16x16 and SIGNOFF OPEN on the column. Its checkerboard runs took the same iterations as
+those of e271f66 in 1,982 to 2,087 s, 29.3 to 29.6 ms an iteration against 32.2 to 32.7: the same
+work took 9 % less CPU time on the same machine an hour later.
+
