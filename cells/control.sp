@@ -114,7 +114,8 @@ xrc15 RBL VDD RWL VDD VSS replica_cell
 * estimated wire of the replica line
 crbl RBL VSS 4f
 * gate capacitor that holds SAE back to about 200 mV of split on the extracted bitline of 25 fF
-* (211 mV at ss, 203 mV at sf, read bench, -40 C); the 2 x 1 um gate sized on the schematic's
+* (229.9 mV at ss -40 C, read bench, CI of commit e271f66; 222 mV at sf, control bench with one
+* schematic column, commit e3a2302); the 2 x 1 um gate sized on the schematic's
 * 7.8 fF bitline left 85 mV once the columns were extracted
 xcrbl VSS RBL VSS VSS sg13_lv_nmos w=4u l=2.6u ad=1.16p as=1.16p pd=8.58u ps=8.58u
 * sense inverter 2.4/0.45; at ss -40 C it switches with RBL near 0.14 V, next to SAE, because the
