@@ -323,15 +323,21 @@ def test_power_deck_prints_the_current_only_if_every_write_flipped():
     assert "meas tran iavg avg i(vdd) from=110.0000n to=270.0000n" in control
 
 
-def yield_sources(high_drop=0.035, low_end=1.0, q_rises=True, qle_fall=21.5, sae_rise=21.0):
-    """One read at 20 ns: the weak wordline leaves -80 mV at 20.5 ns, the reference bitline rises
-    20 mV by coupling, the high bitline drops by high_drop from there and the low one falls to
-    low_end by 21 ns, the latch flips at 21.2 ns."""
+def yield_sources(high_drop=0.035, low_end=1.0, q_rises=True, qle_fall=21.5, sae_rise=21.0, kick_at_sai=None):
+    """One read at 20 ns: the weak wordline leaves -80 mV at 20.5 ns and the kick node falls with it
+    from 0.08 to -1.12 V, the reference bitline rises 20 mV by coupling, the high bitline drops by
+    high_drop from there and the low one falls to low_end by 21 ns, SAI rises 150 ps after SAE, the
+    latch flips at 21.2 ns. With kick_at_sai the kick moves to that level between SAE and SAI."""
     q = "pwl(0 0 21.2n 0 21.3n 1.2)" if q_rises else "0"
+    kick = "pwl(0 0.08 20.5n 0.08 20.6n -1.12"
+    if kick_at_sai is not None:
+        kick += f" {sae_rise + 0.02}n -1.12 {sae_rise + 0.12}n {kick_at_sai}"
     return "\n".join([
         f"vsae xsram.sae 0 pwl(0 0 {sae_rise - 0.05}n 0 {sae_rise + 0.05}n 1.2)",
+        f"vsai xsram.sai 0 pwl(0 0 {sae_rise + 0.1}n 0 {sae_rise + 0.2}n 1.2)",
         f"vqle xsram.qle 0 pwl(0 0 20.9n 0 21n 1.2 {qle_fall - 0.05}n 1.2 {qle_fall + 0.05}n 0)",
         "vwl xsram.wl5_c0 0 pwl(0 -0.08 20.5n -0.08 20.6n 1.12)",
+        f"vkick xsram.kick5 0 {kick})",
         f"vhi xsram.bl0 0 pwl(0 1.2 20.55n 1.2 20.9n {1.22 - high_drop})",
         "vref xsram.blb1 0 pwl(0 1.2 20.55n 1.2 20.9n 1.22)",
         f"vlo xsram.blb0 0 pwl(0 1.2 20.55n 1.2 21n {low_end})",
@@ -339,7 +345,7 @@ def yield_sources(high_drop=0.035, low_end=1.0, q_rises=True, qle_fall=21.5, sae
         f"vq q0 0 {q}"])
 
 
-READ = [(20e-9, 10e-9, 1, "xsram.wl5_c0", "xsram.bl0", "xsram.blb0", "xsram.blb1")]
+READ = [(20e-9, 10e-9, 1, "xsram.wl5_c0", "xsram.bl0", "xsram.blb0", "xsram.blb1", "xsram.kick5")]
 
 
 def test_yield_known_answer(tmp_path):
@@ -347,13 +353,38 @@ def test_yield_known_answer(tmp_path):
     figures, _ = measure(tmp_path, yield_sources(), 31, lines)
     assert figures["bits_ok"] == 1
     assert figures["offset_mv"] == pytest.approx(35, abs=1)
+    assert figures["offset_sai_mv"] == pytest.approx(35, abs=1)
     # 1.185 V against 1.0 V at SAE
     assert figures["split_mv"] == pytest.approx(185, abs=2)
     assert figures["t_qle_margin_ps"] == pytest.approx(300, abs=5)
 
 
+# a kick that returns halfway before SAI, and one that grows by half again after SAE
+@pytest.mark.parametrize("kick_at_sai, sai_mv", [(-0.52, 17.5), (-1.72, 52.5)])
+def test_yield_offset_is_the_smaller_of_sae_and_sai(tmp_path, kick_at_sai, sai_mv):
+    lines = macro_bench.yield_lines(READ, "-0.06")
+    figures, _ = measure(tmp_path, yield_sources(kick_at_sai=kick_at_sai), 31, lines)
+    assert figures["offset_sae_mv"] == pytest.approx(35, abs=1)
+    assert figures["offset_sai_mv"] == pytest.approx(sai_mv, abs=1)
+    assert figures["offset_mv"] == pytest.approx(min(35, sai_mv), abs=1)
+
+
+def test_yield_offset_released_before_sai_is_none(tmp_path):
+    lines = macro_bench.yield_lines(READ, "-0.06")
+    figures, _ = measure(tmp_path, yield_sources(kick_at_sai=0.08), 31, lines)
+    assert figures["offset_sae_mv"] == pytest.approx(35, abs=1)
+    assert figures["offset_mv"] == pytest.approx(0, abs=1)
+
+
+def test_yield_missing_sai_prints_no_offset(tmp_path):
+    lines = macro_bench.yield_lines(READ, "-0.06")
+    sources = "\n".join(line for line in yield_sources().splitlines() if not line.startswith("vsai"))
+    figures, _ = measure(tmp_path, sources + "\nvsai xsram.sai 0 0", 31, lines)
+    assert not {"split_mv", "offset_mv", "offset_sai_mv"} & set(figures)
+
+
 def test_yield_wrong_q_and_swapped_sides(tmp_path):
-    swapped = [(20e-9, 10e-9, 1, "xsram.wl5_c0", "xsram.blb0", "xsram.bl0", "xsram.blb1")]
+    swapped = [(20e-9, 10e-9, 1, "xsram.wl5_c0", "xsram.blb0", "xsram.bl0", "xsram.blb1", "xsram.kick5")]
     lines = macro_bench.yield_lines(swapped, "-0.06") + '\necho "bits_ok = $&ok"'
     figures, _ = measure(tmp_path, yield_sources(q_rises=False), 31, lines)
     assert figures["bits_ok"] == 0

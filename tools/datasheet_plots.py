@@ -39,7 +39,7 @@ def read_plot(run, target, label):
     names = ["CLK", "WL5", "BL0", "BLB0", "SAE", "Q0"]
     time, signals = waves(run / "read" / "ss_temp_-40" / "waves.txt", names)
     # the read of word 5 starts at the third edge, 50 ns
-    stack(time, signals, (49, 55), f"read of word 5 at ss, 1.08 V, -40 C, extracted columns ({label})", target)
+    stack(time, signals, (49, 55), f"read of word 5 at ss, 1.08 V, -40 C, extracted columns\n({label})", target)
 
 
 def boost_plot(run, target, label):
@@ -96,7 +96,7 @@ def wake_plot(run, target, label):
     names = ["CLK", "SLEEP", "ISO", "VDDP", "CS", "Q1"]
     time, signals = waves(run / "checkerboard" / "ss" / "wake_waves.txt", names)
     # from the last write before the power-down to the second read after the wake
-    stack(time, signals, (480, 680), f"power-down and wake-up in the checkerboard at ss, sequencer co-simulated, "
+    stack(time, signals, (480, 680), f"power-down and wake-up in the checkerboard at ss, sequencer co-simulated,\n"
           f"extracted columns ({label})", target)
 
 

@@ -600,20 +600,25 @@ FIXTURE_LOAD_FF = 47
 
 
 def yield_lines(reads, start_level, bit=0):
-    """Each read is (edge, period, expected, wordline, high, low, reference): the weak cell's
-    wordline at the column, the bitline that should stay high, the one that should fall, and the
-    high bitline of a column without the bench's offset. Counts Q right at the end of the cycle into
-    ok and prints, once every read was measured, the smallest split at SAE (high minus low, the
-    offset included), the smallest offset applied (from the wordline leaving start_level to SAE,
-    the high bitline's drop against the reference's, since the wordline couples into both alike)
-    and the least time from the output latch's flip to QLE closing. A latch that never flips
-    still gives its split and offset, but no time to QLE."""
-    lines = ["let ok = 0", "let found = 0", "let flipped = 0", "let split = 10", "let offset = 10",
-             "let margin = 10", f"let vlow = {start_level}"]
-    for edge, period, expected, wordline, high, low, reference in reads:
+    """Each read is (edge, period, expected, wordline, high, low, reference, kick): the weak cell's
+    wordline at the column, the bitline that should stay high, the one that should fall, the high
+    bitline of a column without the bench's offset, and the node that drives the offset capacitor.
+    Counts Q right at the end of the cycle into ok and prints, once every read was measured, the
+    smallest split at SAE (high minus low, the offset included), the smallest offset applied at SAE
+    and at SAI's rise, the smaller of those two as offset_mv, and the least time from the output
+    latch's flip to QLE closing. The offset at SAE is the high bitline's drop against the
+    reference's from the wordline leaving start_level, since the wordline couples into both alike.
+    After SAE the amplifier moves both bitlines, faster in the reference column, so the offset at
+    SAI is that at SAE scaled by the share of the kick's swing still applied at SAI. A latch that
+    never flips still gives its split and offset, but no time to QLE."""
+    lines = ["let ok = 0", "let found = 0", "let flipped = 0", "let split = 10", "let offset_sae = 10",
+             "let offset_sai = 10", "let margin = 10", f"let vlow = {start_level}"]
+    for edge, period, expected, wordline, high, low, reference, kick in reads:
         window = f"from={seconds(edge)} to={seconds(edge + period)}"
-        lines += ["let tsae = -1", "let twl = -1", "let tqle = -1", "let tflip = -1", "let qv = -1",
+        lines += ["let tsae = -1", "let tsai = -1", "let twl = -1", "let tqle = -1", "let tflip = -1",
+                  "let qv = -1",
                   f"meas tran tsae when v(xsram.sae)=vhalf rise=1 {window}",
+                  f"meas tran tsai when v(xsram.sai)=vhalf rise=1 {window}",
                   f"meas tran twl when v({wordline})=vlow rise=1 {window}",
                   f"meas tran tqle when v(xsram.qle)=vhalf fall=1 {window}",
                   f"meas tran tflip when v(xsram.xlatch{bit}.qn)=vhalf cross=1 {window}",
@@ -622,24 +627,34 @@ def yield_lines(reads, start_level, bit=0):
             lines.append("if qv > vhalf * 1.6\n  let ok = ok + 1\nend")
         else:
             lines.append("if qv > -vhalf * 0.4 and qv < vhalf * 0.4\n  let ok = ok + 1\nend")
-        lines += ["if tsae > 0 and twl > 0 and twl < tsae",
+        lines += ["if tsae > 0 and twl > 0 and twl < tsae and tsai > tsae",
                   f"  meas tran vstart find v({high}) at=twl",
+                  f"  meas tran rstart find v({reference}) at=twl",
+                  f"  meas tran kstart find v({kick}) at=twl",
                   f"  meas tran vhigh find v({high}) at=tsae",
                   f"  meas tran vlowside find v({low}) at=tsae",
-                  f"  meas tran rstart find v({reference}) at=twl",
                   f"  meas tran rhigh find v({reference}) at=tsae",
+                  f"  meas tran ksae find v({kick}) at=tsae",
+                  f"  meas tran ksai find v({kick}) at=tsai",
                   "  let found = found + 1",
                   "  if vhigh - vlowside < split\n    let split = vhigh - vlowside\n  end",
                   "  let applied = (rhigh - rstart) - (vhigh - vstart)",
-                  "  if applied < offset\n    let offset = applied\n  end",
+                  "  if applied < offset_sae\n    let offset_sae = applied\n  end",
+                  "  let held = 0",
+                  "  if abs(ksae - kstart) > vhalf / 10\n    let held = (ksai - kstart) / (ksae - kstart)\n  end",
+                  "  if applied * held < offset_sai\n    let offset_sai = applied * held\n  end",
                   "end",
                   "if tsae > 0 and tqle > tsae and tflip > 0",
                   "  let flipped = flipped + 1",
                   "  if tqle - tflip < margin\n    let margin = tqle - tflip\n  end",
                   "end"]
     lines += [f"if found = {len(reads)}",
+              "  let offset = offset_sae",
+              "  if offset_sai < offset\n    let offset = offset_sai\n  end",
               "  let split_mv = split * 1000", "  let offset_mv = offset * 1000",
-              '  echo "split_mv = $&split_mv"', '  echo "offset_mv = $&offset_mv"', "end",
+              "  let offset_sae_mv = offset_sae * 1000", "  let offset_sai_mv = offset_sai * 1000",
+              '  echo "split_mv = $&split_mv"', '  echo "offset_mv = $&offset_mv"',
+              '  echo "offset_sae_mv = $&offset_sae_mv"', '  echo "offset_sai_mv = $&offset_sai_mv"', "end",
               f"if flipped = {len(reads)}",
               "  let margin_ps = margin * 1e12", '  echo "t_qle_margin_ps = $&margin_ps"', "end"]
     return "\n".join(lines)
@@ -658,7 +673,7 @@ def build_readyield():
         # column 1 holds the other value on the same row, so its high bitline is the other one
         reads.append((stimulus.edge(cycle), stimulus.period, one, f"xsram.wl{word}_c0",
                       "xsram.bl0" if one else "xsram.blb0", "xsram.blb0" if one else "xsram.bl0",
-                      "xsram.blb1" if one else "xsram.bl1"))
+                      "xsram.blb1" if one else "xsram.bl1", f"xsram.kick{word}"))
     stop = stimulus.edge(len(stimulus.cycles))
     lines = []
     for line in body:
@@ -674,9 +689,24 @@ def build_readyield():
         "* amplifier offset: as each weak wordline rises, the bitline that must stay high is pulled down",
         "* through a bench capacitor by an inverted copy of that wordline, so the amplifier sees the split",
         "* less the offset; an offset can't be placed inside an extracted column, so it is applied here",
-        "ekick5 kick5 VSS WL5_c0 VSS -1",
+        "* The wordline falls before SAI isolates the amplifier, so its buffered copy is held from SAE",
+        "* until precharge returns and the offset lasts while the amplifier decides. The hold flag is a",
+        "* switch with hysteresis on SAE + PRE_N - VDD (-1 in precharge, 0 before SAE, 1 from SAE).",
+        "bholdc holdc VSS V = (v(SAE, VSS) + v(PRE_N, VSS)) / v(VDD, VSS) - 1",
+        "vhold holdtop VSS 1",
+        "rhold holdtop holdn 1k",
+        "shold holdn VSS holdc VSS hold_flag",
+        ".model hold_flag sw vt=0 vh=0.5 ron=1 roff=1e9",
+        ".model track sw vt=0.5 vh=0 ron=10 roff=1e12",
+        "ecopy5 copy5 VSS WL5_c0 VSS 1",
+        "strack5 copy5 held5 holdn VSS track",
+        "cheld5 held5 VSS 100f",
+        "ekick5 kick5 VSS held5 VSS -1",
         "ckick5 kick5 BL0 {ckick}",
-        "ekick10 kick10 VSS WL10_c0 VSS -1",
+        "ecopy10 copy10 VSS WL10_c0 VSS 1",
+        "strack10 copy10 held10 holdn VSS track",
+        "cheld10 held10 VSS 100f",
+        "ekick10 kick10 VSS held10 VSS -1",
         "ckick10 kick10 BLB0 {ckick}"]
     netlist = "\n".join([f".subckt sram16x16_weak {' '.join(ports)}", *lines, *fixture, ".ends sram16x16_weak"])
     body_text = "\n".join([
@@ -687,9 +717,9 @@ def build_readyield():
         supplies(), stimulus.clock(stop), stimulus.inputs(),
         "* the macro, copied from cells/sram16x16.sp, with the bench's weak cells and offset at column 0",
         netlist, macro_instance("sram16x16_weak"), preload(words)])
-    saves = ["v(xsram.sae)", "v(xsram.qle)", "v(xsram.bl0)", "v(xsram.blb0)", "v(xsram.bl1)",
-             "v(xsram.blb1)", "v(xsram.wl5_c0)",
-             "v(xsram.wl10_c0)", "v(xsram.xlatch0.qn)"]
+    saves = ["v(xsram.sae)", "v(xsram.sai)", "v(xsram.qle)", "v(xsram.bl0)", "v(xsram.blb0)", "v(xsram.bl1)",
+             "v(xsram.blb1)", "v(xsram.wl5_c0)", "v(xsram.wl10_c0)", "v(xsram.kick5)", "v(xsram.kick10)",
+             "v(xsram.xlatch0.qn)"]
     nodes, check = start_check(words)
     control = "\n".join([
         save_lines(saves + nodes), tran_line(stop), check, "let vhalf = v(vdd)[0] / 2",

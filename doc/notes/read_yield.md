@@ -12,13 +12,16 @@ same on the extracted column.
 | quantity | value | how |
 |---|---|---|
 | weak cell | 80 mV less wordline | a source in series with the wordline of rows 5 and 10 at column 0, the access device's 4-sigma Vt shift (sigma about 20 mV) |
-| offset | 36 mV aimed, 33 mV needed | as the weak wordline rises, a bench capacitor pulls the bitline that must stay high down, driven by an inverted copy of that wordline |
+| offset | 36 mV aimed, 33 mV needed | as the weak wordline rises, a bench capacitor pulls the bitline that must stay high down, driven by an inverted and buffered copy of that wordline that is held from SAE until precharge returns |
 | offset needed | 32.5 mV | the mean plus 4 sigma of the extracted amplifier's saoffset runs with the control's own sense gates, at ss (mean -3.11, sigma 7.19 mV, 31.9 mV) and sf (mean -3.03, sigma 7.36 mV, 32.5 mV); tt 32.7 mV (mean -2.47, sigma 7.55 mV); 100 samples each, 25.5 fF bitline, commit e3a2302 (on commit 6e972b1, with sense gates of twice the size: 32.8 mV at ss and sf, 34.1 mV at tt) |
 
-The bench prints the offset it applied (offset_mv): from the moment the weak wordline leaves its
-low level to SAE, the drop of the high bitline of column 0 against the high bitline of column 1,
-which has no fixture and sees the same wordline coupling. Row read_yield_offset holds it at 33 mV
-or more, and it is printed whether the latch flips or not. The fixture's capacitor is sized from
+The bench prints the offset it applied at SAE (offset_sae_mv): from the moment the weak wordline
+leaves its low level to SAE, the drop of the high bitline of column 0 against the high bitline of
+column 1, which has no fixture and sees the same wordline coupling. After SAE the amplifiers move
+both bitlines, the reference column's sooner since its split is larger, so the offset at SAI's rise
+(offset_sai_mv) is the SAE figure scaled by the share of the fixture's swing still applied at SAI.
+offset_mv is the smaller of the two, and row read_yield_offset holds it at 33 mV or more. It is
+printed whether the latch flips or not. The fixture's capacitor is sized from
 the load that it sees, about 47 fF on the extracted column. Sized for the schematic's 30 fF, it
 applied 24.5 mV at ss once the columns were extracted, and the first clean-clone run on extracted
 columns also printed no offset at ss, because a read whose latch did not flip gave no figures at
@@ -61,6 +64,27 @@ The split is the smaller of the two reads. QLE stays open from SAE to the first 
 line, two long-channel stages after the replica trip, which leaves more than 280 ps after the
 latch has flipped at both corners. With the read sense gate of doc/notes/read_timing.md QLE
 closes at the second tap instead, and the figures of the final runs are in the datasheet.
+
+## Offset held through the decision
+
+The fixture was driven by an inverted copy of the weak wordline, so its offset went away when the
+wordline fell. Since the wordline ends at the sense gate it falls right after SAE, while SAI
+isolates the amplifier about 180 ps after SAE at ss. In the readyield run at ss below, the weak
+wordline was back at its low level 60 ps before SAI rose, so for the last part of the decision the
+amplifier saw no offset and the rows were judged on a milder case than they claim.
+
+Fix: the wordline copy is buffered, tracked until SAE and held from SAE until precharge returns
+(a switch with hysteresis on SAE and PRE_N sets the hold), so the wordline itself carries no
+fixture load. The bench prints the offset at SAE and at SAI's rise, and the rows take the smaller.
+`signoff sim signoff/sram16x16.toml readyield --corner C` with the held offset, extracted columns,
+on the tree of commit d910c25 with only the bench changed:
+
+| corner | bits_ok | split at SAE, offset included | offset at SAE | offset at SAI | QLE closes after the output latch flips |
+|---|---|---|---|---|---|
+| ss | 2 of 2 | 123.0 mV | 35.9 mV | 36.0 mV | 516 ps |
+| sf | 2 of 2 | 118.8 mV | 35.8 mV | 35.9 mV | 488 ps |
+
+Both weak reads stay right with the offset held, so the design needs no change.
 
 ## Isolation ahead of SAE lost a read
 
