@@ -6,7 +6,7 @@ CORNER ?= tt
 KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 PYTHON_EXE ?= python3
 
-.PHONY: all benches fresh test checkerboard starts sim check crossings clean layout layout-png model model-defaults march model-pvt datasheet
+.PHONY: all benches fresh test checkerboard starts sim check crossings clean layout layout-png model model-defaults march model-pvt model-write-cut datasheet
 
 all: benches
 
@@ -90,6 +90,16 @@ model: layout
 model-defaults: layout
 	signoff sim $(CONFIG) model --corner tt --out build/model/defaults
 	cp build/model/defaults/spec/model/tt/sram16x16_tt.svh model/sram16x16_tt.svh
+
+# the model bench's write run with its wordline cut 100 ps before and 200 ps after the cell flips, on
+# the transistors and in the model, one folder a corner; results in doc/notes/model.md
+WRITE_CUT_CORNERS ?= tt
+
+model-write-cut: layout
+	for corner in $(WRITE_CUT_CORNERS); do \
+	  signoff sim corners/model_write_cut.toml model_write_cut --corner $$corner --out build/model/write_cut.$$corner \
+	    || exit 1; \
+	done
 
 # March C- on the model, solid and checkerboard backgrounds, results in doc/notes/model.md
 march:

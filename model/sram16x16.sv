@@ -37,6 +37,7 @@ module sram16x16_model #(
   // write assist
   parameter real V_BOOST_V = `SRAM16X16_V_BOOST_V,
   parameter real V_FLIP_V = `SRAM16X16_V_FLIP_V,
+  parameter real T_CLK_FLIP_NS = `SRAM16X16_T_CLK_FLIP_NS,
   parameter real T_CLK_BOOST_NS = `SRAM16X16_T_CLK_BOOST_NS,
   parameter real T_WRITE_WL_OFF_NS = `SRAM16X16_T_WRITE_WL_OFF_NS,
 
@@ -171,13 +172,21 @@ module sram16x16_model #(
   task automatic write_cycle(input integer id, input logic [3:0] address, input logic [15:0] data,
                              input real vp);
     logic good;
+    real t_flip;
 
     good = vp >= VDDP_GOOD_FRACTION * VDD_V;
 
-    // the cell flips only if the boost takes its bitline below the flip level while the wordline is high
+    // The driver grounds the bitline before the wordline rises, so a flip level above 0 V needs no
+    // boost. Either way the cell is lost unless it has flipped before its wordline falls.
     #(T_CLK_BOOST_NS);
     v_boost = boost_level(vddp_at($realtime));
-    good = good && (v_boost <= V_FLIP_V) && (T_CLK_BOOST_NS < T_WRITE_WL_OFF_NS);
+    if (V_FLIP_V > 0.0)
+      t_flip = T_CLK_FLIP_NS;
+    else begin
+      t_flip = T_CLK_BOOST_NS;
+      good = good && (v_boost <= V_FLIP_V);
+    end
+    good = good && (t_flip < T_WRITE_WL_OFF_NS);
 
     #(T_WRITE_END_NS - T_CLK_BOOST_NS);
     if (corrupted == id)

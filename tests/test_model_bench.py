@@ -18,8 +18,8 @@ PARAMS = {
     "I_CELL_UA": 40.0, "C_BL_FF": 40.0, "I_RBL_UA": 1000.0, "C_RBL_FF": 250.0, "V_TRIP_V": 0.4,
     "T_TRIP_SAE_NS": 0.05, "T_SA_NS": 0.08, "TAU_SA_NS": 0.1, "V_SWING_V": 0.6, "T_SAE_QLE_NS": 0.1,
     "T_QLE_OPEN_NS": 0.6, "T_SO_Q_NS": 0.07, "T_QLE_Q_NS": 0.05, "V_BOOST_V": -0.15, "V_FLIP_V": 0.3,
-    "T_CLK_BOOST_NS": 1.7, "T_WRITE_WL_OFF_NS": 2.2, "T_READ_END_NS": 2.0, "T_WRITE_END_NS": 3.0,
-    "T_HEADER_NS": 1.0, "TAU_WAKE_NS": 3.0, "TAU_SLEEP_NS": 5e4, "VDDP_SLEEP_V": 0.15,
+    "T_CLK_FLIP_NS": 1.0, "T_CLK_BOOST_NS": 1.7, "T_WRITE_WL_OFF_NS": 2.2, "T_READ_END_NS": 2.0,
+    "T_WRITE_END_NS": 3.0, "T_HEADER_NS": 1.0, "TAU_WAKE_NS": 3.0, "TAU_SLEEP_NS": 5e4, "VDDP_SLEEP_V": 0.15,
     **model_bench.FIXED,
 }
 
@@ -291,8 +291,52 @@ def test_charge_through_a_source_in_fc(tmp_path):
     assert figures["q_rev"] == pytest.approx(10.0, rel=0.01)
 
 
-def test_model_write_needs_the_boost_below_the_flip_level_in_the_pulse(tmp_path):
-    assert run_case(tmp_path, "model_write_pulse") == (4, 0, set())
+def test_model_write_needs_its_flip_before_the_wordline_falls(tmp_path):
+    assert run_case(tmp_path, "model_write_pulse") == (6, 0, set())
+
+
+def test_write_flips_with_the_wordline_alone_above_0_v_and_at_the_boost_below():
+    assert model_bench.model_write_time(PARAMS) == pytest.approx(1.0)
+    assert model_bench.model_write_time({**PARAMS, "T_WRITE_WL_OFF_NS": 0.95}) is None
+    assert model_bench.model_write_time({**PARAMS, "T_WRITE_WL_OFF_NS": 1.0}) is None
+    # a flip level above 0 V needs no boost, so a boost after the wordline does not matter
+    assert model_bench.model_write_time({**PARAMS, "T_WRITE_WL_OFF_NS": 1.2}) == pytest.approx(1.0)
+
+    below = {**PARAMS, "V_FLIP_V": -0.1}
+    assert model_bench.model_write_time(below) == pytest.approx(1.7)
+    assert model_bench.model_write_time({**below, "V_BOOST_V": -0.05}) is None
+    assert model_bench.model_write_time({**below, "T_WRITE_WL_OFF_NS": 1.6}) is None
+
+
+def test_model_in_icarus_writes_by_its_rule(tmp_path):
+    falls = {"early": 0.9, "late": 1.2}
+    assert model_bench.run_model_write(PARAMS, falls, tmp_path) == {"write_model_early": 0, "write_model_late": 1}
+    below = {**PARAMS, "V_FLIP_V": -0.1}
+    falls = {"early": 1.6, "late": 1.8}
+    assert model_bench.run_model_write(below, falls, tmp_path) == {"write_model_early": 0, "write_model_late": 1}
+
+
+def test_shortest_wordline_by_bisection():
+    tried = []
+
+    def written(fall):
+        tried.append(fall)
+        return fall >= 1.19
+
+    assert model_bench.shortest_wordline(written, 1.05, 2.3, 0.005) == pytest.approx(1.19, abs=0.0025)
+    assert len(tried) == 8
+    with pytest.raises(model_bench.MeasureError):
+        model_bench.shortest_wordline(lambda fall: True, 1.05, 2.3, 0.005)
+    with pytest.raises(model_bench.MeasureError):
+        model_bench.shortest_wordline(written, 2.3, 1.05, 0.005)
+
+
+def test_cut_wordline_turns_around_below_the_supply():
+    assert model_bench.cut_pulse_pwl(2.0, 3.0, 0.2) == model_bench.pulse_pwl("{vdd}", 2.0, 3.0, 0.2, 0.2)
+    # a fall 0.1 ns after the rise's half point turns a 0.2 ns edge around at three quarters of the supply
+    assert model_bench.cut_pulse_pwl(2.0, 2.1, 0.2) == "pwl(0 0 1.9000n 0 2.0500n {0.7500*vdd} 2.2000n 0)"
+    with pytest.raises(model_bench.MeasureError):
+        model_bench.cut_pulse_pwl(2.0, 1.7, 0.2)
 
 
 def test_pvt_table_reads_every_run_and_refuses_a_missing_figure(tmp_path):

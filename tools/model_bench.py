@@ -1,9 +1,11 @@
 #!/usr/bin/env python3
 """Model bench: block runs at one corner give the parameters of model/sram16x16.sv, the model reads
 once in Icarus, and one transistor read cycle on the same netlists, from which no parameter is taken,
-gives the access time and the bitline split at SAE that the model is held to."""
+gives the access time and the bitline split at SAE that the model is held to. With --write-cut, only the
+write run, with its wordline cut before and after the cell flips, on the transistors and in the model."""
 
 import argparse
+import itertools
 import math
 import os
 import pathlib
@@ -39,6 +41,11 @@ BITLINE_STEP_V = 0.2
 
 # the read yield row's offset, a 4-sigma figure that no nominal run gives
 FIXED = {"V_OFFSET_V": 0.033}
+
+# bisection step of the cell's flip time, and the wordline falls of the write-cut runs after it: one
+# well before the flip, one after it and still before the boost, ns
+FLIP_RESOLUTION_NS = 0.005
+WRITE_CUTS_NS = {"early": -0.1, "late": 0.2}
 
 OSDI = ["psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi"]
 
@@ -181,6 +188,7 @@ def parameters(control, bitline, replica, cell, sense, latch, header, write, fli
         "T_QLE_Q_NS": latch["t_qle_q_ns"],
         "V_BOOST_V": write["v_boost_v"],
         "V_FLIP_V": flip["v_flip_v"],
+        "T_CLK_FLIP_NS": write["t_clk_flip_ns"],
         "T_CLK_BOOST_NS": control["t_clk_boost_ns"],
         "T_WRITE_WL_OFF_NS": control["t_write_wl_off_ns"],
         "T_READ_END_NS": control["t_read_end_ns"],
@@ -213,6 +221,37 @@ def model_access(p):
     return max(t_sae + resolve + p["T_SO_Q_NS"], t_sae + p["T_SAE_QLE_NS"] + p["T_QLE_Q_NS"])
 
 
+def model_write_time(p):
+    """Time after the clock edge at which the model's written cell flips with VDDP at VDD_V, or None
+    if the write is lost."""
+    if p["V_FLIP_V"] > 0:
+        flip = p["T_CLK_FLIP_NS"]
+    elif p["V_BOOST_V"] <= p["V_FLIP_V"]:
+        flip = p["T_CLK_BOOST_NS"]
+    else:
+        return None
+    return flip if flip < p["T_WRITE_WL_OFF_NS"] else None
+
+
+def shortest_wordline(written, lost_ns, written_ns, resolution_ns):
+    """Earliest wordline fall with which the cell is still written, by bisection between lost_ns,
+    taken as lost, and written_ns, known written; written(fall) runs one write. At least one run
+    must have been lost."""
+    if written_ns <= lost_ns:
+        raise MeasureError("the written wordline does not fall after the lost one")
+    lost_seen = False
+    while written_ns - lost_ns > resolution_ns:
+        middle = 0.5 * (lost_ns + written_ns)
+        if written(middle):
+            written_ns = middle
+        else:
+            lost_ns = middle
+            lost_seen = True
+    if not lost_seen:
+        raise MeasureError(f"the cell was written with every wordline tried, down to {written_ns:.4f} ns")
+    return 0.5 * (lost_ns + written_ns)
+
+
 # decks
 
 def title_and_includes(title, header, netlist):
@@ -241,6 +280,20 @@ def pulse_pwl(level, rise_ns, fall_ns, rise_edge_ns, fall_edge_ns):
     if rise_edge_ns <= 0 or fall_edge_ns <= 0 or points[0] <= 0 or points[2] <= points[1]:
         raise MeasureError(f"no pulse from {rise_ns} to {fall_ns} ns with edges of {rise_edge_ns} and {fall_edge_ns} ns")
     return f"pwl(0 0 {points[0]:.4f}n 0 {points[1]:.4f}n {level} {points[2]:.4f}n {level} {points[3]:.4f}n 0)"
+
+
+def cut_pulse_pwl(rise_ns, fall_ns, edge_ns):
+    """PWL of a pulse from 0 V to the supply with edges of edge_ns that cross half the supply at rise_ns
+    and fall_ns. A fall that starts before the rise has ended turns the rise around, so the pulse
+    then peaks below the supply and crosses half of it only on the way up if at all."""
+    if fall_ns - rise_ns > edge_ns:
+        return pulse_pwl("{vdd}", rise_ns, fall_ns, edge_ns, edge_ns)
+    start = rise_ns - edge_ns / 2
+    end = fall_ns + edge_ns / 2
+    if edge_ns <= 0 or start <= 0 or end <= start:
+        raise MeasureError(f"no pulse from {rise_ns} to {fall_ns} ns with edges of {edge_ns} ns")
+    peak = 0.5 * (start + end)
+    return f"pwl(0 0 {start:.4f}n 0 {peak:.4f}n {{{(peak - start) / edge_ns:.4f}*vdd}} {end:.4f}n 0)"
 
 
 def column_lines(wordline_source, sae="0", sai="0"):
@@ -466,16 +519,21 @@ def cell_fit(c_bl_ff, samples_ns, before, first, second):
     return c_bl_ff * slope, early - (first - before) / slope
 
 
-def write_deck(header, netlist, timing):
+WRITE_CLOCK_NS = 1.0
+
+
+def write_deck(header, netlist, timing, wordline_fall_ns=None):
     """Row 3 of the extracted column written from 0 to 1, precharge, write enable, boost and wordline
     driven with the control run's write cycle from a clock edge at 1 ns; the other rows hold 0, so
-    they leak into the boosted BLB. The amplifier is isolated (SAI high), as in the write bench."""
-    clock = 1.0
+    they leak into the boosted BLB. The amplifier is isolated (SAI high), as in the write bench. A
+    wordline fall, ns after the clock edge, cuts the wordline short."""
+    clock = WRITE_CLOCK_NS
+    fall = timing["wl_off"] if wordline_fall_ns is None else wordline_fall_ns
     edges = timing["edges"]
     pre = pulse_pwl("{vdd}", clock + timing["pre_on"], clock + timing["pre_off"], edges["pre"], edges["pre"])
     wen = pulse_pwl("{vdd}", clock + timing["wen_on"], clock + timing["wen_off"], edges["wen"], edges["wen"])
     boost = pulse_pwl("{vdd}", clock + timing["boost_on"], clock + timing["boost_off"], edges["boost"], edges["boost"])
-    wordline = pulse_pwl("{vdd}", clock + timing["wl_on"], clock + timing["wl_off"], edges["wl"], edges["wl"])
+    wordline = cut_pulse_pwl(clock + timing["wl_on"], clock + fall, edges["wl"])
     stop = clock + timing["pre_off"] + 0.5
     cells = "\n".join(f".ic v(xcol.xcell{row}_q)=0 v(xcol.xcell{row}_qb)={{vdd}}" for row in range(16))
     others = "\n".join(f"r{line} wl_off {line} 200" for line in WORDLINES if line != f"wl{ROW}")
@@ -518,15 +576,21 @@ if tb0 > 0 & tb1 > tb0
   let dq = v(xcol.xcell{ROW}_q) - v(xcol.xcell{ROW}_qb)
   meas tran dqend find dq at={stop - 0.1:.4f}n
   let write_flip_spice = 0
+  let tcross = -1
   if dqend > 0
     let write_flip_spice = 1
+    meas tran tcross when dq=0 rise=1
   end
-{measure_lines(["v_boost_v", "write_flip_spice"])}
+  let t_clk_cross_ns = (tcross - {clock}e-9)*1e9
+{measure_lines(WRITE_FIGURES)}
 end
 rusage traniter tranpoints trantime
 .endc
 .end
 """
+
+
+WRITE_FIGURES = ["v_boost_v", "write_flip_spice", "t_clk_cross_ns"]
 
 
 # flip run: BLB ramp from the supply, slow from FLIP_SLOW_FROM_V down to FLIP_LOWEST_V, V and ns
@@ -1112,24 +1176,68 @@ MODEL_FIGURES = ["tacc_model_ns", "t_clk_sae_model_ns", "t_clk_so_model_ns", "t_
                  "q_model"]
 
 
-def run_model(params, folder):
-    bench = folder / "model_read.sv"
-    bench.write_text(model_testbench(params))
-    binary = folder / "model_read.vvp"
+def run_icarus(folder, name, text, figures):
+    bench = folder / f"{name}.sv"
+    bench.write_text(text)
+    binary = folder / f"{name}.vvp"
     compile_run = subprocess.run(["iverilog", "-g2012", "-o", str(binary), str(MODEL), str(bench)],
                                  capture_output=True, text=True, cwd=ROOT)
-    (folder / "model_read.log").write_text(compile_run.stdout + compile_run.stderr)
+    (folder / f"{name}.log").write_text(compile_run.stdout + compile_run.stderr)
     if compile_run.returncode != 0:
         raise MeasureError("the model did not compile: " + compile_run.stderr.strip())
     result = subprocess.run(["vvp", "-n", str(binary)], capture_output=True, text=True, cwd=folder)
-    with open(folder / "model_read.log", "a") as log:
+    with open(folder / f"{name}.log", "a") as log:
         log.write(result.stdout + result.stderr)
     if result.returncode != 0:
-        raise MeasureError("the model run failed")
-    figures = parse_figures(result.stdout, MODEL_FIGURES)
+        raise MeasureError(f"the model run {name} failed")
+    return parse_figures(result.stdout, figures)
+
+
+def run_model(params, folder):
+    figures = run_icarus(folder, "model_read", model_testbench(params), MODEL_FIGURES)
     if figures["q_model"] != 1:
         raise MeasureError("the model read a wrong bit")
     return figures
+
+
+def model_write_testbench(params, falls):
+    """One write of row 3 for each wordline fall, each by its own instance of the model with the fall
+    in place of any T_WRITE_WL_OFF_NS in params."""
+    overrides = "".join(f".{name}({value:.6g}), " for name, value in sorted(params.items())
+                        if name != "T_WRITE_WL_OFF_NS")
+    ports = ".CLK(CLK), .CS(CS), .WE(WE), .A(A), .D(D), .Q(), .SLEEP(SLEEP), .ISO(ISO)"
+    instances = "\n".join(f"  sram16x16_model #({overrides}.T_WRITE_WL_OFF_NS({fall:.6g})) {label} ({ports});"
+                          for label, fall in falls.items())
+    clear = "\n".join(f"    {label}.array[{ROW}] = '0;" for label in falls)
+    results = "\n".join(f'    $display("write_model_{label} = %0d", {label}.array[{ROW}] === 16\'h0001);'
+                         for label in falls)
+    return f"""`timescale 1ns/1ps
+
+module model_write;
+  logic CLK = 0, CS = 0, WE = 0, SLEEP = 0, ISO = 1;
+  logic [3:0] A = 4'd{ROW};
+  logic [15:0] D = 16'h0001;
+
+{instances}
+
+  initial begin
+{clear}
+    #35 ISO = 0;
+    CS = 1;
+    WE = 1;
+    #5 CLK = 1;
+    #100;
+{results}
+    $finish;
+  end
+endmodule
+"""
+
+
+def run_model_write(params, falls, folder):
+    """1 for each wordline fall with which the model writes row 3, 0 for each with which it does not."""
+    return run_icarus(folder, "model_write", model_write_testbench(params, falls),
+                      [f"write_model_{label}" for label in falls])
 
 
 def defaults_header(params, source):
@@ -1158,6 +1266,27 @@ def simulate(folder, name, deck, figures):
         return parse_figures(result.stdout, figures)
     except MeasureError as error:
         raise MeasureError(f"{name} run: {error}")
+
+
+def cut_write(folder, name, header, netlist, timing, fall_ns):
+    """Whether row 3 is written with its wordline falling at fall_ns after the clock edge."""
+    figures = simulate(folder, name, write_deck(header, netlist, timing, fall_ns), WRITE_FIGURES)
+    return figures["write_flip_spice"] == 1
+
+
+def write_run(folder, header, netlist, timing):
+    """The write run's figures and the cell's flip time, the earliest wordline fall with which the
+    write still takes, bisected from the wordline's rise to its fall in the control run."""
+    write = simulate(folder, "write", write_deck(header, netlist, timing), WRITE_FIGURES)
+    if write["write_flip_spice"] != 1:
+        raise MeasureError("the transistor write did not flip row 3")
+    if write["t_clk_cross_ns"] <= 0:
+        raise MeasureError("the nodes of row 3 did not cross in the write run")
+    steps = itertools.count(1)
+    write["t_clk_flip_ns"] = shortest_wordline(
+        lambda fall: cut_write(folder, f"write_cut{next(steps)}", header, netlist, timing, fall),
+        timing["wl_on"], timing["wl_off"], FLIP_RESOLUTION_NS)
+    return write
 
 
 def sleep_run(folder, header, netlist, control):
@@ -1190,8 +1319,7 @@ def bench(folder, header, netlist):
                      ["t_sense_a_ns", "t_sense_b_ns", "t_so_edge_ns"])
     latch = simulate(folder, "latch", latch_deck(header, netlist, sense["t_so_edge_ns"], control["t_qle_edge_ns"]),
                      ["t_qle_q_ns", "t_so_q_ns"])
-    write = simulate(folder, "write", write_deck(header, netlist, write_timing(control)),
-                     ["v_boost_v", "write_flip_spice"])
+    write = write_run(folder, header, netlist, write_timing(control))
     flip = simulate(folder, "flip", flip_deck(header, netlist), ["v_flip_v"])
     sleep = sleep_run(folder, header, netlist, control)
     header_run = simulate(folder, "header", header_deck(header, netlist, sleep["C_VDDP_FF"]),
@@ -1208,6 +1336,7 @@ def bench(folder, header, netlist):
         "i_sleep_ua": sleep["I_SLEEP_UA"],
         "c_vddp_ff": sleep["C_VDDP_FF"],
         "write_flip_spice": write["write_flip_spice"],
+        "t_clk_cross_ns": write["t_clk_cross_ns"],
         "t_rwl_trip_ns": control["t_rwl_trip_ns"],
         "t_sense_a_ns": sense["t_sense_a_ns"],
         "t_sense_b_ns": sense["t_sense_b_ns"],
@@ -1231,6 +1360,36 @@ def bench(folder, header, netlist):
     return figures
 
 
+def write_cut_bench(folder, header, netlist):
+    """The write run with its wordline cut at each of WRITE_CUTS_NS after the cell's flip time, on the
+    transistors and in the model with this corner's write parameters."""
+    spiceinit(folder)
+    control = simulate(folder, "control", control_deck(header, netlist), CONTROL_FIGURES)
+    timing = write_timing(control)
+    write = write_run(folder, header, netlist, timing)
+    flip = simulate(folder, "flip", flip_deck(header, netlist), ["v_flip_v"])
+    params = {
+        "VDD_V": control["vdd_v"],
+        "V_BOOST_V": write["v_boost_v"],
+        "V_FLIP_V": flip["v_flip_v"],
+        "T_CLK_FLIP_NS": write["t_clk_flip_ns"],
+        "T_CLK_BOOST_NS": control["t_clk_boost_ns"],
+        "T_WRITE_END_NS": control["t_write_end_ns"],
+    }
+    falls = {label: params["T_CLK_FLIP_NS"] + offset for label, offset in WRITE_CUTS_NS.items()}
+    model = run_model_write(params, falls, folder)
+
+    figures = {name.lower(): value for name, value in params.items()}
+    figures["t_clk_cross_ns"] = write["t_clk_cross_ns"]
+    figures["t_w_wl_ns"] = timing["wl_on"]
+    figures["t_write_wl_off_ns"] = timing["wl_off"]
+    for label, fall in falls.items():
+        figures[f"cut_{label}_ns"] = fall
+        figures[f"write_spice_{label}"] = int(cut_write(folder, f"cut_{label}", header, netlist, timing, fall))
+        figures[f"write_model_{label}"] = model[f"write_model_{label}"]
+    return figures
+
+
 def run_name(corner):
     try:
         commit = subprocess.run(["git", "describe", "--always", "--dirty"], capture_output=True, text=True,
@@ -1243,7 +1402,11 @@ def run_name(corner):
 
 
 def main():
-    argparse.ArgumentParser(description=__doc__).parse_args()
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--write-cut", action="store_true",
+                        help="only the write run with its wordline cut before and after the cell flips, "
+                             "against the model")
+    args = parser.parse_args()
     try:
         folder = pathlib.Path(os.environ["SIGNOFF_DIR"])
         header = os.environ["SIGNOFF_HEADER"]
@@ -1252,7 +1415,7 @@ def main():
     except KeyError as missing:
         sys.exit(f"model bench: {missing} is not set; run it through signoff")
     try:
-        figures = bench(folder, header, netlist)
+        figures = (write_cut_bench if args.write_cut else bench)(folder, header, netlist)
     except MeasureError as error:
         sys.exit(f"model bench: {error}")
     for name, value in figures.items():
@@ -1260,6 +1423,11 @@ def main():
     cpu = sum(usage.ru_utime + usage.ru_stime
               for usage in (resource.getrusage(resource.RUSAGE_SELF), resource.getrusage(resource.RUSAGE_CHILDREN)))
     print(f"cpu_s = {cpu:.1f}")
+    if args.write_cut:
+        differ = [label for label in WRITE_CUTS_NS
+                  if figures[f"write_model_{label}"] != figures[f"write_spice_{label}"]]
+        if differ:
+            sys.exit(f"model bench: the model and the transistors differ with the {' and '.join(differ)} cut")
 
 
 if __name__ == "__main__":

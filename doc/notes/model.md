@@ -46,20 +46,65 @@ and QLE times.
 
 ## Write
 
-At T_CLK_BOOST_NS the 0-side bitline is boosted, from the VDDP of that moment (vp), to
+The write driver takes the 0-side bitline to ground before the wordline rises. At T_CLK_BOOST_NS
+the boost takes it further down, from the VDDP of that moment (vp), to
 
     v_boost = V_BOOST_V vp / VDD_V
 
-since the plate swings by VDDP and couples a fixed share of it into the bitline. The cell flips
-when its bitline is taken below its flip level V_FLIP_V with the wordline high, so the word becomes
-unknown if v_boost is above V_FLIP_V, if the boost comes at or after the wordline's fall
-(T_WRITE_WL_OFF_NS), or if VDDP was below 90 % of VDD_V at the edge. Both levels are bitline levels
-with the wordline at the supply, measured on the drawn column at the corner. The word is written at
-T_WRITE_END_NS, when precharge returns.
+since the plate swings by VDDP and couples a fixed share of it into the bitline. V_FLIP_V is the
+bitline level below which the cell flips with its wordline at the supply. A cell whose flip level
+is above 0 V flips on the grounded bitline and does not wait for the boost. A flip level at or
+below 0 V can only be reached by the boost, so the cell flips at the boost or not at all:
 
-At every corner the boosted level is 340 to 670 mV below the flip level (table under Model bench),
-so the nominal cell writes with or without the boost. The boost's margin against mismatch is the
-write margin rows' (wmargin bench), which the model does not repeat.
+| flip level | flip time t_flip |
+|---|---|
+| V_FLIP_V > 0 | T_CLK_FLIP_NS |
+| V_FLIP_V <= 0 and v_boost <= V_FLIP_V | T_CLK_BOOST_NS |
+| V_FLIP_V <= 0 and v_boost > V_FLIP_V | none |
+
+The cell needs its wordline until it has flipped. The word is written at T_WRITE_END_NS, when
+precharge returns, if
+
+    t_flip < T_WRITE_WL_OFF_NS
+
+and VDDP was at least 90 % of VDD_V at the edge. Otherwise the word becomes unknown.
+
+V_BOOST_V and V_FLIP_V are bitline levels with the wordline at the supply, measured on the drawn
+column at the corner. T_CLK_FLIP_NS is the time from CLK after which the cell no longer needs its
+wordline, the earliest wordline fall with which the transistor write still takes. It comes 36 to 70
+ps after the crossing of the cell's nodes in the full write (t_clk_cross_ns, table below), because a
+wordline that falls that early has not reached the supply and the cell slows down before its nodes
+cross.
+
+At every corner the flip level is positive and the boosted level is 340 to 670 mV below it (table
+under Model bench), so the nominal cell writes with or without the boost. Of the write's own
+conditions, only the wordline's fall and VDDP can fail at the corners. At tt the cell flips 1.19 ns
+after CLK and the control block ends the wordline at 2.30 ns. The boost's margin against mismatch is
+the write margin rows' (wmargin bench), which the model does not repeat.
+
+### Wordline cut short
+
+`make model-write-cut` runs the model bench's write run (`tools/model_bench.py --write-cut`, bench
+model_write_cut of corners/model_write_cut.toml, not part of the sign-off) with the wordline's fall
+moved to 100 ps before T_CLK_FLIP_NS and to 200 ps after it, both before the boost, and every other
+edge as in the control run. A fall that starts before the rise has ended turns the wordline around
+below the supply. The same two writes are made in the model with the corner's own VDD_V, V_BOOST_V,
+V_FLIP_V, T_CLK_FLIP_NS, T_CLK_BOOST_NS and T_WRITE_END_NS, and the bench stops with a non-zero exit
+if the model and the transistors disagree. tests/cases/model_write_pulse.sv makes the same two cuts
+in the model at the tt defaults.
+
+Run with `make model-write-cut WRITE_CUT_CORNERS="tt sf fs"` on commit 5761b2e with the changes to
+the model, its bench and its tests in the working tree (5761b2e-dirty), model against the extracted
+column; sf and fs have the lowest and the highest flip level. Times are from CLK, in ns:
+
+| corner | V_FLIP_V (V) | wordline rise | nodes cross | T_CLK_FLIP_NS | early cut: transistors / model | late cut: transistors / model |
+|---|---|---|---|---|---|---|
+| tt | 0.362 | 1.051 | 1.142 | 1.190 | 1.090: lost / lost | 1.390: written / written |
+| sf | 0.221 | 1.338 | 1.460 | 1.530 | 1.430: lost / lost | 1.730: written / written |
+| fs | 0.504 | 0.918 | 0.993 | 1.030 | 0.929: lost / lost | 1.230: written / written |
+
+The model and the transistors agree on all six writes. The three runs took 48.4, 49.4 and 43.7 CPU
+seconds, most of it in the control run. ss and ff were not run.
 
 ## Supply, isolation and power-down
 
@@ -91,7 +136,7 @@ makes the same early read after a hundredth and after ten times the decay's time
 Each parameter is measured by a block run of the model bench at the corner, on the netlists of the
 macro: the extracted column and sense amplifier, the schematic control block, row decoder, output
 latch and header, and the kit's inverter as the load on Q. The tt column is from the tt run under
-Model bench.
+Model bench, except T_CLK_FLIP_NS, which is from the run that wrote model/sram16x16_tt.svh.
 
 | parameter | tt | block run | how |
 |---|---|---|---|
@@ -111,6 +156,7 @@ Model bench.
 | T_SO_Q_NS, T_QLE_Q_NS | 0.069, 0.109 | latch | output latch loaded by the kit inverter, Q rising: SO with QLE open, and QLE with SO set |
 | V_BOOST_V | -0.144 | write | row 3 of the extracted column written from 0 to 1 with the control run's precharge, write enable, boost and wordline edges, the other rows holding 0; lowest BLB while BOOST is high |
 | V_FLIP_V | 0.362 | flip | row 3 holding 0 with its wordline and BL at the supply, BLB taken down at 0.1 V/ns through 10 ohm; BLB when the cell's nodes cross |
+| T_CLK_FLIP_NS | 1.190 | write | the write run again with the wordline's fall moved, bisected to 5 ps between the wordline's rise and its fall in the control run; the earliest fall (CLK to half VDD) with which row 3 still flips |
 | VDDP_SLEEP_V, TAU_SLEEP_NS | 0.16, 80300 | sleep, sleep_column, control | see below |
 | T_HEADER_NS, TAU_WAKE_NS | 3.44, 1.41 | header | header waking the periphery's capacitance from the sleep runs (2.64 pF at tt) from 0 V, VDDP's 10 % and 90 % crossings after SLEEP falls |
 
@@ -148,11 +194,12 @@ run and the read start from an operating point with ISO high and every bitcell a
 initial condition; ISO falls at 1 ns and the read of a 1 on row 3 starts at 2 ns. Every deck includes
 $SIGNOFF_HEADER and $SIGNOFF_NETLIST. A failed run, a measure that found nothing, a replica run in
 which precharge returned or the line drew more than 1 % of its current before RWL rose, or a model
-read of the wrong value stops the bench with a non-zero exit.
+read of the wrong value stops the bench with a non-zero exit, and so does a transistor write that
+leaves row 3 unflipped or a bisection of T_CLK_FLIP_NS in which no cut write was lost.
 
 The bench prints every parameter, the sleep current and capacitance, whether the transistor write
-flipped the cell, the model's and the transistors' CLK to SAE, SO and QLE, the split at SAE and the
-access time of both, and cpu_s. Two rows read it:
+flipped the cell and when its nodes crossed (t_clk_cross_ns), the model's and the transistors' CLK
+to SAE, SO and QLE, the split at SAE and the access time of both, and cpu_s. Two rows read it:
 
 | row | figure | limit |
 |---|---|---|
@@ -173,7 +220,11 @@ VDD:
 | fs | 1.359 / 1.356 | +0.23 | 310.9 / 303.9 | 2.30 | 87.2 |
 
 model/sram16x16_tt.svh is written by `make model-defaults` from the model bench at tt on commit
-6822ee5, whose circuits are those of e271f66.
+5761b2e with the changes to the model, its bench and its tests in the working tree (5761b2e-dirty),
+whose circuits are those of e271f66. Every parameter but the new T_CLK_FLIP_NS is as in the earlier
+defaults from commit 6822ee5, to the six digits written. The model bench of the same tree, `signoff
+sim signoff/sram16x16.toml model --corner tt`, gave tacc 1.580 / 1.576 ns (+0.28 %) and a split of
+270.8 / 271.2 mV (0.16 %), as in the table, with cpu_s 88.9.
 
 Both rows are met at every corner. In both the model and the transistors QLE, not the amplifier,
 sets Q: on commit 813fbaa SO rose 97 to 192 ps before QLE in the model and 80 to 162 ps before it in the
@@ -218,7 +269,8 @@ other simulations on the machine; on commit 25046f0, with two others beside them
 to 66.6 s, and side by side at tt the bench of commit 1a5d03f took 54.8 s against 60.8 s. Of a run, ngspice's transient analyses take 38 to 45 s over about 5,050 time points
 and 15,050 iterations: the control run 19 to 22 s (two cycles), the transistor read 10 to 14 s,
 the replica run about 4 s, the sleep run 1.4 to 1.6 s and the flip run 1.0 to 2.0 s, and each of
-the other seven under 1 s. Most of the rest is the operating points of the control, read, replica
+the other seven under 1 s. The bisection of T_CLK_FLIP_NS adds eight write runs of 0.72 to 0.93 s
+each at tt on 5761b2e-dirty. Most of the rest is the operating points of the control, read, replica
 and sleep runs, each of which needs gmin stepping.
 
 ## Cell read current cut to one fifth
