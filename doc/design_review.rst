@@ -3,7 +3,7 @@ Design review
 
 The plan of sram16x16 was reviewed twice by reading only, before any circuit existed, then the
 first cut was reviewed with runs of its benches, and the plan for the drawn column was read once
-more. The change to the replica row was reviewed on its own, and the drawn column, the model and the sequencer were reviewed with runs. Each row below is a case that held, with its fix and the test or run that covers it.
+more. The change to the replica row was reviewed on its own, the drawn column, the model and the sequencer were reviewed with runs, and so was the repaired macro. Each row below is a case that held, with its fix and the test or run that covers it.
 Results name the run that made them and say schematic, model or extracted.
 
 Findings of the first review
@@ -495,3 +495,65 @@ on two items. Both are repaired here.
        temperature ends, from the read access runs, and the fault's entry names it
        (doc/notes/model.md, planted faults).
      - fault check, CI: the patched read at ss gave split_mv 82.1 (commit 3ac8c43).
+
+Findings of the review of the repaired macro
+--------------------------------------------
+
+The repaired macro was reviewed with its clean-clone CI run, two runs of the read yield bench and
+the block benches at the crossings. The design held in every case that was run; K1 to K3 and K5
+are repairs of the checks and records.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 30 20
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - K1
+     - The read yield bench's offset was driven by an inverted copy of the weak wordline, which
+       falls right after SAE since the wordline ends at the sense gate. SAI isolates the
+       amplifier about 180 ps after SAE at ss, so the amplifier decided for about its last 110 ps
+       with no offset.
+     - moderate
+     - The wordline's buffered copy is held from SAE until precharge returns, and the bench
+       prints the offset at SAE and at SAI's rise; read_yield_offset takes the smaller
+       (doc/notes/read_yield.md). Both weak reads stay right, so the design is unchanged.
+     - readyield at ss and sf, CI: 2 of 2, offset 35.9 mV at SAE and 36.0 mV at SAI at ss, 35.8
+       and 35.9 mV at sf, split at SAE 123.0 and 118.8 mV (extracted columns).
+   * - K2
+     - doc/notes/crossings.md was made before the read was ended by the sense gate, and its
+       control rows and smallest margin were figures of the earlier circuit.
+     - minor
+     - `make crossings` on commit d910c25, and the note made again from that run.
+     - doc/notes/crossings.md: every block works and every row is met at every crossing; the
+       output latch flips 326.3 ps before QLE closes at fs cold, the smallest split at SAE is
+       211.0 mV at sf hot (column bench, extracted column).
+   * - K3
+     - The model writes whenever the boosted bitline is below the cell's flip level, which holds
+       at every corner, so its write check could not fail; the one failing test used a negative
+       flip level that no corner has.
+     - moderate
+     - The model needs the wordline until the cell has flipped: T_CLK_FLIP_NS, the earliest
+       wordline fall with which the transistor write still takes, bisected by the model bench at
+       each corner; a cell with a negative flip level waits for the boost (doc/notes/model.md).
+     - tests/cases/model_write_pulse.sv at the tt flip level, `make test`; `make
+       model-write-cut` at tt, sf and fs: a wordline cut 100 ps before the flip is lost and one
+       cut 200 ps after it is written, on the transistors and in the model alike.
+   * - K4
+     - The model's read access is a sum of the control block's delays, into which the cell's
+       current does not enter.
+     - none
+     - No repair. In a self-timed read a weak cell narrows the split at SAE rather than delaying
+       SAE, and the model's split, held by its own row, carries the cell's current.
+     - model bench, row model_split, CI.
+   * - K5
+     - The same checkerboard took 22 ms an iteration in one clean-clone run and 29 to 33 ms in
+       others, so the CPU minutes of CI moved from 182 to 275 with no change of the circuit.
+     - moderate
+     - doc/notes/cpu_time.md gives each clean-clone run's CPU minutes with the checkerboard's
+       iterations and milliseconds an iteration and what else ran on the machine, and the pending
+       row cpu_budget gives the latest run's figure.
+     - the clean-clone `.ci/run`, doc/notes/cpu_time.md.

@@ -23,6 +23,32 @@ to nine such runs side by side, so CPU time is at most that.
 | readstab | one bitcell, dc butterfly | 0.4 s a sample | 100 samples at fs, 1.08 and 1.32 V |
 | header, latch | one block each | under 10 s | none: no row reads it; `signoff sim` and `make corners` |
 
+## Clean-clone runs
+
+The CPU time of a whole `.ci/run` follows the checkerboard, whose iteration count is set by the
+circuit and the step control, while the time of one iteration is set by the machine. The machine is
+a virtual one, and the same work has taken 21 to 33 ms an iteration on it, so each clean-clone run
+is recorded with both. CPU minutes are from the script's own `times` line (user and system of the
+script and its children), on 8 cores with `signoff run`'s own parallel runs unless the table says
+otherwise. The iterations and the milliseconds an iteration are the checkerboard's, from its run
+logs (iterations, and analysis seconds over iterations).
+
+| commit | CPU minutes | wall time | checkerboard iterations a corner | ms an iteration | what else ran on the machine |
+|---|---|---|---|---|---|
+| 87facee | 173.5 | 23.8 min | 58,368 to 63,291, wake bench apart | 21.1 to 21.6 | not recorded |
+| f1cee3d | 180.5 | 24.3 min | the same as 87facee | about 21 | not recorded |
+| c680abe | 198.8 | 27.6 min | the same as 87facee | about 23 | not recorded |
+| e271f66 | 275.3 | 46.5 min | 67,045 to 70,670, wake-up at its tail | 32.2 to 32.7 | not recorded |
+| 74f085e | 250.4 | 41.6 min | the same as e271f66 | 29.3 to 29.6 | not recorded |
+| 5c0bdb2 | 182.4 | 31.7 min | the same as e271f66 | 22.3 | nothing else |
+| 5c0bdb2, pinned to 2 cores (taskset) | 174.3 | 90.7 min | the same as e271f66 | not recorded | nothing else |
+
+The two runs of 5c0bdb2 were made for the review of the repaired macro and are taken from its
+record. Between e271f66 and 5c0bdb2 only documentation and one comment changed, so the 93 CPU minutes
+between their runs are the machine's. A change of the circuit shows
+as a change of the iteration count, and a run is compared with the budget of 200 CPU minutes at the
+milliseconds an iteration that it had.
+
 ## The checkerboard over signoff's time-out
 
 The first checkerboard run at tt did not end within signoff's default time-out of 30 minutes a
