@@ -220,11 +220,9 @@ VDD:
 | fs | 1.359 / 1.356 | +0.23 | 310.9 / 303.9 | 2.30 | 87.2 |
 
 model/sram16x16_tt.svh is written by `make model-defaults` from the model bench at tt on commit
-5761b2e with the changes to the model, its bench and its tests in the working tree (5761b2e-dirty),
-whose circuits are those of e271f66. Every parameter but the new T_CLK_FLIP_NS is as in the earlier
-defaults from commit 6822ee5, to the six digits written. The model bench of the same tree, `signoff
-sim signoff/sram16x16.toml model --corner tt`, gave tacc 1.580 / 1.576 ns (+0.28 %) and a split of
-270.8 / 271.2 mV (0.16 %), as in the table, with cpu_s 88.9.
+f9f8ff1, whose circuits are those of e271f66. Every parameter but the new T_CLK_FLIP_NS is as in the
+earlier defaults from commit 6822ee5, to the six digits written. That run gave tacc 1.580 / 1.576 ns
+(+0.28 %) and a split of 270.8 / 271.2 mV (-0.16 %), as in the table, with cpu_s 78.8.
 
 Both rows are met at every corner. In both the model and the transistors QLE, not the amplifier,
 sets Q: on commit 813fbaa SO rose 97 to 192 ps before QLE in the model and 80 to 162 ps before it in the
