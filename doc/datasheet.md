@@ -244,8 +244,9 @@ is built from the circuit's own steps: the replica bitline falls with the curren
 replica cells until it trips and fires SAE, the selected bitline splits as the cell current times
 the time since its wordline over the bitline capacitance, the amplifier decides in tau ln(swing /
 split), and Q follows the later of the amplifier and the output latch enable. Writes reach the
-boosted level of the coupling formula less the written cell's drain, and VDDP falls in sleep and
-ramps up through the header on wake. A cycle started with VDDP below 90 % of VDD, a cycle cut by
+boosted level of the coupling formula less the written cell's drain, and a write is lost if the
+wordline falls before the cell has flipped. VDDP falls in sleep and ramps up through the header on
+wake. A cycle started with VDDP below 90 % of VDD, a cycle cut by
 ISO, or SLEEP with ISO low makes the data unknown. doc/notes/model.md gives every equation and
 where each parameter comes from.
 
@@ -290,7 +291,7 @@ with their reasons.
 | setup and hold of the inputs | not characterised | no bench moves the inputs closer to the edge than 5 ns |
 | skew of the replica row under mismatch | in no bench | the decoder's rows and the replica row differ in their select gate; the review found a failure only with every device at 4 sigma at once (doc/design_review.rst, V1) |
 | wiring corner | not run | the extraction is nominal; the replica timing follows its MOS capacitor more than the bitline wire (V3) |
-| model writes and sleep | measured at each corner, compared with no transistor run | the model bench measures the boosted level, the flip level and the sleep levels by block runs (doc/notes/model.md); only the model's read is held to a transistor run by a row |
+| model writes and sleep | measured at each corner; the write compared with the transistors outside CI | the model bench measures the boosted level, the flip level, the cell's flip time and the sleep levels by block runs (doc/notes/model.md); a wordline cut before and after the flip gives the same result in the model and on the extracted column at tt, sf and fs (`make model-write-cut`); only the model's read is held to a transistor run by a row |
 | energy bench at other corners | not run | the bench ran at tt only, once its abstol was set (doc/notes/flipping_writes.md) |
 | drawn periphery (control, decoder, header, output latches) and a replica line of metal | not built | later work; until then column_write_read stays open and no wiring corner of the replica line is run (G8) |
 | retention rail for the array | not built | later work |
