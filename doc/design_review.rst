@@ -419,8 +419,8 @@ review of those steps' plan.
      - serious
      - The power-down and wake-up are the tail of the checkerboard under the co-simulated
        sequencer, and the separate wake bench left CI: 14 % fewer iterations. Open all the same:
-       the clean-clone run of commit e271f66 took 275.3 CPU minutes at 32 ms an iteration
-       against 23 ms in the run of c680abe (pending row cpu_budget).
+       the clean-clone run of commit beef5ee took 232.0 CPU minutes at 27 ms an iteration
+       against 22 ms in the run of 5c0bdb2 on the same iterations (pending row cpu_budget, K5).
      - the clean-clone `.ci/run`, doc/notes/cpu_time.md.
    * - G11
      - doc/column.png is too small to read a device in.
@@ -521,8 +521,8 @@ are repairs of the checks and records.
      - The wordline's buffered copy is held from SAE until precharge returns, and the bench
        prints the offset at SAE and at SAI's rise; read_yield_offset takes the smaller
        (doc/notes/read_yield.md). Both weak reads stay right, so the design is unchanged.
-     - readyield at ss and sf, CI: 2 of 2, offset 35.9 mV at SAE and 36.0 mV at SAI at ss, 35.8
-       and 35.9 mV at sf, split at SAE 123.0 and 118.8 mV (extracted columns).
+     - readyield at ss and sf, CI of commit beef5ee: 2 of 2, offset 35.9 mV at SAE and 36.0 mV at
+       SAI at ss, 35.8 and 35.9 mV at sf, split at SAE 123.0 and 118.8 mV (extracted columns).
    * - K2
      - doc/notes/crossings.md was made before the read was ended by the sense gate, and its
        control rows and smallest margin were figures of the earlier circuit.
@@ -556,4 +556,6 @@ are repairs of the checks and records.
      - doc/notes/cpu_time.md gives each clean-clone run's CPU minutes with the checkerboard's
        iterations and milliseconds an iteration and what else ran on the machine, and the pending
        row cpu_budget gives the latest run's figure.
-     - the clean-clone `.ci/run`, doc/notes/cpu_time.md.
+     - the clean-clone `.ci/run`, doc/notes/cpu_time.md: commit beef5ee with nothing else on the
+       machine, 232.0 CPU minutes, checkerboard 67,045 to 70,670 iterations a corner at 27.0 to
+       27.3 ms an iteration.

@@ -45,11 +45,11 @@ pins; the macro's own pins are those of the table under Pins.
 Limits are the specification's. Every figure below comes from extracted columns (the drawn column
 and its sense amplifier, extracted with wiring capacitance) with the control block, row decoder,
 header and output latches as schematics, unless the table says otherwise. The run named CI is the
-`.ci/run` on a clean clone of commit e271f66, whose circuits, benches and configurations are those
-of this revision. It took 46.5 minutes on 8 cores and 275.3 CPU minutes (250.4 in a second run of
-commit 74f085e, documentation only since), over the budget of 200 (signoff/pending,
-doc/notes/cpu_time.md), and ended SIGNOFF PASS on sram16x16 and SIGNOFF OPEN on
-the column's own configuration. doc/datasheet.md gives every figure at every corner.
+`.ci/run` on a clean clone of commit beef5ee, whose circuits, benches and configurations are those
+of this revision. It took 39.3 minutes on 8 cores with nothing else on the machine and 232.0 CPU
+minutes, over the budget of 200 at 27 ms an iteration of the checkerboard, whose same iterations took
+182.4 CPU minutes at 22 ms on a faster day (signoff/pending, doc/notes/cpu_time.md). It ended SIGNOFF
+PASS on sram16x16 and SIGNOFF OPEN on the column's own configuration. doc/datasheet.md gives every figure at every corner.
 
 | row | limit | result | netlist | corners | bench, run |
 |---|---|---|---|---|---|
@@ -64,8 +64,8 @@ the column's own configuration. doc/datasheet.md gives every figure at every cor
 | write_margin_sigma and goal write_margin_4sigma_mv | mean minus 4 sigma 50 mV or more | sigma 15.9 mV; mean minus 4 sigma 217.3 mV | extracted column | sf | wmargin, CI |
 | write_flip (own row) | every sample flips | 100 of 100 | extracted column | sf | wmargin, CI |
 | read_margin_mean, _sigma (own rows) | mean minus 4 sigma above 0 | 1.08 V: 181.8 and 13.0 mV (129.7 mV); 1.32 V: 201.4 and 13.4 mV, 100 samples | schematic bitcell | fs | readstab, CI |
-| read_yield (own row) | both reads right | 2 of 2 at ss and sf; split at SAE 125.4 and 120.1 mV with the offset | extracted columns | ss sf | readyield, CI |
-| read_yield_offset (own row) | 33 mV or more | 34.2 mV ss, 34.7 mV sf (32.5 mV needed) | extracted columns | ss sf | readyield, CI |
+| read_yield (own row) | both reads right | 2 of 2 at ss and sf; split at SAE 123.0 and 118.8 mV with the offset held until precharge returns | extracted columns | ss sf | readyield, CI |
+| read_yield_offset (own row) | 33 mV or more, the smaller of the offsets at SAE and at SAI's rise | 35.9 mV ss, 35.8 mV sf (32.5 mV needed) | extracted columns | ss sf | readyield, CI |
 | wake_time | 80 ns or less | 61.44 ns tt, 62.43 ss, 60.98 ff, 61.92 sf, 61.22 fs | extracted columns | all five | checkerboard under the sequencer, CI |
 | wake_retention | 256 bits | 256 bits at each corner | extracted columns | all five | checkerboard under the sequencer, CI |
 | supply_current | 150 uA or less, 50 MHz, every write flipping its word | 146.1 uA (plan's budget 100 uA not reached) | extracted columns | tt | power, CI |
@@ -200,7 +200,8 @@ PASS or SIGNOFF OPEN and checkerboard_tt is met. One bench at one corner runs wi
 `make sim BENCH=write CORNER=sf`, and `make crossings` runs each block's shortest bench at the
 crossings of the range that the locked corners leave out (doc/notes/crossings.md). The model's
 records too long for CI are make targets: `make march` (March C- on the model) and `make model-pvt`
-(model and transistor read access over supply and temperature, doc/model_tacc.png), with results in
-doc/notes/model.md. After `make check`, `make datasheet RUN="..."` writes the datasheet's electrical
+(model and transistor read access over supply and temperature, doc/model_tacc.png), and `make
+model-write-cut` (a write with its wordline cut before and after the cell flips, on the extracted
+column and in the model), with results in doc/notes/model.md. After `make check`, `make datasheet RUN="..."` writes the datasheet's electrical
 table and its plots (doc/read.png, boost.png, wmargin.png, wake.png) from that run's folders in
 build/signoff, and refuses a run whose input files differ from the tree.

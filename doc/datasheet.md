@@ -119,7 +119,7 @@ from half a period before READY rises. All 16 words are then read back
 | sf, 1.08 V, -40 C | 61.92 ns | 256 of 256 |
 | fs, 1.32 V, 85 C | 61.22 ns | 256 of 256 |
 
-Checkerboard bench, extracted columns, CI of commit e271f66. The same wake times and bits come
+Checkerboard bench, extracted columns, CI of commit beef5ee. The same wake times and bits come
 from the checkerboard started from either initial contents at every corner (`make starts`,
 doc/notes/bench_start.md). The sequencer's own testbench (RTL with the model) and its
 routed netlist are in doc/notes/sequencer.md.
@@ -135,7 +135,7 @@ that corner, or the range of the values at that corner where a bench measures mo
 are listed under tt.
 
 <!-- electrical table: written by tools/datasheet_table.py -->
-From the sign-off run CI of commit e271f66 (clean-clone .ci/run) (spec/table.md and spec/values.csv of build/signoff), written by tools/datasheet_table.py.
+From the sign-off run CI of commit beef5ee (clean-clone .ci/run) (spec/table.md and spec/values.csv of build/signoff), written by tools/datasheet_table.py.
 
 Configuration sram16x16, verdict PASS. Other figures: write_margin_4sigma_mv 217.3, read_margin_4sigma_mv 129.7.
 
@@ -163,7 +163,7 @@ Configuration sram16x16, verdict PASS. Other figures: write_margin_4sigma_mv 217
 | read_margin_mean | at least 0 | mV |  |  |  |  | 181.8 to 201.4 | schematic bitcell | met |
 | read_margin_sigma | no limit | mV |  |  |  |  | 13.03 to 13.37 | schematic bitcell | measured (stretch) |
 | read_yield | at least 2, at most 2 | bits |  | 2 |  | 2 |  | extracted columns | met |
-| read_yield_offset | at least 33 | mV |  | 34.23 |  | 34.73 |  | extracted columns | met |
+| read_yield_offset | at least 33 | mV |  | 35.95 |  | 35.84 |  | extracted columns | met |
 | read_split | at least 200 | mV |  | 229.5 to 229.9 |  |  |  | extracted columns | met |
 | model_split | at most 10 | % | 0.1555 | 0.508 | 2.356 | 0.06518 | 2.302 | model against extracted column | met |
 | sequencer_routed_bench | at most 0 |  | 0 |  |  |  |  | routed gate level | met |
@@ -199,8 +199,9 @@ Mismatch runs use the kit's mismatch models with fixed seeds, 100 samples each.
 
 Every one of the 100 write-margin samples flips within its wordline pulse (write_flip). A cell
 4 sigma weak in read current is read right against an offset of the amplifier's mean plus 4 sigma
-(34.2 mV at ss and 34.7 mV at sf, against 31.9 and 32.5 mV needed) with the control's own SAE, SAI
-and QLE timing, with 125.4 and 120.1 mV of split at SAE (readyield bench, extracted columns, CI).
+held from SAE until precharge returns (35.9 mV at ss and 35.8 mV at sf, against 31.9 and 32.5 mV
+needed) with the control's own SAE, SAI and QLE timing, with 123.0 and 118.8 mV of split at SAE
+(readyield bench, extracted columns, CI).
 
 ![write margin distribution](wmargin.png)
 
@@ -265,7 +266,7 @@ other fifteen as line charge, so they are shorter than the read bench's whole ma
 | fs | 1.359 ns | 1.356 ns | +0.23 % | 310.9 / 303.9 mV |
 
 Model bench, model against the extracted column with the schematic periphery, CI of commit
-e271f66. The rows model_read_access and model_split allow 10 % each. At every corner the output
+beef5ee. The rows model_read_access and model_split allow 10 % each. At every corner the output
 latch enable, not the amplifier, sets the time of Q, so the access time checks the replica loop
 and the latch more than the split, which model_split holds on its own: the model's split is within
 2.4 % of the transistors' at every corner.
@@ -297,5 +298,6 @@ with their reasons.
 | retention rail for the array | not built | later work |
 | views for a user (timing, pin capacitances, Liberty) | not built | later work with the assembled macro (G5) |
 
-The CI run itself takes more CPU time than the budget of 200 CPU minutes (250.4 and 275.3 in the CI runs of commits 74f085e and
-e271f66), which is on the pending list too (doc/notes/cpu_time.md).
+The CI run itself takes more CPU time than the budget of 200 CPU minutes (232.0 in the CI run of
+commit beef5ee, on the same iteration counts that took 182.4 minutes on a faster day), which is on
+the pending list too (doc/notes/cpu_time.md).

@@ -42,6 +42,7 @@ logs (iterations, and analysis seconds over iterations).
 | 74f085e | 250.4 | 41.6 min | the same as e271f66 | 29.3 to 29.6 | not recorded |
 | 5c0bdb2 | 182.4 | 31.7 min | the same as e271f66 | 22.3 | nothing else |
 | 5c0bdb2, pinned to 2 cores (taskset) | 174.3 | 90.7 min | the same as e271f66 | not recorded | nothing else |
+| beef5ee | 232.0 | 39.3 min | the same as e271f66 | 27.0 to 27.3 | nothing else |
 
 The two runs of 5c0bdb2 were made for the review of the repaired macro and are taken from its
 record. Between e271f66 and 5c0bdb2 only documentation and one comment changed, so the 93 CPU minutes
@@ -375,3 +376,27 @@ on sram16x16 and SIGNOFF OPEN on the column. Its checkerboard runs took the same
 those of e271f66 in 1,982 to 2,087 s, 29.3 to 29.6 ms an iteration against 32.2 to 32.7: the same
 work took 9 % less CPU time on the same machine an hour later.
 
+## Clean-clone run with the held read yield offset
+
+`.ci/run` on a clean clone of commit beef5ee, with nothing else on the machine, took 39.3 minutes of
+wall time and 232.0 CPU minutes (231.1 user and 0.9 system, from the script's own `times` line).
+Both configurations ran every check, sram16x16 ended SIGNOFF PASS with its four planted faults
+caught, and the column SIGNOFF OPEN. Against the run of 5c0bdb2 the read yield bench holds its
+offset through the decision and the model bench bisects the cell's flip time with eight short write
+runs a corner. Figures from each run's log, and the model bench's own cpu_s:
+
+| bench | runs | time points | iterations | CPU s | ms an iteration |
+|---|---|---|---|---|---|
+| checkerboard with the wake-up | 5 | 15,113 to 16,310 a corner | 67,045 to 70,670 a corner, 344,367 in all | 9,340 (1,828 to 1,910 a corner) | 27.0 to 27.3 |
+| model | 5 | | | 469 (cpu_s 83 to 102 a corner) | |
+| power, trtol 30 | 1 | 3,240 | 13,843 | 399 | 28.8 |
+| saoffset | 300 samples | 698,391 | 1,703,838 | 305 | |
+| read | 2 | 2,978 | 11,329 | 292 | 25.8 |
+| readyield | 2 | 2,173 | 8,266 | 214 | 25.9 |
+| sleep | 1 | 408 | 814 | 25 | |
+
+The checkerboard took exactly the iterations of the runs of e271f66 and 5c0bdb2, so its 155.7 CPU
+minutes against about 128 in the run of 5c0bdb2 are the machine's, 27.1 against 22.3 ms an
+iteration with no other load. The readyield bench, now with the held offset, took 4,130 and 4,136
+iterations at ss and sf. Scaled to 22.3 ms an iteration (an estimate, not a run) the whole run would be about 191 CPU
+minutes. cpu_budget stays on the pending list with this run's 232.0 CPU minutes.

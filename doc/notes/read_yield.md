@@ -84,7 +84,8 @@ on the tree of commit d910c25 with only the bench changed:
 | ss | 2 of 2 | 123.0 mV | 35.9 mV | 36.0 mV | 516 ps |
 | sf | 2 of 2 | 118.8 mV | 35.8 mV | 35.9 mV | 488 ps |
 
-Both weak reads stay right with the offset held, so the design needs no change.
+Both weak reads stay right with the offset held, so the design needs no change. The clean-clone CI
+run of commit beef5ee gave the same figures.
 
 ## Isolation ahead of SAE lost a read
 
