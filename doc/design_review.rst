@@ -515,8 +515,8 @@ are repairs of the checks and records.
    * - K1
      - The read yield bench's offset was driven by an inverted copy of the weak wordline, which
        falls right after SAE since the wordline ends at the sense gate. SAI isolates the
-       amplifier about 180 ps after SAE at ss, so the amplifier decided for about its last 110 ps
-       with no offset.
+       amplifier about 180 ps after SAE at ss, and the wordline was back at its low level 60 ps
+       before that, so the amplifier decided its last 60 ps or more with no offset.
      - moderate
      - The wordline's buffered copy is held from SAE until precharge returns, and the bench
        prints the offset at SAE and at SAI's rise; read_yield_offset takes the smaller

@@ -667,9 +667,11 @@ def build_readyield():
     stimulus.add("idle")
     words = {word: checkerboard(word) for word in range(WORDS)}
     reads = []
+    kicked = {}
     for word in (5, 10):
         cycle = stimulus.add("read", word)
         one = words[word] & 1
+        kicked[word] = "BL0" if one else "BLB0"
         # column 1 holds the other value on the same row, so its high bitline is the other one
         reads.append((stimulus.edge(cycle), stimulus.period, one, f"xsram.wl{word}_c0",
                       "xsram.bl0" if one else "xsram.blb0", "xsram.blb0" if one else "xsram.bl0",
@@ -697,17 +699,13 @@ def build_readyield():
         "rhold holdtop holdn 1k",
         "shold holdn VSS holdc VSS hold_flag",
         ".model hold_flag sw vt=0 vh=0.5 ron=1 roff=1e9",
-        ".model track sw vt=0.5 vh=0 ron=10 roff=1e12",
-        "ecopy5 copy5 VSS WL5_c0 VSS 1",
-        "strack5 copy5 held5 holdn VSS track",
-        "cheld5 held5 VSS 100f",
-        "ekick5 kick5 VSS held5 VSS -1",
-        "ckick5 kick5 BL0 {ckick}",
-        "ecopy10 copy10 VSS WL10_c0 VSS 1",
-        "strack10 copy10 held10 holdn VSS track",
-        "cheld10 held10 VSS 100f",
-        "ekick10 kick10 VSS held10 VSS -1",
-        "ckick10 kick10 BLB0 {ckick}"]
+        ".model track sw vt=0.5 vh=0 ron=10 roff=1e12"]
+    for word, high in kicked.items():
+        fixture += [f"ecopy{word} copy{word} VSS WL{word}_c0 VSS 1",
+                    f"strack{word} copy{word} held{word} holdn VSS track",
+                    f"cheld{word} held{word} VSS 100f",
+                    f"ekick{word} kick{word} VSS held{word} VSS -1",
+                    f"ckick{word} kick{word} {high} {{ckick}}"]
     netlist = "\n".join([f".subckt sram16x16_weak {' '.join(ports)}", *lines, *fixture, ".ends sram16x16_weak"])
     body_text = "\n".join([
         f".param dvt={WEAK_WORDLINE_MV / 1000}",

@@ -47,8 +47,9 @@ and its sense amplifier, extracted with wiring capacitance) with the control blo
 header and output latches as schematics, unless the table says otherwise. The run named CI is the
 `.ci/run` on a clean clone of commit beef5ee, whose circuits, benches and configurations are those
 of this revision. It took 39.3 minutes on 8 cores with nothing else on the machine and 232.0 CPU
-minutes, over the budget of 200 at 27 ms an iteration of the checkerboard, whose same iterations took
-182.4 CPU minutes at 22 ms on a faster day (signoff/pending, doc/notes/cpu_time.md). It ended SIGNOFF
+minutes, over the budget of 200 at 27 ms an iteration of the checkerboard. The same iterations took
+22 ms each in the clean-clone run of commit 5c0bdb2, whose whole run took 182.4 CPU minutes
+(signoff/pending, doc/notes/cpu_time.md). It ended SIGNOFF
 PASS on sram16x16 and SIGNOFF OPEN on the column's own configuration. doc/datasheet.md gives every figure at every corner.
 
 | row | limit | result | netlist | corners | bench, run |

@@ -299,5 +299,6 @@ with their reasons.
 | views for a user (timing, pin capacitances, Liberty) | not built | later work with the assembled macro (G5) |
 
 The CI run itself takes more CPU time than the budget of 200 CPU minutes (232.0 in the CI run of
-commit beef5ee, on the same iteration counts that took 182.4 minutes on a faster day), which is on
-the pending list too (doc/notes/cpu_time.md).
+commit beef5ee at 27 ms an iteration of the checkerboard, against 182.4 in the clean-clone run of
+commit 5c0bdb2 at 22 ms with the same iterations), which is on the pending list too
+(doc/notes/cpu_time.md).
