@@ -93,9 +93,8 @@ V_FLIP_V, T_CLK_FLIP_NS, T_CLK_BOOST_NS and T_WRITE_END_NS, and the bench stops 
 if the model and the transistors disagree. tests/cases/model_write_pulse.sv makes the same two cuts
 in the model at the tt defaults.
 
-Run with `make model-write-cut WRITE_CUT_CORNERS="tt sf fs"` on commit 5761b2e with the changes to
-the model, its bench and its tests in the working tree (5761b2e-dirty), model against the extracted
-column; sf and fs have the lowest and the highest flip level. Times are from CLK, in ns:
+Run with `make model-write-cut WRITE_CUT_CORNERS="tt sf fs"` on commit f5df1ea, model against the
+extracted column; sf and fs have the lowest and the highest flip level. Times are from CLK, in ns:
 
 | corner | V_FLIP_V (V) | wordline rise | nodes cross | T_CLK_FLIP_NS | early cut: transistors / model | late cut: transistors / model |
 |---|---|---|---|---|---|---|
@@ -103,7 +102,7 @@ column; sf and fs have the lowest and the highest flip level. Times are from CLK
 | sf | 0.221 | 1.338 | 1.460 | 1.530 | 1.430: lost / lost | 1.730: written / written |
 | fs | 0.504 | 0.918 | 0.993 | 1.030 | 0.929: lost / lost | 1.230: written / written |
 
-The model and the transistors agree on all six writes. The three runs took 48.4, 49.4 and 43.7 CPU
+The model and the transistors agree on all six writes. The three runs took 46.9, 52.0 and 52.2 CPU
 seconds, most of it in the control run. ss and ff were not run.
 
 ## Supply, isolation and power-down
@@ -268,7 +267,7 @@ to 66.6 s, and side by side at tt the bench of commit 1a5d03f took 54.8 s agains
 and 15,050 iterations: the control run 19 to 22 s (two cycles), the transistor read 10 to 14 s,
 the replica run about 4 s, the sleep run 1.4 to 1.6 s and the flip run 1.0 to 2.0 s, and each of
 the other seven under 1 s. The bisection of T_CLK_FLIP_NS adds eight write runs of 0.72 to 0.93 s
-each at tt on 5761b2e-dirty. Most of the rest is the operating points of the control, read, replica
+each at tt (commit f9f8ff1). Most of the rest is the operating points of the control, read, replica
 and sleep runs, each of which needs gmin stepping.
 
 ## Cell read current cut to one fifth
