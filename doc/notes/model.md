@@ -266,8 +266,8 @@ other simulations on the machine; on commit 25046f0, with two others beside them
 to 66.6 s, and side by side at tt the bench of commit 1a5d03f took 54.8 s against 60.8 s. Of a run, ngspice's transient analyses take 38 to 45 s over about 5,050 time points
 and 15,050 iterations: the control run 19 to 22 s (two cycles), the transistor read 10 to 14 s,
 the replica run about 4 s, the sleep run 1.4 to 1.6 s and the flip run 1.0 to 2.0 s, and each of
-the other seven under 1 s. The bisection of T_CLK_FLIP_NS adds eight write runs of 0.72 to 0.93 s
-each at tt (commit f9f8ff1). Most of the rest is the operating points of the control, read, replica
+the other seven under 1 s. The bisection of T_CLK_FLIP_NS adds eight write runs of 0.66 to 0.72 s
+of analysis each at tt (make model-defaults on commit f9f8ff1). Most of the rest is the operating points of the control, read, replica
 and sleep runs, each of which needs gmin stepping.
 
 ## Cell read current cut to one fifth
