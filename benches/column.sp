@@ -12,7 +12,7 @@ vdd   vdd   0 {vdd}
 vload vload 0 {vdd}
 vsleep sleep_s 0 0
 rsleep sleep_s sleep 1k
-xheader sleep vdd vddp 0 power_header
+xheader sleep 0 vdd vddp fen 0 power_header
 
 * clock edges every 10 ns from 10 ns, inputs change halfway between them
 * ISO holds the control block in reset for the first 15 ns while VDDP comes up, so the first
@@ -55,7 +55,7 @@ xdec ar0 ar1 ar2 ar3 wlen iso wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 
 
 * column of bit 0 and its output latch, a kit inverter on Q
 xcol bl blb wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15
-+ pre_n dw0 wen boost sae sai so sob vdd vddp 0 column
++ pre_n dw0 wen boost sae sai so sob fen vdd vddp vssa 0 column
 xlat so sob qle iso q vdd 0 output_latch
 xlq ql q vload 0 sg13g2_inv_1
 

@@ -65,7 +65,7 @@ xctl clk cs we a0 a1 a2 a3 d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15
 xdec ar0 ar1 ar2 ar3 wlen iso wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 rwl vddpd vdd 0 row_decoder
 
 * column of bit 0 and its output latch, with a kit inverter on Q
-xcol bl blb wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 pre_n dw0 wen boost sae sai so sob vdd vddp 0 column
+xcol bl blb wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 pre_n dw0 wen boost sae sai so sob vdd vdd vddp vssa 0 column
 xlat so sob qle iso q vdd 0 output_latch
 xlq ql q vdd 0 sg13g2_inv_1
 .ic v(xcol.xcell5.q)={vdd} v(xcol.xcell5.qb)=0 v(xlat.qn)={vdd} v(xlat.qp)=0

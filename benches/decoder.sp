@@ -21,22 +21,22 @@ riso iso_s iso 1k
 xdec ar0 ar1 ar2 ar3 wlen iso wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 rwl vddp vdd 0 row_decoder
 
 * one row of cells on wl5
-xc0  vdd vdd wl5 vdd 0 bitcell
-xc1  vdd vdd wl5 vdd 0 bitcell
-xc2  vdd vdd wl5 vdd 0 bitcell
-xc3  vdd vdd wl5 vdd 0 bitcell
-xc4  vdd vdd wl5 vdd 0 bitcell
-xc5  vdd vdd wl5 vdd 0 bitcell
-xc6  vdd vdd wl5 vdd 0 bitcell
-xc7  vdd vdd wl5 vdd 0 bitcell
-xc8  vdd vdd wl5 vdd 0 bitcell
-xc9  vdd vdd wl5 vdd 0 bitcell
-xc10 vdd vdd wl5 vdd 0 bitcell
-xc11 vdd vdd wl5 vdd 0 bitcell
-xc12 vdd vdd wl5 vdd 0 bitcell
-xc13 vdd vdd wl5 vdd 0 bitcell
-xc14 vdd vdd wl5 vdd 0 bitcell
-xc15 vdd vdd wl5 vdd 0 bitcell
+xc0  vdd vdd wl5 vdd 0 0 bitcell
+xc1  vdd vdd wl5 vdd 0 0 bitcell
+xc2  vdd vdd wl5 vdd 0 0 bitcell
+xc3  vdd vdd wl5 vdd 0 0 bitcell
+xc4  vdd vdd wl5 vdd 0 0 bitcell
+xc5  vdd vdd wl5 vdd 0 0 bitcell
+xc6  vdd vdd wl5 vdd 0 0 bitcell
+xc7  vdd vdd wl5 vdd 0 0 bitcell
+xc8  vdd vdd wl5 vdd 0 0 bitcell
+xc9  vdd vdd wl5 vdd 0 0 bitcell
+xc10 vdd vdd wl5 vdd 0 0 bitcell
+xc11 vdd vdd wl5 vdd 0 0 bitcell
+xc12 vdd vdd wl5 vdd 0 0 bitcell
+xc13 vdd vdd wl5 vdd 0 0 bitcell
+xc14 vdd vdd wl5 vdd 0 0 bitcell
+xc15 vdd vdd wl5 vdd 0 0 bitcell
 
 * estimated load of the other rows, 16 cells of gate and wire (22.5 fF from a charge run on 16 cells)
 cw0  wl0  0 22.5f

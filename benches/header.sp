@@ -2,7 +2,7 @@
 vdd vdd 0 {vdd}
 vsleep sleep 0 pwl(0 {vdd} 2n {vdd} 2.05n 0)
 
-xh sleep vdd vddp 0 power_header
+xh sleep 0 vdd vddp fen 0 power_header
 
 * estimated periphery capacitance on vddp
 cvddp vddp 0 2p
@@ -11,7 +11,7 @@ cvddp vddp 0 2p
 iload vddp 0 pwl(0 0 40n 0 41n 6m)
 
 * second header, off, with its rail held at 0 V for the off-current
-xhoff vdd vdd vddp_off 0 power_header
+xhoff vdd 0 vdd vddp_off fen_off 0 power_header
 voff vddp_off 0 0
 
 .ic v(vddp)=0 v(xh.gate)={vdd}

@@ -1,5 +1,5 @@
 * bitcell read noise margin, one mismatch sample
-xc bl blb wl vdd 0 bitcell
+xc bl blb wl vdd 0 0 bitcell
 vdd vdd 0 {vdd}
 vddp vddp 0 {vdd}
 vwl wl vddp 0

@@ -7,7 +7,7 @@
 .csparam tstart={tstart} tcyc={tcyc} twl={twl} twlw={twlw} tboost={tboost} tend={tend} tedge={tedge} vsup={vdd}
 
 xcol bl blb wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15
-+ pre_n dw wen boost sae sai so sob vdd vddp 0 column
++ pre_n dw wen boost sae sai so sob vdd vdd vddp vssa 0 column
 
 * supplies
 vdd  vdd  0 {vdd}

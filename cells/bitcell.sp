@@ -1,8 +1,9 @@
-.subckt bitcell BL BLB WL VDD VSS
+.subckt bitcell BL BLB WL VDD VSSA VSS
 
 * storage latch, cell ratio pd/pg 1.5 and pull-up ratio pu/pg 0.5
-xpd_q   Q  QB VSS VSS sg13_lv_nmos w=0.45u l=0.13u ad=0.153p as=0.0855p pd=1.58u ps=0.83u
-xpd_qb  QB Q  VSS VSS sg13_lv_nmos w=0.45u l=0.13u ad=0.153p as=0.0855p pd=1.58u ps=0.83u
+* pull-down sources on the array's rail, bodies on the substrate, so retention back-biases them
+xpd_q   Q  QB VSSA VSS sg13_lv_nmos w=0.45u l=0.13u ad=0.153p as=0.0855p pd=1.58u ps=0.83u
+xpd_qb  QB Q  VSSA VSS sg13_lv_nmos w=0.45u l=0.13u ad=0.153p as=0.0855p pd=1.58u ps=0.83u
 xpu_q   Q  QB VDD VDD sg13_lv_pmos w=0.15u l=0.13u ad=0.1005p as=0.0555p pd=1.34u ps=0.74u
 xpu_qb  QB Q  VDD VDD sg13_lv_pmos w=0.15u l=0.13u ad=0.1005p as=0.0555p pd=1.34u ps=0.74u
 

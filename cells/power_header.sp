@@ -1,4 +1,4 @@
-.subckt power_header SLEEP VDD VDDP VSS
+.subckt power_header SLEEP RET VDD VDDP FEN VSS
 
 * gate driver on vdd, SLEEP high drives GATE high and the header off
 xpre_n  SLEEPN SLEEP VSS VSS sg13_lv_nmos w=0.50u l=0.13u ad=0.145p as=0.145p pd=1.58u ps=1.58u
@@ -17,4 +17,10 @@ xkick_en KICKS SLEEPN VSS VSS sg13_lv_nmos w=2.00u l=0.13u ad=0.58p as=0.58p pd=
 
 * header, 10 ohm at ss 85 C; L 0.18 halves the ff 85 C off-current per ohm against L 0.13
 xhdr    VDDP GATE VDD VDD sg13_lv_pmos w=400u l=0.18u ng=80 ad=116p as=116p pd=800.58u ps=800.58u
+
+* footer enable on vdd, low only in retention (SLEEP and RET high)
+xfen_pa FEN SLEEP VDD VDD sg13_lv_pmos w=1.00u l=0.13u ad=0.29p as=0.29p pd=2.58u ps=2.58u
+xfen_pb FEN RET   VDD VDD sg13_lv_pmos w=1.00u l=0.13u ad=0.29p as=0.29p pd=2.58u ps=2.58u
+xfen_na FEN SLEEP FENX VSS sg13_lv_nmos w=1.00u l=0.13u ad=0.29p as=0.145p pd=2.58u ps=1.29u
+xfen_nb FENX RET  VSS  VSS sg13_lv_nmos w=1.00u l=0.13u ad=0.145p as=0.29p pd=1.29u ps=2.58u
 .ends power_header

@@ -5,8 +5,10 @@ module wake_sequencer (
     input  logic RST_N,
     input  logic SLEEP_REQ,
     input  logic REQ,
+    input  logic RETAIN,
     output logic SLEEP,
     output logic ISO,
+    output logic RET,
     output logic READY,
     output logic CS
 );
@@ -52,6 +54,15 @@ module wake_sequencer (
                 end
             endcase
         end
+    end
+
+    // retention: footers off from the edge after SLEEP rises until the edge where it falls, so
+    // VSSA is back at VSS a period before ISO falls; RETAIN is static
+    always_ff @(posedge CLK or negedge RST_N) begin
+        if (!RST_N)
+            RET <= 1'b0;
+        else
+            RET <= RETAIN && SLEEP && ISO && !READY && SLEEP_REQ;
     end
 
     // a request waits for an edge at which READY is high

@@ -300,7 +300,7 @@ def column_lines(wordline_source, sae="0", sai="0"):
     """The extracted column with its lines held idle by the bench, and the given wordline, SAE and
     SAI sources."""
     others = "\n".join(f"r{line} wl_off {line} 200" for line in WORDLINES if line != f"wl{ROW}")
-    return f"""xcol bl blb {' '.join(WORDLINES)} pre_n dw wen boost sae sai so sob vdd vddp 0 column
+    return f"""xcol bl blb {' '.join(WORDLINES)} pre_n dw wen boost sae sai so sob vdd vdd vddp vssa 0 column
 vdd  vdd  0 {{vdd}}
 vddp vddp 0 {{vdd}}
 vsai sai_s 0 {sai}
@@ -538,7 +538,7 @@ def write_deck(header, netlist, timing, wordline_fall_ns=None):
     cells = "\n".join(f".ic v(xcol.xcell{row}_q)=0 v(xcol.xcell{row}_qb)={{vdd}}" for row in range(16))
     others = "\n".join(f"r{line} wl_off {line} 200" for line in WORDLINES if line != f"wl{ROW}")
     return f"""{title_and_includes("boosted write", header, netlist)}
-xcol bl blb {' '.join(WORDLINES)} pre_n dw wen boost sae sai so sob vdd vddp 0 column
+xcol bl blb {' '.join(WORDLINES)} pre_n dw wen boost sae sai so sob vdd vdd vddp vssa 0 column
 vdd  vdd  0 {{vdd}}
 vddp vddp 0 {{vdd}}
 vpre pre_n_s 0 {pre}
@@ -609,7 +609,7 @@ def flip_deck(header, netlist):
     others = "\n".join(f"r{line} wl_off {line} 200" for line in WORDLINES if line != f"wl{ROW}")
     stop = 1.0 + FLIP_RAMP_NS
     return f"""{title_and_includes("cell flip level", header, netlist)}
-xcol bl blb {' '.join(WORDLINES)} pre_n dw wen boost sae sai so sob vdd vddp 0 column
+xcol bl blb {' '.join(WORDLINES)} pre_n dw wen boost sae sai so sob vdd vdd vddp vssa 0 column
 vdd  vdd  0 {{vdd}}
 vddp vddp 0 {{vdd}}
 vpre pre_n_s 0 {{vdd}}
@@ -673,7 +673,7 @@ def macro_sources(write):
 vload vload 0 {{vdd}}
 vsleep sleep_s 0 0
 rsleep sleep_s sleep 1k
-xheader sleep vdd vddp_header 0 power_header
+xheader sleep 0 vdd vddp_header fen 0 power_header
 vperiphery vddp_header vddp 0
 
 vclk clk_s 0 pulse(0 {{vdd}} {READ_CLK_NS - 0.05}n 0.1n 0.1n 4.9n 10n)
@@ -973,7 +973,7 @@ def read_deck(header, netlist):
     return f"""{title_and_includes("transistor read cycle", header, netlist)}
 {macro_sources(write=False)}
 xcol bl blb {lines}
-+ pre_n dw0 wen boost sae sai so sob vdd vddp 0 column
++ pre_n dw0 wen boost sae sai so sob vdd vdd vddp vssa 0 column
 xlat so sob qle iso q vdd 0 output_latch
 xlq ql q vload 0 sg13g2_inv_1
 
@@ -1023,7 +1023,7 @@ def header_deck(header, netlist, c_vddp_ff):
 vdd vdd 0 {{vdd}}
 vsleep sleep_s 0 pwl(0 {{vdd}} 2n {{vdd}} 2.1n 0)
 rsleep sleep_s sleep 1k
-xheader sleep vdd vddp 0 power_header
+xheader sleep 0 vdd vddp fen 0 power_header
 cvddp vddp 0 {c_vddp_ff:.1f}f
 
 .ic v(vddp)=0 v(xheader.gate)={{vdd}}
@@ -1064,7 +1064,7 @@ riso iso_s iso 1k
 vlow low_s 0 0
 {inputs}
 
-xheader sleep vdd vddp_header 0 power_header
+xheader sleep 0 vdd vddp_header fen 0 power_header
 xctl clk cs we a0 a1 a2 a3 {' '.join(DATA)} iso rwl ar0 ar1 ar2 ar3
 + {' '.join(f"dw{bit}" for bit in range(16))} wlen pre_n wen boost sae sai qle vddp_control vdd 0 control
 xdec ar0 ar1 ar2 ar3 wlen iso {' '.join(WORDLINES)} rwl vddp_control vdd 0 row_decoder
@@ -1100,7 +1100,7 @@ def sleep_column_deck(header, netlist):
     inputs = "\n".join(f"r{pin} low_s {pin} 1k" for pin in ["pre_n", "dw", "wen", "boost", "sae", "sai"] + WORDLINES)
     return f"""{title_and_includes("sleep levels, column", header, netlist)}
 .param level=0.5
-xcol bl blb {' '.join(WORDLINES)} pre_n dw wen boost sae sai so sob vdd vddp_column 0 column
+xcol bl blb {' '.join(WORDLINES)} pre_n dw wen boost sae sai so sob vdd vdd vddp_column vssa 0 column
 vdd  vdd  0 {{vdd}}
 vlow low_s 0 0
 {inputs}
