@@ -43,6 +43,6 @@ xdly_p    BOOST_D BOOST_N VDDP VDDP sg13_lv_pmos w=1.20u l=0.13u ad=0.408p as=0.
 xplate_n  PLATE BOOST_D VSS  VSS  sg13_lv_nmos w=2.00u l=0.13u ad=0.38p as=0.68p pd=2.76u ps=5.36u
 xplate_p  PLATE BOOST_D VDDP VDDP sg13_lv_pmos w=2.00u l=0.13u ad=0.38p as=0.68p pd=2.76u ps=5.36u
 
-* boost capacitor, 4.30 fF: -123.7 mV at sf and -170.1 mV at fs on the extracted column, written cell on
-xcb       NBL PLATE cap_cmim w=1.64u l=1.64u
+* boost capacitor, 4.45 fF: -125.9 mV at sf and -173.5 mV at fs on the extracted column, written cell on
+xcb       NBL PLATE cap_cmim w=1.67u l=1.67u
 .ends write_driver

@@ -1,136 +1,16 @@
-"""Draw one column of sram16x16 from the kit's PCells: build/gds/column.gds and build/gds/sense_amp.gds."""
+"""Draw one column of sram16x16 from the kit's PCells, and three of them abutted: build/gds/column.gds,
+build/gds/sense_amp.gds and build/gds/column_array.gds."""
 
 import argparse
-import atexit
 import os
-import shutil
-import sys
-import tempfile
 
 import klayout.db as db
 
-# The kit's library writes its preprocessed modules under fixed names in the temporary folder, so
-# two builds at once remove each other's files; each build gets a folder of its own.
-tempfile.tempdir = tempfile.mkdtemp(prefix="column-layout-")
-atexit.register(shutil.rmtree, tempfile.tempdir, True)
-
-KLAYOUT_TECH = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2/libs.tech/klayout")
-sys.path.append(os.path.join(KLAYOUT_TECH, "python"))
-sys.path.append(os.path.join(KLAYOUT_TECH, "python/pycell4klayout-api/source/python"))
-import sg13g2_pycell_lib  # noqa: E402,F401  registers the SG13_dev library
-
-LAYERS = {
-    "activ": (1, 0), "gatpoly": (5, 0), "cont": (6, 0), "psd": (14, 0), "nwell": (31, 0),
-    "metal1": (8, 0), "via1": (19, 0), "metal2": (10, 0), "via2": (29, 0), "metal3": (30, 0),
-    "via3": (49, 0), "metal4": (50, 0), "via4": (66, 0), "metal5": (67, 0),
-    "topvia1": (125, 0), "topmetal1": (126, 0),
-}
-PIN_LAYERS = {"metal1": (8, 2), "metal2": (10, 2), "metal3": (30, 2)}
+from drawing import Drawing, new_layout
 
 CELL_WIDTH = 4.10
 CELL_HEIGHT = 1.53
 ROWS = 16
-
-
-class Drawing:
-    def __init__(self, layout, cell):
-        self.layout = layout
-        self.cell = cell
-        self.pcells = {}
-
-    def box(self, layer, x1, y1, x2, y2):
-        index = self.layout.layer(*LAYERS[layer])
-        self.cell.shapes(index).insert(db.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2)))
-
-    def pcell(self, name, **params):
-        key = (name, tuple(sorted(params.items())))
-        if key not in self.pcells:
-            self.pcells[key] = self.layout.create_cell(name, "SG13_dev", params)
-        return self.pcells[key]
-
-    def place(self, pcell, x, y, rotation=0, mirror=False):
-        trans = db.DCplxTrans(1.0, rotation, mirror, 0, 0)
-        self.cell.insert(db.DCellInstArray(pcell.cell_index(), db.DCplxTrans(x, y) * trans))
-        return db.DCplxTrans(x, y) * trans
-
-    def shapes_of(self, pcell, layer):
-        index = self.layout.layer(*LAYERS[layer])
-        found = []
-        iterator = pcell.begin_shapes_rec(index)
-        while not iterator.at_end():
-            found.append(iterator.shape().dbbox().transformed(iterator.dtrans()))
-            iterator.next()
-        return found
-
-    def mos(self, kind, w, l, x, y, rotation=0, ng=1, mirror=False):
-        """Place a MOS so that its diffusion's lower left corner lands on (x, y); return its terminals."""
-        pcell = self.pcell(kind, w=f"{w:g}u", l=f"{l:g}u", ng=str(ng))
-        trans = db.DCplxTrans(1.0, rotation, mirror, 0, 0)
-        activ = db.DBox()
-        for shape in self.shapes_of(pcell, "activ"):
-            activ += shape
-        corner = activ.transformed(trans).p1
-        placed = self.place(pcell, x - corner.x, y - corner.y, rotation, mirror)
-        contacts = {}
-        for shape in self.shapes_of(pcell, "cont"):
-            contacts.setdefault(round(shape.center().x, 3), []).append(shape)
-        columns = []
-        for key in sorted(contacts):
-            column = db.DBox()
-            for shape in contacts[key]:
-                column += shape
-            columns.append(column.transformed(placed))
-        unique = {(round(s.left, 3), round(s.bottom, 3)): s for s in self.shapes_of(pcell, "gatpoly")}
-        gates = [unique[key].transformed(placed) for key in sorted(unique)]
-        return Device(activ.transformed(placed), columns, gates)
-
-    def via(self, bottom, top, x, y, columns=1, rows=1):
-        self.place(self.pcell("via_stack", b_layer=bottom, t_layer=top, vn_columns=columns, vn_rows=rows), x, y)
-
-    def via1(self, x, y, vertical=False, metal1=None, metal2=None):
-        """Via1 with end caps along x, or along y when vertical; metal1 and metal2 give larger pads (width, height)."""
-        self.box("via1", x - 0.095, y - 0.095, x + 0.095, y + 0.095)
-        along, across = 0.145, 0.105
-        if vertical:
-            self.box("metal1", x - across, y - along, x + across, y + along)
-            self.box("metal2", x - 0.1, y - along, x + 0.1, y + along)
-        else:
-            self.box("metal1", x - along, y - across, x + along, y + across)
-            self.box("metal2", x - along, y - 0.1, x + along, y + 0.1)
-        if metal1:
-            self.box("metal1", x - metal1[0] / 2, y - metal1[1] / 2, x + metal1[0] / 2, y + metal1[1] / 2)
-        if metal2:
-            self.box("metal2", x - metal2[0] / 2, y - metal2[1] / 2, x + metal2[0] / 2, y + metal2[1] / 2)
-
-    def via2(self, x, y, vertical=False):
-        self.box("via2", x - 0.095, y - 0.095, x + 0.095, y + 0.095)
-        if vertical:
-            self.box("metal2", x - 0.1, y - 0.145, x + 0.1, y + 0.145)
-            self.box("metal3", x - 0.1, y - 0.145, x + 0.1, y + 0.145)
-        else:
-            self.box("metal2", x - 0.145, y - 0.1, x + 0.145, y + 0.1)
-            self.box("metal3", x - 0.145, y - 0.1, x + 0.145, y + 0.1)
-
-    def poly_contact(self, x, y):
-        self.via("GatPoly", "Metal1", x, y)
-
-    def label(self, layer, name, x, y):
-        index = self.layout.layer(*PIN_LAYERS[layer])
-        self.cell.shapes(index).insert(db.DBox(x - 0.05, y - 0.05, x + 0.05, y + 0.05))
-        self.cell.shapes(index).insert(db.DText(name, db.DTrans(db.DVector(x, y))))
-
-
-class Device:
-    def __init__(self, activ, columns, gates):
-        self.activ = activ
-        self.columns = columns
-        self.gates = gates
-
-    def contact(self, index):
-        return self.columns[index].center()
-
-    def gate(self, index=0):
-        return self.gates[index]
 
 
 def draw_bitcell_half(drawing):
@@ -188,8 +68,18 @@ def row_base(row):
     return row * CELL_HEIGHT + (TAP_HEIGHT if row >= ROWS // 2 else 0.0)
 
 
+# substrate tie strip and VDD strap of the tap row, from its bottom
+TAP_STRIP = 0.99
+TAP_VDD = 2.19
+VSS_TRACK_X = CELL_WIDTH / 2
+
+
 def draw_array(drawing, bitcell):
-    """Sixteen cells, mirrored in pairs so that neighbours share their contacts, and a tap row in the middle."""
+    """Sixteen cells, mirrored in pairs so that neighbours share their contacts, and a tap row in the middle.
+
+    The edge rails carry the pull-down sources (VSSA). The substrate ties take VSS from a track of their own
+    between the VDD rails of the lower eight rows."""
+    draw = drawing.box
     for row in range(ROWS):
         base = row_base(row)
         if row % 2:
@@ -198,29 +88,30 @@ def draw_array(drawing, bitcell):
             trans = db.DCplxTrans(0, base)
         drawing.cell.insert(db.DCellInstArray(bitcell.cell_index(), trans))
 
-    # well and substrate taps between rows 7 and 8
+    # substrate ties on VSS, joined across the column and to the neighbours in Metal1
     bottom = row_base(ROWS // 2 - 1) + CELL_HEIGHT
     top = row_base(ROWS // 2)
-    middle = bottom + 1.20 + 0.39
-    tap = drawing.pcell("ntap1", w="1u", l="0.78u")
-    drawing.place(tap, 1.55, bottom + 1.20)
+    strip = bottom + TAP_STRIP
     substrate = drawing.pcell("ptap1", w="0.78u", l="0.78u")
-    drawing.place(substrate, 0.0, bottom + 1.20)
-    drawing.place(substrate, CELL_WIDTH - 0.78, bottom + 1.20)
-    drawing.box("metal1", -0.145, middle - 0.25, 0.30, middle + 0.25)
-    drawing.box("metal1", CELL_WIDTH - 0.30, middle - 0.25, CELL_WIDTH + 0.145, middle + 0.25)
-    drawing.via1(0.0, middle)
-    drawing.via1(CELL_WIDTH, middle)
-    drawing.via2(0.0, middle)
-    drawing.via2(CELL_WIDTH, middle)
-    drawing.box("metal3", 0.0, middle - 0.15, CELL_WIDTH, middle + 0.15)
-    drawing.via1(1.49, middle)
-    drawing.via1(2.61, middle)
-    for x in (0.0, CELL_WIDTH):
-        drawing.box("metal2", x - 0.10, bottom, x + 0.10, top)
-    for x in (0.495, 1.49, 2.61, CELL_WIDTH - 0.495):
-        drawing.box("metal2", x - 0.10, bottom, x + 0.10, top)
-    drawing.box("nwell", 1.03, bottom, CELL_WIDTH - 1.03, top)
+    drawing.place(substrate, 0.0, strip - 0.39)
+    drawing.place(substrate, CELL_WIDTH - 0.78, strip - 0.39)
+    draw("metal1", -0.145, strip - 0.15, CELL_WIDTH + 0.145, strip + 0.15)
+    drawing.via1(VSS_TRACK_X, strip, vertical=True)
+    draw("metal2", VSS_TRACK_X - 0.1, -0.2, VSS_TRACK_X + 0.1, strip + 0.145)
+
+    # well tie on VDD, and a Metal3 strap that joins VDD to the neighbours
+    strap = bottom + TAP_VDD
+    tap = drawing.pcell("ntap1", w="1u", l="0.78u")
+    drawing.place(tap, 1.55, strap - 0.39)
+    for x in (1.49, 2.61):
+        drawing.via1(x, strap)
+        drawing.via2(x, strap)
+    draw("metal3", 0.0, strap - 0.15, CELL_WIDTH, strap + 0.15)
+
+    for x in (0.0, 0.495, 1.49, 2.61, CELL_WIDTH - 0.495, CELL_WIDTH):
+        draw("metal2", x - 0.10, bottom, x + 0.10, top)
+    draw("nwell", 1.03, bottom, CELL_WIDTH - 1.03, top)
+    return strip
 
 
 NMOS_LEFT = 0.65
@@ -230,7 +121,7 @@ WELL_LEFT = 1.96
 SNB_X = 1.16
 TAIL_X = 1.57
 SN_X = 1.98
-# the tail strips reach under SN's track as they do under SNB's, so TAIL couples alike to both
+# the latch's tail strips reach under SN's track as they do under SNB's, so TAIL couples alike to both
 TAIL_REACH = 2.09
 
 
@@ -297,33 +188,31 @@ def draw_sense_amp(drawing):
     draw("metal2", 2.30, 0.0, 2.50, sob + 0.1)
     draw("psd", PMOS_LEFT - 0.18, y_so + 0.9, PMOS_LEFT + 0.99, y_sob + 0.1)
 
-    # tail, enabled by SAE
-    y_tail = y_sob + 1.75
-    tail = drawing.mos("nmos", 2.0, 0.13, NMOS_LEFT, y_tail, rotation=90, ng=2)
+    # tail, enabled by SAE, centred between the SNB and SN tracks; its gate is a ring joined below the
+    # device, so the SAE poly lies alike beside both tracks and its via sits midway between them
+    y_tail = y_sob + 2.60
+    tail = drawing.mos("nmos", 2.0, 0.13, TAIL_X - 0.5, y_tail, rotation=90, ng=2)
     for index in (0, 2):
         c = tail.contact(index)
-        draw("metal1", -0.145, c.y - 0.08, NMOS_LEFT, c.y + 0.08)
+        draw("metal1", -0.145, c.y - 0.08, tail.activ.left + 0.1, c.y + 0.08)
         drawing.via1(0.0, c.y, vertical=True)
     drawing.via1(TAIL_X, tail.contact(1).y, vertical=True)
-    draw("metal1", NMOS_LEFT, tail.contact(1).y - 0.08, TAIL_REACH, tail.contact(1).y + 0.08)
-    g1, g2 = tail.gate(0), tail.gate(1)
-    sae_y = y_tail + 1.57
-    draw("gatpoly", 1.83, g1.bottom, 2.13, sae_y + 0.065)
-    draw("gatpoly", 1.83, sae_y - 0.065, 2.55, sae_y + 0.065)
-    drawing.poly_contact(2.55, sae_y)
-    draw("metal1", 2.42, sae_y - 0.08, 2.945, sae_y + 0.08)
-    drawing.via1(2.80, sae_y, metal2=(0.40, 0.40))
-    drawing.via2(2.80, sae_y)
+    sae_y = y_tail - 0.40
+    left, right, gate_top = tail.gate(0).left, tail.gate(0).right, tail.gate(1).top
+    draw("gatpoly", left - 0.30, sae_y - 0.15, left + 0.05, gate_top)
+    draw("gatpoly", right - 0.05, sae_y - 0.15, right + 0.30, gate_top)
+    draw("gatpoly", left - 0.30, sae_y - 0.15, right + 0.30, sae_y + 0.15)
+    drawing.poly_contact(TAIL_X, sae_y)
+    drawing.via1(TAIL_X, sae_y, vertical=True)
+    drawing.via1(TAIL_X, sae_y, vertical=True, metal1=(0.30, 0.32), metal2=(0.20, 0.76))
+    drawing.via2(TAIL_X, sae_y, vertical=True)
     draw("metal3", 0.0, sae_y - 0.1, CELL_WIDTH, sae_y + 0.1)
-    well_tie = drawing.pcell("ntap1", w="1u", l="0.78u")
-    drawing.place(well_tie, 2.93, y_tail + 0.05)
-    draw("metal1", 3.5, y_tail + 0.29, CELL_WIDTH + 0.145, y_tail + 0.59)
-    drawing.via1(CELL_WIDTH, y_tail + 0.44, vertical=True)
+    notch = (y_tail - 0.31, tail.activ.top + 0.31, tail.activ.right + 0.31)
 
     # latch between its dummies, fingers ABBA in one orientation, source below and drain above;
     # A drains SN and takes SNB, B the reverse. Every finger has diffusion of its own, so both
     # latch nodes carry the same junction.
-    y_dummy = y_tail + 1.80
+    y_dummy = y_tail + 2.00
     dummy_pair(drawing, y_dummy)
     y_latch = y_dummy + 1.33
     sources, drains, gates = [], [], []
@@ -379,6 +268,14 @@ def draw_sense_amp(drawing):
         drawing.poly_contact(3.15, gate.center().y)
     substrate_tie = drawing.pcell("ptap1", w="0.78u", l="0.78u")
     drawing.place(substrate_tie, 0.0, y_iso + 1.62)
+
+    # The well tie sits here rather than beside the tail: mirrored neighbours merge their wells into one
+    # wide enough for the deck to generate nBuLay, and a tie by the well's step round the tail would
+    # leave a notch in it.
+    well_tie = drawing.pcell("ntap1", w="0.7u", l="0.78u")
+    drawing.place(well_tie, CELL_WIDTH - 0.7, y_iso + 0.10)
+    draw("metal1", CELL_WIDTH - 0.62, y_iso + 0.34, CELL_WIDTH + 0.145, y_iso + 0.64)
+    drawing.via1(CELL_WIDTH, y_iso + 0.49, vertical=True)
     draw("metal1", -0.145, y_iso + 1.85, 0.30, y_iso + 2.15)
     drawing.via1(0.0, y_iso + 2.0, vertical=True)
     sai_low, sai_high = iso_bl.gate().center().y, iso_blb.gate().center().y
@@ -400,10 +297,13 @@ def draw_sense_amp(drawing):
     draw("metal2", 2.375, source.y - 0.1, BLB_X + 0.1, source.y + 0.1)
     draw("metal2", BLB_X - 0.1, source.y - 0.1, BLB_X + 0.1, top)
 
-    # rails and wells
+    # rails and wells; the well steps back round the tail
     draw("metal2", -0.10, 0.0, 0.10, top)
     draw("metal2", CELL_WIDTH - 0.10, 0.0, CELL_WIDTH + 0.10, top)
-    draw("nwell", WELL_LEFT, 0.0, CELL_WIDTH, top)
+    low, high, edge = notch
+    draw("nwell", WELL_LEFT, 0.0, CELL_WIDTH, low)
+    draw("nwell", edge, low, CELL_WIDTH, high)
+    draw("nwell", WELL_LEFT, high, CELL_WIDTH, top)
     return top, {"SAE": sae_y, "SAI": sai_y}
 
 
@@ -423,9 +323,12 @@ def make_sense_amp(layout):
 
 
 TRACKS = (1.15, 1.57, 1.98, 2.40, 2.82)
+# Metal4 tracks of the per-column lines, clear of both edges and of the capacitor's pads
+WEN_X = 0.35
+DW_X = CELL_WIDTH - 0.35
 BL_X = 0.495
 BLB_X = CELL_WIDTH - 0.495
-CAP_SIDE = 1.64
+CAP_SIDE = 1.67
 
 
 class Rows:
@@ -521,13 +424,22 @@ def draw_write_driver(drawing):
         low, high, _ = spans.get(name, (y, y, x))
         spans[name] = (min(low, y), max(high, y), x)
 
+    def own_track(x, y, track_x):
+        """Metal3 from a Metal2 track over to the line's own Metal4 track, which the column takes down."""
+        drawing.via2(x, y, vertical=True)
+        draw("metal3", min(x, track_x) - 0.1, y - 0.1, max(x, track_x) + 0.1, y + 0.1)
+        drawing.via3(track_x, y, vertical=True)
+        return track_x, y
+
     # boost chain: BOOST_N, BOOST_D, then the plate driver
     y = 0.15
     top = rows.inverter(y, 0.60, 1.20, t1, t3)
     boost_y = top - 0.45
     drawing.via2(t1, boost_y, vertical=True)
+    drawing.via3(t1, boost_y, vertical=True)
+    draw("metal3", t1 - 0.15, boost_y - 0.25, t1 + 0.15, boost_y + 0.25)
     draw("metal2", t1 - 0.1, boost_y - 0.38, t1 + 0.1, boost_y + 0.38)
-    lines = {"BOOST": boost_y}
+    lines = {"BOOST": (t1, boost_y)}
     track("BOOST_N", t3, y + 0.30)
     y = top + 0.25
     top = rows.inverter(y, 0.60, 1.20, t3, t4)
@@ -617,15 +529,13 @@ def draw_write_driver(drawing):
     top = rows.nand(y, 0.60, 0.60, t1, t3, t4)
     track("SELBLB_N", t4, y + 0.86)
     track("WEN", t1, top - 1.0)
-    drawing.via2(t1, top - 1.0, vertical=True)
-    lines["WEN"] = top - 1.0
+    lines["WEN"] = own_track(t1, top - 1.0, WEN_X)
     track("DW", t3, top - 0.45)
     y = top + 0.25
     top = rows.inverter(y, 0.30, 0.60, t3, t2)
     track("DWN", t2, y + 0.15)
     track("DW", t3, top - 0.45)
-    drawing.via2(t3, top - 0.45, vertical=True)
-    lines["DW"] = top - 0.45
+    lines["DW"] = own_track(t3, top - 0.45, DW_X)
     y = top + 0.25
 
     # keepers of the high bitline: keep_bl drains to BL on the left, keep_blb to BLB on the right
@@ -650,7 +560,8 @@ def draw_write_driver(drawing):
     drawing.via1(source.x, mid, vertical=True, metal1=(0.30, 0.32))
     draw("metal2", source.x - 0.1, mid - 0.1, source.x + 0.1, mid + 0.62)
     drawing.via2(source.x, mid, vertical=True)
-    draw("metal3", source.x - 0.1, mid - 0.1, CELL_WIDTH + 0.1, mid + 0.1)
+    # VDDP crosses the column here, so a row of columns shares it at both edges
+    draw("metal3", 0.0, mid - 0.1, CELL_WIDTH, mid + 0.1)
     drawing.via2(CELL_WIDTH, mid, vertical=True)
     g = p.gate()
     draw("gatpoly", g.left, g.bottom - 0.30, g.right, g.bottom + 0.05)
@@ -668,8 +579,6 @@ def draw_write_driver(drawing):
     draw("metal2", CELL_WIDTH - 0.10, 0.0, CELL_WIDTH + 0.10, top)
     draw("metal2", BL_X - 0.10, 0.0, BL_X + 0.10, top)
     draw("metal2", BLB_X - 0.10, 0.0, BLB_X + 0.10, top)
-    for y in lines.values():
-        draw("metal3", 0.0, y - 0.1, CELL_WIDTH, y + 0.1)
     draw("nwell", WELL_LEFT, 0.0, CELL_WIDTH, top)
     return top, lines, plate, plate_y, nbl
 
@@ -688,14 +597,16 @@ def draw_cap(drawing, plate, plate_y, nbl):
     draw("metal3", plate[0] - 0.145, plate_y - 0.145, plate[1] + 0.145, plate_y + 0.145)
     draw("metal5", min(plate[0], x0 - 0.6) - 0.145, plate_y - 0.3, max(plate[1], x0 + CAP_SIDE + 0.6) + 0.145, plate_y + 0.3)
 
-    # NBL from the pass devices up to TopMetal1 and over the capacitor
+    # NBL from the pass devices over to the middle in Metal3, up to TopMetal1 and over the capacitor;
+    # TopMetal1 stays 1.23 um inside both edges, so mirrored neighbours stand 2.46 um apart
     x, low, high = nbl
     landing = (low + high) / 2
-    drawing.via("Metal2", "TopMetal1", x, landing)
-    draw("metal3", x - 0.2, landing - 0.2, x + 0.2, landing + 0.2)
-    draw("metal4", x - 0.2, landing - 0.2, x + 0.2, landing + 0.2)
-    top_left = CELL_WIDTH / 2 - 0.82
-    draw("topmetal1", top_left, y0 + 0.12, top_left + 1.64, landing + 0.82)
+    middle = CELL_WIDTH / 2
+    drawing.via2(x, landing)
+    draw("metal3", x - 0.145, landing - 0.1, middle, landing + 0.1)
+    drawing.via("Metal3", "TopMetal1", middle, landing)
+    draw("metal4", middle - 0.2, landing - 0.2, middle + 0.2, landing + 0.2)
+    draw("topmetal1", middle - 0.82, y0 + 0.12, middle + 0.82, landing + 0.82)
 
 
 def make_write_driver(layout):
@@ -703,12 +614,6 @@ def make_write_driver(layout):
     drawing = Drawing(layout, cell)
     top, lines, plate, plate_y, nbl = draw_write_driver(drawing)
     draw_cap(drawing, plate, plate_y, nbl)
-    for name, y in lines.items():
-        drawing.label("metal3", name, 0.1, y)
-    drawing.label("metal2", "BL", BL_X, 0.1)
-    drawing.label("metal2", "BLB", BLB_X, 0.1)
-    drawing.label("metal2", "VDDP", CELL_WIDTH, 0.1)
-    drawing.label("metal2", "VSS", 0.0, 0.1)
     return cell, top, lines
 
 
@@ -751,7 +656,7 @@ def draw_precharge(drawing):
 
     well_tie = drawing.pcell("ntap1", w="1u", l="0.78u")
     tie_y = y_eq + 1.0 + 0.45
-    drawing.place(well_tie, PMOS_LEFT, tie_y)
+    drawing.place(well_tie, 2.93, tie_y)
     draw("metal1", 3.0, tie_y + 0.24, CELL_WIDTH + 0.145, tie_y + 0.54)
     drawing.via1(CELL_WIDTH, tie_y + 0.39, vertical=True)
     top = tie_y + 0.78 + 0.24
@@ -759,15 +664,59 @@ def draw_precharge(drawing):
     return top, {"PRE_N": pre_y}
 
 
+FEN_X = 1.20
+
+
+def draw_rail(drawing):
+    """Footer and clamp of the array's source rail, in the p-well that parts the VDDP and VDD wells."""
+    draw = drawing.box
+    footer_y = 0.70
+    footer = drawing.mos("nmos", 5.0, 0.13, 0.80, footer_y, rotation=90, ng=2)
+    low, middle, high = (footer.contact(index).y for index in range(3))
+
+    # FEN: fingers joined on the left and brought round under the device
+    fen_y = footer_y - 0.40
+    gate_left = footer.gate(0).left
+    draw("gatpoly", gate_left - 0.30, fen_y - 0.15, gate_left + 0.05, footer.gate(1).top)
+    draw("gatpoly", gate_left - 0.30, fen_y - 0.15, FEN_X + 0.15, fen_y + 0.15)
+    drawing.poly_contact(FEN_X, fen_y)
+    drawing.via1(FEN_X, fen_y, vertical=True, metal1=(0.30, 0.32), metal2=(0.20, 0.76))
+    drawing.via2(FEN_X, fen_y, vertical=True)
+    draw("metal3", 0.0, fen_y - 0.1, CELL_WIDTH, fen_y + 0.1)
+
+    # outer rows on VSS, the upper one across the column; middle row on VSSA at both edges
+    draw("metal1", -0.145, low - 0.08, footer.activ.left + 0.1, low + 0.08)
+    drawing.via1(0.0, low, vertical=True)
+    for y in (low, high):
+        drawing.via1(VSS_TRACK_X, y, vertical=True)
+    draw("metal1", -0.145, high - 0.08, CELL_WIDTH + 0.145, high + 0.08)
+    draw("metal1", -0.145, middle - 0.08, CELL_WIDTH + 0.145, middle + 0.08)
+    for x in (0.0, CELL_WIDTH):
+        drawing.via1(x, middle, vertical=True)
+
+    # clamp, diode-connected, its source on the upper VSS row
+    clamp = drawing.mos("nmos", 0.30, 0.13, 3.45, footer.activ.top + 0.25, rotation=90)
+    source, drain, gate = clamp.contact(0), clamp.contact(1), clamp.gate()
+    draw("metal1", source.x - 0.08, high - 0.08, source.x + 0.08, source.y)
+    contact_x, gate_y = gate.left - 0.30, gate.center().y
+    draw("gatpoly", contact_x - 0.15, gate_y - 0.15, contact_x + 0.15, gate_y + 0.15)
+    draw("gatpoly", contact_x, gate.bottom, gate.left + 0.05, gate.top)
+    drawing.poly_contact(contact_x, gate_y)
+    draw("metal1", contact_x - 0.13, gate_y - 0.08, contact_x + 0.13, drain.y + 0.08)
+    draw("metal1", contact_x - 0.13, drain.y - 0.08, CELL_WIDTH + 0.145, drain.y + 0.08)
+    drawing.via1(CELL_WIDTH, drain.y, vertical=True)
+
+    top = 3.50
+    for x in (0.0, CELL_WIDTH):
+        draw("metal2", x - 0.1, middle - 0.145, x + 0.1, top + 0.2)
+    draw("metal2", VSS_TRACK_X - 0.1, low - 0.145, VSS_TRACK_X + 0.1, top + 0.2)
+    return top, {"FEN": fen_y}, low
+
+
 PORT_ORDER = (["BL", "BLB"] + [f"WL{row}" for row in range(ROWS)]
-              + ["PRE_N", "DW", "WEN", "BOOST", "SAE", "SAI", "SO", "SOB", "VDD", "VDDP", "VSS"])
-
-
-def new_layout():
-    layout = db.Layout()
-    layout.technology_name = "sg13g2"
-    layout.dbu = 0.001
-    return layout
+              + ["PRE_N", "DW", "WEN", "BOOST", "SAE", "SAI", "SO", "SOB", "FEN", "VDD", "VDDP", "VSSA", "VSS"])
+# lines of one column alone; every other port is shared along a row of columns
+OWN_PORTS = ("BL", "BLB", "DW", "WEN", "BOOST", "SO", "SOB")
 
 
 def build_column(layout):
@@ -775,6 +724,8 @@ def build_column(layout):
     write_driver, wd_top, wd_lines = make_write_driver(layout)
     precharge = layout.create_cell("precharge")
     pre_top, pre_lines = draw_precharge(Drawing(layout, precharge))
+    rail = layout.create_cell("array_rail")
+    rail_top, rail_lines, rail_vss = draw_rail(Drawing(layout, rail))
     bitcell = make_bitcell(layout)
 
     column = layout.create_cell("column")
@@ -782,18 +733,24 @@ def build_column(layout):
     draw = drawing.box
     labels = {}
 
-    # periphery from the bottom: sense amplifier, write driver, precharge
+    # periphery from the bottom: sense amplifier, write driver, precharge, then the rail's footer
     wd_base = sa_top + 0.10
     pre_base = wd_base + wd_top + 0.40
-    array_base = pre_base + pre_top + 2.20 + 0.46
-    for cell, base in ((sense_amp, 0.0), (write_driver, wd_base), (precharge, pre_base)):
+    rail_base = pre_base + pre_top
+    array_base = rail_base + rail_top
+    for cell, base in ((sense_amp, 0.0), (write_driver, wd_base), (precharge, pre_base), (rail, rail_base)):
         column.insert(db.DCellInstArray(cell.cell_index(), db.DCplxTrans(0, base)))
     for name, y in sa_lines.items():
         labels[name] = ("metal3", 0.1, y)
-    for name, y in wd_lines.items():
-        labels[name] = ("metal3", 0.1, wd_base + y)
     for name, y in pre_lines.items():
         labels[name] = ("metal3", 0.1, pre_base + y)
+    for name, y in rail_lines.items():
+        labels[name] = ("metal3", 0.1, rail_base + y)
+
+    # per-column lines down to the bottom edge on their own Metal4 tracks
+    for name, (x, y) in wd_lines.items():
+        draw("metal4", x - 0.1, 0.0, x + 0.1, wd_base + y + 0.145)
+        labels[name] = ("metal4", x, 0.1)
 
     # array
     array = layout.create_cell("array")
@@ -804,23 +761,53 @@ def build_column(layout):
         y = array_base + row_base(row) + (CELL_HEIGHT - 1.275 if row % 2 else 1.275)
         labels[f"WL{row}"] = ("metal3", 0.1, y)
 
-    # rails and bitlines through the periphery
-    periphery_top = pre_base + pre_top
-    for x in (0.0, BL_X, BLB_X):
+    # rails and bitlines through the periphery: VSS on the left edge, VDDP on the right
+    for x in (BL_X, BLB_X):
         draw("metal2", x - 0.1, sa_top - 0.3, x + 0.1, array_base + 0.2)
-    draw("metal2", CELL_WIDTH - 0.1, 0.0, CELL_WIDTH + 0.1, periphery_top)
-    draw("nwell", WELL_LEFT, 0.0, CELL_WIDTH, periphery_top)
+    draw("metal2", -0.1, sa_top - 0.3, 0.1, rail_base + rail_vss + 0.145)
+    draw("metal2", CELL_WIDTH - 0.1, 0.0, CELL_WIDTH + 0.1, rail_base)
+    draw("nwell", WELL_LEFT, sa_top - 0.1, CELL_WIDTH, rail_base)
     labels["BL"] = ("metal2", BL_X, top - 0.4)
     labels["BLB"] = ("metal2", BLB_X, top - 0.4)
     labels["VDD"] = ("metal2", 1.49, top - 0.4)
-    labels["VSS"] = ("metal2", 0.0, top - 0.4)
-    labels["VDDP"] = ("metal2", CELL_WIDTH, 0.2)
+    labels["VSSA"] = ("metal2", 0.0, top - 0.4)
+    labels["VSS"] = ("metal2", 0.0, 0.5)
+    labels["VDDP"] = ("metal2", CELL_WIDTH, 0.5)
     labels["SO"] = ("metal2", SN_X, 0.1)
     labels["SOB"] = ("metal2", 2.40, 0.1)
     for name in PORT_ORDER:
         layer, x, y = labels[name]
         drawing.label(layer, name, x, y)
-    return column, sense_amp, top
+    return column, sense_amp, top, labels
+
+
+def build_column_array(layout):
+    """Three columns, the middle one mirrored, so that both kinds of junction are present."""
+    column, _, height, labels = build_column(layout)
+    for cell in layout.each_cell():
+        if cell.is_proxy():
+            continue
+        for index in layout.layer_indexes():
+            shapes = cell.shapes(index)
+            texts = [shape for shape in shapes.each() if shape.is_text()]
+            for shape in texts:
+                shapes.erase(shape)
+
+    row = layout.create_cell("column_array")
+    placements = [db.DCplxTrans(0, 0), db.DCplxTrans(1.0, 180, True, 2 * CELL_WIDTH, 0),
+                  db.DCplxTrans(2 * CELL_WIDTH, 0)]
+    for trans in placements:
+        row.insert(db.DCellInstArray(column.cell_index(), trans))
+    drawing = Drawing(layout, row)
+    for name in PORT_ORDER:
+        layer, x, y = labels[name]
+        if name not in OWN_PORTS:
+            drawing.label(layer, name, x, y)
+            continue
+        for number, trans in enumerate(placements):
+            point = trans * db.DPoint(x, y)
+            drawing.label(layer, f"{name}{number}", point.x, point.y)
+    return row, height
 
 
 def main():
@@ -828,14 +815,22 @@ def main():
     parser.add_argument("--out", default="build/gds")
     args = parser.parse_args()
     os.makedirs(args.out, exist_ok=True)
+
     layout = new_layout()
-    column, sense_amp, height = build_column(layout)
+    column, sense_amp, height, _ = build_column(layout)
     layout.write(os.path.join(args.out, "column.gds"))
     options = db.SaveLayoutOptions()
     options.add_cell(sense_amp.cell_index())
     layout.write(os.path.join(args.out, "sense_amp.gds"), options)
+
+    # the abutted row is drawn in a layout of its own, with the columns' labels taken off
+    layout = new_layout()
+    row, _ = build_column_array(layout)
+    layout.write(os.path.join(args.out, "column_array.gds"))
+
     print(f"bitcell {CELL_WIDTH:.2f} x {CELL_HEIGHT:.2f} um = {CELL_WIDTH * CELL_HEIGHT:.2f} um2")
     print(f"column {CELL_WIDTH:.2f} x {height:.2f} um")
+    print(f"column_array {3 * CELL_WIDTH:.2f} x {height:.2f} um")
 
 
 if __name__ == "__main__":

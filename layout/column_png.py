@@ -12,6 +12,7 @@ tech = os.path.join(os.environ.get("KLAYOUT_PATH", ""), "tech", "sg13g2.lyp")
 PIXELS_PER_UM = 12
 SA_SCALE = 4.5
 PAIR_SCALE = 10
+RAIL_SCALE = 8
 MARGIN = 2.5
 GAP = 10.0
 TITLE = 1.6
@@ -19,7 +20,7 @@ LABEL_LAYER = (255, 0)
 BACKGROUND = 0x000000
 INK = 0xFFFFFF
 # drawn layers in the legend, by the kit's layer names
-LEGEND = ["NWell", "Activ", "pSD", "GatPoly", "Cont", "Metal1", "Via1", "Metal2", "Via2", "Metal3",
+LEGEND = ["NWell", "Activ", "pSD", "GatPoly", "Cont", "Metal1", "Via1", "Metal2", "Via2", "Metal3", "Via3", "Metal4",
           "MIM", "TopVia1", "TopMetal1"]
 
 if not os.path.exists(tech):
@@ -83,7 +84,8 @@ def scale_bar(x, y, length, scale, name):
     text(name, x, y + 0.7, 1.2)
 
 
-# windows: the whole column, its sense amplifier and the two lowest rows of the array
+# windows: the whole column, its sense amplifier, the two lowest rows of the array, and the footer and
+# clamp of the array's source rail
 instances = {inst.cell.name: inst for inst in column.each_inst()}
 whole = column.dbbox()
 amplifier = instances["sense_amp"].dbbox().enlarged(0.25, 0.25)
@@ -91,12 +93,13 @@ array = instances["array"].dcplx_trans
 rows = sorted(inst.dcplx_trans.disp.y for inst in layout.cell("array").each_inst())
 cell_box = layout.cell("bitcell").dbbox()
 pair = pya.DBox(cell_box.left - 0.1, rows[0] - 0.25, cell_box.right + 0.1, rows[1] + 0.25).transformed(array)
+rail = instances["array_rail"].dbbox().enlarged(0.1, 0.1)
 
 # column upright, with the close-up windows marked
 x = MARGIN
 column_width, column_height = panel((whole.left, whole.bottom, whole.right, whole.top), 1, x, MARGIN,
                                     "a  column")
-for window, letter in ((amplifier, "b"), (pair, "c")):
+for window, letter in ((amplifier, "b"), (pair, "c"), (rail, "d")):
     marked = pya.DBox(window.left - whole.left + x, window.bottom - whole.bottom + MARGIN,
                       window.right - whole.left + x, window.top - whole.bottom + MARGIN)
     frame(box(marked.left, marked.bottom, marked.right, marked.top), 0.15)
@@ -114,9 +117,17 @@ scale_bar(x, top - amplifier_height - 2.2, 1, SA_SCALE, "1 um")
 # bitcell pair, legend below it
 x += amplifier_width + GAP
 pair_height = pair.height() * PAIR_SCALE
-panel((pair.left, pair.bottom, pair.right, pair.top), PAIR_SCALE, x, top - pair_height,
-      "c  bitcell pair, rows 0 and 1")
+pair_width, _ = panel((pair.left, pair.bottom, pair.right, pair.top), PAIR_SCALE, x, top - pair_height,
+                      "c  bitcell pair, rows 0 and 1")
 scale_bar(x, top - pair_height - 2.6, 1, PAIR_SCALE, "1 um")
+legend_x = x
+
+# footer and clamp, beside the pair
+x += pair_width + GAP
+rail_height = rail.height() * RAIL_SCALE
+panel((rail.left, rail.bottom, rail.right, rail.top), RAIL_SCALE, x, top - rail_height, "d  footer and clamp")
+scale_bar(x, top - rail_height - 2.6, 1, RAIL_SCALE, "1 um")
+x = legend_x
 
 y = top - pair_height - 7.0
 for name in LEGEND:
