@@ -12,8 +12,8 @@ set_timing_derate -late -cell_delay 1.05
 set_timing_derate -late -net_delay 1.05
 
 # ports
-set inputs [list [get_ports RST_N] [get_ports SLEEP_REQ] [get_ports REQ]]
-set outputs [list [get_ports SLEEP] [get_ports ISO] [get_ports READY] [get_ports CS]]
+set inputs [list [get_ports RST_N] [get_ports SLEEP_REQ] [get_ports REQ] [get_ports RETAIN]]
+set outputs [list [get_ports SLEEP] [get_ports ISO] [get_ports RET] [get_ports READY] [get_ports CS]]
 set_driving_cell -lib_cell sg13g2_buf_4 -pin X $inputs
 set_load 0.01 $outputs
 

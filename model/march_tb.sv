@@ -3,7 +3,7 @@
 module march_tb;
   localparam real PERIOD_NS = 20.0;
 
-  logic CLK = 0, CS = 0, WE = 0, SLEEP = 0, ISO = 1;
+  logic CLK = 0, CS = 0, WE = 0, SLEEP = 0, ISO = 1, RET = 0;
   logic [3:0] A = '0;
   logic [15:0] D = '0;
   logic [15:0] Q;

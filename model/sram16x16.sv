@@ -43,13 +43,20 @@ module sram16x16_model #(
 
   // internal end of a cycle, precharge back on
   parameter real T_READ_END_NS = `SRAM16X16_T_READ_END_NS,
-  parameter real T_WRITE_END_NS = `SRAM16X16_T_WRITE_END_NS
+  parameter real T_WRITE_END_NS = `SRAM16X16_T_WRITE_END_NS,
+
+  // array rail and supply current of each mode, no cycle running
+  parameter real VSSA_RET_V = `SRAM16X16_VSSA_RET_V,
+  parameter real I_ACTIVE_IDLE_UA = `SRAM16X16_I_ACTIVE_IDLE_UA,
+  parameter real I_STANDBY_UA = `SRAM16X16_I_STANDBY_UA,
+  parameter real I_LIGHT_SLEEP_UA = `SRAM16X16_I_LIGHT_SLEEP_UA,
+  parameter real I_RETENTION_UA = `SRAM16X16_I_RETENTION_UA
 ) (
   input  logic CLK, CS, WE,
   input  logic [3:0] A,
   input  logic [15:0] D,
   output logic [15:0] Q,
-  input  logic SLEEP, ISO
+  input  logic SLEEP, ISO, RET
 );
 
   localparam real VDDP_GOOD_FRACTION = 0.9;
@@ -87,6 +94,38 @@ module sram16x16_model #(
     header_on = (SLEEP !== 1'b1);
     vddp = vddp_start;
   end
+
+  // array rail and idle supply current
+  // The footers follow FEN = NAND(SLEEP, RET) and VSSA is taken at its settled level at once,
+  // although the rail takes microseconds to seconds to charge. NaN stands for a level that the
+  // controls leave undefined.
+  localparam real UNDEFINED = 0.0 / 0.0;
+
+  function automatic real rail_level(input logic sleep, input logic ret);
+    if (sleep === 1'b0 || ret === 1'b0)
+      return 0.0;
+    if (sleep === 1'b1 && ret === 1'b1)
+      return VSSA_RET_V;
+    return UNDEFINED;
+  endfunction
+
+  function automatic real supply_current(input logic sleep, input logic iso, input logic ret);
+    if (sleep === 1'b0 && iso === 1'b0)
+      return I_ACTIVE_IDLE_UA;
+    if (sleep === 1'b0 && iso === 1'b1)
+      return I_STANDBY_UA;
+    if (sleep === 1'b1 && iso === 1'b1 && ret === 1'b0)
+      return I_LIGHT_SLEEP_UA;
+    if (sleep === 1'b1 && iso === 1'b1 && ret === 1'b1)
+      return I_RETENTION_UA;
+    return UNDEFINED;
+  endfunction
+
+  real vssa, i_vdd_ua;
+  wire retention = SLEEP & RET;
+
+  assign vssa = rail_level(SLEEP, RET);
+  assign i_vdd_ua = supply_current(SLEEP, ISO, RET);
 
   // read path
   real t_sae_ns, split_v, t_so_ns, t_qle_ns, t_q_ns;

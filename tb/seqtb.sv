@@ -9,23 +9,23 @@ module seqtb;
 
     logic CLK = 1'b0;
     logic RST_N;
-    logic SLEEP_REQ, REQ, WE;
+    logic SLEEP_REQ, REQ, RETAIN, WE;
     logic [3:0] A;
     logic [15:0] D;
     wire [15:0] Q;
-    wire SLEEP, ISO, READY, CS;
+    wire SLEEP, ISO, RET, READY, CS;
 
     integer failures = 0;
     integer unknowns = 0;
     integer checks = 0;
 
     wake_sequencer sequencer (
-        .CLK(CLK), .RST_N(RST_N), .SLEEP_REQ(SLEEP_REQ), .REQ(REQ),
-        .SLEEP(SLEEP), .ISO(ISO), .READY(READY), .CS(CS)
+        .CLK(CLK), .RST_N(RST_N), .SLEEP_REQ(SLEEP_REQ), .REQ(REQ), .RETAIN(RETAIN),
+        .SLEEP(SLEEP), .ISO(ISO), .RET(RET), .READY(READY), .CS(CS)
     );
 
     sram16x16_model memory (
-        .CLK(CLK), .CS(CS), .WE(WE), .A(A), .D(D), .Q(Q), .SLEEP(SLEEP), .ISO(ISO)
+        .CLK(CLK), .CS(CS), .WE(WE), .A(A), .D(D), .Q(Q), .SLEEP(SLEEP), .ISO(ISO), .RET(RET)
     );
 
     always #(PERIOD / 2) CLK = !CLK;
@@ -51,14 +51,14 @@ module seqtb;
     realtime last_edge = 0;
 
     task automatic count_unknowns(input string where);
-        logic [3:0] outputs;
-        outputs = {SLEEP, ISO, READY, CS};
+        logic [4:0] outputs;
+        outputs = {SLEEP, ISO, RET, READY, CS};
         if (^outputs === 1'bx) begin
             foreach (outputs[i])
                 if (outputs[i] !== 1'b0 && outputs[i] !== 1'b1)
                     unknowns++;
-            $display("UNKNOWN at %0.1f ns (%s): SLEEP %b ISO %b READY %b CS %b",
-                     $realtime, where, SLEEP, ISO, READY, CS);
+            $display("UNKNOWN at %0.1f ns (%s): SLEEP %b ISO %b RET %b READY %b CS %b",
+                     $realtime, where, SLEEP, ISO, RET, READY, CS);
         end
     endtask
 
@@ -66,7 +66,7 @@ module seqtb;
         reset_seen = 1'b1;
         #0.5;
         count_unknowns("reset asserted");
-        check({SLEEP, ISO, READY, CS} === 4'b0100, "reset state is not SLEEP 0, ISO 1, READY 0, CS 0");
+        check({SLEEP, ISO, RET, READY, CS} === 5'b01000, "reset state is not SLEEP 0, ISO 1, RET 0, READY 0, CS 0");
     end
 
     always @(negedge CLK)
@@ -78,7 +78,7 @@ module seqtb;
     // first edge after either starts the count.
     integer on_edges = 0;
     logic reset_since_edge = 1'b1;
-    logic sleep_before, iso_before, ready_before;
+    logic sleep_before, iso_before, ret_before, ready_before, retain_before;
 
     always @(RST_N)
         if (RST_N !== 1'b1)
@@ -88,7 +88,9 @@ module seqtb;
         last_edge = $realtime;
         sleep_before = SLEEP;
         iso_before = ISO;
+        ret_before = RET;
         ready_before = READY;
+        retain_before = RETAIN;
 
         if (reset_since_edge || sleep_before !== 1'b0)
             on_edges = 0;
@@ -101,6 +103,7 @@ module seqtb;
             check(!(CS === 1'b1 && ISO !== 1'b0), "CS high while ISO is high");
             check(!(READY === 1'b1 && ISO !== 1'b0), "READY high while ISO is high");
             check(!(SLEEP !== 1'b0 && ISO !== 1'b1), "SLEEP high while ISO is low");
+            check(!(RET !== 1'b0 && ISO !== 1'b1), "RET high while ISO is low at an edge");
 
             #1;
             count_unknowns("after an edge");
@@ -112,13 +115,31 @@ module seqtb;
                 check(on_edges >= 1, "ISO fell before VDDP had a full period");
             if (READY === 1'b1 && ready_before === 1'b0)
                 check(on_edges >= 1, "READY rose before VDDP had a full period");
+
+            // RET rises an edge after SLEEP and falls at the edge where SLEEP falls
+            check(RET === (retain_before && sleep_before && SLEEP),
+                  $sformatf("RET %b after an edge with RETAIN %b and SLEEP %b then %b", RET, retain_before,
+                            sleep_before, SLEEP));
+
+            // the model's array rail follows the mode
+            if (SLEEP === 1'b1 && RET === 1'b1)
+                check(memory.vssa == memory.VSSA_RET_V && memory.i_vdd_ua == memory.I_RETENTION_UA,
+                      "the model is not in retention with SLEEP and RET high");
+            else if (SLEEP === 1'b1)
+                check(memory.vssa == 0.0 && memory.i_vdd_ua == memory.I_LIGHT_SLEEP_UA,
+                      "the model is not in light sleep with SLEEP high and RET low");
         end
     end
 
     // registered outputs move only at a rising edge or at reset
-    always @(SLEEP or ISO or READY)
+    always @(SLEEP or ISO or RET or READY)
         if (reset_seen && RST_N === 1'b1 && $realtime > last_edge + 0.5)
-            fail("SLEEP, ISO or READY moved between clock edges");
+            fail("SLEEP, ISO, RET or READY moved between clock edges");
+
+    // footers on whenever the clamps are off
+    always @(RET or ISO)
+        if (reset_seen)
+            check(!(RET === 1'b1 && ISO !== 1'b1), "RET high while ISO is low");
 
     // scoreboard of the cycles taken
     // A read is checked at the next edge. The first read after a wake request is also timed
@@ -204,35 +225,79 @@ module seqtb;
             request(1'b0, word, 'x, 2, served);
     endtask
 
-    task automatic expect_state(input logic sleep, input logic iso, input logic ready, input string label);
-        check({SLEEP, ISO, READY} === {sleep, iso, ready},
-              $sformatf("%s: SLEEP %b ISO %b READY %b, expected %b %b %b", label, SLEEP, ISO, READY,
-                        sleep, iso, ready));
+    task automatic expect_state(input logic sleep, input logic iso, input logic ret, input logic ready,
+                                input string label);
+        check({SLEEP, ISO, RET, READY} === {sleep, iso, ret, ready},
+              $sformatf("%s: SLEEP %b ISO %b RET %b READY %b, expected %b %b %b %b", label, SLEEP, ISO, RET,
+                        READY, sleep, iso, ret, ready));
     endtask
 
-    // power-down from active, READY then ISO then SLEEP
+    // power-down from active, READY then ISO then SLEEP, then RET in retention
     task automatic power_down(input integer edges_asleep);
         SLEEP_REQ = 1'b1;
         next_edge();
-        expect_state(0, 0, 0, "drain");
+        expect_state(0, 0, 0, 0, "drain");
         next_edge();
-        expect_state(0, 1, 0, "isolate");
+        expect_state(0, 1, 0, 0, "isolate");
         next_edge();
-        expect_state(1, 1, 0, "sleep");
+        expect_state(1, 1, 0, 0, "sleep");
         repeat (edges_asleep) begin
             next_edge();
-            expect_state(1, 1, 0, "asleep");
+            expect_state(1, 1, RETAIN, 0, RETAIN ? "retention" : "light sleep");
         end
     endtask
 
-    // wake, SLEEP then ISO and READY
+    // wake, SLEEP and RET then ISO and READY
     task automatic wake_up();
         SLEEP_REQ = 1'b0;
         wake_request = $realtime;
         next_edge();
-        expect_state(0, 1, 0, "wake");
+        expect_state(0, 1, 0, 0, "wake");
         next_edge();
-        expect_state(0, 0, 1, "ready");
+        expect_state(0, 0, 0, 1, "ready");
+    endtask
+
+    // sleep requests withdrawn in drain, in isolation and in the first period asleep, with cycles
+    // around them
+    task automatic withdrawn_entry();
+        realtime served;
+        fork
+            begin
+                SLEEP_REQ = 1'b1;
+                next_edge();
+                expect_state(0, 0, 0, 0, "drain");
+                SLEEP_REQ = 1'b0;
+                next_edge();
+                expect_state(0, 0, 0, 1, "back from drain");
+                SLEEP_REQ = 1'b1;
+                next_edge();
+                expect_state(0, 0, 0, 0, "drain");
+                next_edge();
+                expect_state(0, 1, 0, 0, "isolate");
+                SLEEP_REQ = 1'b0;
+                next_edge();
+                expect_state(0, 0, 0, 1, "back from isolation");
+                SLEEP_REQ = 1'b1;
+                next_edge();
+                expect_state(0, 0, 0, 0, "drain");
+                next_edge();
+                expect_state(0, 1, 0, 0, "isolate");
+                next_edge();
+                expect_state(1, 1, 0, 0, "sleep");
+                SLEEP_REQ = 1'b0;
+                next_edge();
+                expect_state(0, 1, 0, 0, "back from the first period asleep");
+                next_edge();
+                expect_state(0, 0, 0, 1, "ready after the first period asleep");
+            end
+            begin
+                request(1'b1, 4'd12, 16'h0F0F ^ {16{RETAIN}}, 4, served);
+                request(1'b0, 4'd12, 'x, 4, served);
+                request(1'b0, 4'd1, 'x, 4, served);
+                request(1'b1, 4'd6, 16'h3C3C ^ {16{RETAIN}}, 12, served);
+                request(1'b0, 4'd6, 'x, 4, served);
+            end
+        join
     endtask
 
     realtime served;
@@ -241,6 +306,7 @@ module seqtb;
         RST_N = 1'bx;
         SLEEP_REQ = 1'bx;
         REQ = 1'bx;
+        RETAIN = 1'bx;
         WE = 1'bx;
         A = 'x;
         D = 'x;
@@ -251,6 +317,7 @@ module seqtb;
         #(INPUT_DELAY);
         SLEEP_REQ = 1'b0;
         REQ = 1'b0;
+        RETAIN = 1'b0;
         #(PERIOD / 4);
         RST_N = 1'b1;
 
@@ -258,9 +325,9 @@ module seqtb;
         fork
             begin
                 next_edge();
-                expect_state(0, 1, 0, "first edge after reset");
+                expect_state(0, 1, 0, 0, "first edge after reset");
                 next_edge();
-                expect_state(0, 0, 1, "second edge after reset");
+                expect_state(0, 0, 0, 1, "second edge after reset");
             end
             begin
                 next_edge();
@@ -299,55 +366,64 @@ module seqtb;
         write_all(1);
         read_all();
 
-        // sleep requests withdrawn in drain and in isolation
-        fork
-            begin
-                SLEEP_REQ = 1'b1;
-                next_edge();
-                expect_state(0, 0, 0, "drain");
-                SLEEP_REQ = 1'b0;
-                next_edge();
-                expect_state(0, 0, 1, "back from drain");
-                SLEEP_REQ = 1'b1;
-                next_edge();
-                expect_state(0, 0, 0, "drain");
-                next_edge();
-                expect_state(0, 1, 0, "isolate");
-                SLEEP_REQ = 1'b0;
-                next_edge();
-                expect_state(0, 0, 1, "back from isolation");
-            end
-            begin
-                request(1'b1, 4'd12, 16'h0F0F, 4, served);
-                request(1'b0, 4'd12, 'x, 4, served);
-                request(1'b0, 4'd1, 'x, 4, served);
-            end
-        join
+        // light sleep: sleep requests withdrawn during entry
+        withdrawn_entry();
         read_all();
 
-        // reset in sleep, with a request held through it
-        power_down(3);
+        // retention, with the same sequences as light sleep
+        RETAIN = 1'b1;
         fork
             begin
-                #(PERIOD / 2);
-                RST_N = 1'b0;
-                #1;
-                expect_state(0, 1, 0, "reset in sleep");
-                SLEEP_REQ = 1'b0;
-                repeat (2) @(posedge CLK);
-                #(PERIOD / 2);
-                RST_N = 1'b1;
-                next_edge();
-                expect_state(0, 1, 0, "first edge after reset");
-                next_edge();
-                expect_state(0, 0, 1, "second edge after reset");
+                power_down(8);
+                wake_up();
             end
-            request(1'b0, 4'd7, 'x, 8, served);
+            begin
+                request(1'b1, 4'd5, 16'hC33C, 1, served);
+                request(1'b0, 4'd5, 'x, 20, served);
+            end
         join
         read_all();
+        fork
+            begin
+                power_down(6);
+                wake_up();
+            end
+            begin
+                repeat (4) next_edge();
+                request(1'b0, 4'd10, 'x, 20, served);
+            end
+        join
+        write_all(0);
+        read_all();
+        withdrawn_entry();
+        read_all();
+
+        // reset in retention and in light sleep, with a request held through each
+        for (int mode = 1; mode >= 0; mode--) begin
+            RETAIN = mode[0];
+            power_down(3);
+            fork
+                begin
+                    #(PERIOD / 2);
+                    RST_N = 1'b0;
+                    #1;
+                    expect_state(0, 1, 0, 0, RETAIN ? "reset in retention" : "reset in light sleep");
+                    SLEEP_REQ = 1'b0;
+                    repeat (2) @(posedge CLK);
+                    #(PERIOD / 2);
+                    RST_N = 1'b1;
+                    next_edge();
+                    expect_state(0, 1, 0, 0, "first edge after reset");
+                    next_edge();
+                    expect_state(0, 0, 0, 1, "second edge after reset");
+                end
+                request(1'b0, 4'd7, 'x, 8, served);
+            join
+            read_all();
+        end
 
         next_edge();
-        check(wakes_measured == 2, "the first reads after the two wakes were not both measured");
+        check(wakes_measured == 4, "the first reads after the four wakes were not all measured");
         $display("checks = %0d", checks);
         $display("first_read_ns = %0.2f", first_read_worst);
         $display("failures = %0d", failures);

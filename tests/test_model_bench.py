@@ -20,6 +20,7 @@ PARAMS = {
     "T_QLE_OPEN_NS": 0.6, "T_SO_Q_NS": 0.07, "T_QLE_Q_NS": 0.05, "V_BOOST_V": -0.15, "V_FLIP_V": 0.3,
     "T_CLK_FLIP_NS": 1.0, "T_CLK_BOOST_NS": 1.7, "T_WRITE_WL_OFF_NS": 2.2, "T_READ_END_NS": 2.0,
     "T_WRITE_END_NS": 3.0, "T_HEADER_NS": 1.0, "TAU_WAKE_NS": 3.0, "TAU_SLEEP_NS": 5e4, "VDDP_SLEEP_V": 0.15,
+    "VSSA_RET_V": 0.2, "I_ACTIVE_IDLE_UA": 0.5, "I_STANDBY_UA": 0.4, "I_LIGHT_SLEEP_UA": 0.1, "I_RETENTION_UA": 0.07,
     **model_bench.FIXED,
 }
 
@@ -354,3 +355,107 @@ def test_pvt_table_reads_every_run_and_refuses_a_missing_figure(tmp_path):
     (tmp_path / "spec" / "model" / "a" / "command.log").write_text("vdd_v = 1.2\n")
     with pytest.raises(model_bench.MeasureError):
         model_pvt.collect(tmp_path)
+
+
+def test_model_modes_and_retention(tmp_path):
+    assert run_case(tmp_path, "model_retention") == (16, 0, set())
+
+
+def stored_deck(tmp_path, levels):
+    """Operating point of fixed node levels, row: (true, complement), through the stored-level lines."""
+    rows = {row: (f"t{row}", f"c{row}") for row in levels}
+    nodesets, held = model_bench.stored_levels(rows, "cells")
+    sources = "\n".join(f"vt{row} t{row} 0 {true}\nvc{row} c{row} 0 {complement}"
+                        for row, (true, complement) in levels.items())
+    deck = (f"stored levels\n.param vdd={VDD}\nvdd vdd 0 {{vdd}}\n{sources}\n{nodesets}\n.control\n"
+            f"set num_threads=1\nop\n{held}\necho \"cells = $&cells\"\n.endc\n.end\n")
+    path = tmp_path / "stored.sp"
+    path.write_text(deck)
+    result = subprocess.run(["ngspice", "-b", str(path)], capture_output=True, text=True, timeout=60)
+    return model_bench.parse_figures(result.stdout, ["cells"])["cells"]
+
+
+def test_stored_levels_take_the_weakest_row_with_its_sign(tmp_path):
+    # row 0 holds a 0 and row 1 a 1; row 1 is the weaker at 0.9 V
+    assert stored_deck(tmp_path, {0: (0.0, 1.2), 1: (1.0, 0.1)}) == pytest.approx(0.9, abs=1e-6)
+    # a row holding the wrong value shows negative, a metastable one near 0
+    assert stored_deck(tmp_path, {0: (1.2, 0.0), 1: (1.2, 0.0)}) == pytest.approx(-1.2, abs=1e-6)
+    assert stored_deck(tmp_path, {0: (0.0, 1.2), 1: (0.6, 0.6)}) == pytest.approx(0.0, abs=1e-6)
+
+
+# one column of resistors with known currents from VDD (1 uA), FEN (0.1 uA) and VDDP (0.5 uA), and a
+# VSSA divider (0.12 uA) that settles at a tenth of the supply
+FAKE_COLUMN = "\n".join(
+    [".subckt column BL BLB " + " ".join(f"WL{row}" for row in range(16)) +
+     " PRE_N DW WEN BOOST SAE SAI SO SOB FEN VDD VDDP VSSA VSS",
+     "rvdd VDD VSS 1.2meg", "rfen FEN VSS 12meg", "rvddp VDDP VSS 2.4meg", "rtop VDD VSSA 9meg", "rbot VSSA VSS 1meg"] +
+    [f"vq{row} xcell{row}_q {'VDD' if row % 2 else 'VSSA'} 0\nvqb{row} xcell{row}_qb {'VSSA' if row % 2 else 'VDD'} 0"
+     for row in range(16)] + [".ends column"])
+
+
+def test_column_modes_count_each_supply_once(tmp_path):
+    (tmp_path / "header.spice").write_text(f".param vdd={VDD}\n")
+    (tmp_path / "cells.spice").write_text(FAKE_COLUMN + "\n")
+    path = tmp_path / "modes_column.sp"
+    # KLU stops with 'out of memory' on a circuit of resistors and sources alone
+    deck = model_bench.modes_column_deck(str(tmp_path / "header.spice"), str(tmp_path / "cells.spice"))
+    path.write_text(deck.replace(".options klu\n", ""))
+    result = subprocess.run(["ngspice", "-b", path.name], capture_output=True, text=True, timeout=60, cwd=tmp_path)
+    figures = model_bench.parse_figures(result.stdout, model_bench.COLUMN_MODE_FIGURES)
+    assert figures["i_column_awake_ua"] == pytest.approx(1.72, rel=1e-3)
+    assert figures["i_column_light_ua"] == pytest.approx(1.22, rel=1e-3)
+    assert figures["i_column_retention_ua"] == pytest.approx(1.12, rel=1e-3)
+    assert figures["vssa_retention_v"] == pytest.approx(0.12, rel=1e-3)
+    assert (figures["fen_retention_v"], figures["vddp_light_v"]) == (0, 0)
+    assert figures["cells_awake_v"] == pytest.approx(1.08, rel=1e-3)
+
+
+def mode_figures(vdd=1.2):
+    column = {}
+    for state, (fen, vddp) in model_bench.COLUMN_STATES.items():
+        column.update({f"fen_{state}_v": fen * vdd, f"vddp_{state}_v": vddp * vdd, f"vssa_{state}_v": 0.0,
+                       f"cells_{state}_v": vdd})
+    column["vssa_retention_v"] = 0.2
+    column["cells_retention_v"] = vdd - 0.2
+    column.update({"i_column_awake_ua": 0.003, "i_column_light_ua": 0.002, "i_column_retention_ua": 0.001})
+    asleep = {"i_periphery_light_ua": 0.05, "i_periphery_retention_ua": 0.06}
+    for state, ret in model_bench.SLEEP_STATES.items():
+        asleep.update({f"fen_{state}_v": (1 - ret) * vdd, f"gate_{state}_v": vdd, f"latches_{state}_v": vdd})
+    awake = {"i_periphery_standby_ua": 0.4, "i_periphery_idle_early_ua": 0.505, "i_periphery_idle_ua": 0.5,
+             "iso_idle_v": 0.0, "vddp_idle_v": vdd, "gate_idle_v": 0.0, "latches_idle_v": vdd}
+    return column, asleep, awake
+
+
+def test_mode_currents_add_sixteen_columns_to_the_periphery():
+    column, asleep, awake = mode_figures()
+    modes = model_bench.mode_currents(column, asleep, awake, 1.2)
+    assert modes["VSSA_RET_V"] == pytest.approx(0.2)
+    assert modes["I_ACTIVE_IDLE_UA"] == pytest.approx(0.5 + 16 * 0.003)
+    assert modes["I_STANDBY_UA"] == pytest.approx(0.4 + 16 * 0.003)
+    assert modes["I_LIGHT_SLEEP_UA"] == pytest.approx(0.05 + 16 * 0.002)
+    assert modes["I_RETENTION_UA"] == pytest.approx(0.06 + 16 * 0.001)
+    assert model_bench.mode_currents(column, asleep, awake, 1.2, columns=8)["I_LIGHT_SLEEP_UA"] == \
+        pytest.approx(0.05 + 8 * 0.002)
+
+
+@pytest.mark.parametrize("part, name, value", [
+    ("column", "fen_retention_v", 1.2),       # retention's operating point not found, the light one's figures kept
+    ("column", "vddp_light_v", 1.2),
+    ("column", "cells_light_v", 0.01),        # a metastable cell
+    ("column", "cells_retention_v", -1.0),    # a flipped cell
+    ("column", "vssa_retention_v", 0.0),
+    ("column", "vssa_awake_v", 0.3),          # footer off while awake
+    ("column", "i_column_retention_ua", -0.01),
+    ("asleep", "fen_retention_v", 1.2),
+    ("asleep", "gate_light_v", 0.0),
+    ("asleep", "latches_light_v", 0.0),
+    ("asleep", "i_periphery_light_ua", -0.1),
+    ("awake", "iso_idle_v", 1.2),
+    ("awake", "i_periphery_idle_early_ua", 0.6),  # idle current still falling
+    ("awake", "i_periphery_idle_ua", -0.5),
+])
+def test_mode_currents_refuse_a_wrong_operating_point(part, name, value):
+    column, asleep, awake = mode_figures()
+    {"column": column, "asleep": asleep, "awake": awake}[part][name] = value
+    with pytest.raises(model_bench.MeasureError):
+        model_bench.mode_currents(column, asleep, awake, 1.2)

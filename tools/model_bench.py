@@ -156,7 +156,7 @@ def sleep_fit(sleep, column, top_v, top_ua, columns=COLUMNS):
     }
 
 
-def parameters(control, bitline, replica, cell, sense, latch, header, write, flip, sleep):
+def parameters(control, bitline, replica, cell, sense, latch, header, write, flip, sleep, modes):
     """Model parameters from the block figures, in the model's units (ns, V, uA, fF)."""
     delay, tau_wake = header_fit(header["t_vddp_low_ns"], header["t_vddp_high_ns"])
     c_bl = step_capacitance(bitline["q_bl_fc"], BITLINE_STEP_V)
@@ -197,6 +197,7 @@ def parameters(control, bitline, replica, cell, sense, latch, header, write, fli
         "TAU_WAKE_NS": tau_wake,
         "TAU_SLEEP_NS": sleep["TAU_SLEEP_NS"],
         "VDDP_SLEEP_V": sleep["VDDP_SLEEP_V"],
+        **modes,
         **FIXED,
     }
 
@@ -1129,6 +1130,251 @@ rusage traniter tranpoints trantime
 """
 
 
+# mode currents
+# States of the column run: (FEN, VDDP) as fractions of the supply, in the order run. Each state
+# differs from the one before it in FEN or VDDP, so a figure left over from a failed operating
+# point shows as a wrong level.
+COLUMN_STATES = {"awake": (1, 1), "light": (1, 0), "retention": (0, 0)}
+COLUMN_STATE_FIGURES = ["i_column", "vssa", "fen", "vddp", "cells"]
+COLUMN_MODE_FIGURES = [f"{name}_{state}_{'ua' if name.startswith('i_') else 'v'}"
+                       for state in COLUMN_STATES for name in COLUMN_STATE_FIGURES]
+
+# periphery run in sleep: RET as a fraction of the supply
+SLEEP_STATES = {"light": 0, "retention": 1}
+SLEEP_STATE_FIGURES = ["i_periphery", "fen", "gate", "latches"]
+PERIPHERY_SLEEP_FIGURES = [f"{name}_{state}_{'ua' if name.startswith('i_') else 'v'}"
+                           for state in SLEEP_STATES for name in SLEEP_STATE_FIGURES]
+
+# periphery run awake, ns: ISO falls at ISO_FALL_NS; standby is taken from the operating point's
+# window and active idle from the last window, against the window before it. Once ISO has fallen the
+# current takes 1 to 3 us to settle at tt, so the windows start at 2 us.
+ISO_FALL_NS = 1.0
+STANDBY_WINDOW_NS = (0.2, 0.8)
+IDLE_WINDOWS_NS = ((2000.0, 3000.0), (3000.0, 4000.0))
+PERIPHERY_AWAKE_FIGURES = ["i_periphery_standby_ua", "i_periphery_idle_early_ua", "i_periphery_idle_ua",
+                           "iso_idle_v", "vddp_idle_v", "gate_idle_v", "latches_idle_v"]
+
+# a settled idle current, between its last two windows, moves by less than this fraction
+IDLE_SETTLED = 0.05
+
+# Gmin stepping drops nodesets and can leave a cell or latch at its metastable point. The high node
+# of each is tied to VDD through HOLD_OHMS, which leaves no other operating point. The node sits at
+# the supply in its state anyway, so the tie only takes over part of its pull-up's current, from the
+# same supply.
+HOLD_OHMS = "1k"
+
+
+def stored_levels(rows, node, at_ns=None):
+    """Nodesets of stored states, a 1 on odd rows and a 0 on even ones, with each high node tied to
+    vdd through HOLD_OHMS, and the control lines that leave in the vector node the smallest
+    difference between each true and complement node (at at_ns in a transient), signed so that a
+    state that has flipped or gone metastable shows low. rows maps a row to its two node names."""
+    lines = []
+    for row, (true, complement) in rows.items():
+        high, low = (true, complement) if row % 2 else (complement, true)
+        lines.append(f".nodeset v({high})={{vdd}} v({low})=0")
+        lines.append(f"rhold_{node}{row} {high} vdd {HOLD_OHMS}")
+    checks = [f"let {node} = 1e9"]
+    for row, (true, complement) in rows.items():
+        sign = "" if row % 2 else "-"
+        if at_ns is None:
+            checks.append(f"let held = {sign}(v({true}) - v({complement}))")
+        else:
+            checks.append(f"meas tran held_true find v({true}) at={at_ns}n")
+            checks.append(f"meas tran held_complement find v({complement}) at={at_ns}n")
+            checks.append(f"let held = {sign}(held_true - held_complement)")
+        checks.append(f"if held < {node}\n  let {node} = held\nend")
+    return "\n".join(lines), "\n".join(checks)
+
+
+def column_rows():
+    return {row: (f"xcol.xcell{row}_q", f"xcol.xcell{row}_qb") for row in range(16)}
+
+
+def latch_rows():
+    return {bit: (f"xlat{bit}.qp", f"xlat{bit}.qn") for bit in range(16)}
+
+
+def modes_column_deck(header, netlist):
+    """The extracted column with every line low and the array holding alternate rows, at three
+    operating points: awake (FEN and VDDP at the supply), light sleep (VDDP at 0 V) and retention
+    (FEN at 0 V as well, VSSA left to settle). The column's current from VDD counts FEN while FEN
+    is high, since the header's gate drives it from VDD, and VDDP while the header is on."""
+    inputs = "\n".join(f"r{pin} low_s {pin} 1k" for pin in ["pre_n", "dw", "wen", "boost", "sae", "sai"] + WORDLINES)
+    nodesets, held = stored_levels(column_rows(), "cells")
+    runs = []
+    for state, (fen, vddp) in COLUMN_STATES.items():
+        drawn = ["i(vdd)"] + (["i(vfen)"] if fen else []) + (["i(vvddp)"] if vddp else [])
+        runs.append(f"""let supply = @vdd[dc]
+alter vfen dc = {'$&supply' if fen else 0}
+alter vvddp dc = {'$&supply' if vddp else 0}
+op
+let i_column_{state}_ua = -({' + '.join(drawn)}) * 1e6
+let vssa_{state}_v = v(vssa)
+let fen_{state}_v = v(fen)
+let vddp_{state}_v = v(vddp)
+{held}
+let cells_{state}_v = cells
+{measure_lines([f"{name}_{state}_{'ua' if name.startswith('i_') else 'v'}" for name in COLUMN_STATE_FIGURES])}""")
+    return f"""{title_and_includes("mode currents, column", header, netlist)}
+* pA set the rail in retention at ss, so the current tolerance and the conductance across each
+* junction are taken well below them
+.options abstol=1e-15 gmin=1e-15
+xcol bl blb {' '.join(WORDLINES)} pre_n dw wen boost sae sai so sob fen vdd vddp vssa 0 column
+vdd   vdd  0 {{vdd}}
+vfen  fen  0 0
+vvddp vddp 0 0
+vlow  low_s 0 0
+{inputs}
+
+{nodesets}
+
+.control
+set num_threads=1
+{chr(10).join(runs)}
+.endc
+.end
+"""
+
+
+def periphery_lines():
+    """Header, control, decoder and sixteen output latches; the amplifiers' outputs, on VDDP, and
+    every control input held low."""
+    inputs = "\n".join(f"r{pin} low_s {pin} 1k" for pin in ["clk", "cs", "we", "a0", "a1", "a2", "a3"] + DATA)
+    latches = "\n".join(f"xlat{bit} so_low so_low qle iso q{bit} vdd 0 output_latch" for bit in range(16))
+    return f"""vlow low_s 0 0
+vso so_low 0 0
+{inputs}
+xheader sleep ret vdd vddp fen 0 power_header
+xctl clk cs we a0 a1 a2 a3 {' '.join(DATA)} iso rwl ar0 ar1 ar2 ar3
++ {' '.join(f"dw{bit}" for bit in range(16))} wlen pre_n wen boost sae sai qle vddp vdd 0 control
+xdec ar0 ar1 ar2 ar3 wlen iso {' '.join(WORDLINES)} rwl vddp vdd 0 row_decoder
+{latches}"""
+
+
+def modes_sleep_deck(header, netlist):
+    """The periphery with SLEEP and ISO high and VDDP held at 0 V, at two operating points: light
+    sleep (RET low) and retention (RET high). The current from VDD is the header's off-current into
+    VDDP and the leakage of everything on VDD. VDDP settles at up to 0.2 V at ss and sf, where the
+    header passes a little less, but the operating points took twice as long to find there."""
+    nodesets, held = stored_levels(latch_rows(), "latches")
+    runs = []
+    for state, ret in SLEEP_STATES.items():
+        runs.append(f"""let supply = @vdd[dc]
+alter vret dc = {'$&supply' if ret else 0}
+op
+let i_periphery_{state}_ua = -i(vdd) * 1e6
+let fen_{state}_v = v(fen)
+let gate_{state}_v = v(xheader.gate)
+{held}
+let latches_{state}_v = latches
+{measure_lines([f"{name}_{state}_{'ua' if name.startswith('i_') else 'v'}" for name in SLEEP_STATE_FIGURES])}""")
+    return f"""{title_and_includes("mode currents, periphery asleep", header, netlist)}
+.options abstol=1e-15 gmin=1e-15
+vdd   vdd   0 {{vdd}}
+vsleep sleep 0 {{vdd}}
+viso  iso   0 {{vdd}}
+vret  ret   0 0
+vvddp vddp  0 0
+{periphery_lines()}
+
+{nodesets}
+
+.control
+set num_threads=1
+{chr(10).join(runs)}
+.endc
+.end
+"""
+
+
+def modes_awake_deck(header, netlist):
+    """The periphery with the header on and its own VDDP, from an operating point with ISO high
+    (standby); ISO then falls and the control block idles with CLK and CS low (active idle)."""
+    (early_from, early_to), (late_from, late_to) = IDLE_WINDOWS_NS
+    nodesets, held = stored_levels(latch_rows(), "latches", late_from)
+    return f"""{title_and_includes("mode currents, periphery awake", header, netlist)}
+.options abstol=1e-15
+vdd   vdd   0 {{vdd}}
+vsleep sleep 0 0
+vret  ret   0 0
+viso  iso_s 0 pwl(0 {{vdd}} {ISO_FALL_NS - 0.05}n {{vdd}} {ISO_FALL_NS + 0.05}n 0)
+riso  iso_s iso 1k
+{periphery_lines()}
+
+{nodesets}
+
+.control
+set num_threads=1
+save v(iso) v(vddp) v(xheader.gate) i(vdd) {' '.join(f"v({node})" for pair in latch_rows().values() for node in pair)}
+tran 10p {late_to}n 0 100n
+meas tran istandby avg i(vdd) from={STANDBY_WINDOW_NS[0]}n to={STANDBY_WINDOW_NS[1]}n
+meas tran iearly avg i(vdd) from={early_from}n to={early_to}n
+meas tran ilate avg i(vdd) from={late_from}n to={late_to}n
+let i_periphery_standby_ua = -istandby * 1e6
+let i_periphery_idle_early_ua = -iearly * 1e6
+let i_periphery_idle_ua = -ilate * 1e6
+meas tran iso_idle_v find v(iso) at={late_from}n
+meas tran vddp_idle_v find v(vddp) at={late_from}n
+meas tran gate_idle_v find v(xheader.gate) at={late_from}n
+{held}
+let latches_idle_v = latches
+{measure_lines(PERIPHERY_AWAKE_FIGURES)}
+rusage traniter tranpoints trantime
+.endc
+.end
+"""
+
+
+def check_level(figures, name, expected, vdd, tolerance=0.05):
+    if abs(figures[name] - expected) > tolerance * vdd:
+        raise MeasureError(f"{name} is {figures[name]:.4g} V, not {expected:.4g} V: the operating point of that "
+                           "state was not found")
+
+
+def check_held(figures, name, vdd, vssa=0.0):
+    if figures[name] < 0.5 * (vdd - vssa):
+        raise MeasureError(f"{name} is {figures[name]:.4g} V: a stored state was lost or left metastable")
+
+
+def mode_currents(column, asleep, awake, vdd, columns=COLUMNS):
+    """VSSA in retention and the macro's current from VDD in each mode with no cycle running, uA:
+    the periphery's own runs plus the given number of columns in the matching state. Every level
+    that tells which operating point was found is checked first."""
+    for state, (fen, vddp) in COLUMN_STATES.items():
+        check_level(column, f"fen_{state}_v", fen * vdd, vdd)
+        check_level(column, f"vddp_{state}_v", vddp * vdd, vdd)
+        check_held(column, f"cells_{state}_v", vdd, column[f"vssa_{state}_v"])
+    for state, ret in SLEEP_STATES.items():
+        check_level(asleep, f"fen_{state}_v", (1 - ret) * vdd, vdd)
+        check_level(asleep, f"gate_{state}_v", vdd, vdd)
+        check_held(asleep, f"latches_{state}_v", vdd)
+    check_level(awake, "iso_idle_v", 0.0, vdd)
+    check_level(awake, "vddp_idle_v", vdd, vdd)
+    check_level(awake, "gate_idle_v", 0.0, vdd)
+    check_held(awake, "latches_idle_v", vdd)
+
+    vssa = column["vssa_retention_v"]
+    if not 0 < vssa < 0.5 * vdd:
+        raise MeasureError(f"VSSA settles at {vssa:.4g} V in retention, outside 0 V to half the supply")
+    if any(column[f"vssa_{state}_v"] > 0.05 * vdd for state in ("awake", "light")):
+        raise MeasureError("VSSA is off VSS with the footers on")
+    idle, early = awake["i_periphery_idle_ua"], awake["i_periphery_idle_early_ua"]
+    if idle <= 0 or abs(idle - early) > IDLE_SETTLED * idle:
+        raise MeasureError(f"the idle current has not settled ({early:.4g} then {idle:.4g} uA)")
+
+    currents = {
+        "I_ACTIVE_IDLE_UA": idle + columns * column["i_column_awake_ua"],
+        "I_STANDBY_UA": awake["i_periphery_standby_ua"] + columns * column["i_column_awake_ua"],
+        "I_LIGHT_SLEEP_UA": asleep["i_periphery_light_ua"] + columns * column["i_column_light_ua"],
+        "I_RETENTION_UA": asleep["i_periphery_retention_ua"] + columns * column["i_column_retention_ua"],
+    }
+    for name, value in currents.items():
+        if not value > 0:
+            raise MeasureError(f"{name} is {value:.4g} uA: the macro would feed VDD")
+    return {"VSSA_RET_V": vssa, **currents}
+
+
 # model run
 
 def model_testbench(params):
@@ -1136,7 +1382,7 @@ def model_testbench(params):
     return f"""`timescale 1ns/1ps
 
 module model_read;
-  logic CLK = 0, CS = 0, WE = 0, SLEEP = 0, ISO = 1;
+  logic CLK = 0, CS = 0, WE = 0, SLEEP = 0, ISO = 1, RET = 0;
   logic [3:0] A = 4'd{ROW};
   logic [15:0] D = '0;
   logic [15:0] Q;
@@ -1205,7 +1451,7 @@ def model_write_testbench(params, falls):
     in place of any T_WRITE_WL_OFF_NS in params."""
     overrides = "".join(f".{name}({value:.6g}), " for name, value in sorted(params.items())
                         if name != "T_WRITE_WL_OFF_NS")
-    ports = ".CLK(CLK), .CS(CS), .WE(WE), .A(A), .D(D), .Q(), .SLEEP(SLEEP), .ISO(ISO)"
+    ports = ".CLK(CLK), .CS(CS), .WE(WE), .A(A), .D(D), .Q(), .SLEEP(SLEEP), .ISO(ISO), .RET(RET)"
     instances = "\n".join(f"  sram16x16_model #({overrides}.T_WRITE_WL_OFF_NS({fall:.6g})) {label} ({ports});"
                           for label, fall in falls.items())
     clear = "\n".join(f"    {label}.array[{ROW}] = '0;" for label in falls)
@@ -1214,7 +1460,7 @@ def model_write_testbench(params, falls):
     return f"""`timescale 1ns/1ps
 
 module model_write;
-  logic CLK = 0, CS = 0, WE = 0, SLEEP = 0, ISO = 1;
+  logic CLK = 0, CS = 0, WE = 0, SLEEP = 0, ISO = 1, RET = 0;
   logic [3:0] A = 4'd{ROW};
   logic [15:0] D = 16'h0001;
 
@@ -1259,7 +1505,7 @@ def simulate(folder, name, deck, figures):
     path.write_text(deck)
     result = subprocess.run(["ngspice", "-b", path.name], capture_output=True, text=True, cwd=folder)
     (folder / f"{name}.log").write_text(result.stdout + result.stderr)
-    if result.returncode != 0 or re.search(r"^Error|simulation interrupted|Timestep too small",
+    if result.returncode != 0 or re.search(r"^Error|simulation interrupted|simulation\(s\) aborted|Timestep too small",
                                            result.stdout + result.stderr, re.M | re.I):
         raise MeasureError(f"the {name} run failed, see {name}.log")
     try:
@@ -1295,6 +1541,13 @@ def sleep_run(folder, header, netlist, control):
     return sleep_fit(sleep, column, control["vdd_v"], control["i_periphery_ua"])
 
 
+def modes_run(folder, header, netlist, vdd):
+    column = simulate(folder, "modes_column", modes_column_deck(header, netlist), COLUMN_MODE_FIGURES)
+    asleep = simulate(folder, "modes_sleep", modes_sleep_deck(header, netlist), PERIPHERY_SLEEP_FIGURES)
+    awake = simulate(folder, "modes_awake", modes_awake_deck(header, netlist), PERIPHERY_AWAKE_FIGURES)
+    return column, asleep, awake, mode_currents(column, asleep, awake, vdd)
+
+
 def bench(folder, header, netlist):
     corner = os.environ.get("SIGNOFF_CORNER", "tt")
     source = run_name(corner)
@@ -1324,7 +1577,8 @@ def bench(folder, header, netlist):
     sleep = sleep_run(folder, header, netlist, control)
     header_run = simulate(folder, "header", header_deck(header, netlist, sleep["C_VDDP_FF"]),
                           ["t_vddp_low_ns", "t_vddp_high_ns"])
-    params = parameters(control, bitline, replica, cell, sense, latch, header_run, write, flip, sleep)
+    column, asleep, awake, modes = modes_run(folder, header, netlist, control["vdd_v"])
+    params = parameters(control, bitline, replica, cell, sense, latch, header_run, write, flip, sleep, modes)
     (folder / f"sram16x16_{corner}.svh").write_text(defaults_header(params, source))
 
     model = run_model(params, folder)
@@ -1335,6 +1589,10 @@ def bench(folder, header, netlist):
     figures.update({
         "i_sleep_ua": sleep["I_SLEEP_UA"],
         "c_vddp_ff": sleep["C_VDDP_FF"],
+        "i_array_light_ua": COLUMNS * column["i_column_light_ua"],
+        "i_array_retention_ua": COLUMNS * column["i_column_retention_ua"],
+        "i_periphery_light_ua": asleep["i_periphery_light_ua"],
+        "i_periphery_retention_ua": asleep["i_periphery_retention_ua"],
         "write_flip_spice": write["write_flip_spice"],
         "t_clk_cross_ns": write["t_clk_cross_ns"],
         "t_rwl_trip_ns": control["t_rwl_trip_ns"],

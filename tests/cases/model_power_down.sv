@@ -1,7 +1,7 @@
 `timescale 1ns/1ps
 
 module model_power_down;
-  logic CLK = 0, CS = 0, WE = 0, SLEEP = 0, ISO = 1;
+  logic CLK = 0, CS = 0, WE = 0, SLEEP = 0, ISO = 1, RET = 0;
   logic [3:0] A = '0;
   logic [15:0] D = '0;
   logic [15:0] Q;
@@ -13,7 +13,7 @@ module model_power_down;
 
   // a flip level below the boosted bitline, so no write takes
   sram16x16_model #(.V_FLIP_V(-0.5)) shallow (
-    .CLK(CLK), .CS(CS), .WE(WE), .A(A), .D(D), .Q(q_shallow), .SLEEP(SLEEP), .ISO(ISO)
+    .CLK(CLK), .CS(CS), .WE(WE), .A(A), .D(D), .Q(q_shallow), .SLEEP(SLEEP), .ISO(ISO), .RET(RET)
   );
 
   task automatic check(input string name, input logic ok);

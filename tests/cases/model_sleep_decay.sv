@@ -1,7 +1,7 @@
 `timescale 1ns/1ps
 
 module model_sleep_decay;
-  logic CLK = 0, CS = 0, WE = 0, SLEEP = 0, ISO = 1;
+  logic CLK = 0, CS = 0, WE = 0, SLEEP = 0, ISO = 1, RET = 0;
   logic [3:0] A = '0;
   logic [15:0] D = '0;
   logic [15:0] Q;

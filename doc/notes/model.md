@@ -3,7 +3,9 @@
 model/sram16x16.sv is an event-driven SystemVerilog model of sram16x16 (module sram16x16_model)
 whose read timing is built from the same steps as the circuit: decoder and wordline, bitline
 discharge, replica bitline and sense enable, amplifier decision, output latch. The periphery supply
-VDDP is a real number that falls in sleep and ramps back through the header. The input registers
+VDDP is a real number that falls in sleep and ramps back through the header, the array's source
+rail VSSA is a real number that leaves VSS in retention, and the macro's supply current in each
+power mode is a real number. The input registers
 and the cycle count are clocked logic cleared by ISO, as in the control block, and each cycle they
 start runs its steps as real-number delays. The tt parameters are in model/sram16x16_tt.svh, which
 the model bench writes (`make model-defaults`). The model includes that file by its path from the
@@ -23,6 +25,17 @@ so C * V / I is in ns.
 | Q[15:0] | output | read data, held until the next read and through power-down |
 | SLEEP | input | 1 turns the header off |
 | ISO | input | 1 blocks cycles, resets the control block, holds Q |
+| RET | input | 1 with SLEEP 1 turns the footers off (retention) |
+
+The ports are in the order of cells/sram16x16.sp, less VDD and VSS. The model also holds these
+real variables, which a bench can read by hierarchical name:
+
+| variable | unit | meaning |
+|---|---|---|
+| vddp | V | periphery supply at the last cycle or SLEEP change (vddp_at(t) at any time) |
+| vssa | V | array source rail: 0 with the footers on, VSSA_RET_V in retention, NaN if SLEEP or RET leaves it undefined |
+| i_vdd_ua | uA | supply current of the present mode with no cycle running, NaN outside the four modes |
+| retention | | SLEEP and RET, 1 in retention |
 
 ## Read
 
@@ -123,19 +136,45 @@ $finish or by running out of events as it would without the model.
 | SLEEP high with ISO high | array and Q kept (array and output latches on VDD) |
 
 tests/cases/model_power_down.sv checks each of these cases, tests/cases/model_write_pulse.sv the
-write's flip level and pulse, and tests/cases/model_sleep_decay.sv the decay of VDDP in sleep
-(tests/test_model_bench.py). One check of model_power_down.sv fails on the tt defaults and stays in
+write's flip level and pulse, tests/cases/model_sleep_decay.sv the decay of VDDP in sleep, and
+tests/cases/model_retention.sv the power modes below: the current of each mode (set a factor of
+two apart), VSSA with SLEEP and RET, RET alone leaving the footers on, an unknown RET in sleep, and
+data kept through light sleep and retention (tests/test_model_bench.py). One check of model_power_down.sv fails on the tt defaults and stays in
 as a listed miss in tests/test_model_bench.py: 'read before VDDP is up is unknown' sleeps 3 us and
 expects VDDP to have fallen, but the decay measured at tt has a time constant of 82 us, so VDDP is
 still at 1.16 V when the header turns back on and the early read succeeds. model_sleep_decay.sv
 makes the same early read after a hundredth and after ten times the decay's time constant.
+
+## Power modes and the array rail
+
+The footers follow FEN = NAND(SLEEP, RET), so RET alone has no effect and VSSA leaves VSS only
+with SLEEP and RET both high. The model then takes VSSA at once to VSSA_RET_V, the level where
+the rail settles. The real rail gets there in microseconds at ff and up to seconds at ss and cold,
+and the model does not follow that rise. The footers pull VSSA back to VSS within nanoseconds
+once SLEEP or RET falls, which the model also takes as immediate. The sequencer lowers RET with
+SLEEP a full period before ISO falls, so no cycle sees the rail off VSS.
+
+i_vdd_ua gives the macro's current from VDD in the present mode, with no cycle running:
+
+| SLEEP | ISO | RET | mode | i_vdd_ua |
+|---|---|---|---|---|
+| 0 | 0 | any | active idle | I_ACTIVE_IDLE_UA |
+| 0 | 1 | any | standby with ISO | I_STANDBY_UA |
+| 1 | 1 | 0 | light sleep | I_LIGHT_SLEEP_UA |
+| 1 | 1 | 1 | retention | I_RETENTION_UA |
+| 1 | 0 | any | not a mode: the clamps are off and the array is lost | NaN |
+
+An unknown level on a pin the mode depends on also gives NaN. The array keeps its data in light
+sleep and in retention alike; the hold margin at the settled VSSA is the hold-margin bench's row,
+not the model's. The current of a cycle is not modelled (supply_current is the power bench's).
 
 ## Parameters
 
 Each parameter is measured by a block run of the model bench at the corner, on the netlists of the
 macro: the extracted column and sense amplifier, the schematic control block, row decoder, output
 latch and header, and the kit's inverter as the load on Q. The tt column is from the tt run under
-Model bench, except T_CLK_FLIP_NS, which is from the run that wrote model/sram16x16_tt.svh.
+Model bench, except T_CLK_FLIP_NS, VSSA_RET_V and the mode currents, which are from runs that wrote
+model/sram16x16_tt.svh.
 
 | parameter | tt | block run | how |
 |---|---|---|---|
@@ -158,6 +197,8 @@ Model bench, except T_CLK_FLIP_NS, which is from the run that wrote model/sram16
 | T_CLK_FLIP_NS | 1.190 | write | the write run again with the wordline's fall moved, bisected to 5 ps between the wordline's rise and its fall in the control run; the earliest fall (CLK to half VDD) with which row 3 still flips |
 | VDDP_SLEEP_V, TAU_SLEEP_NS | 0.16, 80300 | sleep, sleep_column, control | see below |
 | T_HEADER_NS, TAU_WAKE_NS | 3.44, 1.41 | header | header waking the periphery's capacitance from the sleep runs (2.64 pF at tt) from 0 V, VDDP's 10 % and 90 % crossings after SLEEP falls |
+| VSSA_RET_V | 0.152 | modes_column | see below |
+| I_ACTIVE_IDLE_UA, I_STANDBY_UA, I_LIGHT_SLEEP_UA, I_RETENTION_UA | 0.0590, 0.0580, 0.0148, 0.0090 | modes_column, modes_sleep, modes_awake | see below |
 
 The control run gives the shapes that the other runs repeat: the wordline's and RWL's times at 10,
 30, 70, 90 and 95 % of VDD around their half points, and the edges of SAE, PRE_N, WEN and BOOST.
@@ -178,6 +219,39 @@ over VDD/2, and TAU_SLEEP_NS = C_VDDP_FF (VDD_V - VDDP_SLEEP_V) / I_SLEEP_UA, so
 starts at the measured discharge rate. A sweep of the leakage from VDD to 0 V gave 0.13 to 0.16 V at
 tt, against 0.18 V here, and stopped converging at -40 C (doc/notes/model_bench_runs.md), so the
 settled level is known to a few tens of millivolts.
+
+The mode currents come from three further runs, each at the corner's supply and temperature.
+The modes_column run takes the extracted column with every line low through 1 kohm and the array
+holding a 1 on odd rows and a 0 on even ones, at three operating points: awake (FEN and VDDP at
+VDD), light sleep (FEN at VDD, VDDP at 0 V) and retention (FEN and VDDP at 0 V, VSSA left
+floating, so the operating point finds its settled level). The column's current from VDD counts
+FEN's source while FEN is high, since the header's gate drives it from VDD, and VDDP's source while
+the header is on. VSSA_RET_V is VSSA in the retention point. The modes_sleep run takes the header,
+control block, decoder and sixteen output latches with SLEEP and ISO high, the amplifiers' outputs
+low and VDDP held at 0 V, at two operating points: RET low and RET high. Its current from VDD is
+the header's off-current into VDDP and the leakage of everything on VDD. VDDP settles at up to
+0.22 V at ss and sf, where the header passes a little less than into 0 V: at ss the periphery drew
+122 pA with VDDP at VDDP_SLEEP_V against 144 pA at 0 V. VDDP is held at 0 V all the same, because
+the operating points at the settled level took 14.5 s at ss against 6.1 s. The modes_awake
+run takes the same blocks with the header on and VDDP its own, from an operating point with ISO
+high (standby), after which ISO falls and the control block idles with CLK and CS low; the current
+settles within 1 to 3 us, so active idle is its mean from 3 to 4 us and must be within 5 % of its
+mean from 2 to 3 us. Each mode's current is the periphery run's plus sixteen columns in the
+matching state (awake for active idle and standby).
+
+Every operating point is checked before its figures are used. ngspice's 'simulation(s) aborted'
+stops the bench. Each state differs from the one run before it in FEN, VDDP or RET, and that level
+must be within 5 % of VDD of its setting, so figures left over from a failed point are refused.
+The stored states must have held: the smallest difference between a cell's or latch's true and
+complement node, signed by the value written, must be at least half of VDD less VSSA. VSSA must be
+within 5 % of VDD of VSS with the footers on and between 0 V and half of VDD in retention, and the
+header's gate must be at VDD in sleep and at 0 V awake. The idle current must have settled as
+above, and every mode's current must be positive. Gmin stepping drops nodesets and once left
+all sixteen output latches at their metastable point (330 uA at tt), so the high node of every
+cell and latch is tied to VDD through 1 kohm. The node sits at the supply in its state, so the tie
+only takes over part of its pull-up's current from the same supply. The operating points take the
+current tolerance and the junction conductance (abstol, gmin) down to 1e-15, and the awake run
+its current tolerance, because a few pA set the rail at ss.
 
 V_OFFSET_V, 0.033 V, is the one parameter that no run of the model bench measures. It is the read
 yield row's offset, a 4-sigma figure of the mismatch runs, and is fixed in tools/model_bench.py.
@@ -218,12 +292,39 @@ VDD:
 | sf | 2.042 / 2.038 | +0.22 | 222.5 / 222.6 | 0.07 | 87.4 |
 | fs | 1.359 / 1.356 | +0.23 | 310.9 / 303.9 | 2.30 | 87.2 |
 
-model/sram16x16_tt.svh is written by `make model-defaults` from the model bench at tt on commit
-f9f8ff1, whose circuits are those of e271f66. Every parameter but the new T_CLK_FLIP_NS is as in the
-earlier defaults from commit 6822ee5, to the six digits written. That run gave tacc 1.580 / 1.576 ns
-(+0.28 %) and a split of 270.8 / 271.2 mV (-0.16 %), as in the table, with cpu_s 78.8.
+With the retention rail and the column drawn again for abutment, the model bench was run once a
+corner, `signoff sim signoff/sram16x16.toml model --corner C` with its own `--out` for each, on the
+working tree of 2026-12-25 (commit e50405a, the power header of that tree, and the retention
+step's model bench); tt is the run of `make model-defaults` that wrote model/sram16x16_tt.svh.
+Model against the extracted column and amplifier with the schematic periphery:
 
-Both rows are met at every corner. In both the model and the transistors QLE, not the amplifier,
+| corner | tacc, model / transistors (ns) | error (%) | split at SAE, model / transistors (mV) | error (%) | cpu_s |
+|---|---|---|---|---|---|
+| tt | 1.586 / 1.583 | +0.18 | 260.8 / 262.5 | -0.67 | 103.4 |
+| ss | 2.541 / 2.539 | +0.09 | 217.4 / 224.3 | -3.10 | 108.8 |
+| ff | 1.131 / 1.127 | +0.40 | 272.8 / 266.6 | +2.35 | 98.8 |
+| sf | 2.048 / 2.046 | +0.11 | 214.5 / 214.6 | -0.04 | 103.4 |
+| fs | 1.363 / 1.361 | +0.17 | 300.6 / 294.3 | +2.13 | 106.9 |
+
+The mode figures of the same runs, currents from VDD with no cycle running:
+
+| corner | VSSA_RET_V (V) | active idle (nA) | standby (nA) | light sleep (nA) | retention (nA) | array, light / retention (nA) | array in retention against light sleep (%) | periphery, light / retention (nA) |
+|---|---|---|---|---|---|---|---|---|
+| tt | 0.152 | 59.0 | 58.0 | 14.8 | 9.03 | 9.25 / 3.57 | 38.6 | 5.52 / 5.46 |
+| ss | 0.243 | 4.64 | 3.30 | 0.603 | 0.192 | 0.459 / 0.057 | 12.5 | 0.143 / 0.135 |
+| ff | 0.181 | 2255 | 2240 | 878 | 695 | 516 / 333 | 64.5 | 362 / 362 |
+| sf | 0.229 | 19.8 | 19.9 | 1.93 | 1.04 | 1.05 / 0.205 | 19.5 | 0.881 / 0.835 |
+| fs | 0.140 | 501 | 476 | 192 | 124 | 136 / 69.6 | 51.0 | 55.5 / 54.9 |
+
+The array is sixteen columns of the modes_column run, the periphery the modes_sleep run. In
+retention the periphery draws within 6 % of its light-sleep current, since only the footer enable
+changes state, and at ff in retention it draws more than the array (362 against 333 nA). The mode runs add 14
+s of one thread at tt and 17 s at ss to a corner (0.5 to 0.7 s the column, 4.5 to 6.1 s the sleep
+run, 9 to 10 s the awake run, each timed alone); most of it is the gmin stepping of the
+periphery's operating points and the 4 us of idle after ISO falls. Two or three benches ran side
+by side for the cpu_s above.
+
+Both rows are met at every corner in both sets of runs. In both the model and the transistors QLE, not the amplifier,
 sets Q: on commit 813fbaa SO rose 97 to 192 ps before QLE in the model and 80 to 162 ps before it in the
 transistors, and Q follows QLE by T_QLE_Q_NS. The access time therefore follows the SAE time, and a
 fault in the bitline's own parameters shows in model_split rather than in model_read_access.
@@ -292,7 +393,9 @@ model (SO plus T_SO_Q_NS at 2.203 ns against QLE plus T_QLE_Q_NS at 2.382 ns).
 words on the model at its tt defaults, 50 MHz, once with a solid background (0000 and FFFF) and once
 with a checkerboard (5555 and AAAA on alternate words, and the inverse), 160 reads in all. Run on
 commit eeb9158 (the tt parameters of the model bench on 25046f0): 160 passed, 0 failed. tb/seqtb.sh
-on the same commit: 779 checks, 0 failures, 0 unknowns.
+on the same commit: 779 checks, 0 failures, 0 unknowns. With the RET pin and the tt defaults of
+the working tree of 2026-12-25 (commit e50405a with the retention step's changes), `make march`
+gave 160 passed, 0 failed, and tb/seqtb.sh 2108 checks, 0 failures, 0 unknowns.
 
 ## Supply and temperature
 
@@ -331,7 +434,11 @@ the model takes nanoseconds, a slip of the unit prefix in tools/model_bench.py. 
 of commit 25046f0, `signoff sim signoff/sram16x16.toml model --corner ss --out build/fault-ss` gave
 T_TRIP_SAE_NS 79.2, the model's SAE at 81.0 ns and Q at 81.5 ns against 2.378 ns, so tacc_err_pct
 3330 and split_err_pct 46800: model_read_access and model_split are both missed. Its [[fault]]
-entry in signoff/sram16x16.toml reruns model_read_access at every corner.
+entry in signoff/sram16x16.toml reruns model_read_access at every corner. The patch was moved to
+the line of the retention step's model bench; in a patched copy of the working tree of 2026-12-25
+(commit 411f1a2 with the retention step's changes) the bench at tt gave T_TRIP_SAE_NS 138.5 and
+the model's Q 140.0 ns after CLK against 1.583 ns, so tacc_err_pct 8741 and split_err_pct 88976,
+both rows missed.
 
 tests/faults/replica_load_length.patch gives the replica bitline's gate capacitor (xcrbl in
 control.sp) L 0.26 um in place of 2.6 um. In a copy of commit d2ed432 with the patch, the model
