@@ -6,7 +6,7 @@ CORNER ?= tt
 KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 PYTHON_EXE ?= python3
 
-.PHONY: all benches fresh test checkerboard starts sim check crossings clean layout layout-png model model-defaults march model-pvt model-write-cut datasheet
+.PHONY: all benches fresh test checkerboard starts sim check crossings clean layout layout-png model model-defaults march model-pvt model-write-cut datasheet wake-light
 
 all: benches
 
@@ -53,6 +53,16 @@ build/starts/inverse.%.log:
 
 build/starts/checkerboard.%.log:
 	-signoff sim corners/starts.toml checkerboard_from_checkerboard --corner $* --out build/starts/checkerboard.$* > $@ 2>&1
+
+# the checkerboard with its power-down in light sleep rather than retention, at one corner; results in
+# doc/notes/retention.md
+WAKE_LIGHT_CORNER ?= tt
+
+wake-light: layout
+	mkdir -p build/wake_light
+	$(PYTHON) tools/macro_bench.py --only checkerboard --sleep light --out build/wake_light
+	signoff sim corners/wake_light.toml checkerboard_light --corner $(WAKE_LIGHT_CORNER) \
+	  --out build/wake_light/$(WAKE_LIGHT_CORNER)
 
 # one bench at one corner, for example make sim BENCH=write CORNER=sf
 sim:

@@ -63,10 +63,10 @@ xlq ql q vload 0 sg13g2_inv_1
 * one output latch at tt (column_loads bench, extracted column, schematic latch); the five corners
 * give within 8 % of these
 cpre_n_others pre_n 0 62f
-cwen_others wen 0 83f
-cboost_others boost 0 56f
-csae_others sae 0 65f
-csai_others sai 0 21f
+cwen_others wen 0 133f
+cboost_others boost 0 86f
+csae_others sae 0 74f
+csai_others sai 0 24f
 cqle_others qle 0 63f
 
 * estimated wire of the column control lines, as in the macro
@@ -97,22 +97,22 @@ cwl13_others wl13 0 44f
 cwl14_others wl14 0 44f
 cwl15_others wl15 0 44f
 
-* the data lines of the other columns, 6.0 fF each (column_loads bench, extracted)
-cdw1 dw1 0 6f
-cdw2 dw2 0 6f
-cdw3 dw3 0 6f
-cdw4 dw4 0 6f
-cdw5 dw5 0 6f
-cdw6 dw6 0 6f
-cdw7 dw7 0 6f
-cdw8 dw8 0 6f
-cdw9 dw9 0 6f
-cdw10 dw10 0 6f
-cdw11 dw11 0 6f
-cdw12 dw12 0 6f
-cdw13 dw13 0 6f
-cdw14 dw14 0 6f
-cdw15 dw15 0 6f
+* the data lines of the other columns, 8.6 fF each (column_loads bench, extracted)
+cdw1 dw1 0 8.6f
+cdw2 dw2 0 8.6f
+cdw3 dw3 0 8.6f
+cdw4 dw4 0 8.6f
+cdw5 dw5 0 8.6f
+cdw6 dw6 0 8.6f
+cdw7 dw7 0 8.6f
+cdw8 dw8 0 8.6f
+cdw9 dw9 0 8.6f
+cdw10 dw10 0 8.6f
+cdw11 dw11 0 8.6f
+cdw12 dw12 0 8.6f
+cdw13 dw13 0 8.6f
+cdw14 dw14 0 8.6f
+cdw15 dw15 0 8.6f
 
 * row 3 and the rest of the column start at 0, Q at 0
 .ic v(xcol.xcell0.q)=0 v(xcol.xcell0.qb)={vdd}
@@ -136,7 +136,7 @@ cdw15 dw15 0 6f
 
 .control
 set num_threads=1
-save v(vdd) v(vddp) v(clk) v(q) v(sae) v(qle) v(bl) v(blb) v(xcol.xcell3.q) v(xlat.qn)
+save v(vdd) v(vddp) v(clk) v(q) v(sae) v(qle) v(bl) v(blb) v(xcol.xcell3.q) v(xlat.qn) v(vssa)
 tran 500p 60n 0 500p uic
 
 let vsup = v(vdd)[0]
@@ -182,6 +182,19 @@ if qr1 > -1e8 & qr2 > -1e8
     let bits_ok = bits_ok + 1
   end
 else
+  let have_all = 0
+end
+
+* VSSA at the column's pin while a cell reads, the footer's drop
+let vssa1 = -1
+let vssa2 = -1
+meas tran vssa1 max v(vssa) from=30n to=40n
+meas tran vssa2 max v(vssa) from=50n to=60n
+let vssa_read_mv = 1000*vssa1
+if vssa2 > vssa1
+  let vssa_read_mv = 1000*vssa2
+end
+if vssa1 < 0 | vssa2 < 0
   let have_all = 0
 end
 
@@ -232,6 +245,7 @@ if have_all > 0
     echo "t_qle_margin_ps = $&t_qle_margin_ps"
   end
   echo "vneg_mv = $&vneg_mv"
+  echo "vssa_read_mv = $&vssa_read_mv"
   echo "bits_ok = $&bits_ok"
 end
 * time points, iterations and analysis seconds, for doc/notes/cpu_time.md

@@ -90,29 +90,29 @@ cw14 wl14 0 44f
 cw15 wl15 0 44f
 
 * 15 more columns on each column line, fifteen times the extracted column's line charge at tt
-* (column_loads bench: PRE_N 4.12 fF, WEN 5.51, BOOST 3.72, SAE 4.31, SAI 1.41, QLE 4.19 of an
-* output latch, DW 6.0), plus the 14 fF wire of each line in the macro
-cl_pre_n pre_n 0 76f
-cl_wen wen 0 97f
-cl_boost boost 0 70f
-cl_sae sae 0 79f
-cl_sai sai 0 35f
+* (column_loads bench: PRE_N 4.16 fF, WEN 8.90, BOOST 5.76, SAE 4.94, SAI 1.59, QLE 4.19 of an
+* output latch, DW 8.64), plus the 14 fF wire of each line in the macro
+cl_pre_n pre_n 0 81f
+cl_wen wen 0 156f
+cl_boost boost 0 106f
+cl_sae sae 0 93f
+cl_sai sai 0 39f
 cl_qle qle 0 77f
-cl_dw1 dw1 0 6.0f
-cl_dw2 dw2 0 6.0f
-cl_dw3 dw3 0 6.0f
-cl_dw4 dw4 0 6.0f
-cl_dw5 dw5 0 6.0f
-cl_dw6 dw6 0 6.0f
-cl_dw7 dw7 0 6.0f
-cl_dw8 dw8 0 6.0f
-cl_dw9 dw9 0 6.0f
-cl_dw10 dw10 0 6.0f
-cl_dw11 dw11 0 6.0f
-cl_dw12 dw12 0 6.0f
-cl_dw13 dw13 0 6.0f
-cl_dw14 dw14 0 6.0f
-cl_dw15 dw15 0 6.0f
+cl_dw1 dw1 0 8.6f
+cl_dw2 dw2 0 8.6f
+cl_dw3 dw3 0 8.6f
+cl_dw4 dw4 0 8.6f
+cl_dw5 dw5 0 8.6f
+cl_dw6 dw6 0 8.6f
+cl_dw7 dw7 0 8.6f
+cl_dw8 dw8 0 8.6f
+cl_dw9 dw9 0 8.6f
+cl_dw10 dw10 0 8.6f
+cl_dw11 dw11 0 8.6f
+cl_dw12 dw12 0 8.6f
+cl_dw13 dw13 0 8.6f
+cl_dw14 dw14 0 8.6f
+cl_dw15 dw15 0 8.6f
 
 .control
 set num_threads=1

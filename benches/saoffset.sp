@@ -13,20 +13,20 @@ rbl bls bl 5k
 rblb blbs blb 5k
 
 * bitline load measured on the extracted column with the amplifier isolated (column_loads bench,
-* 25.0 to 25.5 fF over the five corners), so the extracted amplifier runs alone
+* 25.35 and 25.76 fF at tt for BLB and BL), so the extracted amplifier runs alone
 cbl bl 0 25.5f
 cblb blb 0 25.5f
 
 * sense enable and isolation from the control block's own gates, fed by a falling replica line
 * The other 15 amplifiers and the 14 fF wire of each line are line charge, as in the control bench
-* (column_loads bench, extracted column: SAE 4.31 fF, SAI 1.41 fF a column), and the replica sense gate
+* (column_loads bench, extracted column: SAE 4.94 fF, SAI 1.59 fF a column), and the replica sense gate
 * carries the wordline enable driver of cells/control.sp.
 vkill kill_s 0 pwl(0 0 100p 0 200p {vdd})
 rkill kill_s kill 1k
 vwen wen_b 0 {vdd}
 xtiming kill wen_b sae sai vddp 0 sense_timing
-cl_sae sae 0 79f
-cl_sai sai 0 35f
+cl_sae sae 0 93f
+cl_sai sai 0 39f
 
 xsa bl blb sae sai so sob vddp 0 sense_amp
 

@@ -233,7 +233,7 @@ def test_split_supplies_of_the_macro():
                                     for cell in ["sram16x16", *macro_bench.BLOCKS])
     text, _, branches = macro_bench.split_supplies("sram16x16", found)
     assert len(re.findall(r"(?m)^[xc]", text)) == len(found["sram16x16"][1])
-    assert len(re.findall(r"(?m)^xcolumn\d+ .* VDD_array VDDP_column_periphery VSS column$", text)) == 16
+    assert len(re.findall(r"(?m)^xcolumn\d+ .* FEN VDD_array VDDP_column_periphery VSSA VSS column$", text)) == 16
     assert set(branches) == {"VDD_header", "VDDP_header", "VDDP_control", "VDD_control", "VDDP_decoder",
                              "VDD_decoder", "VDD_array", "VDDP_column_periphery", "VDD_latch"}
 
@@ -416,22 +416,24 @@ def test_yield_missing_sae_prints_nothing(tmp_path):
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 SEQUENCER_LINES = ("vclk", "rclk", "vreq", "rreq", "vrst_n", "rrst_n", "vsleep_req", "rsleep_req",
-                   "vpor", "rpor", "abridge", "asequencer", "aiso_por", ".model")
+                   "vretain", "rretain", "vpor", "rpor", "abridge", "asequencer", "aiso_por", ".model")
+OUTPUTS = ("sleep", "iso", "ret", "cs")
 
 
-def run_sequencer(tmp_path, root):
+def run_sequencer(tmp_path, root, retain=True):
     """The checkerboard's clock, request and sequencer lines alone, without the macro; returns the
     level of each analog sequencer output at the start and the times at which it crosses half the
     supply, rising and falling."""
-    lines = [line for line in macro_bench.build_checkerboard().splitlines() if line.startswith(SEQUENCER_LINES)]
+    lines = [line for line in macro_bench.build_checkerboard(retain=retain).splitlines()
+             if line.startswith(SEQUENCER_LINES)]
     build = macro_bench.sequencer_build(macro_bench.FUNCTIONAL_TRTOL).replace("$ROOT", str(root))
     deck = "\n".join(["sequencer alone", f".param vdd={VDD}", "vdd vdd 0 {vdd}", *lines, ".control",
                       "set num_threads=1", build, "tran 20p 680n",
-                      "wrdata edges.txt v(sleep_seq) v(iso_seq) v(cs_seq)", ".endc", ".end"])
+                      "wrdata edges.txt " + " ".join(f"v({name}_seq)" for name in OUTPUTS), ".endc", ".end"])
     (tmp_path / "sequencer.sp").write_text(deck)
     result = subprocess.run(["ngspice", "-b", "sequencer.sp"], cwd=tmp_path, capture_output=True, text=True,
                             timeout=60)
-    crossings = {"sleep": [], "iso": [], "cs": []}
+    crossings = {name: [] for name in OUTPUTS}
     starts = {}
     path = tmp_path / "edges.txt"
     rows = [[float(x) for x in line.split()] for line in path.read_text().splitlines()] if path.exists() else []
@@ -456,11 +458,13 @@ def test_sequencer_runs_the_checkerboard_sequence(tmp_path):
     assert code == 0
 
     # ISO is high from the operating point on, through the sequencer's reset, until the second edge
-    assert starts == {"sleep": False, "iso": True, "cs": False}
+    assert starts == {"sleep": False, "iso": True, "ret": False, "cs": False}
     assert follows(crossings["iso"], [(20, False), (520, True), (620, False)])
 
-    # power down after the last write at 500 ns, wake from the request at 580.2 ns
+    # power down after the last write at 500 ns, wake from the request at 580.2 ns; RET rises an
+    # edge after SLEEP and falls with it
     assert follows(crossings["sleep"], [(540, True), (600, False)])
+    assert follows(crossings["ret"], [(560, True), (600, False)])
 
     # REQ rises at 25 and 610 ns; CS takes the first at once and waits for READY at 620 ns
     cs = crossings["cs"]
@@ -468,18 +472,25 @@ def test_sequencer_runs_the_checkerboard_sequence(tmp_path):
     assert follows(cs[1:], [(500, False), (620, True)])
 
 
+def test_sequencer_in_light_sleep_keeps_ret_low(tmp_path):
+    starts, crossings, code = run_sequencer(tmp_path, ROOT, retain=False)
+    assert code == 0
+    assert not starts["ret"] and crossings["ret"] == []
+    assert follows(crossings["sleep"], [(540, True), (600, False)])
+
+
 def test_sequencer_without_its_source_stops_the_run(tmp_path):
     _, crossings, code = run_sequencer(tmp_path, tmp_path)
     assert code != 0
-    assert crossings == {"sleep": [], "iso": [], "cs": []}
+    assert crossings == {name: [] for name in OUTPUTS}
 
 
 def test_checkerboard_takes_sleep_iso_and_cs_from_the_sequencer():
     deck = macro_bench.build_checkerboard()
     assert not re.search(r"(?m)^v(sleep|iso|cs) ", deck)
-    for pin, source in (("sleep", "sleep_seq"), ("iso", "iso_seq"), ("cs", "cs_seq")):
-        assert re.search(rf"(?m)^xbuf_{pin} {pin} {source} vdd 0 sg13g2_buf_\d+$", deck)
-    assert re.search(r"(?m)^xsram clk cs we .* sleep iso vdd 0 sram16x16$", deck)
+    for pin in OUTPUTS:
+        assert re.search(rf"(?m)^xbuf_{pin} {pin} {pin}_seq vdd 0 sg13g2_buf_\d+$", deck)
+    assert re.search(r"(?m)^xsram clk cs we .* sleep iso ret vdd 0 sram16x16$", deck)
     control = deck[deck.index(".control"):]
     trtol = macro_bench.FUNCTIONAL_TRTOL
     assert control.index("iverilog") < control.index(f"set xtrtol={trtol}") < control.index("tran ")
@@ -565,3 +576,97 @@ def test_start_check_stops_on_a_missing_node(tmp_path):
     del levels["xsram.xcolumn7.xcell12_q"]
     code, out = run_start(tmp_path, levels, WORDS)
     assert code != 0 and "passed" not in out
+
+
+def rail_sources(back_at=10.5, ret_falls=True):
+    ret = f"pwl(0 0 2n 0 2.1n {VDD}" + (f" 10n {VDD} 10.1n 0)" if ret_falls else ")")
+    return "\n".join([f"vret ret 0 {ret}",
+                      f"vvssa xsram.vssa 0 pwl(0 0 2n 0 5n 0.3 {back_at}n 0.3 {back_at + 2}n 0)"])
+
+
+def test_rail_return_known_answer(tmp_path):
+    figures, _ = measure(tmp_path, rail_sources(), 20, macro_bench.rail_lines(5e-9, 20e-9))
+    # RET at half supply at 10.05 ns, VSSA at 10 mV at 12.5 - 2 / 30 ns
+    assert figures["t_vssa_ns"] == pytest.approx(12.5 - 2 / 30 - 10.05, abs=0.01)
+    assert figures["vssa_ret_mv"] == pytest.approx(300, abs=1)
+
+
+def test_rail_return_slow_rail_gives_the_longer_time(tmp_path):
+    figures, _ = measure(tmp_path, rail_sources(back_at=14.5), 20, macro_bench.rail_lines(5e-9, 20e-9))
+    assert figures["t_vssa_ns"] == pytest.approx(16.5 - 2 / 30 - 10.05, abs=0.01)
+
+
+def test_rail_return_without_ret_falling_prints_nothing(tmp_path):
+    figures, _ = measure(tmp_path, rail_sources(ret_falls=False), 20, macro_bench.rail_lines(5e-9, 20e-9))
+    assert not {"t_vssa_ns", "vssa_ret_mv"} & set(figures)
+
+
+def test_rail_return_with_vssa_never_back_prints_nothing(tmp_path):
+    figures, _ = measure(tmp_path, rail_sources(back_at=30), 20, macro_bench.rail_lines(5e-9, 20e-9))
+    assert not {"t_vssa_ns", "vssa_ret_mv"} & set(figures)
+
+
+SLEEP_WORDS = {0: 0x0001}
+
+
+def sleep_sources(flipped=None, drift=False, vssa=0.2):
+    """Stand-in for the macro in the sleep bench: FEN low only with SLEEP and RET high, VSSA at vssa
+    in retention, 1 uA into the array (0.4 uA in retention) and 0.2 uA elsewhere. flipped names a
+    cell or latch whose state flips in retention, drift lets VSSA climb through the transient."""
+    sleep, ret = "(v(sleep) / v(vdd))", "(v(ret) / v(vdd))"
+    retention = f"({sleep} * {ret})"
+    lines = [macro_bench.supplies(sleep="{vdd}", iso="{vdd}"), f".param vdd={VDD}",
+             f"bfen xsram.fen 0 V = v(vdd) * (1 - {retention})",
+             f"bvddp xsram.vddp 0 V = 0.05 * {sleep}",
+             f"bvssa xsram.vssa 0 V = {retention} * ({vssa}" + (" + 1e6 * time)" if drift else ")"),
+             "varray vdd vdda 0", f"barray vdda 0 I = 1u - 0.6u * {retention}", "bother vdd 0 I = 0.2u"]
+    for index, (high, low) in enumerate(macro_bench.state_pairs(SLEEP_WORDS)):
+        level = f"v(vdd) * (1 - {retention})" if high == flipped else "v(vdd)"
+        lines += [f"bhigh{index} {high} 0 V = {level}", f"vlow{index} {low} 0 0"]
+    return "\n".join(lines)
+
+
+def run_sleep(tmp_path, sources):
+    return run(tmp_path, sources.replace("vdd vdd 0 {vdd}\n", ""), macro_bench.sleep_control(SLEEP_WORDS))
+
+
+def test_sleep_modes_known_answer(tmp_path):
+    figures, _ = run_sleep(tmp_path, sleep_sources())
+    assert figures["modes_ok"] == 3
+    assert figures["ileak_standby_ua"] == pytest.approx(1.2, rel=1e-3)
+    assert figures["ileak_light_ua"] == pytest.approx(1.2, rel=1e-3)
+    assert figures["iarray_light_ua"] == pytest.approx(1.0, rel=1e-3)
+    assert figures["ileak_ua"] == pytest.approx(0.6, rel=1e-3)
+    assert figures["iarray_ua"] == pytest.approx(0.4, rel=1e-3)
+    assert figures["array_share_pct"] == pytest.approx(40, rel=1e-3)
+    assert figures["vssa_mv"] == pytest.approx(200, rel=1e-3)
+    assert figures["vddp_mv"] == pytest.approx(50, rel=1e-3)
+    assert figures["vssa_light_mv"] == pytest.approx(0, abs=1e-6)
+
+
+@pytest.mark.parametrize("flipped", ["xsram.xlatch3.qn", macro_bench.CELL_NODE.format(bit=0, word=0, side="q")])
+def test_sleep_retention_with_a_flipped_latch_is_no_mode(tmp_path, flipped):
+    figures, _ = run_sleep(tmp_path, sleep_sources(flipped=flipped))
+    assert figures["modes_ok"] == 2
+    assert "ileak_ua" not in figures and "array_share_pct" not in figures
+    assert figures["ileak_light_ua"] == pytest.approx(1.2, rel=1e-3)
+
+
+def test_sleep_retention_with_an_unsettled_rail_is_no_mode(tmp_path):
+    figures, _ = run_sleep(tmp_path, sleep_sources(drift=True))
+    assert figures["modes_ok"] == 2
+    assert not {"ileak_ua", "vssa_mv", "array_share_pct"} & set(figures)
+
+
+def test_sleep_deck_runs_three_modes_on_the_array_ammeter():
+    deck = macro_bench.build_sleep()
+    assert re.search(r"(?m)^xcolumn0 .* FEN VDDA VDDP VSSA VSS column$", deck)
+    assert re.search(r"(?m)^xsram clk .* sleep iso ret vdd 0 vdda sram16x16_array$", deck)
+    assert "varray vdd vdda 0" in deck
+    control = deck[deck.index(".control"):]
+    assert [line for line in control.splitlines() if line.startswith("alter ")] == [
+        "alter vsleep dc = 0", "alter vret dc = 0", "alter vsleep dc = $&const.supply", "alter vret dc = 0",
+        "alter vsleep dc = $&const.supply", "alter vret dc = $&const.supply"]
+    # the high node alone of each cell and latch is held, so the low node finds VSSA
+    assert deck.count(".ic v(") == 16 + 256
+    assert ".ic v(xsram.xlatch0.qn)={vdd}\n" in deck and "qp)=" not in deck

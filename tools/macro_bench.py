@@ -105,7 +105,7 @@ class Stimulus:
 
 def macro_instance(model="sram16x16"):
     pins = (["clk", "cs", "we"] + [f"a{i}" for i in range(4)] + [f"d{i}" for i in range(BITS)]
-            + [f"q{i}" for i in range(BITS)] + ["sleep", "iso", "vdd", "0"])
+            + [f"q{i}" for i in range(BITS)] + ["sleep", "iso", "ret", "vdd", "0"])
     loads = "\n".join(f"xload{i} ql{i} q{i} vload 0 sg13g2_inv_1" for i in range(BITS))
     return (f"xsram " + " ".join(pins) + f" {model}\n"
             "* kit inverter on every output, on a supply of its own\n" + loads)
@@ -206,19 +206,21 @@ def deck(title, body, control, options=None):
             "rusage traniter tranpoints trantime\n.endc\n.end\n")
 
 
-def supplies(sleep="0", iso=None):
+def supplies(sleep="0", iso=None, ret="0"):
     """Bench supplies, with ISO held for the first 15 ns, which holds the control block in reset
     through the operating point and the first clock edge."""
     iso = iso or "pwl(0 {vdd} 15n {vdd} 15.1n 0)"
     return ("vdd vdd 0 {vdd}\nvload vload 0 {vdd}\n"
             f"vsleep sleep_src 0 {sleep}\nrsleep sleep_src sleep {R_SOURCE}\n"
-            f"viso iso_src 0 {iso}\nriso iso_src iso {R_SOURCE}")
+            f"viso iso_src 0 {iso}\nriso iso_src iso {R_SOURCE}\n"
+            f"vret ret_src 0 {ret}\nrret ret_src ret {R_SOURCE}")
 
 
-def build_checkerboard(start_inverse=True):
+def build_checkerboard(start_inverse=True, retain=True):
     """Checkerboard and its inverse under the wake-up sequencer, with a power-down between the
-    inverse's writes and its reads. start_inverse picks the array's initial contents, the inverse
-    (every first write flips) or the checkerboard itself."""
+    inverse's writes and its reads, in retention or, with retain false, in light sleep.
+    start_inverse picks the array's initial contents, the inverse (every first write flips) or the
+    checkerboard itself."""
     fast, slow = 10e-9, 20e-9
     stimulus = Stimulus(period=fast, first_edge=10e-9)
     # the sequencer leaves reset at the first edge and lowers ISO at the second
@@ -260,36 +262,72 @@ def build_checkerboard(start_inverse=True):
         "vdd vdd 0 {vdd}\nvload vload 0 {vdd}",
         stimulus.clock(stop), stimulus.inputs(request="req"),
         "* wake-up sequencer in Icarus, on the bench clock",
-        sequencer(reset, sleep_request),
+        sequencer(reset, sleep_request, retain),
         "* kit cells on VDD between the sequencer and the macro",
         "xbuf_sleep sleep sleep_seq vdd 0 sg13g2_buf_2",
+        "xbuf_ret ret ret_seq vdd 0 sg13g2_buf_2",
         "* ISO resets every register of the control block and clamps 17 rows and 16 latches",
         "xbuf_iso iso iso_seq vdd 0 sg13g2_buf_4",
         "xbuf_cs cs cs_seq vdd 0 sg13g2_buf_2",
         "* bench bleeder: stands for the periphery leakage of a long sleep, so VDDP starts the wake from 0 V",
         f"vbleed bleed 0 {bleed}",
         "xbleed xsram.vddp bleed 0 0 sg13_lv_nmos w=4u l=0.13u ad=1.16p as=1.16p pd=8.6u ps=8.6u",
-        macro_instance(), preload(start)])
+        *vssa_push(), macro_instance(), preload(start)])
 
     waves = ["v(clk)", "v(xsram.wl0)", "v(xsram.bl0)", "v(xsram.blb0)", "v(xsram.sae)", "v(q0)"]
-    wake_waves = ["v(clk)", "v(sleep)", "v(iso)", "v(xsram.vddp)", "v(cs)", "v(q1)"]
+    wake_waves = ["v(clk)", "v(sleep)", "v(iso)", "v(xsram.vddp)", "v(cs)", "v(q1)", "v(ret)", "v(xsram.vssa)"]
     nodes, check = start_check(start)
-    saved = waves[1:] + ["v(xsram.boost)", "v(sleep)", "v(iso)", "v(cs)"] + nodes
+    saved = waves[1:] + ["v(xsram.boost)", "v(sleep)", "v(iso)", "v(cs)", "v(ret)", "v(xsram.vssa)"] + nodes
     control = "\n".join([
         sequencer_build(FUNCTIONAL_TRTOL), save_lines(saved), tran_line(stop), check,
         check_lines(read_checks_before, "read_ok"), check_lines(wake_checks, "wake_ok"),
         "let ok = read_ok + wake_ok",
         'echo "bits_ok = $&ok"', 'echo "wake_bits_ok = $&wake_ok"',
         settle_lines(stimulus.edge(first_read), stimulus.length(first_read), request, "t_wake_ns"),
+        rail_lines(stimulus.edge(last_write + 4), stimulus.edge(last_write + 6)) if retain else "",
         "* the first write, to word 0",
         write_timing_lines(stimulus.edge(2), fast),
         "* waveforms for the datasheet plots", "set wr_singlescale",
         "wrdata waves.txt " + " ".join(waves),
         "wrdata wake_waves.txt " + " ".join(wake_waves)])
     contents = "its inverse" if start_inverse else "the checkerboard"
+    mode = "retention" if retain else "light sleep"
     return deck(f"checkerboard: whole macro writes and reads a checkerboard and its inverse, with a power-down "
-                f"and wake-up under the sequencer before the last reads; the array starts with {contents}",
+                f"in {mode} and wake-up under the sequencer before the last reads; the array starts with {contents}",
                 body, control, FUNCTIONAL_OPTIONS)
+
+
+# VSSA rises only by the array's leakage, in microseconds at ff and up to seconds at ss and cold, so a
+# bench source takes it to its retention level while RET is high. It pulls VSSA towards VSSA_PUSH_V
+# through VSSA_PUSH_OHM, tens of microamps against the array's leakage of 0.5 uA or less, and lets go
+# when RET falls, so the footers alone bring VSSA back.
+VSSA_PUSH_V = 0.30
+VSSA_PUSH_OHM = 5000
+RAIL_BACK_V = 0.01
+
+
+def vssa_push():
+    return ["* bench source: VSSA pushed to its retention level while RET is high (it rises by the",
+            f"* array's leakage alone in microseconds to seconds); {VSSA_PUSH_V} V is at or above the settled level",
+            "* of the sleep bench at every corner, so the cells hold on a lower supply than a real sleep gives",
+            f"bpush xsram.vssa 0 I = v(ret) / v(vdd) * (v(xsram.vssa) - {VSSA_PUSH_V}) / {VSSA_PUSH_OHM}"]
+
+
+def rail_lines(start, stop):
+    """VSSA just before RET falls, and the time from RET's fall to VSSA back within RAIL_BACK_V of
+    VSS, both in the window from start to stop."""
+    window = f"from={seconds(start)} to={seconds(stop)}"
+    return "\n".join([
+        "let tret = -1", "let tback = -1", "let vrail = -1",
+        f"meas tran tret when v(ret)=vhalf fall=1 {window}",
+        "if tret > 0",
+        "  meas tran vrail find v(xsram.vssa) at=tret",
+        f"  meas tran tback when v(xsram.vssa)={RAIL_BACK_V} fall=1 from=tret to={seconds(stop)}",
+        "end",
+        f"if tret > 0 and tback > tret and vrail > {2 * RAIL_BACK_V}",
+        "  let t_vssa_ns = (tback - tret) * 1e9", "  let vssa_ret_mv = vrail * 1e3",
+        '  echo "t_vssa_ns = $&t_vssa_ns"', '  echo "vssa_ret_mv = $&vssa_ret_mv"',
+        "end"])
 
 
 def save_lines(extra=()):
@@ -726,21 +764,138 @@ def build_readyield():
                 "own timing", body_text, control, READ_OPTIONS)
 
 
+def state_pairs(words):
+    """(high, low) node pairs of every preloaded cell and of the output latches (Q low)."""
+    pairs = [(f"xsram.xlatch{bit}.qn", f"xsram.xlatch{bit}.qp") for bit in range(BITS)]
+    for word, value in words.items():
+        for bit in range(BITS):
+            q = CELL_NODE.format(bit=bit, word=word, side="q")
+            qb = CELL_NODE.format(bit=bit, word=word, side="qb")
+            pairs.append((q, qb) if value >> bit & 1 else (qb, q))
+    return pairs
+
+
+def hold_lines(words, ok, point):
+    """Control lines that count into ok the latches that hold their state at the transient's point
+    (0 for its operating point, or an expression): every preloaded cell and output latch apart by
+    half the supply. A node that is missing or can't be read counts as away."""
+    lines = [f"let {ok} = 0"]
+    for high, low in state_pairs(words):
+        lines += ["let level = -1", f"let level = (v({high})[{point}] - v({low})[{point}]) / v(vdd)[0]",
+                  f"if level > 0.5\n  let {ok} = {ok} + 1\nend"]
+    return lines
+
+
+# Gmin stepping drops node sets, and at ss -40 C with the periphery off it left cells and latches at
+# their metastable point, so each stored state is held by a tie from its high node to the supply
+# that node sits at. The tie takes over part of the pull-up's current from the same supply and adds
+# none, so the bench's supply and array currents are those of the macro alone.
+HOLD_OHMS = 1000
+
+
+def holding_ties(words, array_supply="vdda"):
+    """Ties of every preloaded cell's high node to the array's supply and of every output latch's to
+    VDD."""
+    lines = []
+    for index, (high, _) in enumerate(state_pairs(words)):
+        supply = "vdd" if ".xlatch" in high else array_supply
+        lines.append(f"rtie{index} {high} {supply} {HOLD_OHMS}")
+    return "\n".join(lines)
+
+
+# the operating point is the settled state when VSSA moves less than this over the transient
+SETTLED_V = 1e-3
+
+
+def sleep_mode_lines(mode, sleep, ret, words):
+    """Transient of one power-down mode from its operating point, SLEEP and RET set to sleep and ret
+    (control expressions), ISO high. Prints the supply and array currents, VDDP and VSSA of the mode, and counts the
+    mode into const.modes_ok when its operating point held every cell and latch and had the footers
+    in the mode's state (and VSSA within RAIL_BACK_V of VSS where they are on), every latch still
+    held at the end, and VSSA was settled."""
+    suffix = {"retention": "", "light sleep": "_light", "standby": "_standby"}[mode]
+    count = len(state_pairs(words))
+    return "\n".join([
+        f"* {mode}", "setplot const", f"alter vsleep dc = {sleep}", f"alter vret dc = {ret}", "tran 100p 10n",
+        *hold_lines(words, "held", "0"), *hold_lines(words, "kept", "length(v(vdd)) - 1"),
+        "let footers = -1", "let footers = v(xsram.fen)[0] / v(vdd)[0]",
+        f"let footers_ok = footers {'lt' if mode == 'retention' else 'gt'} 0.5 and footers gt -0.1",
+        *([] if mode == "retention" else
+          ["* footers on: the array's sources sit on VSS", "let rail = -1", "let rail = v(xsram.vssa)[0]",
+           f"let footers_ok = footers_ok and rail lt {RAIL_BACK_V}"]),
+        "let itotal = 1", "let iarray = -1", "let vssa_op = -1", "let vssa_end = -1", "let vddp_end = -1",
+        "let vssa_op = v(xsram.vssa)[0]",
+        "meas tran itotal avg i(vdd) from=5n to=10n",
+        "meas tran iarray avg i(varray) from=5n to=10n",
+        "meas tran vssa_end find v(xsram.vssa) at=10n",
+        "meas tran vddp_end find v(xsram.vddp) at=10n",
+        f"if held = {count} and kept = {count} and footers_ok and vssa_op > -0.1 and vssa_end > -0.1 "
+        f"and abs(vssa_end - vssa_op) < {SETTLED_V}",
+        "  let const.modes_ok = const.modes_ok + 1",
+        "  if itotal < 0 and iarray > 0",
+        "    let figure = -itotal * 1e6", f'    echo "ileak{suffix}_ua = $&figure"',
+        f"    let const.array{suffix or '_retention'} = iarray",
+        "    let figure = iarray * 1e6", f'    echo "iarray{suffix}_ua = $&figure"',
+        "  end",
+        "  let figure = vssa_end * 1e3", f'  echo "vssa{suffix}_mv = $&figure"',
+        "  let figure = vddp_end * 1e3", f'  echo "vddp{suffix}_mv = $&figure"',
+        "else",
+        f'  echo "{mode}: $&held and $&kept of {count} latches held, footers $&footers, VSSA from $&vssa_op to $&vssa_end V"',
+        "end"])
+
+
+def sleep_control(words):
+    """Control lines of the sleep bench: standby, light sleep and retention one after the other, the
+    count of modes that held, and the array's current in retention against light sleep."""
+    nodes = " ".join(f"v({node})" for pair in state_pairs(words) for node in pair)
+    return "\n".join([
+        f"save v(vdd) i(vdd) i(varray) v(xsram.vddp) v(xsram.vssa) v(xsram.fen) {nodes}",
+        "* a failed operating point must stop the mode rather than fall back to ngspice's transient",
+        "* operating point, so that fallback is switched off (optran's step of 0)",
+        "optran 1 1 1 0 1e-6 0",
+        "let modes_ok = 0", "let array_light = -1", "let array_retention = -1", "let supply = @vdd[dc]",
+        sleep_mode_lines("standby", "0", "0", words),
+        sleep_mode_lines("light sleep", "$&const.supply", "0", words),
+        sleep_mode_lines("retention", "$&const.supply", "$&const.supply", words),
+        "setplot const",
+        'echo "modes_ok = $&modes_ok"',
+        "if array_light > 0 and array_retention > 0",
+        "  let share = array_retention / array_light * 100", '  echo "array_share_pct = $&share"',
+        "end"])
+
+
 def build_sleep():
-    body = "\n".join([supplies(sleep="{vdd}", iso="{vdd}"),
-                      "vclk clk 0 0\nvcs cs 0 0\nvwe we 0 0",
-                      "\n".join(f"va{i} a{i} 0 0" for i in range(4)),
-                      "\n".join(f"vd{i} d{i} 0 0" for i in range(BITS)),
-                      macro_instance(),
-                      preload({word: checkerboard(word) for word in range(WORDS)})])
-    control = "\n".join([
-        'save v(vdd) i(vdd) v(xsram.vddp)', "tran 100p 40n",
-        "let iavg = 1\nlet vddp = -1",
-        "meas tran iavg avg i(vdd) from=20n to=40n",
-        "meas tran vddp find v(xsram.vddp) at=40n",
-        "if iavg < 0\n  let ileak = -iavg * 1e6\n  echo \"ileak_ua = $&ileak\"\nend",
-        "if vddp >= 0\n  echo \"vddp_settled_v = $&vddp\"\nend"])
-    return deck("sleep: supply current in power-down, periphery supply at its settled level", body, control)
+    here = pathlib.Path(__file__).resolve().parents[1] / "cells"
+    found = subcircuits([(here / "sram16x16.sp").read_text(), (here / "column.sp").read_text()])
+    ports, body = found["sram16x16"]
+    supply = found["column"][0].index("VDD")
+    lines = []
+    for line in body:
+        words_in_line = line.split()
+        if words_in_line[-1] == "column":
+            words_in_line[1 + supply] = "VDDA"
+            line = " ".join(words_in_line)
+        lines.append(line)
+    netlist = "\n".join([f".subckt sram16x16_array {' '.join(ports)} VDDA", *lines, ".ends sram16x16_array"])
+    words = {word: checkerboard(word) for word in range(WORDS)}
+    pins = macro_instance().split("\n")[0].split()[1:-1]
+    body_text = "\n".join([
+        supplies(sleep="{vdd}", iso="{vdd}"),
+        "vclk clk 0 0\nvcs cs 0 0\nvwe we 0 0",
+        "\n".join(f"va{i} a{i} 0 0" for i in range(4)),
+        "\n".join(f"vd{i} d{i} 0 0" for i in range(BITS)),
+        "* the macro of cells/sram16x16.sp with its columns' VDD, which feeds the bitcells alone, on a",
+        "* port of its own, so a bench ammeter gives the array's share of the supply current",
+        netlist, "varray vdd vdda 0",
+        "xsram " + " ".join(pins) + " vdda sram16x16_array",
+        "* kit inverter on every output, on a supply of its own",
+        "\n".join(f"xload{i} ql{i} q{i} vload 0 sg13g2_inv_1" for i in range(BITS)),
+        "* bench ties that hold the stored states through the operating point",
+        holding_ties(words)])
+    control = sleep_control(words)
+    return deck("sleep: supply current in standby (ISO high, header on), light sleep and retention, VDDP and VSSA "
+                "at their settled levels",
+                body_text, control, READ_OPTIONS)
 
 
 def pulse_train(levels):
@@ -764,24 +919,26 @@ SEQUENCER_IMAGE = "wake_sequencer.vvp"
 POR_END = 3e-9
 
 
-def sequencer(reset, sleep_request):
-    """Sources of the sequencer's inputs, its bridges and its Icarus instance; the outputs SLEEP, ISO
-    and CS come out as analog nodes sleep_seq, iso_seq and cs_seq, READY stays digital. Every
+def sequencer(reset, sleep_request, retain=True):
+    """Sources of the sequencer's inputs, its bridges and its Icarus instance; the outputs SLEEP, ISO,
+    RET and CS come out as analog nodes sleep_seq, iso_seq, ret_seq and cs_seq, READY stays digital.
+    retain sets the static mode input, retention or light sleep. Every
     d_cosim output is 0 until Icarus has run, so the always-on domain's power-on reset (POR) holds
     ISO high through the operating point and until the sequencer's own reset has set it."""
     delay = number(BRIDGE_DELAY)
     return "\n".join([
         f"vrst_n rst_n_src 0 {reset}\nrrst_n rst_n_src rst_n {R_SOURCE}",
         f"vsleep_req sleep_req_src 0 {sleep_request}\nrsleep_req sleep_req_src sleep_req {R_SOURCE}",
+        f"vretain retain_src 0 {'{vdd}' if retain else '0'}\nrretain retain_src retain {R_SOURCE}",
         f"vpor por_src 0 {pulse_train([(0, True), (POR_END, False)])}\nrpor por_src por {R_SOURCE}",
-        "abridge_in [clk rst_n sleep_req req por] [clk_d rst_n_d sleep_req_d req_d por_d] bridge_in",
+        "abridge_in [clk rst_n sleep_req req retain por] [clk_d rst_n_d sleep_req_d req_d retain_d por_d] bridge_in",
         f".model bridge_in adc_bridge in_low={{vdd/2}} in_high={{vdd/2}} rise_delay={delay} fall_delay={delay}",
-        "asequencer [clk_d rst_n_d sleep_req_d req_d] [sleep_d iso_d ready_d cs_d] wake_sequencer",
+        "asequencer [clk_d rst_n_d sleep_req_d req_d retain_d] [sleep_d iso_d ret_d ready_d cs_d] wake_sequencer",
         f'.model wake_sequencer d_cosim simulation="ivlng" sim_args=["{SEQUENCER_IMAGE}"] '
         f"delay={number(SEQUENCER_DELAY)}",
         "aiso_por [iso_d por_d] iso_held iso_por",
         f".model iso_por d_or rise_delay={delay} fall_delay={delay}",
-        "abridge_out [sleep_d iso_held cs_d] [sleep_seq iso_seq cs_seq] bridge_out",
+        "abridge_out [sleep_d iso_held ret_d cs_d] [sleep_seq iso_seq ret_seq cs_seq] bridge_out",
         f".model bridge_out dac_bridge out_low=0 out_high={{vdd}} t_rise={number(EDGE)} t_fall={number(EDGE)}"])
 
 
@@ -800,8 +957,11 @@ def main():
     parser.add_argument("--only", help="write this bench alone")
     parser.add_argument("--start", choices=["inverse", "checkerboard"], default="inverse",
                         help="the checkerboard bench's initial array contents")
+    parser.add_argument("--sleep", choices=["retention", "light"], default="retention",
+                        help="the checkerboard bench's power-down mode")
     args = parser.parse_args()
-    builders = {"checkerboard": lambda: build_checkerboard(args.start == "inverse"), "read": build_read,
+    builders = {"checkerboard": lambda: build_checkerboard(args.start == "inverse", args.sleep == "retention"),
+                "read": build_read,
                 "power": build_power, "sleep": build_sleep, "energy": build_energy,
                 "readyield": build_readyield}
     if args.only and args.only not in builders:

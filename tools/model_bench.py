@@ -26,9 +26,9 @@ SPLITS_MV = (100, 300)
 
 # one column's line charge at tt (column_loads bench, extracted column), fF; the control run loads its
 # lines with sixteen of these and the macro's wire, the read cycle with fifteen and the drawn column
-COLUMN_LOADS_FF = {"pre_n": 4.12, "wen": 5.51, "boost": 3.72, "sae": 4.31, "sai": 1.41, "qle": 4.19}
+COLUMN_LOADS_FF = {"pre_n": 4.16, "wen": 8.90, "boost": 5.76, "sae": 4.94, "sai": 1.59, "qle": 4.19}
 WORDLINE_LOAD_FF = 2.94
-DATA_LOAD_FF = 6.0
+DATA_LOAD_FF = 8.64
 LINE_WIRE_FF = 14.0
 
 # clock edges of the control run and the transistor read, ns; both start from an operating point
