@@ -667,6 +667,9 @@ def test_sleep_deck_runs_three_modes_on_the_array_ammeter():
     assert [line for line in control.splitlines() if line.startswith("alter ")] == [
         "alter vsleep dc = 0", "alter vret dc = 0", "alter vsleep dc = $&const.supply", "alter vret dc = 0",
         "alter vsleep dc = $&const.supply", "alter vret dc = $&const.supply"]
-    # the high node alone of each cell and latch is held, so the low node finds VSSA
-    assert deck.count(".ic v(") == 16 + 256
-    assert ".ic v(xsram.xlatch0.qn)={vdd}\n" in deck and "qp)=" not in deck
+    # each stored state is held by a tie of its high node to the supply it sits at, with no initial
+    # conditions, so the low node finds VSSA; ngspice's transient operating point is off
+    assert ".ic " not in deck
+    assert len(re.findall(r"(?m)^rtie\d+ xsram\.xcolumn\d+\.xcell\d+_qb? vdda 1000$", deck)) == 256
+    assert len(re.findall(r"(?m)^rtie\d+ xsram\.xlatch\d+\.qn vdd 1000$", deck)) == 16
+    assert control.index("optran 1 1 1 0 1e-6 0") < control.index("tran 100p")
