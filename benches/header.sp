@@ -7,7 +7,8 @@ xh sleep 0 vdd vddp fen 0 power_header
 * estimated periphery capacitance on vddp
 cvddp vddp 0 2p
 
-* peak periphery current, ramped in well after the wake so it reads as dc
+* peak periphery current, ramped in well after the wake so it reads as dc; the macro's write
+* peaks at 5.5 mA at ff (doc/notes/header_size.md)
 iload vddp 0 pwl(0 0 40n 0 41n 6m)
 
 * second header, off, with its rail held at 0 V for the off-current
@@ -35,7 +36,11 @@ xrail12 vssa fen_ret 0 array_rail
 xrail13 vssa fen_ret 0 array_rail
 xrail14 vssa fen_ret 0 array_rail
 xrail15 vssa fen_ret 0 array_rail
+
+* wire, which brings FEN to about 0.25 pF with the footer gates
 cw_fen fen_ret 0 130f
+
+* the array's source rail
 cvssa vssa 0 0.5p
 
 .ic v(vddp)=0 v(xh.gate)={vdd} v(vssa)=0.2 v(fen_ret)=0
