@@ -609,17 +609,20 @@ def test_rail_return_with_vssa_never_back_prints_nothing(tmp_path):
 SLEEP_WORDS = {0: 0x0001}
 
 
-def sleep_sources(flipped=None, drift=False, vssa=0.2):
+def sleep_sources(flipped=None, drift=False, vssa=0.2, settles=True):
     """Stand-in for the macro in the sleep bench: FEN low only with SLEEP and RET high, VSSA at vssa
-    in retention, 1 uA into the array (0.4 uA in retention) and 0.2 uA elsewhere. flipped names a
-    cell or latch whose state flips in retention, drift lets VSSA climb through the transient."""
+    in retention, 1 uA into the array (0.4 uA in retention) and 0.2 uA elsewhere from VDD, and 50 nA
+    of header leakage into VDDP, which settles at 50 mV on 1 Mohm of periphery (or, with settles
+    false, against a constant 10 nA, so that it has no settled level). flipped names a cell or latch
+    whose state flips in retention, drift lets VSSA climb through the transient."""
     sleep, ret = "(v(sleep) / v(vdd))", "(v(ret) / v(vdd))"
     retention = f"({sleep} * {ret})"
+    periphery = "rperiphery xsram.vddp 0 1meg" if settles else "iperiphery xsram.vddp 0 10n"
     lines = [macro_bench.supplies(sleep="{vdd}", iso="{vdd}"), f".param vdd={VDD}",
              f"bfen xsram.fen 0 V = v(vdd) * (1 - {retention})",
-             f"bvddp xsram.vddp 0 V = 0.05 * {sleep}",
+             "iheader vdd xsram.vddp 50n", periphery, "vhold vdd vddp_hold 0", "rhold vddp_hold xsram.vddp 1000",
              f"bvssa xsram.vssa 0 V = {retention} * ({vssa}" + (" + 1e6 * time)" if drift else ")"),
-             "varray vdd vdda 0", f"barray vdda 0 I = 1u - 0.6u * {retention}", "bother vdd 0 I = 0.2u"]
+             f"barray vdd 0 I = 1u - 0.6u * {retention}", "bother vdd 0 I = 0.2u"]
     for index, (high, low) in enumerate(macro_bench.state_pairs(SLEEP_WORDS)):
         level = f"v(vdd) * (1 - {retention})" if high == flipped else "v(vdd)"
         lines += [f"bhigh{index} {high} 0 V = {level}", f"vlow{index} {low} 0 0"]
@@ -633,14 +636,14 @@ def run_sleep(tmp_path, sources):
 def test_sleep_modes_known_answer(tmp_path):
     figures, _ = run_sleep(tmp_path, sleep_sources())
     assert figures["modes_ok"] == 3
-    assert figures["ileak_standby_ua"] == pytest.approx(1.2, rel=1e-3)
-    assert figures["ileak_light_ua"] == pytest.approx(1.2, rel=1e-3)
-    assert figures["iarray_light_ua"] == pytest.approx(1.0, rel=1e-3)
-    assert figures["ileak_ua"] == pytest.approx(0.6, rel=1e-3)
-    assert figures["iarray_ua"] == pytest.approx(0.4, rel=1e-3)
-    assert figures["array_share_pct"] == pytest.approx(40, rel=1e-3)
+    # standby: VDDP held at VDD by the bench source, which feeds the 1 Mohm periphery less the header
+    assert figures["ileak_standby_ua"] == pytest.approx(1.2 + 1.2 - 0.05 + 0.05, rel=1e-2)
+    assert figures["vddp_standby_mv"] == pytest.approx(1200, rel=1e-2)
+    assert figures["ileak_light_ua"] == pytest.approx(1.25, rel=1e-2)
+    assert figures["vddp_light_mv"] == pytest.approx(50, rel=1e-2)
+    assert figures["ileak_ua"] == pytest.approx(0.65, rel=1e-2)
     assert figures["vssa_mv"] == pytest.approx(200, rel=1e-3)
-    assert figures["vddp_mv"] == pytest.approx(50, rel=1e-3)
+    assert figures["vddp_mv"] == pytest.approx(50, rel=1e-2)
     assert figures["vssa_light_mv"] == pytest.approx(0, abs=1e-6)
 
 
@@ -648,28 +651,34 @@ def test_sleep_modes_known_answer(tmp_path):
 def test_sleep_retention_with_a_flipped_latch_is_no_mode(tmp_path, flipped):
     figures, _ = run_sleep(tmp_path, sleep_sources(flipped=flipped))
     assert figures["modes_ok"] == 2
-    assert "ileak_ua" not in figures and "array_share_pct" not in figures
-    assert figures["ileak_light_ua"] == pytest.approx(1.2, rel=1e-3)
+    assert "ileak_ua" not in figures
+    assert figures["ileak_light_ua"] == pytest.approx(1.25, rel=1e-2)
 
 
 def test_sleep_retention_with_an_unsettled_rail_is_no_mode(tmp_path):
     figures, _ = run_sleep(tmp_path, sleep_sources(drift=True))
     assert figures["modes_ok"] == 2
-    assert not {"ileak_ua", "vssa_mv", "array_share_pct"} & set(figures)
+    assert not {"ileak_ua", "vssa_mv"} & set(figures)
 
 
-def test_sleep_deck_runs_three_modes_on_the_array_ammeter():
+def test_sleep_without_a_settled_vddp_counts_standby_alone(tmp_path):
+    figures, _ = run_sleep(tmp_path, sleep_sources(settles=False))
+    assert figures["modes_ok"] == 1
+    assert "ileak_standby_ua" in figures
+    assert not {"ileak_light_ua", "ileak_ua"} & set(figures)
+
+
+def test_sleep_deck_holds_vddp_and_the_stored_states():
     deck = macro_bench.build_sleep()
-    assert re.search(r"(?m)^xcolumn0 .* FEN VDDA VDDP VSSA VSS column$", deck)
-    assert re.search(r"(?m)^xsram clk .* sleep iso ret vdd 0 vdda sram16x16_array$", deck)
-    assert "varray vdd vdda 0" in deck
+    assert re.search(r"(?m)^xsram clk .* sleep iso ret vdd 0 sram16x16$", deck)
+    assert "\nvhold vdd vddp_hold 0\nrhold vddp_hold xsram.vddp 1000\n" in deck
     control = deck[deck.index(".control"):]
-    assert [line for line in control.splitlines() if line.startswith("alter ")] == [
+    assert [line for line in control.splitlines() if line.startswith("alter vsleep") or line.startswith("alter vret")] == [
         "alter vsleep dc = 0", "alter vret dc = 0", "alter vsleep dc = $&const.supply", "alter vret dc = 0",
         "alter vsleep dc = $&const.supply", "alter vret dc = $&const.supply"]
-    # each stored state is held by a tie of its high node to the supply it sits at, with no initial
-    # conditions, so the low node finds VSSA; ngspice's transient operating point is off
+    # each stored state is held by a tie of its high node to VDD, with no initial conditions, so
+    # the low node finds VSSA; ngspice's transient operating point is off
     assert ".ic " not in deck
-    assert len(re.findall(r"(?m)^rtie\d+ xsram\.xcolumn\d+\.xcell\d+_qb? vdda 1000$", deck)) == 256
+    assert len(re.findall(r"(?m)^rtie\d+ xsram\.xcolumn\d+\.xcell\d+_qb? vdd 1000$", deck)) == 256
     assert len(re.findall(r"(?m)^rtie\d+ xsram\.xlatch\d+\.qn vdd 1000$", deck)) == 16
-    assert control.index("optran 1 1 1 0 1e-6 0") < control.index("tran 100p")
+    assert control.index("optran 1 1 1 0 1e-6 0") < min(control.index("op\n"), control.index("tran 100p"))

@@ -628,9 +628,9 @@ def build_energy():
 # 4 sigma, both applied at the ports of column 0. The access device's sigma Vt is about 20 mV. The
 # offset needed is 31.9 mV at ss and 32.5 mV at sf (32.7 at tt; saoffset on the extracted amplifier
 # with the extracted bitline's 25.5 fF and the control's own sense gates, 100 samples, commit
-# e3a2302), and the bench applies 36 mV.
+# e3a2302), and the bench aims at 37 mV: an aim of 36 mV applied 32.9 mV at ss 85 C (extracted columns).
 WEAK_WORDLINE_MV = 80
-OFFSET_MV = 36
+OFFSET_MV = 37
 # the extracted bitline and the amplifier's inputs as the fixture's capacitor sees them: sized for
 # 30 fF the fixture applied 24.5 mV of 34 at ss, and for 44 fF 34.1 mV of 36 at sf (readyield
 # bench, extracted columns), so about 47 fF
@@ -787,115 +787,142 @@ def hold_lines(words, ok, point):
 
 
 # Gmin stepping drops node sets, and at ss -40 C with the periphery off it left cells and latches at
-# their metastable point, so each stored state is held by a tie from its high node to the supply
-# that node sits at. The tie takes over part of the pull-up's current from the same supply and adds
-# none, so the bench's supply and array currents are those of the macro alone.
+# their metastable point, so each stored state is held by a tie from its high node to VDD, where that
+# node sits. The tie takes over part of the pull-up's current from the same supply and adds none.
 HOLD_OHMS = 1000
 
 
-def holding_ties(words, array_supply="vdda"):
-    """Ties of every preloaded cell's high node to the array's supply and of every output latch's to
-    VDD."""
-    lines = []
-    for index, (high, _) in enumerate(state_pairs(words)):
-        supply = "vdd" if ".xlatch" in high else array_supply
-        lines.append(f"rtie{index} {high} {supply} {HOLD_OHMS}")
-    return "\n".join(lines)
+def holding_ties(words):
+    return "\n".join(f"rtie{index} {high} vdd {HOLD_OHMS}" for index, (high, _) in enumerate(state_pairs(words)))
 
 
-# the operating point is the settled state when VSSA moves less than this over the transient
+# With the header off, VDDP is set by femtoamperes at ss -40 C, where no operating point of the free
+# rail converged (gmin and source stepping). A bench source from VDD holds VDDP instead, at the level
+# where it carries no current, found by the secant method: VDDP is then at its settled level, and the
+# source takes from VDD what the header would.
+SETTLE_STEPS = 10
+SETTLE_SHARE = 0.01
 SETTLED_V = 1e-3
 
 
+def vddp_settle_lines(first, second):
+    """Secant search of the level of VDDP at which the bench source vhold carries at most
+    SETTLE_SHARE of the supply current (or 1 pA), from the levels first and second (control
+    expressions); leaves the level in const.vddp_level, or -1 if no operating point met it within
+    SETTLE_STEPS. A failed operating point leaves the sentinel 1 A, and the next level is then
+    halfway back to the last good one: at ss -40 C the operating points with VDDP held at 20 and
+    100 mV failed, those at 0, 200 and 350 mV converged."""
+    lines = ["let const.vddp_level = -1", f"let const.v_a = {first}", f"let const.v_b = {second}",
+             "let const.i_a = 1", "let const.i_b = 1"]
+    for name in ("a", "b"):
+        lines += ["setplot const", f"let hold = const.supply - const.v_{name}", "alter vhold dc = $&hold", "op",
+                  f"let const.i_{name} = i(vhold)", f"let const.t_{name} = -i(vdd)"]
+    lines += ["let const.step = 0", f"while const.step < {SETTLE_STEPS}",
+              "  setplot const",
+              "  if abs(i_a) > 0.5",
+              "    break",
+              "  end",
+              "  if abs(i_b) > 0.5",
+              "    let next = (v_a + v_b) / 2",
+              "  else",
+              f"    if abs(i_b) < {SETTLE_SHARE} * abs(t_b) or abs(i_b) < 1e-12",
+              "      let const.vddp_level = v_b",
+              "      break",
+              "    end",
+              "    if i_a = i_b",
+              "      break",
+              "    end",
+              "    let next = v_b - i_b * (v_b - v_a) / (i_b - i_a)",
+              "    if next < 0\n      let next = 0\n    end",
+              "    if next > supply\n      let next = supply\n    end",
+              "    let const.v_a = v_b", "    let const.i_a = i_b", "    let const.t_a = t_b",
+              "  end",
+              "  let const.v_b = next", "  let const.i_b = 1",
+              "  let hold = supply - next", "  alter vhold dc = $&hold", "  op",
+              "  let const.i_b = i(vhold)", "  let const.t_b = -i(vdd)",
+              "  let const.step = const.step + 1",
+              "end"]
+    return lines
+
+
 def sleep_mode_lines(mode, sleep, ret, words):
-    """Transient of one power-down mode from its operating point, SLEEP and RET set to sleep and ret
-    (control expressions), ISO high. Prints the supply and array currents, VDDP and VSSA of the mode, and counts the
-    mode into const.modes_ok when its operating point held every cell and latch and had the footers
-    in the mode's state (and VSSA within RAIL_BACK_V of VSS where they are on), every latch still
-    held at the end, and VSSA was settled."""
+    """One mode with ISO high, SLEEP and RET set to sleep and ret (control expressions): in the
+    sleep modes VDDP is first settled (vddp_settle_lines), and then a transient from the operating point
+    gives the supply current, VDDP and VSSA. Counts the mode into const.modes_ok when its operating
+    point held every cell and latch and had the footers in the mode's state (and VSSA within
+    RAIL_BACK_V of VSS where they are on), every latch still held at the end, and VSSA was settled."""
     suffix = {"retention": "", "light sleep": "_light", "standby": "_standby"}[mode]
     count = len(state_pairs(words))
+    if mode == "standby":
+        settle = ["setplot const", "alter vhold dc = 0", "let const.vddp_level = const.supply"]
+    else:
+        settle = vddp_settle_lines("const.supply / 4", "const.supply / 3")
     return "\n".join([
-        f"* {mode}", "setplot const", f"alter vsleep dc = {sleep}", f"alter vret dc = {ret}", "tran 100p 10n",
-        *hold_lines(words, "held", "0"), *hold_lines(words, "kept", "length(v(vdd)) - 1"),
-        "let footers = -1", "let footers = v(xsram.fen)[0] / v(vdd)[0]",
-        f"let footers_ok = footers {'lt' if mode == 'retention' else 'gt'} 0.5 and footers gt -0.1",
+        f"* {mode}", "setplot const", f"alter vsleep dc = {sleep}", f"alter vret dc = {ret}", *settle,
+        "setplot const", "let held = 0", "let kept = 0", "let footers_ok = 0",
+        "if vddp_level ge 0",
+        "  tran 100p 2n",
+        *("  " + line for line in hold_lines(words, "held", "0")),
+        *("  " + line for line in hold_lines(words, "kept", "length(v(vdd)) - 1")),
+        "  let footers = -1", "  let footers = v(xsram.fen)[0] / v(vdd)[0]",
+        f"  let footers_ok = footers {'lt' if mode == 'retention' else 'gt'} 0.5 and footers gt -0.1",
         *([] if mode == "retention" else
-          ["* footers on: the array's sources sit on VSS", "let rail = -1", "let rail = v(xsram.vssa)[0]",
-           f"let footers_ok = footers_ok and rail lt {RAIL_BACK_V}"]),
-        "let itotal = 1", "let iarray = -1", "let vssa_op = -1", "let vssa_end = -1", "let vddp_end = -1",
+          ["  let rail = -1", "  let rail = v(xsram.vssa)[0]",
+           f"  let footers_ok = footers_ok and rail lt {RAIL_BACK_V}"]),
+        "end",
+        "let itotal = 1", "let vssa_op = -1", "let vssa_end = -1", "let vddp_end = -1",
         "let vssa_op = v(xsram.vssa)[0]",
-        "meas tran itotal avg i(vdd) from=5n to=10n",
-        "meas tran iarray avg i(varray) from=5n to=10n",
-        "meas tran vssa_end find v(xsram.vssa) at=10n",
-        "meas tran vddp_end find v(xsram.vddp) at=10n",
+        "meas tran itotal avg i(vdd) from=1n to=2n",
+        "meas tran vssa_end find v(xsram.vssa) at=2n",
+        "meas tran vddp_end find v(xsram.vddp) at=2n",
         f"if held = {count} and kept = {count} and footers_ok and vssa_op > -0.1 and vssa_end > -0.1 "
         f"and abs(vssa_end - vssa_op) < {SETTLED_V}",
         "  let const.modes_ok = const.modes_ok + 1",
-        "  if itotal < 0 and iarray > 0",
+        "  if itotal < 0",
         "    let figure = -itotal * 1e6", f'    echo "ileak{suffix}_ua = $&figure"',
-        f"    let const.array{suffix or '_retention'} = iarray",
-        "    let figure = iarray * 1e6", f'    echo "iarray{suffix}_ua = $&figure"',
         "  end",
         "  let figure = vssa_end * 1e3", f'  echo "vssa{suffix}_mv = $&figure"',
         "  let figure = vddp_end * 1e3", f'  echo "vddp{suffix}_mv = $&figure"',
         "else",
-        f'  echo "{mode}: $&held and $&kept of {count} latches held, footers $&footers, VSSA from $&vssa_op to $&vssa_end V"',
+        f'  echo "{mode}: $&held and $&kept of {count} latches held, VDDP settled at $&const.vddp_level V"',
         "end"])
 
 
 def sleep_control(words):
-    """Control lines of the sleep bench: standby, light sleep and retention one after the other, the
-    count of modes that held, and the array's current in retention against light sleep."""
+    """Control lines of the sleep bench: standby, light sleep and retention one after the other, and
+    the count of modes that held."""
     nodes = " ".join(f"v({node})" for pair in state_pairs(words) for node in pair)
     return "\n".join([
-        f"save v(vdd) i(vdd) i(varray) v(xsram.vddp) v(xsram.vssa) v(xsram.fen) {nodes}",
+        f"save v(vdd) i(vdd) i(vhold) v(xsram.vddp) v(xsram.vssa) v(xsram.fen) {nodes}",
         "* a failed operating point must stop the mode rather than fall back to ngspice's transient",
         "* operating point, so that fallback is switched off (optran's step of 0)",
         "optran 1 1 1 0 1e-6 0",
-        "let modes_ok = 0", "let array_light = -1", "let array_retention = -1", "let supply = @vdd[dc]",
+        "* every vector written as const.NAME is made here, since let makes no new vector in another plot",
+        "let modes_ok = 0", "let supply = @vdd[dc]", "let vddp_level = -1", "let v_a = 0", "let v_b = 0",
+        "let i_a = 1", "let i_b = 1", "let t_a = 0", "let t_b = 0", "let step = 0",
         sleep_mode_lines("standby", "0", "0", words),
         sleep_mode_lines("light sleep", "$&const.supply", "0", words),
         sleep_mode_lines("retention", "$&const.supply", "$&const.supply", words),
         "setplot const",
-        'echo "modes_ok = $&modes_ok"',
-        "if array_light > 0 and array_retention > 0",
-        "  let share = array_retention / array_light * 100", '  echo "array_share_pct = $&share"',
-        "end"])
+        'echo "modes_ok = $&modes_ok"'])
 
 
 def build_sleep():
-    here = pathlib.Path(__file__).resolve().parents[1] / "cells"
-    found = subcircuits([(here / "sram16x16.sp").read_text(), (here / "column.sp").read_text()])
-    ports, body = found["sram16x16"]
-    supply = found["column"][0].index("VDD")
-    lines = []
-    for line in body:
-        words_in_line = line.split()
-        if words_in_line[-1] == "column":
-            words_in_line[1 + supply] = "VDDA"
-            line = " ".join(words_in_line)
-        lines.append(line)
-    netlist = "\n".join([f".subckt sram16x16_array {' '.join(ports)} VDDA", *lines, ".ends sram16x16_array"])
     words = {word: checkerboard(word) for word in range(WORDS)}
-    pins = macro_instance().split("\n")[0].split()[1:-1]
     body_text = "\n".join([
         supplies(sleep="{vdd}", iso="{vdd}"),
         "vclk clk 0 0\nvcs cs 0 0\nvwe we 0 0",
         "\n".join(f"va{i} a{i} 0 0" for i in range(4)),
         "\n".join(f"vd{i} d{i} 0 0" for i in range(BITS)),
-        "* the macro of cells/sram16x16.sp with its columns' VDD, which feeds the bitcells alone, on a",
-        "* port of its own, so a bench ammeter gives the array's share of the supply current",
-        netlist, "varray vdd vdda 0",
-        "xsram " + " ".join(pins) + " vdda sram16x16_array",
-        "* kit inverter on every output, on a supply of its own",
-        "\n".join(f"xload{i} ql{i} q{i} vload 0 sg13g2_inv_1" for i in range(BITS)),
+        macro_instance(),
+        "* bench source that holds VDDP at its settled level in sleep, and at VDD in standby; the",
+        f"* {HOLD_OHMS} ohm let the operating point converge at ss -40 C, where a bare source did not",
+        "vhold vdd vddp_hold 0", f"rhold vddp_hold xsram.vddp {HOLD_OHMS}",
         "* bench ties that hold the stored states through the operating point",
         holding_ties(words)])
-    control = sleep_control(words)
     return deck("sleep: supply current in standby (ISO high, header on), light sleep and retention, VDDP and VSSA "
                 "at their settled levels",
-                body_text, control, READ_OPTIONS)
+                body_text, sleep_control(words), READ_OPTIONS)
 
 
 def pulse_train(levels):

@@ -1591,6 +1591,7 @@ def bench(folder, header, netlist):
         "c_vddp_ff": sleep["C_VDDP_FF"],
         "i_array_light_ua": COLUMNS * column["i_column_light_ua"],
         "i_array_retention_ua": COLUMNS * column["i_column_retention_ua"],
+        "array_share_pct": 100 * column["i_column_retention_ua"] / column["i_column_light_ua"],
         "i_periphery_light_ua": asleep["i_periphery_light_ua"],
         "i_periphery_retention_ua": asleep["i_periphery_retention_ua"],
         "write_flip_spice": write["write_flip_spice"],
