@@ -559,3 +559,70 @@ are repairs of the checks and records.
      - the clean-clone `.ci/run`, doc/notes/cpu_time.md: commit beef5ee with nothing else on the
        machine, 232.0 CPU minutes, checkerboard 67,045 to 70,670 iterations a corner at 27.0 to
        27.3 ms an iteration.
+
+Findings of the review of the retention rail and the drawn periphery
+--------------------------------------------------------------------
+
+The plan for the retention rail and the drawn periphery was read against the netlists and DC runs
+of one cell and of single devices at the five corners (H1 to H4), and the plan for the assembled
+macro and its views was read against the column's layout script with three columns abutted and
+checked by the kit's DRC deck (M1; M2 to M5 belong to the periphery and the assembled macro, which
+are not built yet).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 30 20
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - H1
+     - No clamp holds VSSA in a 0.2 to 0.4 V window at every corner: the off pull-ups feed the rail
+       whatever its level and the off footers sink part of it.
+     - moderate
+     - No window. The footers' off-current counts as part of the clamp, VSSA is recorded at every
+       corner from operating points of the whole macro, and the hold margin is taken at each
+       corner's settled VSSA (doc/notes/retention.md).
+     - sleep bench, row sleep_modes at every corner (VSSA in retention 141.5 to 243.5 mV, working
+       tree of 2026-12-25, extracted columns); holdmargin bench, rows retention_hold_mean and the
+       goal retention_hold_4sigma_mv at every corner.
+   * - H2
+     - The rail's benches push CI past 120 minutes on a 2-core machine.
+     - serious
+     - The wake-up is the tail of each corner's checkerboard run, and the rail adds short runs
+       only: the sleep bench's three modes from operating points with a 2 ns transient each, and
+       the hold-margin bench at about a second a sample. The whole run stays over its budget, on
+       the pending list (cpu_budget).
+     - the clean-clone `.ci/run`, doc/notes/cpu_time.md.
+   * - H3
+     - The leakage budgets could not be reached: the off pull-up and the high node's access device
+       do not see VSSA, and the header alone leaked 392 nA at ff.
+     - moderate
+     - The array in retention is held to 65 % of light sleep, and the header is 450 um at L 0.30 um
+       (188 nA off at ff, ramp 11.6 ns at ss -40 C). Its on-resistance at ss 85 C is then 15.0 ohm
+       against the 10 ohm budget, and the droop measured at each corner's peak current stays within
+       60 mV (doc/notes/header_size.md).
+     - model bench, row retention_share at ff (64.5 %); header bench, rows header_off_current and
+       header_wake_ramp; sleep bench at ff, row sleep_leakage (stretch, 0.692 uA in retention) and
+       sleep_leakage_aim (0.6 uA, not met, pending).
+   * - H4
+     - The footer was sized at the wrong temperature, and its cost shows in the split at SAE and
+       in read yield rather than in the access time.
+     - moderate
+     - The footer is 5 um at L 0.13 um, sized at ss 85 C, and read yield and the split are judged
+       at ss at both temperatures with the footers in place.
+     - column bench, row footer_drop (5.37 and 6.06 mV at ss -40 and 85 C, extracted column);
+       readyield at ss 85 C, rows read_yield_hot and read_yield_offset_hot (2 of 2, 34.0 mV);
+       read_split at ss at both temperatures; planted fault rail_footer_gate.
+   * - M1
+     - The drawn column could not be abutted: TopMetal1 came within 0.17 um of the edge, DW was a
+       Metal3 bar across the column, and plain abutment joined VDDP to the neighbour's VSS.
+     - serious
+     - The column is drawn for mirrored abutment: every rail and shared line meets its mirrored
+       neighbour, TopMetal1 stays 1.23 um inside each edge, and DW, WEN and BOOST leave the column
+       on Metal4 tracks of their own, 0.25 um short of the side edges. The boost capacitor was set
+       again from the extracted bitline (1.67 um, 4.45 fF) (doc/notes/column_abutment.md).
+     - signoff/column.toml: DRC and LVS of the column and of three abutted columns
+       (column_array); write bench at five corners, rows boost_level and access_stress.

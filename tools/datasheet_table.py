@@ -46,6 +46,17 @@ NETLIST = {
     "sequencer_routed_bench": "routed gate level",
     "sequencer_routed_reset": "routed gate level",
     "column_write_read": "extracted column",
+    "sleep_modes": "extracted columns",
+    "retention_share": "model against extracted column",
+    "sleep_leakage_aim": "extracted columns",
+    "retention_hold_mean": "extracted column, schematic cell",
+    "retention_hold_sigma": "extracted column, schematic cell",
+    "footer_drop": "extracted column",
+    "rail_return": "extracted columns",
+    "header_off_current": "schematic header",
+    "header_wake_ramp": "schematic header",
+    "read_yield_hot": "extracted columns",
+    "read_yield_offset_hot": "extracted columns",
 }
 
 

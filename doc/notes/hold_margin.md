@@ -57,7 +57,7 @@ with two jobs.
 
 ## Results
 
-`signoff sim corners/holdmargin.toml holdmargin --corner C --samples 0 --out /tmp/C/hm_C` at each
+`signoff sim signoff/sram16x16.toml holdmargin --corner C --samples 0 --out /tmp/C/hm_C` at each
 corner, and `--samples 100 -j 2` at ff and ss, on the working tree of 2026-12-25: the column
 extracted from its layout as redrawn with VSSA and the footer (build/gds/column.gds of 04:30), the
 cell under test from its schematic.
