@@ -69,7 +69,8 @@ xstp stopb rd trip wr tap2 VDDP VSS gate_a22oi
 xwl1 wlen_x PRE_N stopb VDDP VSS gate_nand2 wn=1u wp=1u
 * 6 um pull-down for the 16 row gates and wire, so the wordline starts to fall just after SAE; with
 * 10 um it was already 28 ps past its half-supply fall when SAE got there (control bench, ss)
-xwl2 WLEN wlen_x kill VDDP VSS gate_nor2 wn=6u wp=12u
+* 8 um pull-ups: with 12 um their gates, switched every cycle, took 1.5 uA more at tt (power bench)
+xwl2 WLEN wlen_x kill VDDP VSS gate_nor2 wn=6u wp=8u
 
 * write driver enable and boost, each for about 70 fF over 16 columns
 xwe1 wen_b go wr VDDP VSS gate_nand2

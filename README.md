@@ -5,32 +5,36 @@ sg13_lv devices of IHP SG13G2. It holds the sequencer program and trim registers
 always-on domain of a power-management chip. The 6T array sits on the always-on supply VDD. The
 periphery sits on VDDP, which a PMOS header takes from VDD, and powers down in sleep. A write pulls
 the 0-side bitline to ground and then couples it below ground through a cap_cmim boost capacitor
-(negative-bitline write assist), which gives the small cell its write margin at 1.08 V.
+(negative-bitline write assist), which gives the small cell its write margin at 1.08 V. In
+retention the array's NMOS sources rise from VSS to a rail of their own (VSSA), set by each
+column's off footer and clamp, so the cells hold their data with less leakage while the periphery
+is off.
 
 ```
-         REQ            SLEEP_REQ       RST_N
-          |                 |             |
-   +------v-----------------v-------------v--------------+
+         REQ            SLEEP_REQ  RETAIN   RST_N
+          |                 |         |       |
+   +------v-----------------v---------v-------v----------+
    | wake-up sequencer, always-on (VDD), 50 MHz          |
    | rtl/wake_sequencer.sv: CS = REQ and READY           |
-   +--+--------------------------------------+--------+--+
-      |                                      |        |
- CLK CS WE A[3:0] D[15:0]                  SLEEP     ISO
-    |                                        |         |
- +--v------------------------+         +-----v----+    |         VDD (always-on)
- | control (VDDP)            |         | power    |    |
- | input registers, replica  |         | header   +----|--> VDDP
- | bitline, self-timed pulses|         +----------+    |
+   +--+---------------------------------+------+------+--+
+      |                                 |      |      |
+ CLK CS WE A[3:0] D[15:0]             SLEEP   RET    ISO
+    |                                   |      |      |
+ +--v------------------------+     +----v------v-+    |     VDD (always-on)
+ | control (VDDP)            |     | power header +----|--> VDDP
+ | input registers, replica  |     | FEN = NAND   +----|--> FEN (VDD level)
+ | bitline, self-timed pulses|     +--------------+    |
  +--+-------+----------------+                         |
     | AR    | PRE_N WEN BOOST SAE SAI DW[15:0] QLE     |
  +--v-----+ |  +==================================+    |
  | row    | +->| 16 columns, drawn and extracted  |    |
- | decoder|    | (layout/column.py, 4.10 x 77 um) |    |
- | NAND-  | WL |  16 bitcells (VDD), 6.27 um2     |    |
- | NOR,   +--->|  precharge and equaliser         |    |
- | replica|    |  write driver, cap_cmim boost    |    |
- | row    |    |  sense amplifier (own cell), SAI |    |
- +---^----+    +================+=================+    |
+ | decoder|    | (layout/column.py, 4.10 x 79 um) |    |
+ | NAND-  | WL |  16 bitcells (VDD, VSSA), 6.27um2|    |
+ | NOR,   +--->|  footer and clamp: VSSA to VSS   |    |
+ | replica|    |  precharge and equaliser         |    |
+ | row    |    |  write driver, cap_cmim boost    |    |
+ +---^----+    |  sense amplifier (own cell), SAI |    |
+     |         +================+=================+    |
      |                          | SO/SOB               |
      | ISO (wordline clamps)    v                      |
      +-------------------- output latches (VDD) <------+---> Q[15:0]
@@ -99,34 +103,41 @@ or not built, with reasons, in signoff/pending.
 
 ## The drawn column
 
-layout/column.py draws one column from the kit's PCells (SG13_dev) and plain wires, and writes
-build/gds/column.gds and build/gds/sense_amp.gds, the amplifier cell that the column places
-(`make layout`). From the bottom: the sense amplifier, the write driver with its cap_cmim boost
-capacitor, the precharge and equaliser, then sixteen bitcells in mirrored pairs that share their
-contacts, with a row of well and substrate taps between rows 7 and 8. Bitlines run on Metal2,
-wordlines and the column's control lines on Metal3, and the boost capacitor's top plate on
-TopMetal1. Every port is labelled in the top cell in the order of cells/column.sp.
+layout/column.py draws one column from the kit's PCells (SG13_dev) and plain wires, with the
+placement and via helpers of layout/drawing.py, and writes build/gds/column.gds,
+build/gds/sense_amp.gds (the amplifier cell that the column places) and build/gds/column_array.gds,
+three columns abutted with the middle one mirrored (`make layout`). From the bottom: the sense
+amplifier, the write driver with its cap_cmim boost capacitor, the precharge and equaliser, the
+array rail's footer and clamp, then sixteen bitcells in mirrored pairs that share their contacts,
+with a row of well and substrate taps between rows 7 and 8. Bitlines run on Metal2, wordlines and
+the shared control lines on Metal3, DW, WEN and BOOST leave the column on Metal4 tracks of their
+own, and the boost capacitor's top plate is on TopMetal1. Columns abut alternately mirrored, so
+every rail and shared line meets its neighbour's (doc/notes/column_abutment.md). Every port is
+labelled in the top cell in the order of cells/column.sp.
 
 | figure | value |
 |---|---|
 | bitcell | 4.10 x 1.53 um, 6.27 um2, ordinary rules |
-| column | 4.10 x 77.05 um |
-| DRC (kit deck), LVS, extraction | 0 errors, 136 devices and 29 ports match, 106.3 fF of wiring (column); the amplifier alone also clean |
-| bitline, amplifier isolated | 25.0 to 25.5 fF over the corners (column_loads bench, extracted); 7.8 fF on the schematic |
-| boost capacitor | 1.64 x 1.64 um, 4.30 fF |
+| column | 4.10 x 78.94 um |
+| DRC (kit deck), LVS, extraction | 0 errors; column 138 devices and 31 ports, three abutted columns 414 devices and 45 ports, amplifier 11 devices, all matched; 123.1 fF of wiring (column) |
+| bitline, amplifier isolated | 25.76 fF (BL) and 25.35 fF (BLB) at tt (column_loads bench, extracted) |
+| boost capacitor | 1.67 x 1.67 um, 4.45 fF, TopMetal1 1.23 um inside each edge |
+| footer and clamp | 5 um and 0.3 um at L 0.13 um; VSSA 5.37 and 6.06 mV at the column's pin while a cell reads at ss -40 and 85 C (column bench, row footer_drop) |
 | column_write_read | 4 at every corner, read on Q with the macro's control, decoder and output latch; pending, since those blocks have no layout (doc/notes/column_bench_ss.md) |
-| amplifier offset with no mismatch | -5.5 mV at tt (doc/notes/sense_amp_layout_offset.md) |
+| amplifier offset with no mismatch | -0.78 mV at tt with SAE brought in symmetrically (-5.5 mV before; doc/notes/column_abutment.md) |
 
 Sizes are printed by `make layout`. DRC, LVS and wiring come from `signoff run
-signoff/column.toml` in the CI run, the bitline from the column_loads bench on the extracted column,
-and the offset from the saoffset bench's nominal sample on the extracted amplifier.
+signoff/column.toml` in the CI run, the bitline from the column_loads bench on the extracted column
+(working tree of 2026-12-25), the footer's drop from the column bench in the CI run, and the offset
+from the saoffset bench's nominal sample on the extracted amplifier (working tree of 2026-12-25).
 
 The cell stays above the 6 um2 budget because each PCell device has diffusion and contacts of its
 own: the pull-down and the access device cannot share a contact (their widths differ, and the
 narrower device's gate would then sit 0.04 um from the wider diffusion), and the cross-coupling is
 made in Metal1 and poly, which sets the width. The amplifier's latch and restoring pairs are 2.0 x
 0.3 um each, drawn as two 1.0 um fingers a device in the order ABBA, in one orientation, with
-shorted dummies at both ends; the isolation devices are stacked in one orientation.
+shorted dummies at both ends; the isolation devices are stacked in one orientation, and the tail
+sits midway between the SN and SNB tracks with SAE brought in through a symmetric poly ring.
 
 Run as: `signoff run signoff/column.toml` (DRC, LVS, extraction, column_write_read at five
 corners and the planted layout fault). `make layout-png` redraws doc/column.png.
@@ -153,19 +164,22 @@ tools/plot_checkerboard.py from that run's waves.txt (`make checkerboard`).
 | Q0..Q15 | output | VDD | read data, held until the next read and through power-down |
 | SLEEP | input | VDD | 1 turns the header off |
 | ISO | input | VDD | 1 clamps the wordlines, blocks cycles, resets the control block and holds Q |
+| RET | input | VDD | 1 with SLEEP 1 turns the array's footers off (retention); never 1 while ISO is 0 |
 | VDD, VSS | supply | | 1.08 to 1.32 V, -40 to 85 C |
 
 A cycle starts at a rising CLK edge where CS is high and ISO is low. Everything after the edge is
 self-timed from a replica row and a replica bitline, so the CLK high time does not matter. Power
 down is entered by raising ISO, then SLEEP, and left in the reverse order, one 50 MHz clock edge
-apart; ISO must stay high until VDDP has had a full clock period to settle.
+apart; ISO must stay high until VDDP has had a full clock period to settle. In retention RET rises
+an edge after SLEEP and falls with it, so the array's sources (VSSA) are back on VSS a period
+before ISO falls (doc/notes/retention.md).
 
 ## Design files
 
 | path | contents |
 |---|---|
-| layout/ | the column's layout script and the script of its picture |
-| cells/ | one SPICE subcircuit a block: bitcell, replica_cell, precharge, write_driver, sense_amp, column, row_decoder, control, output_latch, power_header, and the macro sram16x16; gates.sp holds the logic gates of the control block and the decoder |
+| layout/ | the column's layout script, its placement and via helpers (drawing.py) and the script of its picture |
+| cells/ | one SPICE subcircuit a block: bitcell, array_rail, replica_cell, precharge, write_driver, sense_amp, column, column_array (three abutted columns, for DRC and LVS of the junctions), row_decoder, control, output_latch, power_header, and the macro sram16x16; gates.sp holds the logic gates of the control block and the decoder |
 | benches/ | ngspice testbenches; the macro benches (checkerboard, read, power, energy, sleep, readyield) are generated by tools/macro_bench.py |
 | signoff/ | sign-off configuration, the specification's limits and the pending list |
 | model/ | real-number SystemVerilog model of the macro, its generated tt parameters and a March C- bench (doc/notes/model.md) |
@@ -203,6 +217,8 @@ crossings of the range that the locked corners leave out (doc/notes/crossings.md
 records too long for CI are make targets: `make march` (March C- on the model) and `make model-pvt`
 (model and transistor read access over supply and temperature, doc/model_tacc.png), and `make
 model-write-cut` (a write with its wordline cut before and after the cell flips, on the extracted
-column and in the model), with results in doc/notes/model.md. After `make check`, `make datasheet RUN="..."` writes the datasheet's electrical
+column and in the model), with results in doc/notes/model.md. `make wake-light` runs the
+checkerboard with its power-down in light sleep rather than retention, at one corner
+(doc/notes/retention.md). After `make check`, `make datasheet RUN="..."` writes the datasheet's electrical
 table and its plots (doc/read.png, boost.png, wmargin.png, wake.png) from that run's folders in
 build/signoff, and refuses a run whose input files differ from the tree.

@@ -73,22 +73,27 @@ the wordline, the two bitlines splitting until SAE, and Q0 (CI run, extracted co
 
 ## Power-down and wake-up
 
-| step | SLEEP | ISO | READY | state |
-|---|---|---|---|---|
-| active | 0 | 0 | 1 | cycles run |
-| drain | 0 | 0 | 0 | no new cycle, the last one ends |
-| isolate | 0 | 1 | 0 | wordlines clamped, control block reset, Q held |
-| sleep | 1 | 1 | 0 | header off, VDDP falls, array and Q keep their data on VDD |
-| wake | 0 | 1 | 0 | header on, VDDP ramps up for one clock period, clamps still hold |
-| active | 0 | 0 | 1 | the first cycle may start |
+| step | SLEEP | ISO | RET | READY | state |
+|---|---|---|---|---|---|
+| active | 0 | 0 | 0 | 1 | cycles run |
+| drain | 0 | 0 | 0 | 0 | no new cycle, the last one ends |
+| isolate (standby) | 0 | 1 | 0 | 0 | wordlines clamped, control block reset, Q held |
+| sleep | 1 | 1 | 0 | 0 | header off, VDDP falls, array and Q keep their data on VDD |
+| retention (RETAIN high) | 1 | 1 | 1 | 0 | footers off as well, the array's sources rise to VSSA |
+| wake | 0 | 1 | 0 | 0 | header and footers on, VDDP ramps up for one clock period, clamps still hold |
+| active | 0 | 0 | 0 | 1 | the first cycle may start |
 
 The sequencer moves one step at each CLK edge. A request to sleep lowers READY at the next edge,
 raises ISO one edge later and SLEEP one edge after that, so no cycle is in flight when ISO rises.
 When the request falls, SLEEP falls at the next edge, and ISO falls and READY rises one edge later,
 after VDDP has had a full clock period. The macro's CS is the user's request AND READY, so a request
 made while READY is low waits for the first edge at which READY is high. After the sequencer's
-reset the outputs are SLEEP 0, ISO 1 and READY 0. ISO falls and READY rises at the second edge
-after the reset, so the first cycle is taken at the third.
+reset the outputs are SLEEP 0, ISO 1, RET 0 and READY 0. ISO falls and READY rises at the second
+edge after the reset, so the first cycle is taken at the third.
+
+With the sequencer's static input RETAIN high, RET rises one edge after SLEEP and falls at the
+edge where SLEEP falls, so VSSA is back at VSS a full period before ISO falls. With RETAIN low the
+power-down is a light sleep, with the array at full VDD.
 
 ```
  sleep request  ___/‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾\_________________________

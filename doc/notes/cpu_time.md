@@ -43,6 +43,7 @@ logs (iterations, and analysis seconds over iterations).
 | 5c0bdb2 | 182.4 | 31.7 min | the same as e271f66 | 22.3 | nothing else |
 | 5c0bdb2, pinned to 2 cores (taskset) | 174.3 | 90.7 min | the same as e271f66 | not recorded | nothing else |
 | beef5ee | 232.0 | 39.3 min | the same as e271f66 | 27.0 to 27.3 | nothing else |
+| 70d328c | 251.9 | 42.1 min | the same as e271f66 | 29.0 to 29.7 | nothing else |
 
 The two runs of 5c0bdb2 were made for the review of the repaired macro and are taken from its
 record. Between e271f66 and 5c0bdb2 only documentation and one comment changed, so the 93 CPU minutes

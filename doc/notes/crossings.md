@@ -20,16 +20,19 @@ the column and the amplifier extracted. A run that fails is logged and the loop 
 
 ## Results
 
-Every block works at every crossing, and every row that the benches carry is met. The boost
-level stays inside -100 to -200 mV, from -114.2 mV with the small capacitor at ss (column bench)
-to -177.0 mV with the large one at ff (control bench), and the access device sees at most 1.494 V
-against 1.52 V (write bench). The smallest split at SAE is 211.0 mV at sf hot (column bench), and
-the time from the output latch's flip to QLE closing is smallest at fs cold, 326.3 ps (column
-bench), against 166 ps before the read was ended by the sense gate. The header's droop at ss
-(51.7 mV against the plan's 60 mV) and its off-current at ff and 85 C (392 nA, the transistors and
-supply of the locked ff corner, where the stretch row sleep_leakage misses) are unchanged, since
-the header is. The saoffset, readstab and wmargin figures are those of the nominal sample only;
-their mismatch rows run at the locked corners.
+Every block works at every crossing. One row misses: the footer's drop, which its row holds to
+10 mV at ss only, is 10.8 mV at ff 1.32 V 85 C (10.1 mV at -40 C) with the large capacitor and
+9.9 mV at fs cold, since the cell reads with about twice its ss current at 1.32 V. The 10 mV budget
+is set at ss, where the read current that the drop takes away is smallest; at 1.32 V the split at
+SAE is 267 mV or more in the same runs. It is listed in signoff/pending (crossing_footer_drop). The
+boost level stays inside -100 to -200 mV, from -118.1 mV with the small capacitor at ss to -174.1
+mV with the large one at ff (column bench). The smallest split at SAE is 206.6 mV at sf hot and the
+smallest time from the output latch's flip to QLE closing 320.7 ps at fs cold (column bench). The
+header meets its off-current row at every crossing (188.4 nA at ff 85 C) and ramps VDDP within
+11.6 ns; its droop at the bench's 6 mA reaches 76.4 mV at sf hot, above the plan's 60 mV, while the
+droop at each corner's measured peak current stays within it (doc/notes/header_size.md). The
+saoffset, readstab and wmargin figures are those of the nominal sample only; their mismatch rows
+run at the locked corners.
 
 ## Control bench loads
 
@@ -43,36 +46,38 @@ run after the change; its split at ss is then 234.4 mV.
 
 ## Runs
 
-The table below was written by tools/crossings_table.py from the logs of `make crossings` on commit
-d910c25 (read sense gate, SAI two gates behind SAE, sense gates at half size, replica gate 4 x 2.6
-um), extracted column and amplifier, schematic control, decoder, header and output latch.
+The table below was written by tools/crossings_table.py from the logs of `make crossings` on the
+working tree of 2026-12-25 (commit 11ed6ef: column redrawn with its retention rail, header at 450 um
+and L 0.30 um), extracted column and amplifier, schematic control, decoder, header and output latch.
+The column bench runs at -40 and 85 C at each crossing, since the footer_drop row carries both
+temperatures.
 
 | bench | crossing | figures | rows |
 |---|---|---|---|
-| column | ss | split_mv 229.4; tacc_ns 2.649; t_qle_margin_ps 448.1; vneg_mv -132.4; bits_ok 4 | none |
-| column | ff_low | split_mv 226.5; tacc_ns 1.679; t_qle_margin_ps 577.4; vneg_mv -122.3; bits_ok 4 | none |
-| column | sf_hot | split_mv 211; tacc_ns 2.094; t_qle_margin_ps 646.3; vneg_mv -122.2; bits_ok 4 | none |
-| column | fs_cold | split_mv 321.9; tacc_ns 1.328; t_qle_margin_ps 326.3; vneg_mv -166.2; bits_ok 4 | none |
-| column | ff_cap_high | split_mv 272.6; tacc_ns 1.179; t_qle_margin_ps 479.5; vneg_mv -171.2; bits_ok 4 | none |
-| column | ss_cap_low | split_mv 229.4; tacc_ns 2.649; t_qle_margin_ps 448.1; vneg_mv -114.2; bits_ok 4 | none |
-| control | ss | t_sae_ns 1.968; split_mv 232.6; split_back_mv -229.5; bl_swing_mv 258.7; bl_swing_back_mv 263.8; rbl_past_trip_mv 207; t_wl_after_sae_ps 36.47; t_sai_after_sae_ps 157.6; t_qle_ns 0.7035; t_so_after_qle_ps -163.1; t_wl_high_ns 1.648; t_wl_boost_ns 0.8237; bl_at_boost_mv 0.436; vneg_mv -137.2; t_cycle_ns 4.742; seq_ok 1; iso_ok 1; write_ok 1; reg_ok 1; q_ok 1 | none |
-| control | ff_low | t_sae_ns 1.257; split_mv 226.9; split_back_mv -226.4; bl_swing_mv 267.8; bl_swing_back_mv 274.3; rbl_past_trip_mv 381.3; t_wl_after_sae_ps 22.85; t_sai_after_sae_ps 95.89; t_qle_ns 0.726; t_so_after_qle_ps -110.2; t_wl_high_ns 1.358; t_wl_boost_ns 0.6624; bl_at_boost_mv 0.06747; vneg_mv -126.3; t_cycle_ns 3.336; seq_ok 1; iso_ok 1; write_ok 1; reg_ok 1; q_ok 1 | none |
-| control | sf_hot | t_sae_ns 1.566; split_mv 212.1; split_back_mv -211.3; bl_swing_mv 252.6; bl_swing_back_mv 258.9; rbl_past_trip_mv 388; t_wl_after_sae_ps 33.85; t_sai_after_sae_ps 119.1; t_qle_ns 0.8331; t_so_after_qle_ps -127.2; t_wl_high_ns 1.592; t_wl_boost_ns 0.7824; bl_at_boost_mv 0.3519; vneg_mv -126; t_cycle_ns 4.034; seq_ok 1; iso_ok 1; write_ok 1; reg_ok 1; q_ok 1 | none |
-| control | fs_cold | t_sae_ns 0.9955; split_mv 325.2; split_back_mv -321.8; bl_swing_mv 361.1; bl_swing_back_mv 366.5; rbl_past_trip_mv 373.2; t_wl_after_sae_ps 15.57; t_sai_after_sae_ps 79.28; t_qle_ns 0.4433; t_so_after_qle_ps -94.57; t_wl_high_ns 0.9481; t_wl_boost_ns 0.467; bl_at_boost_mv 0.01089; vneg_mv -171.4; t_cycle_ns 2.528; seq_ok 1; iso_ok 1; write_ok 1; reg_ok 1; q_ok 1 | none |
-| control | ff_cap_high | t_sae_ns 0.8887; split_mv 273.7; split_back_mv -273.2; bl_swing_mv 328.8; bl_swing_back_mv 336; rbl_past_trip_mv 496.9; t_wl_after_sae_ps 15.36; t_sai_after_sae_ps 67.23; t_qle_ns 0.5788; t_so_after_qle_ps -79.6; t_wl_high_ns 1.028; t_wl_boost_ns 0.4947; bl_at_boost_mv -0.2311; vneg_mv -177; t_cycle_ns 2.438; seq_ok 1; iso_ok 1; write_ok 1; reg_ok 1; q_ok 1 | none |
-| control | ss_cap_low | t_sae_ns 1.968; split_mv 232.6; split_back_mv -229.5; bl_swing_mv 258.9; bl_swing_back_mv 263.8; rbl_past_trip_mv 206.9; t_wl_after_sae_ps 36.48; t_sai_after_sae_ps 157.6; t_qle_ns 0.7036; t_so_after_qle_ps -163.1; t_wl_high_ns 1.648; t_wl_boost_ns 0.8237; bl_at_boost_mv 0.4441; vneg_mv -121.3; t_cycle_ns 4.743; seq_ok 1; iso_ok 1; write_ok 1; reg_ok 1; q_ok 1 | none |
+| column | ss | split_mv 224.4 to 224.9; tacc_ns 2.662 to 2.67; t_qle_margin_ps 433.2 to 667.8; vneg_mv -136.2 to -135.6; vssa_read_mv 5.332 to 6.007; bits_ok 4 | footer_drop met (6.00669 mV) |
+| column | ff_low | split_mv 221.1 to 239.4; tacc_ns 1.692 to 1.699; t_qle_margin_ps 386.4 to 570.3; vneg_mv -124 to -123.5; vssa_read_mv 7.283 to 8.07; bits_ok 4 | footer_drop met (8.06968 mV) |
+| column | sf_hot | split_mv 206.6 to 215.8; tacc_ns 2.11 to 2.141; t_qle_margin_ps 435 to 637.8; vneg_mv -123.2 to -122.8; vssa_read_mv 5.804 to 6.522; bits_ok 4 | footer_drop met (6.52154 mV) |
+| column | fs_cold | split_mv 295.2 to 315.4; tacc_ns 1.338 to 1.438; t_qle_margin_ps 320.7 to 480.4; vneg_mv -169.9 to -169.1; vssa_read_mv 9.161 to 9.864; bits_ok 4 | footer_drop met (9.86411 mV) |
+| column | ff_cap_high | split_mv 267.3 to 293.9; tacc_ns 1.114 to 1.189; t_qle_margin_ps 321.9 to 474; vneg_mv -174.1 to -173.3; vssa_read_mv 10.11 to 10.82; bits_ok 4 | footer_drop missed (10.8217 mV) |
+| column | ss_cap_low | split_mv 224.4 to 224.9; tacc_ns 2.662 to 2.67; t_qle_margin_ps 433.4 to 667.8; vneg_mv -118.8 to -118.1; vssa_read_mv 5.333 to 6.007; bits_ok 4 | footer_drop met (6.00693 mV) |
+| control | ss | t_sae_ns 1.984; split_mv 227.3; split_back_mv -226; bl_swing_mv 245.3; bl_swing_back_mv 252.6; rbl_past_trip_mv 207.8; t_wl_after_sae_ps 27.55; t_sai_after_sae_ps 168.3; t_qle_ns 0.6865; t_so_after_qle_ps -161.6; t_wl_high_ns 1.647; t_wl_boost_ns 0.8853; bl_at_boost_mv 0.2302; vneg_mv -139.8; t_cycle_ns 4.896; seq_ok 1; iso_ok 1; write_ok 1; reg_ok 1; q_ok 1 | none |
+| control | ff_low | t_sae_ns 1.266; split_mv 222; split_back_mv -222.7; bl_swing_mv 255.5; bl_swing_back_mv 262.8; rbl_past_trip_mv 380.5; t_wl_after_sae_ps 17.02; t_sai_after_sae_ps 101.4; t_qle_ns 0.7167; t_so_after_qle_ps -108.2; t_wl_high_ns 1.359; t_wl_boost_ns 0.7036; bl_at_boost_mv -0.1106; vneg_mv -129.5; t_cycle_ns 3.428; seq_ok 1; iso_ok 1; write_ok 1; reg_ok 1; q_ok 1 | none |
+| control | sf_hot | t_sae_ns 1.576; split_mv 208.1; split_back_mv -209.4; bl_swing_mv 240.7; bl_swing_back_mv 248; rbl_past_trip_mv 388.7; t_wl_after_sae_ps 27.27; t_sai_after_sae_ps 126.3; t_qle_ns 0.8228; t_so_after_qle_ps -124.5; t_wl_high_ns 1.594; t_wl_boost_ns 0.8292; bl_at_boost_mv 0.1577; vneg_mv -128.4; t_cycle_ns 4.156; seq_ok 1; iso_ok 1; write_ok 1; reg_ok 1; q_ok 1 | none |
+| control | fs_cold | t_sae_ns 1.004; split_mv 318.4; split_back_mv -317.1; bl_swing_mv 343.9; bl_swing_back_mv 351.2; rbl_past_trip_mv 373.2; t_wl_after_sae_ps 10.32; t_sai_after_sae_ps 84.33; t_qle_ns 0.4352; t_so_after_qle_ps -93.76; t_wl_high_ns 0.9485; t_wl_boost_ns 0.504; bl_at_boost_mv -0.3585; vneg_mv -174.1; t_cycle_ns 2.6; seq_ok 1; iso_ok 1; write_ok 1; reg_ok 1; q_ok 1 | none |
+| control | ff_cap_high | t_sae_ns 0.8955; split_mv 267.2; split_back_mv -268.9; bl_swing_mv 314.2; bl_swing_back_mv 324.4; rbl_past_trip_mv 498.2; t_wl_after_sae_ps 11.01; t_sai_after_sae_ps 70.9; t_qle_ns 0.5731; t_so_after_qle_ps -78.01; t_wl_high_ns 1.029; t_wl_boost_ns 0.5254; bl_at_boost_mv -0.5572; vneg_mv -180.2; t_cycle_ns 2.504; seq_ok 1; iso_ok 1; write_ok 1; reg_ok 1; q_ok 1 | none |
+| control | ss_cap_low | t_sae_ns 1.983; split_mv 227; split_back_mv -226; bl_swing_mv 245.3; bl_swing_back_mv 252.6; rbl_past_trip_mv 206.9; t_wl_after_sae_ps 27.62; t_sai_after_sae_ps 168.2; t_qle_ns 0.6882; t_so_after_qle_ps -161.3; t_wl_high_ns 1.646; t_wl_boost_ns 0.8852; bl_at_boost_mv 0.2281; vneg_mv -123.4; t_cycle_ns 4.896; seq_ok 1; iso_ok 1; write_ok 1; reg_ok 1; q_ok 1 | none |
 | decoder | ss | bits_ok 16; rwl_ok 16; t_wl_ps 365.3; t_rwl_skew_ps -156.4; iso_ok 1; wl_iso_max_mv 5.774 | none |
 | decoder | ff_low | bits_ok 16; rwl_ok 16; t_wl_ps 253.1; t_rwl_skew_ps -113.5; iso_ok 1; wl_iso_max_mv 6.673 | none |
 | decoder | sf_hot | bits_ok 16; rwl_ok 16; t_wl_ps 302.8; t_rwl_skew_ps -130.4; iso_ok 1; wl_iso_max_mv 6.28 | none |
 | decoder | fs_cold | bits_ok 16; rwl_ok 16; t_wl_ps 199.3; t_rwl_skew_ps -85.54; iso_ok 1; wl_iso_max_mv 4.962 | none |
 | decoder | ff_cap_high | bits_ok 16; rwl_ok 16; t_wl_ps 191; t_rwl_skew_ps -88.13; iso_ok 1; wl_iso_max_mv 7.243 | none |
 | decoder | ss_cap_low | bits_ok 16; rwl_ok 16; t_wl_ps 365.3; t_rwl_skew_ps -156.4; iso_ok 1; wl_iso_max_mv 5.774 | none |
-| header | ss | t_ramp_ns 9.396; droop_mv 51.74; r_on_ohm 8.624; ioff_na 0.04966 | none |
-| header | ff_low | t_ramp_ns 7.126; droop_mv 46.15; r_on_ohm 7.691; ioff_na 360 | none |
-| header | sf_hot | t_ramp_ns 9.252; droop_mv 50.33; r_on_ohm 8.389; ioff_na 171 | none |
-| header | fs_cold | t_ramp_ns 4.873; droop_mv 36.73; r_on_ohm 6.122; ioff_na 0.2032 | none |
-| header | ff_cap_high | t_ramp_ns 5.362; droop_mv 36.94; r_on_ohm 6.157; ioff_na 391.6 | none |
-| header | ss_cap_low | t_ramp_ns 9.396; droop_mv 51.74; r_on_ohm 8.624; ioff_na 0.04966 | none |
+| header | ss | t_ramp_ns 11.6; droop_mv 68.74; r_on_ohm 11.46; ioff_na 0.05408; t_vssa_ns 1.433 | header_off_current met (0.0540811 nA); header_wake_ramp met (11.5994 ns) |
+| header | ff_low | t_ramp_ns 6.728; droop_mv 71.93; r_on_ohm 11.99; ioff_na 181.7; t_vssa_ns 0.9727 | header_off_current met (181.69 nA); header_wake_ramp met (6.72786 ns) |
+| header | sf_hot | t_ramp_ns 9.366; droop_mv 76.39; r_on_ohm 12.73; ioff_na 94.28; t_vssa_ns 1.191 | header_off_current met (94.2798 nA); header_wake_ramp met (9.36581 ns) |
+| header | fs_cold | t_ramp_ns 5.522; droop_mv 50.43; r_on_ohm 8.405; ioff_na 0.2168; t_vssa_ns 0.7473 | header_off_current met (0.216832 nA); header_wake_ramp met (5.52168 ns) |
+| header | ff_cap_high | t_ramp_ns 5.129; droop_mv 58.15; r_on_ohm 9.691; ioff_na 188.4; t_vssa_ns 0.661 | header_off_current met (188.441 nA); header_wake_ramp met (5.12891 ns) |
+| header | ss_cap_low | t_ramp_ns 11.6; droop_mv 68.74; r_on_ohm 11.46; ioff_na 0.05408; t_vssa_ns 1.433 | header_off_current met (0.0540811 nA); header_wake_ramp met (11.5994 ns) |
 | latch | ss | bits_ok 10; tq_ps 267.7 | none |
 | latch | ff_low | bits_ok 10; tq_ps 170.6 | none |
 | latch | sf_hot | bits_ok 10; tq_ps 208.2 | none |
@@ -85,21 +90,21 @@ um), extracted column and amplifier, schematic control, decoder, header and outp
 | readstab | fs_cold | rnm_mv 245.9 | none |
 | readstab | ff_cap_high | rnm_mv 201.8 | none |
 | readstab | ss_cap_low | rnm_mv 248.4 | none |
-| saoffset | ss | offset_mv -2.344; sai_lag_ps 156.3 | none |
-| saoffset | ff_low | offset_mv -0.7812; sai_lag_ps 95.26 | none |
-| saoffset | sf_hot | offset_mv -2.344; sai_lag_ps 118.4 | none |
-| saoffset | fs_cold | offset_mv -0.7812; sai_lag_ps 78.73 | none |
-| saoffset | ff_cap_high | offset_mv -0.7812; sai_lag_ps 66.87 | none |
-| saoffset | ss_cap_low | offset_mv -2.344; sai_lag_ps 156.3 | none |
-| wmargin | ss | flip_level_mv 196.8; boosted_mv -126.5; flip_time_ps 382.5; flip_ok 1; wm_mv 323.3 | none |
-| wmargin | ff_low | flip_level_mv 284.8; boosted_mv -117.8; flip_time_ps 189.8; flip_ok 1; wm_mv 402.6 | none |
-| wmargin | sf_hot | flip_level_mv 213.2; boosted_mv -116.6; flip_time_ps 296.3; flip_ok 1; wm_mv 329.9 | none |
-| wmargin | fs_cold | flip_level_mv 399; boosted_mv -159.9; flip_time_ps 108.7; flip_ok 1; wm_mv 558.9 | none |
-| wmargin | ff_cap_high | flip_level_mv 421.9; boosted_mv -164.5; flip_time_ps 97.73; flip_ok 1; wm_mv 586.4 | none |
-| wmargin | ss_cap_low | flip_level_mv 196.8; boosted_mv -111.2; flip_time_ps 382.5; flip_ok 1; wm_mv 308 | none |
-| write | ss | vneg_mv -136.4 to -135.8; vpg_max_v 1.216 to 1.216; plate_fall_ps 39.35 to 39.35; flipped 1 | boost_level met (-135.83 mV); access_stress met (1.21646 V) |
-| write | ff_low | vneg_mv -125.6 to -125.4; vpg_max_v 1.205 to 1.206; plate_fall_ps 28.32 to 28.33; flipped 1 | boost_level met (-125.438 mV); access_stress met (1.20559 V) |
-| write | sf_hot | vneg_mv -124.7 to -124.4; vpg_max_v 1.204 to 1.205; plate_fall_ps 33.63 to 33.63; flipped 1 | boost_level met (-124.375 mV); access_stress met (1.20473 V) |
-| write | fs_cold | vneg_mv -169.3 to -169.3; vpg_max_v 1.489 to 1.489; plate_fall_ps 22.36 to 22.36; flipped 1 | boost_level met (-169.34 mV); access_stress met (1.48937 V) |
-| write | ff_cap_high | vneg_mv -173.7 to -173.6; vpg_max_v 1.494 to 1.494; plate_fall_ps 22.27; flipped 1 | boost_level met (-173.692 mV); access_stress met (1.49371 V) |
-| write | ss_cap_low | vneg_mv -120.3 to -119.6; vpg_max_v 1.2 to 1.2; plate_fall_ps 37.76 to 37.76; flipped 1 | boost_level met (-119.623 mV); access_stress met (1.20026 V) |
+| saoffset | ss | offset_mv -0.7812; sai_lag_ps 167.1 | none |
+| saoffset | ff_low | offset_mv -0.7812; sai_lag_ps 100.8 | none |
+| saoffset | sf_hot | offset_mv -0.7812; sai_lag_ps 125.4 | none |
+| saoffset | fs_cold | offset_mv -0.7812; sai_lag_ps 83.63 | none |
+| saoffset | ff_cap_high | offset_mv 0.7812; sai_lag_ps 70.39 | none |
+| saoffset | ss_cap_low | offset_mv -0.7812; sai_lag_ps 167.1 | none |
+| wmargin | ss | flip_level_mv 197.8; boosted_mv -128.8; flip_time_ps 389.9; flip_ok 1; wm_mv 326.6 | none |
+| wmargin | ff_low | flip_level_mv 286.5; boosted_mv -119.9; flip_time_ps 195.7; flip_ok 1; wm_mv 406.4 | none |
+| wmargin | sf_hot | flip_level_mv 214.4; boosted_mv -118.8; flip_time_ps 303.1; flip_ok 1; wm_mv 333.2 | none |
+| wmargin | fs_cold | flip_level_mv 401.2; boosted_mv -162.7; flip_time_ps 113.7; flip_ok 1; wm_mv 563.9 | none |
+| wmargin | ff_cap_high | flip_level_mv 424.5; boosted_mv -168.2; flip_time_ps 102.5; flip_ok 1; wm_mv 592.7 | none |
+| wmargin | ss_cap_low | flip_level_mv 197.8; boosted_mv -113.3; flip_time_ps 389.9; flip_ok 1; wm_mv 311.1 | none |
+| write | ss | vneg_mv -139.1 to -138.3; vpg_max_v 1.218 to 1.219; plate_fall_ps 40.29 to 40.29; flipped 1 | boost_level met (-138.327 mV); access_stress met (1.21907 V) |
+| write | ff_low | vneg_mv -128 to -127.8; vpg_max_v 1.208 to 1.208; plate_fall_ps 28.95; flipped 1 | boost_level met (-127.805 mV); access_stress met (1.20802 V) |
+| write | sf_hot | vneg_mv -127 to -126.6; vpg_max_v 1.207 to 1.207; plate_fall_ps 34.44 to 34.44; flipped 1 | boost_level met (-126.57 mV); access_stress met (1.207 V) |
+| write | fs_cold | vneg_mv -172.9 to -172.8; vpg_max_v 1.493 to 1.493; plate_fall_ps 22.81 to 22.81; flipped 1 | boost_level met (-172.933 mV); access_stress met (1.49294 V) |
+| write | ff_cap_high | vneg_mv -177 to -177; vpg_max_v 1.497 to 1.497; plate_fall_ps 22.71 to 22.71; flipped 1 | boost_level met (-177.047 mV); access_stress met (1.49705 V) |
+| write | ss_cap_low | vneg_mv -122.5 to -121.8; vpg_max_v 1.202 to 1.203; plate_fall_ps 38.68 to 38.68; flipped 1 | boost_level met (-121.775 mV); access_stress met (1.20252 V) |

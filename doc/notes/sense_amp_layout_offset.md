@@ -20,3 +20,8 @@ step before this one (-7.0 mV), removing the SAE or the TAIL capacitors from the
 gave -2.3 mV and removing the SAI ones -0.8 mV, in steps of 1.6 mV. A move of SN's track round the
 SAE bar was tried and gave -14.8 mV, since SN then lost its crossings of the TAIL strips, so it was
 taken back.
+
+The amplifier was redrawn with its tail midway between the SN and SNB tracks and SAE brought in
+through a symmetric poly ring, which took the offset with no mismatch to -0.78 mV at tt, the
+search's smallest step (saoffset bench, extracted, working tree of 2026-12-25;
+doc/notes/column_abutment.md).
