@@ -628,9 +628,10 @@ def build_energy():
 # 4 sigma, both applied at the ports of column 0. The access device's sigma Vt is about 20 mV. The
 # offset needed is 31.9 mV at ss and 32.5 mV at sf (32.7 at tt; saoffset on the extracted amplifier
 # with the extracted bitline's 25.5 fF and the control's own sense gates, 100 samples, commit
-# e3a2302), and the bench aims at 37 mV: an aim of 36 mV applied 32.9 mV at ss 85 C (extracted columns).
+# e3a2302), and the bench aims at 40 mV: an aim of 37 mV applied 31.4 mV at ss 85 C once the wordline
+# enable had its 8 um pull-ups (extracted columns).
 WEAK_WORDLINE_MV = 80
-OFFSET_MV = 37
+OFFSET_MV = 40
 # the extracted bitline and the amplifier's inputs as the fixture's capacitor sees them: sized for
 # 30 fF the fixture applied 24.5 mV of 34 at ss, and for 44 fF 34.1 mV of 36 at sf (readyield
 # bench, extracted columns), so about 47 fF
