@@ -176,12 +176,7 @@ def start_check(words, cell_node=CELL_NODE, supply="xsram.vddp"):
     """Nodes to save, and control lines that end the run unless its first point, the operating
     point, holds VDDP at the supply and every preloaded cell and output latch at its initial state.
     A failed operating point can end as a transient one with latches anywhere, so it fails here."""
-    pairs = [(f"xsram.xlatch{bit}.qn", f"xsram.xlatch{bit}.qp") for bit in range(BITS)]
-    for word, value in words.items():
-        for bit in range(BITS):
-            q = cell_node.format(bit=bit, word=word, side="q")
-            qb = cell_node.format(bit=bit, word=word, side="qb")
-            pairs.append((q, qb) if value >> bit & 1 else (qb, q))
+    pairs = state_pairs(words, cell_node)
     nodes = [f"v({supply})"] + [f"v({node})" for pair in pairs for node in pair]
     # nodes are counted where they hold their state, so a node that is missing or can't be read
     # counts as away
@@ -765,13 +760,13 @@ def build_readyield():
                 "own timing", body_text, control, READ_OPTIONS)
 
 
-def state_pairs(words):
+def state_pairs(words, cell_node=CELL_NODE):
     """(high, low) node pairs of every preloaded cell and of the output latches (Q low)."""
     pairs = [(f"xsram.xlatch{bit}.qn", f"xsram.xlatch{bit}.qp") for bit in range(BITS)]
     for word, value in words.items():
         for bit in range(BITS):
-            q = CELL_NODE.format(bit=bit, word=word, side="q")
-            qb = CELL_NODE.format(bit=bit, word=word, side="qb")
+            q = cell_node.format(bit=bit, word=word, side="q")
+            qb = cell_node.format(bit=bit, word=word, side="qb")
             pairs.append((q, qb) if value >> bit & 1 else (qb, q))
     return pairs
 

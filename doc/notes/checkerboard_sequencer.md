@@ -139,3 +139,12 @@ own clock. CS fell at the pin 225 ps (ff) and 288 ps (ss) after CLK. The flag's 
 (xcontrol.start) fell 197 and 258 ps after the flag's clock (xcontrol.ck) rose, and the flag's
 output had already risen 95 and 223 ps after that clock. The write is read back right at every
 corner. The flip-flop's own hold time was not characterised.
+
+## Retention at the tail
+
+The sequencer's RET output reaches the macro through a kit buffer like SLEEP and ISO, and the
+bench ties its static RETAIN input high, so the power-down is retention: RET rises an edge after
+SLEEP and falls with it. While RET is high a bench source pulls VSSA towards 300 mV through
+5 kohm (doc/notes/retention.md), and the bench prints VSSA when RET falls (vssa_ret_mv) and the
+time from RET's fall to VSSA within 10 mV of VSS (t_vssa_ns, row rail_return). `make wake-light`
+writes the same bench with RETAIN low into build/wake_light and runs it at one corner.

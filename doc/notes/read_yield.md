@@ -104,3 +104,11 @@ isolation.
 Since then SAI is SAE delayed by two gates in every read (doc/notes/read_timing.md), so it lags by
 construction: 52 ps at ff to 115 ps at ss in the control bench on commit 6e972b1, and 67 ps at ff
 to 158 ps at ss on commit e3a2302, whose sense gates are at half the size.
+
+## Fixture aim after the wordline enable change
+
+With the wordline enable's pull-ups cut from 12 to 8 um (doc/notes/supply_current.md) the weak
+wordline rises later against SAE, and the fixture, aimed at 37 mV, applied 31.4 mV at ss 85 C
+(33.99 mV at ss -40 C, 35.1 mV at sf; readyield bench, extracted columns, working tree of
+2026-12-25). It now aims at 40 mV, a larger offset than the amplifier's mean plus 4 sigma, so the
+read yield rows are judged on at least 33 mV applied. Both weak reads stayed right at 37 mV.

@@ -88,3 +88,15 @@ Energy bench and power bench at tt, `signoff sim signoff/sram16x16.toml energy p
 Before is commit 9bffae3 as above; after is this revision. The energy bench's copy of the macro
 carries schematic columns, so the 16 uA between the two benches includes the drawn bitlines and
 the drawn column's wiring; it was not split further.
+
+## The column drawn for abutment
+
+With the column drawn again for abutment, the power bench gave 150.33 uA at tt, over the 150 uA
+limit, against 146.13 uA before (CI run of commit 3a95d30, extracted columns). Cause: DW, WEN and
+BOOST now leave each column on a Metal4 track of their own, so a column loads them with 8.64, 8.90
+and 5.76 fF against 6.0, 5.51 and 3.72 fF before (column_loads bench at tt, extracted). Over sixteen
+columns that is about 0.15 pJ more a write, some 3 uA at 25 MHz of writes. Fix: the wordline
+enable's NOR gate has 8 um pull-ups in place of 12 um. Its two inputs switch every cycle, and the
+smaller gates took the current to 148.85 uA (power bench at tt, working tree of 2026-12-25). WLEN
+then rises later, so the read's split at SAE fell from 226.0 to 214.2 mV at ss 85 C and the read
+access rose from 2.611 to 2.635 ns at ss -40 C (read bench), both inside their limits.
