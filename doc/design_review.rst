@@ -614,7 +614,7 @@ are not built yet).
      - The footer is 5 um at L 0.13 um, sized at ss 85 C, and read yield and the split are judged
        at ss at both temperatures with the footers in place.
      - column bench, row footer_drop (5.37 and 6.06 mV at ss -40 and 85 C, extracted column);
-       readyield at ss 85 C, rows read_yield_hot and read_yield_offset_hot (2 of 2, @ry_hot_off@ mV, CI);
+       readyield at ss 85 C, rows read_yield_hot and read_yield_offset_hot (2 of 2, 34.4 mV, CI);
        read_split at ss at both temperatures; planted fault rail_footer_gate.
    * - M1
      - The drawn column could not be abutted: TopMetal1 came within 0.17 um of the edge, DW was a

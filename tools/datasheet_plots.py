@@ -93,10 +93,11 @@ def wmargin_plot(run, target, label):
 
 
 def wake_plot(run, target, label):
-    names = ["CLK", "SLEEP", "ISO", "VDDP", "CS", "Q1"]
+    names = ["CLK", "SLEEP", "ISO", "VDDP", "CS", "Q1", "RET", "VSSA"]
     time, signals = waves(run / "checkerboard" / "ss" / "wake_waves.txt", names)
+    shown = {name: signals[name] for name in ["CLK", "SLEEP", "RET", "ISO", "VDDP", "VSSA", "CS", "Q1"]}
     # from the last write before the power-down to the second read after the wake
-    stack(time, signals, (480, 680), f"power-down and wake-up in the checkerboard at ss, sequencer co-simulated,\n"
+    stack(time, shown, (480, 680), f"retention and wake-up in the checkerboard at ss, sequencer co-simulated,\n"
           f"extracted columns ({label})", target)
 
 

@@ -49,9 +49,9 @@ pins; the macro's own pins are those of the table under Pins.
 Limits are the specification's. Every figure below comes from extracted columns (the drawn column
 and its sense amplifier, extracted with wiring capacitance) with the control block, row decoder,
 header and output latches as schematics, unless the table says otherwise. The run named CI is the
-`.ci/run` on a clean clone of commit @COMMIT@, whose circuits, benches and configurations are those
-of this revision. It took @wall_min@ minutes on 8 cores with nothing else on the machine and
-@cpu_min@ CPU minutes, over the budget of 200, at @ms_iter@ ms an iteration of the checkerboard
+`.ci/run` on a clean clone of commit b81ac43, whose circuits, benches and configurations are those
+of this revision. It took 40.2 minutes on 8 cores with nothing else on the machine and
+243.3 CPU minutes, over the budget of 200, at 25.9 ms an iteration of the checkerboard
 (signoff/pending, doc/notes/cpu_time.md). It ended SIGNOFF PASS on sram16x16 and SIGNOFF OPEN on
 the column's own configuration. doc/datasheet.md gives every figure at every corner.
 
@@ -59,32 +59,32 @@ the column's own configuration. doc/datasheet.md gives every figure at every cor
 |---|---|---|---|---|---|
 | checkerboard_tt | 512 bits | 512 bits | extracted columns | tt | checkerboard, CI |
 | checkerboard | 512 bits, every corner | 512 bits at each corner | extracted columns | tt ss ff sf fs | checkerboard, CI |
-| read_access | 5 ns or less, ss 1.08 V, -40 and 85 C | @read_m40@ ns at -40 C, @read_85@ ns at 85 C | extracted columns | ss | read, CI |
-| read_split (own row) | 200 mV or more, the plan's budget | @split_m40@ mV at -40 C, @split_85@ mV at 85 C | extracted columns | ss | read, CI |
-| sa_offset | sigma 12 mV or less | @sao_tt_sigma@ mV tt, @sao_ss_sigma@ mV ss, @sao_sf_sigma@ mV sf, 100 samples (means @sao_tt_mean@, @sao_ss_mean@, @sao_sf_mean@ mV) | extracted amplifier, 25.5 fF bitline | tt ss sf | saoffset, CI |
-| boost_level | -200 to -100 mV | @boost_hi@ mV (sf) to @boost_lo@ mV (fs) | extracted column | all five | write, CI |
-| access_stress | 1.52 V or less | @access_max@ V at fs | extracted column | all five | write, CI |
-| write_margin_mean | 50 mV or more | @wm_mean@ mV, 100 samples | extracted column | sf | wmargin, CI |
-| write_margin_sigma and goal write_margin_4sigma_mv | mean minus 4 sigma 50 mV or more | sigma @wm_sigma@ mV; mean minus 4 sigma @wm_4s@ mV | extracted column | sf | wmargin, CI |
+| read_access | 5 ns or less, ss 1.08 V, -40 and 85 C | 2.635 ns at -40 C, 2.618 ns at 85 C | extracted columns | ss | read, CI |
+| read_split (own row) | 200 mV or more, the plan's budget | 216.7 mV at -40 C, 214.2 mV at 85 C | extracted columns | ss | read, CI |
+| sa_offset | sigma 12 mV or less | 6.78 mV tt, 6.54 mV ss, 6.52 mV sf, 100 samples (means -0.44, -1.27, -1.20 mV) | extracted amplifier, 25.5 fF bitline | tt ss sf | saoffset, CI |
+| boost_level | -200 to -100 mV | -126.2 mV (sf) to -173.4 mV (fs) | extracted column | all five | write, CI |
+| access_stress | 1.52 V or less | 1.493 V at fs | extracted column | all five | write, CI |
+| write_margin_mean | 50 mV or more | 284.6 mV, 100 samples | extracted column | sf | wmargin, CI |
+| write_margin_sigma and goal write_margin_4sigma_mv | mean minus 4 sigma 50 mV or more | sigma 20.3 mV; mean minus 4 sigma 203.2 mV | extracted column | sf | wmargin, CI |
 | write_flip (own row) | every sample flips | 100 of 100 | extracted column | sf | wmargin, CI |
-| read_margin_mean, _sigma (own rows) | mean minus 4 sigma above 0 | 1.08 V: @rnm_108_mean@ and @rnm_108_sigma@ mV (@rnm_108_4s@ mV); 1.32 V: @rnm_132_mean@ and @rnm_132_sigma@ mV, 100 samples | schematic bitcell | fs | readstab, CI |
-| read_yield (own row) | both reads right | 2 of 2 at ss and sf; split at SAE @ry_ss_split@ and @ry_sf_split@ mV with the offset held until precharge returns | extracted columns | ss sf | readyield, CI |
-| read_yield_offset (own row) | 33 mV or more, the smaller of the offsets at SAE and at SAI's rise | @ry_ss_off@ mV ss, @ry_sf_off@ mV sf | extracted columns | ss sf | readyield, CI |
-| read_yield_hot, read_yield_offset_hot (own rows) | both reads right, 33 mV or more, with the footers in place | 2 of 2, @ry_hot_off@ mV, split @ry_hot_split@ mV | extracted columns | ss 85 C | readyield, CI |
-| wake_time | 80 ns or less | @cb_tt_wake@ ns tt, @cb_ss_wake@ ss, @cb_ff_wake@ ff, @cb_sf_wake@ sf, @cb_fs_wake@ fs, from retention | extracted columns | all five | checkerboard under the sequencer, CI |
+| read_margin_mean, _sigma (own rows) | mean minus 4 sigma above 0 | 1.08 V: 181.8 and 13.0 mV (129.7 mV); 1.32 V: 201.4 and 13.4 mV, 100 samples | schematic bitcell | fs | readstab, CI |
+| read_yield (own row) | both reads right | 2 of 2 at ss and sf; split at SAE 112.3 and 106.3 mV with the offset held until precharge returns | extracted columns | ss sf | readyield, CI |
+| read_yield_offset (own row) | 33 mV or more, the smaller of the offsets at SAE and at SAI's rise | 37.2 mV ss, 38.4 mV sf | extracted columns | ss sf | readyield, CI |
+| read_yield_hot, read_yield_offset_hot (own rows) | both reads right, 33 mV or more, with the footers in place | 2 of 2, 34.4 mV, split 119.3 mV | extracted columns | ss 85 C | readyield, CI |
+| wake_time | 80 ns or less | 61.47 ns tt, 62.47 ss, 60.99 ff, 61.94 sf, 61.24 fs, from retention | extracted columns | all five | checkerboard under the sequencer, CI |
 | wake_retention | 256 bits | 256 bits at each corner, after retention | extracted columns | all five | checkerboard under the sequencer, CI |
-| rail_return (own row) | VSSA within 10 mV of VSS 5 ns or less after RET falls | @cb_ss_tv@ ns at ss, @cb_ff_tv@ ns at ff | extracted columns | all five | checkerboard, CI |
-| supply_current | 150 uA or less, 50 MHz, every write flipping its word | @power_tt@ uA (plan's budget 100 uA not reached) | extracted columns | tt | power, CI |
-| sleep_leakage (stretch) | 1 uA or less, taken in retention | @sl_ff_ret@ nA | extracted columns | ff | sleep, CI |
-| sleep_leakage_aim (own stretch row) | 0.6 uA or less | @sl_ff_ret@ nA, **not met** | extracted columns | ff | sleep, CI |
-| sleep_modes (own row) | standby, light sleep and retention each from a settled operating point | 3 of 3 at each corner; VSSA in retention @sl_fs_vssa@ (fs) to @sl_ss_vssa@ mV (ss) | extracted columns | all five | sleep, CI |
-| retention_share (own row) | array in retention 65 % or less of light sleep | @share_ff@ % | extracted column | ff | model bench's column runs, CI |
-| retention_hold_mean, _sigma and goal retention_hold_4sigma_mv (own) | mean above 0, mean minus 4 sigma 50 mV or more | mean minus 4 sigma @hm4_min@ mV at sf (smallest), 100 samples a corner | extracted column, schematic cell | all five | holdmargin, CI |
-| footer_drop (own row) | 10 mV or less while a cell reads | @footer_m40@ mV at -40 C, @footer_85@ mV at 85 C | extracted column | ss | column, CI |
+| rail_return (own row) | VSSA within 10 mV of VSS 5 ns or less after RET falls | 0.62 ns at ss, 0.33 ns at ff | extracted columns | all five | checkerboard, CI |
+| supply_current | 150 uA or less, 50 MHz, every write flipping its word | 148.85 uA (plan's budget 100 uA not reached) | extracted columns | tt | power, CI |
+| sleep_leakage (stretch) | 1 uA or less, taken in retention | 692 nA | extracted columns | ff | sleep, CI |
+| sleep_leakage_aim (own stretch row) | 0.6 uA or less | 692 nA, **not met** | extracted columns | ff | sleep, CI |
+| sleep_modes (own row) | standby, light sleep and retention each from a settled operating point | 3 of 3 at each corner; VSSA in retention 141.5 (fs) to 243.5 mV (ss) | extracted columns | all five | sleep, CI |
+| retention_share (own row) | array in retention 65 % or less of light sleep | 64.5 % | extracted column | ff | model bench's column runs, CI |
+| retention_hold_mean, _sigma and goal retention_hold_4sigma_mv (own) | mean above 0, mean minus 4 sigma 50 mV or more | mean minus 4 sigma 305.8 mV at sf (smallest), 100 samples a corner | extracted column, schematic cell | all five | holdmargin, CI |
+| footer_drop (own row) | 10 mV or less while a cell reads | 5.32 mV at -40 C, 5.98 mV at 85 C | extracted column | ss | column, CI |
 | header_off_current, header_wake_ramp (own rows) | 200 nA or less at ff; VDDP ramp 20 ns or less | 188.4 nA; ramp 5.1 (ff) to 11.6 ns (ss) | schematic header | ff; all five | header, CI |
 | column_write_read (column) | 4 bits | 4 at every corner; open, since the bench's control, decoder, header and latch have no layout | extracted column | all five | column, CI |
-| model_read_access | 10 % or less | @tacc_err_range@ | model against the extracted column | all five | model, CI |
-| model_split (own row) | 10 % or less | @split_err_range@ | model against the extracted column | all five | model, CI |
+| model_read_access | 10 % or less | 0.05 % to 0.34 % | model against the extracted column | all five | model, CI |
+| model_split (own row) | 10 % or less | 0.73 % to 7.97 % | model against the extracted column | all five | model, CI |
 | sequencer_bench | no failed check | 0 of 2108 checks | RTL and model | none (Icarus) | seqtb, CI |
 | sequencer_reset | no unknown output after reset | 0 | RTL and model | none (Icarus) | seqtb, CI |
 | sequencer_slack_slow | 0 ns or more, 5 % derate | 0.440 ns (hold; setup 7.419 ns) | routed layout | slow library | seqflow, CI |

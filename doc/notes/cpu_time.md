@@ -44,7 +44,7 @@ logs (iterations, and analysis seconds over iterations).
 | 5c0bdb2, pinned to 2 cores (taskset) | 174.3 | 90.7 min | the same as e271f66 | not recorded | nothing else |
 | beef5ee | 232.0 | 39.3 min | the same as e271f66 | 27.0 to 27.3 | nothing else |
 | 70d328c | 251.9 | 42.1 min | the same as e271f66 | 29.0 to 29.7 | nothing else |
-| @COMMIT@ | @cpu_min@ | @wall_min@ min | @cb_iter_range@, retention at the tail | @ms_iter@ | nothing else |
+| b81ac43 | 243.3 | 40.2 min | 65,611 to 69,849, retention at the tail | 25.9 | nothing else |
 
 The two runs of 5c0bdb2 were made for the review of the repaired macro and are taken from its
 record. Between e271f66 and 5c0bdb2 only documentation and one comment changed, so the 93 CPU minutes
@@ -405,8 +405,8 @@ minutes. cpu_budget stays on the pending list with this run's 232.0 CPU minutes.
 
 ## Retention rail
 
-The run of @COMMIT@ adds the retention rail's benches and the column's three-column cell. Its
-checkerboard, with retention in place of light sleep at the tail, took @cb_iter_range@ iterations a
+The run of b81ac43 adds the retention rail's benches and the column's three-column cell. Its
+checkerboard, with retention in place of light sleep at the tail, took 65,611 to 69,849 iterations a
 corner, against 67,045 to 70,670 before, so the rail costs the checkerboard nothing measurable. The
 new runs, from the run's logs and from runs by `signoff sim` on the working tree of 2026-12-25 with
 other simulations beside them:
@@ -415,7 +415,7 @@ other simulations beside them:
 |---|---|---|
 | sleep, standby, light sleep and retention from operating points, VDDP settled by a secant search | 5 corners | 117 to 201 s a corner (7 to 21 operating points and three 2 ns transients) |
 | holdmargin, one column's operating point and a butterfly | 100 samples at 5 corners | about 1.1 s a sample, 9 to 10 minutes in all |
-| readyield at ss 85 C (read_yield_hot) | 1 | @ry_hot_s@ s of analysis |
+| readyield at ss 85 C (read_yield_hot) | 1 | 96 s of analysis |
 | column at ss, -40 and 85 C (footer_drop) | 2, and 2 more for the planted fault | 76 to 82 s of analysis each |
 | header (header_off_current, header_wake_ramp) | 5 corners | under 10 s each |
 | DRC and LVS of three abutted columns | 1 | a few seconds |
