@@ -295,7 +295,10 @@ VDD:
 With the retention rail and the column drawn again for abutment, the model bench was run once a
 corner, `signoff sim signoff/sram16x16.toml model --corner C` with its own `--out` for each, on the
 working tree of 2026-12-25 (commit e50405a, the power header of that tree, and the retention
-step's model bench); tt is the run of `make model-defaults` that wrote model/sram16x16_tt.svh.
+step's model bench). model/sram16x16_tt.svh was written again by `make model-defaults` on commit
+688657c, after the column's line loads were measured again and the wordline enable's pull-ups were
+cut to 8 um; the CI run of b81ac43 gives the model against the transistors at every corner
+(doc/datasheet.md).
 Model against the extracted column and amplifier with the schematic periphery:
 
 | corner | tacc, model / transistors (ns) | error (%) | split at SAE, model / transistors (mV) | error (%) | cpu_s |
