@@ -613,7 +613,7 @@ are not built yet).
      - moderate
      - The footer is 5 um at L 0.13 um, sized at ss 85 C, and read yield and the split are judged
        at ss at both temperatures with the footers in place.
-     - column bench, row footer_drop (5.37 and 6.06 mV at ss -40 and 85 C, extracted column);
+     - column bench, row footer_drop (5.32 and 5.98 mV at ss -40 and 85 C, extracted column, CI of commit b81ac43);
        readyield at ss 85 C, rows read_yield_hot and read_yield_offset_hot (2 of 2, 34.4 mV, CI);
        read_split at ss at both temperatures; planted fault rail_footer_gate.
    * - M1

@@ -131,7 +131,7 @@ labelled in the top cell in the order of cells/column.sp.
 | DRC (kit deck), LVS, extraction | 0 errors; column 138 devices and 31 ports, three abutted columns 414 devices and 45 ports, amplifier 11 devices, all matched; 123.1 fF of wiring (column) |
 | bitline, amplifier isolated | 25.76 fF (BL) and 25.35 fF (BLB) at tt (column_loads bench, extracted) |
 | boost capacitor | 1.67 x 1.67 um, 4.45 fF, TopMetal1 1.23 um inside each edge |
-| footer and clamp | 5 um and 0.3 um at L 0.13 um; VSSA 5.37 and 6.06 mV at the column's pin while a cell reads at ss -40 and 85 C (column bench, row footer_drop) |
+| footer and clamp | 5 um and 0.3 um at L 0.13 um; VSSA 5.32 and 5.98 mV at the column's pin while a cell reads at ss -40 and 85 C (column bench, row footer_drop, CI) |
 | column_write_read | 4 at every corner, read on Q with the macro's control, decoder and output latch; pending, since those blocks have no layout (doc/notes/column_bench_ss.md) |
 | amplifier offset with no mismatch | -0.78 mV at tt with SAE brought in symmetrically (-5.5 mV before; doc/notes/column_abutment.md) |
 

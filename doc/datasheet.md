@@ -7,7 +7,9 @@ The periphery sits on VDDP, which a PMOS header takes from VDD, and is switched 
 Writes use a negative-bitline assist: the write driver pulls the 0-side bitline to ground and then
 couples it below ground through a cap_cmim boost capacitor, which gives the 6.27 um2 cell its write
 margin at 1.08 V. Reads are self-timed from a replica row and a replica bitline, and Q holds the
-last word read until the next read and through power-down.
+last word read until the next read and through power-down. In retention the array's NMOS sources
+rise from VSS to VSSA, set by each column's off footer and clamp, and the cells keep their data
+with less leakage.
 
 The range is 1.08 to 1.32 V and -40 to 85 C. Every figure below names its run and says whether
 it comes from the model, the schematic or an extracted layout. The run named CI is the `.ci/run`

@@ -470,3 +470,13 @@ read --corner ss --at temp=-40` on a patched copy of commit 3ac8c43 gave split_m
 2.412, against 212.5 mV and 2.556 ns clean. The row read_split (at least the plan's 200 mV, at ss at
 both temperature ends, from the read access runs) now holds the [[fault]] entry, which reruns the
 read bench at ss on a patched copy.
+
+## Split error after the wordline enable change
+
+With the wordline enable's pull-ups cut from 12 to 8 um (doc/notes/supply_current.md) the model's
+split at SAE came out above the transistors' by 6.6 % at ff and 8.0 % at fs (290.9 against 269.4
+mV and 261.7 against 245.4 mV), against 2.4 % at most before, and within 2.2 % at tt, ss and sf
+(model bench, CI of commit b81ac43). model_split allows 10 %. The transistor read's wordline now
+rises later against SAE, which takes more of the split off at the fast corners, where the cell's
+current is largest; the model's block runs were not changed to follow it, and the cause was not
+traced further than that.

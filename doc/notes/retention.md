@@ -22,7 +22,7 @@ whole period before ISO falls.
 
 | device | size | reason |
 |---|---|---|
-| footer | 5 um (2 fingers), L 0.13 um | VSSA at the column's pin while a cell reads, ss: 5.37 mV at -40 C and 6.06 mV at 85 C (column bench, extracted column, row footer_drop, limit 10 mV) |
+| footer | 5 um (2 fingers), L 0.13 um | VSSA at the column's pin while a cell reads, ss: 5.32 mV at -40 C and 5.98 mV at 85 C (column bench, CI of commit b81ac43, extracted column, row footer_drop, limit 10 mV) |
 | clamp | 0.3 um, L 0.13 um | small: the off footers already sink most of the leakage |
 
 L stays at 0.13 um because the lv NMOS leaks more at longer L in this kit (reverse short-channel
