@@ -609,22 +609,31 @@ def test_rail_return_with_vssa_never_back_prints_nothing(tmp_path):
 SLEEP_WORDS = {0: 0x0001}
 
 
-def sleep_sources(flipped=None, drift=False, vssa=0.2, settles=True):
+def sleep_sources(flipped=None, drift=False, vssa=0.2, settles=True, pin_leak="0", back_ohms=None,
+                  lost_high=None):
     """Stand-in for the macro in the sleep bench: FEN low only with SLEEP and RET high, VSSA at vssa
     in retention, 1 uA into the array (0.4 uA in retention) and 0.2 uA elsewhere from VDD, and 50 nA
     of header leakage into VDDP, which settles at 50 mV on 1 Mohm of periphery (or, with settles
     false, against a constant 10 nA, so that it has no settled level). flipped names a cell or latch
-    whose state flips in retention, drift lets VSSA climb through the transient."""
+    whose state flips in retention, drift lets VSSA climb through the transient. Each of WE, A and D
+    draws pin_leak (an expression in amperes) at VDD, and with back_ohms each reaches VDDP through
+    that resistance; lost_high names a latch that flips once WE is high."""
     sleep, ret = "(v(sleep) / v(vdd))", "(v(ret) / v(vdd))"
     retention = f"({sleep} * {ret})"
     periphery = "rperiphery xsram.vddp 0 1meg" if settles else "iperiphery xsram.vddp 0 10n"
     lines = [macro_bench.supplies(sleep="{vdd}", iso="{vdd}"), f".param vdd={VDD}",
              f"bfen xsram.fen 0 V = v(vdd) * (1 - {retention})",
-             "iheader vdd xsram.vddp 50n", periphery, "vhold vdd vddp_hold 0", "rhold vddp_hold xsram.vddp 1000",
+             "iheader vdd xsram.vddp 50n", periphery, macro_bench.vddp_hold(),
              f"bvssa xsram.vssa 0 V = {retention} * ({vssa}" + (" + 1e6 * time)" if drift else ")"),
              f"barray vdd 0 I = 1u - 0.6u * {retention}", "bother vdd 0 I = 0.2u"]
+    for pin in macro_bench.HELD_PINS:
+        lines += [f"v{pin} {pin} 0 0", f"bleak{pin} {pin} 0 I = ({pin_leak}) * v({pin}) / v(vdd)"]
+        if back_ohms:
+            lines.append(f"rback{pin} {pin} xsram.vddp {back_ohms}")
     for index, (high, low) in enumerate(macro_bench.state_pairs(SLEEP_WORDS)):
         level = f"v(vdd) * (1 - {retention})" if high == flipped else "v(vdd)"
+        if high == lost_high:
+            level = "v(vdd) * (1 - v(we) / v(vdd))"
         lines += [f"bhigh{index} {high} 0 V = {level}", f"vlow{index} {low} 0 0"]
     return "\n".join(lines)
 
@@ -668,10 +677,59 @@ def test_sleep_without_a_settled_vddp_counts_standby_alone(tmp_path):
     assert not {"ileak_light_ua", "ileak_ua"} & set(figures)
 
 
+PINS = len(macro_bench.HELD_PINS)
+
+
+def test_inputs_high_known_answer(tmp_path):
+    figures, _ = run_sleep(tmp_path, sleep_sources(pin_leak="1n"))
+    assert figures["modes_ok"] == 3
+    assert figures["ipins_high_light_na"] == pytest.approx(PINS, rel=1e-2)
+    assert figures["ipins_high_na"] == pytest.approx(PINS, rel=1e-2)
+    assert figures["ileak_high_light_ua"] == pytest.approx(1.25, rel=1e-2)
+    assert figures["ileak_high_ua"] == pytest.approx(0.65, rel=1e-2)
+    assert figures["vddp_high_mv"] == pytest.approx(50, rel=1e-2)
+    assert figures["inputs_high_excess_na"] == pytest.approx(PINS, rel=1e-2)
+
+
+@pytest.mark.parametrize("leaks", [(1, 3), (3, 1)])
+def test_inputs_high_takes_the_larger_mode(tmp_path, leaks):
+    light, retention = leaks
+    ret = "(v(ret) / v(vdd))"
+    pin_leak = f"{light}n + ({retention}n - {light}n) * {ret}"
+    figures, _ = run_sleep(tmp_path, sleep_sources(pin_leak=pin_leak))
+    assert figures["ipins_high_light_na"] == pytest.approx(light * PINS, rel=1e-2)
+    assert figures["ipins_high_na"] == pytest.approx(retention * PINS, rel=1e-2)
+    assert figures["inputs_high_excess_na"] == pytest.approx(max(leaks) * PINS, rel=1e-2)
+
+
+def test_inputs_high_back_power_is_taken_with_vddp_free(tmp_path):
+    ohms = 100e3
+    figures, _ = run_sleep(tmp_path, sleep_sources(back_ohms=ohms))
+    # VDDP with the pins at VDD through their resistors, the header's 50 nA and the 1 Mohm periphery
+    conductance = PINS / ohms
+    vddp = (VDD * conductance + 50e-9) / (conductance + 1e-6)
+    pins = (VDD - vddp) * conductance
+    assert figures["vddp_high_mv"] == pytest.approx(vddp * 1e3, rel=1e-2)
+    assert figures["ipins_high_na"] == pytest.approx(pins * 1e9, rel=1e-2)
+    assert figures["inputs_high_excess_na"] == pytest.approx(pins * 1e9, rel=2e-2)
+    assert figures["inputs_high_excess_na"] > 1000
+
+
+def test_inputs_high_with_a_lost_latch_prints_no_excess(tmp_path):
+    figures, _ = run_sleep(tmp_path, sleep_sources(lost_high="xsram.xlatch3.qn"))
+    assert figures["modes_ok"] == 3
+    assert not {"ileak_high_ua", "ileak_high_light_ua", "inputs_high_excess_na"} & set(figures)
+
+
+def test_inputs_high_without_a_settled_vddp_prints_no_excess(tmp_path):
+    figures, _ = run_sleep(tmp_path, sleep_sources(settles=False, pin_leak="1n"))
+    assert "inputs_high_excess_na" not in figures
+
+
 def test_sleep_deck_holds_vddp_and_the_stored_states():
     deck = macro_bench.build_sleep()
     assert re.search(r"(?m)^xsram clk .* sleep iso ret vdd 0 sram16x16$", deck)
-    assert "\nvhold vdd vddp_hold 0\nrhold vddp_hold xsram.vddp 1000\n" in deck
+    assert "\nvhold vdd vddp_hold 0\nbhold vddp_hold xsram.vddp I = " in deck
     control = deck[deck.index(".control"):]
     assert [line for line in control.splitlines() if line.startswith("alter vsleep") or line.startswith("alter vret")] == [
         "alter vsleep dc = 0", "alter vret dc = 0", "alter vsleep dc = $&const.supply", "alter vret dc = 0",
@@ -682,3 +740,11 @@ def test_sleep_deck_holds_vddp_and_the_stored_states():
     assert len(re.findall(r"(?m)^rtie\d+ xsram\.xcolumn\d+\.xcell\d+_qb? vdd 1000$", deck)) == 256
     assert len(re.findall(r"(?m)^rtie\d+ xsram\.xlatch\d+\.qn vdd 1000$", deck)) == 16
     assert control.index("optran 1 1 1 0 1e-6 0") < min(control.index("op\n"), control.index("tran 100p"))
+    # WE, A and D go high in each power-down mode with VDDP let go, and back to 0 with VDDP held
+    holds = [line for line in control.splitlines() if line.startswith("alter @vholding")]
+    assert holds == [f"alter @vholding[pwl] = {macro_bench.HOLD_RELEASED}",
+                     f"alter @vholding[pwl] = {macro_bench.HOLD_KEPT}"] * 2
+    for pin in macro_bench.HELD_PINS:
+        assert control.count(f"alter v{pin} dc = $&const.supply") == 2
+        assert control.count(f"alter v{pin} dc = 0") == 2
+    assert not re.search(r"(?m)^alter v(cs|clk) ", control)

@@ -49,6 +49,7 @@ NETLIST = {
     "sleep_modes": "extracted columns",
     "retention_share": "model against extracted column",
     "sleep_leakage_aim": "extracted columns",
+    "sleep_inputs_high": "extracted columns",
     "retention_hold_mean": "extracted column, schematic cell",
     "retention_hold_sigma": "extracted column, schematic cell",
     "footer_drop": "extracted column",

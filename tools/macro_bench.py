@@ -869,6 +869,7 @@ def sleep_mode_lines(mode, sleep, ret, words):
         "let itotal = 1", "let vssa_op = -1", "let vssa_end = -1", "let vddp_end = -1",
         "let vssa_op = v(xsram.vssa)[0]",
         "meas tran itotal avg i(vdd) from=1n to=2n",
+        "let ihold = 1", "meas tran ihold avg i(vhold) from=1n to=2n",
         "meas tran vssa_end find v(xsram.vssa) at=2n",
         "meas tran vddp_end find v(xsram.vddp) at=2n",
         f"if held = {count} and kept = {count} and footers_ok and vssa_op > -0.1 and vssa_end > -0.1 "
@@ -876,6 +877,7 @@ def sleep_mode_lines(mode, sleep, ret, words):
         "  let const.modes_ok = const.modes_ok + 1",
         "  if itotal < 0",
         "    let figure = -itotal * 1e6", f'    echo "ileak{suffix}_ua = $&figure"',
+        *([] if mode == "standby" else [f"    let const.base{suffix} = -itotal - ihold"]),
         "  end",
         "  let figure = vssa_end * 1e3", f'  echo "vssa{suffix}_mv = $&figure"',
         "  let figure = vddp_end * 1e3", f'  echo "vddp{suffix}_mv = $&figure"',
@@ -884,23 +886,90 @@ def sleep_mode_lines(mode, sleep, ret, words):
         "end"])
 
 
-def sleep_control(words):
-    """Control lines of the sleep bench: standby, light sleep and retention one after the other, and
-    the count of modes that held."""
-    nodes = " ".join(f"v({node})" for pair in state_pairs(words) for node in pair)
+# inputs that the always-on logic may leave high through a power-down; the sequencer holds CS low,
+# and CLK stays low
+HELD_PINS = ["we"] + [f"a{i}" for i in range(4)] + [f"d{i}" for i in range(BITS)]
+# the bench's hold on VDDP, kept through a transient or let go after 100 ps
+HOLD_KEPT = "[ 0 1 100p 1 ]"
+HOLD_RELEASED = "[ 0 1 50p 1 100p 0 ]"
+
+
+def vddp_hold():
+    """Bench source that holds VDDP through HOLD_OHMS, scaled by the level of the node holding."""
     return "\n".join([
-        f"save v(vdd) i(vdd) i(vhold) v(xsram.vddp) v(xsram.vssa) v(xsram.fen) {nodes}",
+        "vhold vdd vddp_hold 0",
+        f"bhold vddp_hold xsram.vddp I = (v(vddp_hold) - v(xsram.vddp)) * v(holding) / {HOLD_OHMS}",
+        f"vholding holding 0 pwl({HOLD_KEPT[2:-2]})"])
+
+
+def inputs_high_lines(mode, words):
+    """The power-down mode again with WE, A and D at VDD and CS and CLK low. The operating point holds
+    VDDP at the level that the mode settled at with every input low, and the transient lets it go
+    after 100 ps, so VDDP is free while the current is taken. Prints the current from VDD and into
+    the pins and VDDP at the end, and leaves the total less the mode's total with every input low in
+    const.excess (nA), with const.found 1; nothing where that mode had no figure or a latch was lost.
+    The mode's total is its current from VDD less what the bench source fed VDDP (const.base), which
+    is what the macro draws at that level of VDDP once the source has let go."""
+    suffix = {"retention": "", "light sleep": "_light"}[mode]
+    count = len(state_pairs(words))
+    pins = " + ".join(f"i(v{pin})" for pin in HELD_PINS)
+    return "\n".join([
+        f"* {mode}, WE, A and D high", "setplot const", "let held = 0", "let kept = 0",
+        *(f"alter v{pin} dc = $&const.supply" for pin in HELD_PINS),
+        f"alter @vholding[pwl] = {HOLD_RELEASED}",
+        f"if vddp_level ge 0 and base{suffix} ge 0",
+        "  tran 100p 2n",
+        *("  " + line for line in hold_lines(words, "held", "0")),
+        *("  " + line for line in hold_lines(words, "kept", "length(v(vdd)) - 1")),
+        f"  let ipins = {pins}",
+        "end",
+        "let ivdd = 1", "let ipin = 1", "let vddp_end = -1",
+        "meas tran ivdd avg i(vdd) from=1n to=2n",
+        "meas tran ipin avg ipins from=1n to=2n",
+        "meas tran vddp_end find v(xsram.vddp) at=2n",
+        "* the pins can feed VDD through the periphery, so either current may have either sign",
+        f"if held = {count} and kept = {count} and abs(ivdd) < 0.5 and abs(ipin) < 0.5",
+        "  let figure = -ivdd * 1e6", f'  echo "ileak_high{suffix}_ua = $&figure"',
+        "  let figure = -ipin * 1e9", f'  echo "ipins_high{suffix}_na = $&figure"',
+        "  let figure = vddp_end * 1e3", f'  echo "vddp_high{suffix}_mv = $&figure"',
+        f"  let const.excess{suffix} = (-(ivdd + ipin) - const.base{suffix}) * 1e9",
+        f"  let const.found{suffix} = 1",
+        "else",
+        f'  echo "{mode} with WE, A and D high: $&held and $&kept of {count} latches held"',
+        "end",
+        "setplot const",
+        *(f"alter v{pin} dc = 0" for pin in HELD_PINS),
+        f"alter @vholding[pwl] = {HOLD_KEPT}"])
+
+
+def sleep_control(words):
+    """Control lines of the sleep bench: standby, light sleep and retention one after the other, the
+    count of modes that held, and each power-down mode again with WE, A and D high; the larger
+    excess of the two over the mode with every input low is printed as inputs_high_excess_na."""
+    nodes = " ".join(f"v({node})" for pair in state_pairs(words) for node in pair)
+    pins = " ".join(f"i(v{pin})" for pin in HELD_PINS)
+    return "\n".join([
+        f"save v(vdd) i(vdd) i(vhold) v(xsram.vddp) v(xsram.vssa) v(xsram.fen) {pins} {nodes}",
         "* a failed operating point must stop the mode rather than fall back to ngspice's transient",
         "* operating point, so that fallback is switched off (optran's step of 0)",
         "optran 1 1 1 0 1e-6 0",
         "* every vector written as const.NAME is made here, since let makes no new vector in another plot",
         "let modes_ok = 0", "let supply = @vdd[dc]", "let vddp_level = -1", "let v_a = 0", "let v_b = 0",
         "let i_a = 1", "let i_b = 1", "let t_a = 0", "let t_b = 0", "let step = 0",
+        "let base_light = -1", "let base = -1", "let excess_light = 0", "let excess = 0",
+        "let found_light = 0", "let found = 0",
         sleep_mode_lines("standby", "0", "0", words),
         sleep_mode_lines("light sleep", "$&const.supply", "0", words),
+        inputs_high_lines("light sleep", words),
         sleep_mode_lines("retention", "$&const.supply", "$&const.supply", words),
+        inputs_high_lines("retention", words),
         "setplot const",
-        'echo "modes_ok = $&modes_ok"'])
+        'echo "modes_ok = $&modes_ok"',
+        "if found_light = 1 and found = 1",
+        "  let figure = excess_light",
+        "  if excess > figure\n    let figure = excess\n  end",
+        '  echo "inputs_high_excess_na = $&figure"',
+        "end"])
 
 
 def build_sleep():
@@ -913,11 +982,13 @@ def build_sleep():
         macro_instance(),
         "* bench source that holds VDDP at its settled level in sleep, and at VDD in standby; the",
         f"* {HOLD_OHMS} ohm let the operating point converge at ss -40 C, where a bare source did not",
-        "vhold vdd vddp_hold 0", f"rhold vddp_hold xsram.vddp {HOLD_OHMS}",
+        "* With WE, A and D high the hold lets go after 100 ps, since no operating point of a free VDDP",
+        "* converged at ss or sf -40 C.",
+        vddp_hold(),
         "* bench ties that hold the stored states through the operating point",
         holding_ties(words)])
     return deck("sleep: supply current in standby (ISO high, header on), light sleep and retention, VDDP and VSSA "
-                "at their settled levels",
+                "at their settled levels, and the power-down modes with WE, A and D high",
                 body_text, sleep_control(words), READ_OPTIONS)
 
 
