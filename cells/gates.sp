@@ -56,26 +56,27 @@ xpb Y B1 VDD VDD sg13_lv_pmos w={wp/2} l=0.13u ad={wp/2*0.29e-6} as={wp/2*0.29e-
 
 * rising-edge flip-flop with asynchronous reset to 0
 * The master resets to the state of a captured 0 as well, so Q stays low when R falls while CK is still high.
+* D reaches gates only: a pin held high while VDDP is down must find no junction into the VDDP well.
 .subckt gate_dfr Q CK D R VDD VSS
-* minimum transfer gates, output nor with 0.9 um series pull-up for a fanout of a few gates
 xckn ckb CK VSS VSS sg13_lv_nmos w=0.3u l=0.13u ad=0.087p as=0.087p pd=1.18u ps=1.18u
 xckp ckb CK VDD VDD sg13_lv_pmos w=0.45u l=0.13u ad=0.1305p as=0.1305p pd=1.48u ps=1.48u
-xrn rb R VSS VSS sg13_lv_nmos w=0.3u l=0.13u ad=0.087p as=0.087p pd=1.18u ps=1.18u
-xrp rb R VDD VDD sg13_lv_pmos w=0.45u l=0.13u ad=0.1305p as=0.1305p pd=1.48u ps=1.48u
-* master, open while CK is low
-xt1n D ckb m1 VSS sg13_lv_nmos w=0.3u l=0.13u ad=0.087p as=0.087p pd=1.18u ps=1.18u
-xt1p D CK m1 VDD sg13_lv_pmos w=0.3u l=0.13u ad=0.087p as=0.087p pd=1.18u ps=1.18u
-xm2a mn m1 VSS VSS sg13_lv_nmos w=0.45u l=0.13u ad=0.1305p as=0.1305p pd=1.48u ps=1.48u
-xm2b m2 rb mn VSS sg13_lv_nmos w=0.45u l=0.13u ad=0.1305p as=0.1305p pd=1.48u ps=1.48u
-xm2c m2 m1 VDD VDD sg13_lv_pmos w=0.45u l=0.13u ad=0.1305p as=0.1305p pd=1.48u ps=1.48u
-xm2d m2 rb VDD VDD sg13_lv_pmos w=0.45u l=0.13u ad=0.1305p as=0.1305p pd=1.48u ps=1.48u
+* master input, clocked inverter open while CK is low, m1 the complement of D
+xi1p mi D VDD VDD sg13_lv_pmos w=0.3u l=0.13u ad=0.087p as=0.087p pd=1.18u ps=1.18u
+xi2p m1 CK mi VDD sg13_lv_pmos w=0.3u l=0.13u ad=0.087p as=0.087p pd=1.18u ps=1.18u
+xi2n m1 ckb ni VSS sg13_lv_nmos w=0.3u l=0.13u ad=0.087p as=0.087p pd=1.18u ps=1.18u
+xi1n ni D VSS VSS sg13_lv_nmos w=0.3u l=0.13u ad=0.087p as=0.087p pd=1.18u ps=1.18u
+* master loop, m2 = nor(m1, R)
+xm2a m2 m1 VSS VSS sg13_lv_nmos w=0.3u l=0.13u ad=0.087p as=0.087p pd=1.18u ps=1.18u
+xm2b m2 R VSS VSS sg13_lv_nmos w=0.3u l=0.13u ad=0.087p as=0.087p pd=1.18u ps=1.18u
+xm2c mp m1 VDD VDD sg13_lv_pmos w=0.6u l=0.13u ad=0.174p as=0.174p pd=1.78u ps=1.78u
+xm2d m2 R mp VDD sg13_lv_pmos w=0.6u l=0.13u ad=0.174p as=0.174p pd=1.78u ps=1.78u
 xmfn mf m2 VSS VSS sg13_lv_nmos w=0.3u l=0.13u ad=0.087p as=0.087p pd=1.18u ps=1.18u
 xmfp mf m2 VDD VDD sg13_lv_pmos w=0.45u l=0.13u ad=0.1305p as=0.1305p pd=1.48u ps=1.48u
 xt2n mf CK m1 VSS sg13_lv_nmos w=0.3u l=0.13u ad=0.087p as=0.087p pd=1.18u ps=1.18u
 xt2p mf ckb m1 VDD sg13_lv_pmos w=0.3u l=0.13u ad=0.087p as=0.087p pd=1.18u ps=1.18u
-* slave, open while CK is high
-xt3n m2 CK s1 VSS sg13_lv_nmos w=0.3u l=0.13u ad=0.087p as=0.087p pd=1.18u ps=1.18u
-xt3p m2 ckb s1 VDD sg13_lv_pmos w=0.3u l=0.13u ad=0.087p as=0.087p pd=1.18u ps=1.18u
+* slave, open while CK is high, output nor with 0.9 um series pull-up for a fanout of a few gates
+xt3n mf CK s1 VSS sg13_lv_nmos w=0.3u l=0.13u ad=0.087p as=0.087p pd=1.18u ps=1.18u
+xt3p mf ckb s1 VDD sg13_lv_pmos w=0.3u l=0.13u ad=0.087p as=0.087p pd=1.18u ps=1.18u
 xqa Q s1 VSS VSS sg13_lv_nmos w=0.3u l=0.13u ad=0.087p as=0.087p pd=1.18u ps=1.18u
 xqb Q R VSS VSS sg13_lv_nmos w=0.3u l=0.13u ad=0.087p as=0.087p pd=1.18u ps=1.18u
 xqc qp s1 VDD VDD sg13_lv_pmos w=0.9u l=0.13u ad=0.261p as=0.261p pd=2.38u ps=2.38u
