@@ -610,20 +610,22 @@ SLEEP_WORDS = {0: 0x0001}
 
 
 def sleep_sources(flipped=None, drift=False, vssa=0.2, settles=True, pin_leak="0", back_ohms=None,
-                  lost_high=None):
+                  lost_high=None, header_retention="50n"):
     """Stand-in for the macro in the sleep bench: FEN low only with SLEEP and RET high, VSSA at vssa
     in retention, 1 uA into the array (0.4 uA in retention) and 0.2 uA elsewhere from VDD, and 50 nA
     of header leakage into VDDP, which settles at 50 mV on 1 Mohm of periphery (or, with settles
     false, against a constant 10 nA, so that it has no settled level). flipped names a cell or latch
     whose state flips in retention, drift lets VSSA climb through the transient. Each of WE, A and D
     draws pin_leak (an expression in amperes) at VDD, and with back_ohms each reaches VDDP through
-    that resistance; lost_high names a latch that flips once WE is high."""
+    that resistance; lost_high names a latch that flips once WE is high. header_retention is the
+    header's leakage in retention."""
     sleep, ret = "(v(sleep) / v(vdd))", "(v(ret) / v(vdd))"
     retention = f"({sleep} * {ret})"
     periphery = "rperiphery xsram.vddp 0 1meg" if settles else "iperiphery xsram.vddp 0 10n"
     lines = [macro_bench.supplies(sleep="{vdd}", iso="{vdd}"), f".param vdd={VDD}",
              f"bfen xsram.fen 0 V = v(vdd) * (1 - {retention})",
-             "iheader vdd xsram.vddp 50n", periphery, macro_bench.vddp_hold(),
+             f"bheader vdd xsram.vddp I = 50n + ({header_retention} - 50n) * {retention}", periphery,
+             macro_bench.vddp_hold(),
              f"bvssa xsram.vssa 0 V = {retention} * ({vssa}" + (" + 1e6 * time)" if drift else ")"),
              f"barray vdd 0 I = 1u - 0.6u * {retention}", "bother vdd 0 I = 0.2u"]
     for pin in macro_bench.HELD_PINS:
@@ -654,6 +656,15 @@ def test_sleep_modes_known_answer(tmp_path):
     assert figures["vssa_mv"] == pytest.approx(200, rel=1e-3)
     assert figures["vddp_mv"] == pytest.approx(50, rel=1e-2)
     assert figures["vssa_light_mv"] == pytest.approx(0, abs=1e-6)
+
+
+@pytest.mark.parametrize("header", [20, 80])
+def test_sleep_retention_settles_at_its_own_level(tmp_path, header):
+    figures, _ = run_sleep(tmp_path, sleep_sources(header_retention=f"{header}n"))
+    assert figures["modes_ok"] == 3
+    assert figures["vddp_light_mv"] == pytest.approx(50, rel=1e-2)
+    assert figures["vddp_mv"] == pytest.approx(header, rel=1e-2)
+    assert figures["ileak_ua"] == pytest.approx(0.6 + header / 1000, rel=1e-2)
 
 
 @pytest.mark.parametrize("flipped", ["xsram.xlatch3.qn", macro_bench.CELL_NODE.format(bit=0, word=0, side="q")])

@@ -805,15 +805,24 @@ def vddp_settle_lines(first, second):
     """Secant search of the level of VDDP at which the bench source vhold carries at most
     SETTLE_SHARE of the supply current (or 1 pA), from the levels first and second (control
     expressions); leaves the level in const.vddp_level, or -1 if no operating point met it within
-    SETTLE_STEPS. A failed operating point leaves the sentinel 1 A, and the next level is then
-    halfway back to the last good one: at ss -40 C the operating points with VDDP held at 20 and
-    100 mV failed, those at 0, 200 and 350 mV converged."""
+    SETTLE_STEPS. second is taken first, and where it already meets that share the search ends there
+    without an operating point at first. A failed operating point leaves the sentinel 1 A, and the
+    next level is then halfway back to the last good one: at ss -40 C the operating points with VDDP
+    held at 20 and 100 mV failed, those at 0, 200 and 350 mV converged."""
+    settled = f"abs(i_b) < {SETTLE_SHARE} * abs(t_b) or abs(i_b) < 1e-12"
+
+    def operating_point(name, indent=""):
+        return [indent + line for line in [
+            "setplot const", f"let hold = const.supply - const.v_{name}", "alter vhold dc = $&hold", "op",
+            f"let const.i_{name} = i(vhold)", f"let const.t_{name} = -i(vdd)"]]
+
     lines = ["let const.vddp_level = -1", f"let const.v_a = {first}", f"let const.v_b = {second}",
-             "let const.i_a = 1", "let const.i_b = 1"]
-    for name in ("a", "b"):
-        lines += ["setplot const", f"let hold = const.supply - const.v_{name}", "alter vhold dc = $&hold", "op",
-                  f"let const.i_{name} = i(vhold)", f"let const.t_{name} = -i(vdd)"]
-    lines += ["let const.step = 0", f"while const.step < {SETTLE_STEPS}",
+             "let const.i_a = 1", "let const.i_b = 1", *operating_point("b"), "setplot const",
+             f"if abs(i_b) < 0.5 and ({settled})",
+             "  let const.vddp_level = v_b", f"  let const.step = {SETTLE_STEPS}",
+             "else", *operating_point("a", "  "), "  let const.step = 0",
+             "end"]
+    lines += [f"while const.step < {SETTLE_STEPS}",
               "  setplot const",
               "  if abs(i_a) > 0.5",
               "    break",
@@ -821,7 +830,7 @@ def vddp_settle_lines(first, second):
               "  if abs(i_b) > 0.5",
               "    let next = (v_a + v_b) / 2",
               "  else",
-              f"    if abs(i_b) < {SETTLE_SHARE} * abs(t_b) or abs(i_b) < 1e-12",
+              f"    if {settled}",
               "      let const.vddp_level = v_b",
               "      break",
               "    end",
@@ -851,8 +860,15 @@ def sleep_mode_lines(mode, sleep, ret, words):
     count = len(state_pairs(words))
     if mode == "standby":
         settle = ["setplot const", "alter vhold dc = 0", "let const.vddp_level = const.supply"]
-    else:
+    elif mode == "light sleep":
         settle = vddp_settle_lines("const.supply / 4", "const.supply / 3")
+    else:
+        # retention's search starts where light sleep settled, which is within a few millivolts of
+        # its own level, and from the light sleep's own start points where light sleep had none
+        settle = ["setplot const", "let start_a = supply / 4", "let start_b = supply / 3",
+                  "if vddp_level ge 0", "  let start_a = vddp_level + supply / 40",
+                  "  let start_b = vddp_level", "end",
+                  *vddp_settle_lines("const.start_a", "const.start_b")]
     return "\n".join([
         f"* {mode}", "setplot const", f"alter vsleep dc = {sleep}", f"alter vret dc = {ret}", *settle,
         "setplot const", "let held = 0", "let kept = 0", "let footers_ok = 0",
