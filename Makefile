@@ -6,7 +6,7 @@ CORNER ?= tt
 KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 PYTHON_EXE ?= python3
 
-.PHONY: all benches fresh test checkerboard starts sim check crossings clean layout layout-png model model-defaults march model-pvt model-write-cut datasheet wake-light
+.PHONY: all benches fresh test checkerboard starts sim check crossings clean layout layout-png model model-defaults march model-pvt model-write-cut datasheet wake-light sleep-cs-high
 
 all: benches
 
@@ -63,6 +63,18 @@ wake-light: layout
 	$(PYTHON) tools/macro_bench.py --only checkerboard --sleep light --out build/wake_light
 	signoff sim corners/wake_light.toml checkerboard_light --corner $(WAKE_LIGHT_CORNER) \
 	  --out build/wake_light/$(WAKE_LIGHT_CORNER)
+
+# the sleep bench with CS high as well as WE, A and D in light sleep and retention, one folder a
+# corner; results in doc/notes/input_registers.md
+SLEEP_CS_CORNERS ?= tt ss ff sf fs
+
+sleep-cs-high: layout
+	mkdir -p build/sleep_cs_high
+	$(PYTHON) tools/macro_bench.py --only sleep --cs-high --out build/sleep_cs_high
+	for corner in $(SLEEP_CS_CORNERS); do \
+	  signoff sim corners/sleep_cs_high.toml sleep_cs_high --corner $$corner \
+	    --out build/sleep_cs_high/$$corner || exit 1; \
+	done
 
 # one bench at one corner, for example make sim BENCH=write CORNER=sf
 sim:

@@ -759,3 +759,13 @@ def test_sleep_deck_holds_vddp_and_the_stored_states():
         assert control.count(f"alter v{pin} dc = $&const.supply") == 2
         assert control.count(f"alter v{pin} dc = 0") == 2
     assert not re.search(r"(?m)^alter v(cs|clk) ", control)
+
+
+def test_sleep_deck_with_cs_high_raises_cs_with_the_other_pins():
+    deck = macro_bench.build_sleep(cs_high=True)
+    control = deck[deck.index(".control"):]
+    for pin in ["cs"] + macro_bench.HELD_PINS:
+        assert control.count(f"alter v{pin} dc = $&const.supply") == 2
+        assert control.count(f"alter v{pin} dc = 0") == 2
+    assert "i(vcs) + i(vwe)" in control
+    assert not re.search(r"(?m)^alter vclk ", control)

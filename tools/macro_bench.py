@@ -918,7 +918,7 @@ def vddp_hold():
         f"vholding holding 0 pwl({HOLD_KEPT[2:-2]})"])
 
 
-def inputs_high_lines(mode, words):
+def inputs_high_lines(mode, words, pins=HELD_PINS):
     """The power-down mode again with WE, A and D at VDD and CS and CLK low. The operating point holds
     VDDP at the level that the mode settled at with every input low, and the transient lets it go
     after 100 ps, so VDDP is free while the current is taken. Prints the current from VDD and into
@@ -928,16 +928,17 @@ def inputs_high_lines(mode, words):
     is what the macro draws at that level of VDDP once the source has let go."""
     suffix = {"retention": "", "light sleep": "_light"}[mode]
     count = len(state_pairs(words))
-    pins = " + ".join(f"i(v{pin})" for pin in HELD_PINS)
+    currents = " + ".join(f"i(v{pin})" for pin in pins)
+    label = "CS, WE, A and D" if "cs" in pins else "WE, A and D"
     return "\n".join([
-        f"* {mode}, WE, A and D high", "setplot const", "let held = 0", "let kept = 0",
-        *(f"alter v{pin} dc = $&const.supply" for pin in HELD_PINS),
+        f"* {mode}, {label} high", "setplot const", "let held = 0", "let kept = 0",
+        *(f"alter v{pin} dc = $&const.supply" for pin in pins),
         f"alter @vholding[pwl] = {HOLD_RELEASED}",
         f"if vddp_level ge 0 and base{suffix} ge 0",
         "  tran 100p 2n",
         *("  " + line for line in hold_lines(words, "held", "0")),
         *("  " + line for line in hold_lines(words, "kept", "length(v(vdd)) - 1")),
-        f"  let ipins = {pins}",
+        f"  let ipins = {currents}",
         "end",
         "let ivdd = 1", "let ipin = 1", "let vddp_end = -1",
         "meas tran ivdd avg i(vdd) from=1n to=2n",
@@ -951,21 +952,21 @@ def inputs_high_lines(mode, words):
         f"  let const.excess{suffix} = (-(ivdd + ipin) - const.base{suffix}) * 1e9",
         f"  let const.found{suffix} = 1",
         "else",
-        f'  echo "{mode} with WE, A and D high: $&held and $&kept of {count} latches held"',
+        f'  echo "{mode} with {label} high: $&held and $&kept of {count} latches held"',
         "end",
         "setplot const",
-        *(f"alter v{pin} dc = 0" for pin in HELD_PINS),
+        *(f"alter v{pin} dc = 0" for pin in pins),
         f"alter @vholding[pwl] = {HOLD_KEPT}"])
 
 
-def sleep_control(words):
+def sleep_control(words, pins=HELD_PINS):
     """Control lines of the sleep bench: standby, light sleep and retention one after the other, the
     count of modes that held, and each power-down mode again with WE, A and D high; the larger
     excess of the two over the mode with every input low is printed as inputs_high_excess_na."""
     nodes = " ".join(f"v({node})" for pair in state_pairs(words) for node in pair)
-    pins = " ".join(f"i(v{pin})" for pin in HELD_PINS)
+    currents = " ".join(f"i(v{pin})" for pin in pins)
     return "\n".join([
-        f"save v(vdd) i(vdd) i(vhold) v(xsram.vddp) v(xsram.vssa) v(xsram.fen) {pins} {nodes}",
+        f"save v(vdd) i(vdd) i(vhold) v(xsram.vddp) v(xsram.vssa) v(xsram.fen) {currents} {nodes}",
         "* a failed operating point must stop the mode rather than fall back to ngspice's transient",
         "* operating point, so that fallback is switched off (optran's step of 0)",
         "optran 1 1 1 0 1e-6 0",
@@ -976,9 +977,9 @@ def sleep_control(words):
         "let found_light = 0", "let found = 0",
         sleep_mode_lines("standby", "0", "0", words),
         sleep_mode_lines("light sleep", "$&const.supply", "0", words),
-        inputs_high_lines("light sleep", words),
+        inputs_high_lines("light sleep", words, pins),
         sleep_mode_lines("retention", "$&const.supply", "$&const.supply", words),
-        inputs_high_lines("retention", words),
+        inputs_high_lines("retention", words, pins),
         "setplot const",
         'echo "modes_ok = $&modes_ok"',
         "if found_light = 1 and found = 1",
@@ -988,8 +989,10 @@ def sleep_control(words):
         "end"])
 
 
-def build_sleep():
+def build_sleep(cs_high=False):
+    """The sleep bench; with cs_high, CS goes high with WE, A and D."""
     words = {word: checkerboard(word) for word in range(WORDS)}
+    pins = (["cs"] if cs_high else []) + HELD_PINS
     body_text = "\n".join([
         supplies(sleep="{vdd}", iso="{vdd}"),
         "vclk clk 0 0\nvcs cs 0 0\nvwe we 0 0",
@@ -1005,7 +1008,7 @@ def build_sleep():
         holding_ties(words)])
     return deck("sleep: supply current in standby (ISO high, header on), light sleep and retention, VDDP and VSSA "
                 "at their settled levels, and the power-down modes with WE, A and D high",
-                body_text, sleep_control(words), READ_OPTIONS)
+                body_text, sleep_control(words, pins), READ_OPTIONS)
 
 
 def pulse_train(levels):
@@ -1069,10 +1072,12 @@ def main():
                         help="the checkerboard bench's initial array contents")
     parser.add_argument("--sleep", choices=["retention", "light"], default="retention",
                         help="the checkerboard bench's power-down mode")
+    parser.add_argument("--cs-high", action="store_true",
+                        help="the sleep bench raises CS with WE, A and D")
     args = parser.parse_args()
     builders = {"checkerboard": lambda: build_checkerboard(args.start == "inverse", args.sleep == "retention"),
                 "read": build_read,
-                "power": build_power, "sleep": build_sleep, "energy": build_energy,
+                "power": build_power, "sleep": lambda: build_sleep(args.cs_high), "energy": build_energy,
                 "readyield": build_readyield}
     if args.only and args.only not in builders:
         parser.error(f"no bench named {args.only}")
