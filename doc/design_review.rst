@@ -626,3 +626,22 @@ are not built yet).
        again from the extracted bitline (1.67 um, 4.45 fF) (doc/notes/column_abutment.md).
      - signoff/column.toml: DRC and LVS of the column and of three abutted columns
        (column_array); write bench at five corners, rows boost_level and access_stress.
+
+Findings in use
+---------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 30 20
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - P1
+     - WE, A or D held high in power-down fed VDDP through the input registers' transfer gates:
+       401 uA at ff (sleep bench, 82198b2).
+     - serious
+     - Registers take D on gates only, through a clocked inverter.
+     - row sleep_inputs_high, every corner.

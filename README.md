@@ -49,18 +49,18 @@ pins; the macro's own pins are those of the table under Pins.
 Limits are the specification's. Every figure below comes from extracted columns (the drawn column
 and its sense amplifier, extracted with wiring capacitance) with the control block, row decoder,
 header and output latches as schematics, unless the table says otherwise. The run named CI is the
-`.ci/run` on a clean clone of commit b81ac43, whose circuits, benches and configurations are those
-of this revision. It took 40.2 minutes on 8 cores with nothing else on the machine and
-243.3 CPU minutes, over the budget of 200, at 25.9 ms an iteration of the checkerboard
-(signoff/pending, doc/notes/cpu_time.md). It ended SIGNOFF PASS on sram16x16 and SIGNOFF OPEN on
-the column's own configuration. doc/datasheet.md gives every figure at every corner.
+`.ci/run` on a clean clone of commit ff1411f, whose circuits, benches and configurations are those
+of this revision. It took 43.0 minutes on 8 cores and 261.1 CPU minutes, over the budget of 200,
+at 27.2 to 28.2 ms an iteration of the checkerboard (signoff/pending, doc/notes/cpu_time.md). It
+ended SIGNOFF PASS on sram16x16 and SIGNOFF OPEN on the column's own configuration.
+doc/datasheet.md gives every figure at every corner.
 
 | row | limit | result | netlist | corners | bench, run |
 |---|---|---|---|---|---|
 | checkerboard_tt | 512 bits | 512 bits | extracted columns | tt | checkerboard, CI |
 | checkerboard | 512 bits, every corner | 512 bits at each corner | extracted columns | tt ss ff sf fs | checkerboard, CI |
-| read_access | 5 ns or less, ss 1.08 V, -40 and 85 C | 2.635 ns at -40 C, 2.618 ns at 85 C | extracted columns | ss | read, CI |
-| read_split (own row) | 200 mV or more, the plan's budget | 216.7 mV at -40 C, 214.2 mV at 85 C | extracted columns | ss | read, CI |
+| read_access | 5 ns or less, ss 1.08 V, -40 and 85 C | 2.618 ns at -40 C, 2.604 ns at 85 C | extracted columns | ss | read, CI |
+| read_split (own row) | 200 mV or more, the plan's budget | 217.2 mV at -40 C, 214.5 mV at 85 C | extracted columns | ss | read, CI |
 | sa_offset | sigma 12 mV or less | 6.78 mV tt, 6.54 mV ss, 6.52 mV sf, 100 samples (means -0.44, -1.27, -1.20 mV) | extracted amplifier, 25.5 fF bitline | tt ss sf | saoffset, CI |
 | boost_level | -200 to -100 mV | -126.2 mV (sf) to -173.4 mV (fs) | extracted column | all five | write, CI |
 | access_stress | 1.52 V or less | 1.493 V at fs | extracted column | all five | write, CI |
@@ -68,23 +68,24 @@ the column's own configuration. doc/datasheet.md gives every figure at every cor
 | write_margin_sigma and goal write_margin_4sigma_mv | mean minus 4 sigma 50 mV or more | sigma 20.3 mV; mean minus 4 sigma 203.2 mV | extracted column | sf | wmargin, CI |
 | write_flip (own row) | every sample flips | 100 of 100 | extracted column | sf | wmargin, CI |
 | read_margin_mean, _sigma (own rows) | mean minus 4 sigma above 0 | 1.08 V: 181.8 and 13.0 mV (129.7 mV); 1.32 V: 201.4 and 13.4 mV, 100 samples | schematic bitcell | fs | readstab, CI |
-| read_yield (own row) | both reads right | 2 of 2 at ss and sf; split at SAE 112.3 and 106.3 mV with the offset held until precharge returns | extracted columns | ss sf | readyield, CI |
-| read_yield_offset (own row) | 33 mV or more, the smaller of the offsets at SAE and at SAI's rise | 37.2 mV ss, 38.4 mV sf | extracted columns | ss sf | readyield, CI |
-| read_yield_hot, read_yield_offset_hot (own rows) | both reads right, 33 mV or more, with the footers in place | 2 of 2, 34.4 mV, split 119.3 mV | extracted columns | ss 85 C | readyield, CI |
-| wake_time | 80 ns or less | 61.47 ns tt, 62.47 ss, 60.99 ff, 61.94 sf, 61.24 fs, from retention | extracted columns | all five | checkerboard under the sequencer, CI |
+| read_yield (own row) | both reads right | 2 of 2 at ss and sf; split at SAE 112.6 and 106.6 mV with the offset held until precharge returns | extracted columns | ss sf | readyield, CI |
+| read_yield_offset (own row) | 33 mV or more, the smaller of the offsets at SAE and at SAI's rise | 37.6 mV ss, 38.8 mV sf | extracted columns | ss sf | readyield, CI |
+| read_yield_hot, read_yield_offset_hot (own rows) | both reads right, 33 mV or more, with the footers in place | 2 of 2, 34.4 mV, split 119.8 mV | extracted columns | ss 85 C | readyield, CI |
+| wake_time | 80 ns or less | 61.46 ns tt, 62.46 ss, 60.98 ff, 61.94 sf, 61.23 fs, from retention | extracted columns | all five | checkerboard under the sequencer, CI |
 | wake_retention | 256 bits | 256 bits at each corner, after retention | extracted columns | all five | checkerboard under the sequencer, CI |
 | rail_return (own row) | VSSA within 10 mV of VSS 5 ns or less after RET falls | 0.62 ns at ss, 0.33 ns at ff | extracted columns | all five | checkerboard, CI |
-| supply_current | 150 uA or less, 50 MHz, every write flipping its word | 148.85 uA (plan's budget 100 uA not reached) | extracted columns | tt | power, CI |
-| sleep_leakage (stretch) | 1 uA or less, taken in retention | 692 nA | extracted columns | ff | sleep, CI |
-| sleep_leakage_aim (own stretch row) | 0.6 uA or less | 692 nA, **not met** | extracted columns | ff | sleep, CI |
+| supply_current | 150 uA or less, 50 MHz, every write flipping its word, each Q on a kit sg13g2_inv_1, no wire | 149.39 uA (plan's budget 100 uA not reached) | extracted columns | tt | power, CI |
+| sleep_leakage (stretch) | 1 uA or less, taken in retention | 689.7 nA with every input low, 692.5 nA with WE, A and D high | extracted columns | ff | sleep, CI |
+| sleep_leakage_aim (own stretch row) | 0.6 uA or less | 689.7 nA, **not met** | extracted columns | ff | sleep, CI |
 | sleep_modes (own row) | standby, light sleep and retention each from a settled operating point | 3 of 3 at each corner; VSSA in retention 141.5 (fs) to 243.5 mV (ss) | extracted columns | all five | sleep, CI |
+| sleep_inputs_high (own row) | light sleep and retention with WE, A and D high, VDD and pins, within 10 nA of every input low | 2.10 nA at ff (1.34 nA into the pins), 0.011 to 0.91 nA at the other corners | extracted columns | all five | sleep, CI |
 | retention_share (own row) | array in retention 65 % or less of light sleep | 64.5 % | extracted column | ff | model bench's column runs, CI |
 | retention_hold_mean, _sigma and goal retention_hold_4sigma_mv (own) | mean above 0, mean minus 4 sigma 50 mV or more | mean minus 4 sigma 305.8 mV at sf (smallest), 100 samples a corner | extracted column, schematic cell | all five | holdmargin, CI |
-| footer_drop (own row) | 10 mV or less while a cell reads | 5.32 mV at -40 C, 5.98 mV at 85 C | extracted column | ss | column, CI |
+| footer_drop (own row) | 10 mV or less while a cell reads | 5.32 mV at -40 C, 5.96 mV at 85 C | extracted column | ss | column, CI |
 | header_off_current, header_wake_ramp (own rows) | 200 nA or less at ff; VDDP ramp 20 ns or less | 188.4 nA; ramp 5.1 (ff) to 11.6 ns (ss) | schematic header | ff; all five | header, CI |
 | column_write_read (column) | 4 bits | 4 at every corner; open, since the bench's control, decoder, header and latch have no layout | extracted column | all five | column, CI |
-| model_read_access | 10 % or less | 0.05 % to 0.34 % | model against the extracted column | all five | model, CI |
-| model_split (own row) | 10 % or less | 0.73 % to 7.97 % | model against the extracted column | all five | model, CI |
+| model_read_access | 10 % or less | 0.05 % to 0.35 % | model against the extracted column | all five | model, CI |
+| model_split (own row) | 10 % or less | 0.67 % to 8.10 % | model against the extracted column | all five | model, CI |
 | sequencer_bench | no failed check | 0 of 2108 checks | RTL and model | none (Icarus) | seqtb, CI |
 | sequencer_reset | no unknown output after reset | 0 | RTL and model | none (Icarus) | seqtb, CI |
 | sequencer_slack_slow | 0 ns or more, 5 % derate | 0.440 ns (hold; setup 7.419 ns) | routed layout | slow library | seqflow, CI |
@@ -131,7 +132,7 @@ labelled in the top cell in the order of cells/column.sp.
 | DRC (kit deck), LVS, extraction | 0 errors; column 138 devices and 31 ports, three abutted columns 414 devices and 45 ports, amplifier 11 devices, all matched; 123.1 fF of wiring (column) |
 | bitline, amplifier isolated | 25.76 fF (BL) and 25.35 fF (BLB) at tt (column_loads bench, extracted) |
 | boost capacitor | 1.67 x 1.67 um, 4.45 fF, TopMetal1 1.23 um inside each edge |
-| footer and clamp | 5 um and 0.3 um at L 0.13 um; VSSA 5.32 and 5.98 mV at the column's pin while a cell reads at ss -40 and 85 C (column bench, row footer_drop, CI) |
+| footer and clamp | 5 um and 0.3 um at L 0.13 um; VSSA 5.32 and 5.96 mV at the column's pin while a cell reads at ss -40 and 85 C (column bench, row footer_drop, CI) |
 | column_write_read | 4 at every corner, read on Q with the macro's control, decoder and output latch; pending, since those blocks have no layout (doc/notes/column_bench_ss.md) |
 | amplifier offset with no mismatch | -0.78 mV at tt with SAE brought in symmetrically (-5.5 mV before; doc/notes/column_abutment.md) |
 
@@ -181,7 +182,8 @@ self-timed from a replica row and a replica bitline, so the CLK high time does n
 down is entered by raising ISO, then SLEEP, and left in the reverse order, one 50 MHz clock edge
 apart; ISO must stay high until VDDP has had a full clock period to settle. In retention RET rises
 an edge after SLEEP and falls with it, so the array's sources (VSSA) are back on VSS a period
-before ISO falls (doc/notes/retention.md).
+before ISO falls (doc/notes/retention.md). CS, WE, A and D may sit at either level while the
+periphery is off, since each reaches transistor gates only (doc/notes/input_registers.md).
 
 ## Design files
 
@@ -228,6 +230,7 @@ records too long for CI are make targets: `make march` (March C- on the model) a
 model-write-cut` (a write with its wordline cut before and after the cell flips, on the extracted
 column and in the model), with results in doc/notes/model.md. `make wake-light` runs the
 checkerboard with its power-down in light sleep rather than retention, at one corner
-(doc/notes/retention.md). After `make check`, `make datasheet RUN="..."` writes the datasheet's electrical
+(doc/notes/retention.md), and `make sleep-cs-high` the sleep bench with CS high as well as WE, A
+and D in its power-down modes, at every corner (doc/notes/input_registers.md). After `make check`, `make datasheet RUN="..."` writes the datasheet's electrical
 table and its plots (doc/read.png, boost.png, wmargin.png, wake.png) from that run's folders in
 build/signoff, and refuses a run whose input files differ from the tree.

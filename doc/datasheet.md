@@ -60,11 +60,11 @@ bitline below ground until the wordline falls.
 
 | parameter | value | condition and source |
 |---|---|---|
-| read access tacc, CLK to Q | 2.635 ns at -40 C, 2.618 ns at 85 C | ss, 1.08 V; read bench, extracted columns, CI |
+| read access tacc, CLK to Q | 2.618 ns at -40 C, 2.604 ns at 85 C | ss, 1.08 V; read bench, extracted columns, CI |
 | read access tacc, every corner | see the model section | model bench, transistor read on the extracted column |
 | internal cycle, CLK to the end of precharge | 4.74 ns | ss, 1.08 V, -40 C; control bench, schematic control and column, `signoff sim` of commit e3a2302 (doc/notes/read_timing.md) |
 | cycle time run at every corner | 10 ns (100 MHz) | checkerboard bench, 512 bits at each corner, CI |
-| bitline split at SAE | 216.7 mV at -40 C and 214.2 mV at 85 C at ss (read bench, extracted columns, CI, row read_split); 222 mV at sf, 271 to 303 mV at tt, ff and fs (control bench, schematic column, commit e3a2302, doc/notes/read_timing.md) | |
+| bitline split at SAE | 217.2 mV at -40 C and 214.5 mV at 85 C at ss (read bench, extracted columns, CI, row read_split); 222 mV at sf, 271 to 303 mV at tt, ff and fs (control bench, schematic column, commit e3a2302, doc/notes/read_timing.md) | |
 | setup and hold of CS, WE, A, D | not characterised | every bench changes the inputs half a period from the edge (5 ns in the checkerboard at 100 MHz) |
 
 Setup and hold times have no bench of their own, so only the benches' 5 ns is shown to work.
@@ -123,41 +123,62 @@ before READY rises. All 16 words are then read back (doc/notes/checkerboard_sequ
 
 | corner | wake request to correct Q | bits retained | VSSA when RET falls | RET falling to VSSA within 10 mV |
 |---|---|---|---|---|
-| tt, 1.20 V, 27 C | 61.47 ns | 256 of 256 | 298.1 mV | 0.43 ns |
-| ss, 1.08 V, -40 C | 62.47 ns | 256 of 256 | 298.9 mV | 0.62 ns |
-| ff, 1.32 V, 85 C | 60.99 ns | 256 of 256 | 288.1 mV | 0.33 ns |
+| tt, 1.20 V, 27 C | 61.46 ns | 256 of 256 | 298.1 mV | 0.43 ns |
+| ss, 1.08 V, -40 C | 62.46 ns | 256 of 256 | 298.9 mV | 0.62 ns |
+| ff, 1.32 V, 85 C | 60.98 ns | 256 of 256 | 288.1 mV | 0.33 ns |
 | sf, 1.08 V, -40 C | 61.94 ns | 256 of 256 | 299.1 mV | 0.51 ns |
-| fs, 1.32 V, 85 C | 61.24 ns | 256 of 256 | 292.8 mV | 0.39 ns |
+| fs, 1.32 V, 85 C | 61.23 ns | 256 of 256 | 292.8 mV | 0.39 ns |
 
-Checkerboard bench, extracted columns, CI of commit b81ac43. From light sleep (`make wake-light`, the same bench
+Checkerboard bench, extracted columns, CI. From light sleep (`make wake-light`, the same bench
 with RETAIN low) the macro woke at tt in 61.46 ns with 256 of 256 bits (working tree of 2026-12-25,
 before the wordline enable's pull-ups were cut to 8 um). The sequencer's own testbench (RTL with the
 model) and its routed netlist are in doc/notes/sequencer.md.
+
+CS, WE, A0..A3 and D0..D15 may sit at either level while the periphery is off. Each reaches
+transistor gates only, so a pin held high draws gate leakage and leaves VDDP where it settles
+(doc/notes/input_registers.md). The sequencer holds CS low in power-down, and the row
+sleep_inputs_high holds the current with WE, A and D high to within 10 nA of that with every input
+low, in light sleep and retention at every corner:
+
+| corner | light sleep, inputs low / WE, A and D high | retention, inputs low / WE, A and D high | into the pins, retention | CS high as well, retention |
+|---|---|---|---|---|
+| tt | 14.7 / 14.8 nA | 8.95 / 9.10 nA | 0.138 nA | 9.12 nA |
+| ss | 0.566 / 0.577 nA | 0.155 / 0.166 nA | 0.011 nA | 0.168 nA |
+| ff | 872.0 / 875.1 nA | 689.7 / 692.5 nA | 1.34 nA | 692.6 nA |
+| sf | 1.77 / 1.79 nA | 0.876 / 0.902 nA | 0.028 nA | 0.907 nA |
+| fs | 186 / 187 nA | 119 / 119 nA | 0.68 nA | 119 nA |
+
+Currents from VDD, and with the inputs high from VDD and the pins together (sleep bench, extracted
+columns, CI; CS high as well from `make sleep-cs-high` on commit ff1411f). With the inputs high the
+bench lets VDDP go from the level at which it settled with them low, and VDDP stays within 0.01 mV
+of it.
 
 ### Power modes
 
 | mode | pins | tt, 1.20 V, 27 C | ff, 1.32 V, 85 C | wake to first correct Q |
 |---|---|---|---|---|
-| active, 50 MHz, alternating reads and writes | cycles run | 148.85 uA (power bench) | 181.3 uA (power bench, commit 3a95d30) | |
-| standby | ISO 1, SLEEP 0 | 58 nA | 2257 nA | ISO falls at the next edge after the request falls, a period earlier than from sleep (RTL) |
-| light sleep | ISO 1, SLEEP 1, RET 0 | 14.7 nA | 873 nA | 61.46 ns at tt (`make wake-light`) |
-| retention | ISO 1, SLEEP 1, RET 1 | 8.96 nA | 692 nA | 61.47 ns at tt, 60.99 ns at ff (checkerboard) |
+| active, 50 MHz, alternating reads and writes, each Q on a kit sg13g2_inv_1, no wire | cycles run | 149.39 uA (power bench, CI) | 180.1 uA (power bench, `signoff sim` on commit ff1411f) | |
+| standby | ISO 1, SLEEP 0 | 57.2 nA | 2192 nA | ISO falls at the next edge after the request falls, a period earlier than from sleep (RTL) |
+| light sleep | ISO 1, SLEEP 1, RET 0 | 14.7 nA | 872 nA | 61.46 ns at tt (`make wake-light`) |
+| retention | ISO 1, SLEEP 1, RET 1 | 8.95 nA | 690 nA | 61.46 ns at tt, 60.98 ns at ff (checkerboard) |
 
-Currents from VDD with no cycle running come from the sleep bench, which takes each mode from an
-operating point of the whole macro with VDDP and VSSA at their settled levels and the current from a
-transient (extracted columns, CI of commit b81ac43). The settled levels at every corner:
+A heavier load on Q draws more in the active mode, since every read turns Q. Currents from VDD with
+no cycle running come from the sleep bench, which takes each mode from an operating point of the
+whole macro with VDDP and VSSA at their settled levels, every input low, and the current from a
+transient (extracted columns, CI). The inputs may sit high as well (table above). The settled
+levels at every corner:
 
 | corner | standby | light sleep | retention | VDDP in light sleep | VSSA in retention | hold margin in retention, mean / sigma / mean - 4 sigma |
 |---|---|---|---|---|---|---|
-| tt | 58 nA | 14.7 nA | 8.96 nA | 50 mV | 154.0 mV | 428.0 / 7.60 / 397.6 mV |
-| ss | 4.39 nA | 0.567 nA | 0.156 nA | 360 mV | 243.5 mV | 367.2 / 9.56 / 329.0 mV |
-| ff | 2257 nA | 873 nA | 692 nA | 44 mV | 183.8 mV | 412.2 / 8.17 / 379.5 mV |
-| sf | 19.9 nA | 1.78 nA | 0.885 nA | 180 mV | 229.0 mV | 352.3 / 11.63 / 305.8 mV |
-| fs | 473 nA | 186 nA | 118 nA | 44 mV | 141.5 mV | 434.1 / 8.21 / 401.2 mV |
+| tt | 57.2 nA | 14.7 nA | 8.95 nA | 51 mV | 154.0 mV | 428.0 / 7.60 / 397.6 mV |
+| ss | 4.38 nA | 0.566 nA | 0.155 nA | 360 mV | 243.5 mV | 367.2 / 9.56 / 329.0 mV |
+| ff | 2192 nA | 872 nA | 690 nA | 46 mV | 183.9 mV | 412.2 / 8.17 / 379.5 mV |
+| sf | 19.7 nA | 1.77 nA | 0.876 nA | 197 mV | 229.0 mV | 352.3 / 11.63 / 305.8 mV |
+| fs | 476 nA | 186 nA | 119 nA | 44 mV | 141.5 mV | 434.1 / 8.21 / 401.2 mV |
 
 The hold margin is the holdmargin bench's static noise margin of one bitcell with mismatch, wordline
 low, at the corner's VDD less the settled VSSA that the same deck finds on one extracted column, 100
-samples (mV, CI of commit b81ac43). In retention the array draws 64.5 % of its light-sleep current at ff
+samples (mV, CI). In retention the array draws 64.5 % of its light-sleep current at ff
 (model bench's column runs, row retention_share, limit 65 %); the rest of the retention current at
 ff is the periphery on VDD, 188 nA of it the header's off-current (header bench).
 
@@ -172,7 +193,7 @@ that corner, or the range of the values at that corner where a bench measures mo
 are listed under tt.
 
 <!-- electrical table: written by tools/datasheet_table.py -->
-From the sign-off run CI of commit b81ac43 (clean-clone .ci/run) (spec/table.md and spec/values.csv of build/signoff), written by tools/datasheet_table.py.
+From the sign-off run CI of commit ff1411f (clean-clone .ci/run) (spec/table.md and spec/values.csv of build/signoff), written by tools/datasheet_table.py.
 
 Configuration sram16x16, verdict PASS. Other figures: write_margin_4sigma_mv 203.2, read_margin_4sigma_mv 129.7, retention_hold_4sigma_mv 321.9.
 
@@ -180,17 +201,17 @@ Configuration sram16x16, verdict PASS. Other figures: write_margin_4sigma_mv 203
 |---|---|---|---|---|---|---|---|---|---|
 | checkerboard_tt | at least 512, at most 512 | bits | 512 |  |  |  |  | extracted columns | met |
 | checkerboard | at least 512, at most 512 | bits | 512 | 512 | 512 | 512 | 512 | extracted columns | met |
-| read_access | at most 5 | ns |  | 2.618 to 2.635 |  |  |  | extracted columns | met |
+| read_access | at most 5 | ns |  | 2.604 to 2.618 |  |  |  | extracted columns | met |
 | sa_offset | at most 12 | mV | 6.778 | 6.538 |  | 6.524 |  | extracted amplifier | met |
 | boost_level | at least -200, at most -100 | mV | -148.8 to -148.6 | -139.1 to -138.3 | -156.5 to -156.4 | -126.2 to -125.9 | -173.4 to -173.3 | extracted column | met |
 | access_stress | at most 1.52 | V | 1.349 | 1.218 to 1.219 | 1.476 | 1.206 | 1.493 | extracted column | met |
 | write_margin_mean | at least 50 | mV |  |  |  | 284.6 |  | extracted column | met |
 | write_margin_sigma | no limit | mV |  |  |  | 20.35 |  | extracted column | measured (stretch) |
-| wake_time | at most 80 | ns | 61.47 | 62.47 | 60.99 | 61.94 | 61.24 | extracted columns | met |
+| wake_time | at most 80 | ns | 61.46 | 62.46 | 60.98 | 61.94 | 61.23 | extracted columns | met |
 | wake_retention | at least 256, at most 256 | bits | 256 | 256 | 256 | 256 | 256 | extracted columns | met |
-| sleep_leakage | at most 1 | uA |  |  | 0.6921 |  |  | extracted columns | met (stretch) |
-| supply_current | at most 150 | uA | 148.9 |  |  |  |  | extracted columns | met |
-| model_read_access | at most 10 | % | 0.1816 | 0.05248 | 0.3397 | 0.07474 | 0.1885 | model against extracted column | met |
+| sleep_leakage | at most 1 | uA |  |  | 0.6897 |  |  | extracted columns | met (stretch) |
+| supply_current | at most 150 | uA | 149.4 |  |  |  |  | extracted columns | met |
+| model_read_access | at most 10 | % | 0.157 | 0.04926 | 0.3495 | 0.08251 | 0.182 | model against extracted column | met |
 | sequencer_bench | at most 0 |  | 0 |  |  |  |  | RTL and model | met |
 | sequencer_reset | at most 0 |  | 0 |  |  |  |  | RTL | met |
 | sequencer_slack_slow | at least 0 | ns | 0.44 |  |  |  |  | routed gate level | met |
@@ -200,22 +221,23 @@ Configuration sram16x16, verdict PASS. Other figures: write_margin_4sigma_mv 203
 | read_margin_mean | at least 0 | mV |  |  |  |  | 181.8 to 201.4 | schematic bitcell | met |
 | read_margin_sigma | no limit | mV |  |  |  |  | 13.03 to 13.37 | schematic bitcell | measured (stretch) |
 | read_yield | at least 2, at most 2 | bits |  | 2 |  | 2 |  | extracted columns | met |
-| read_yield_offset | at least 33 | mV |  | 37.22 |  | 38.41 |  | extracted columns | met |
-| read_split | at least 200 | mV |  | 214.2 to 217.4 |  |  |  | extracted columns | met |
-| model_split | at most 10 | % | 2.147 | 0.734 | 6.619 | 0.9262 | 7.967 | model against extracted column | met |
+| read_yield_offset | at least 33 | mV |  | 37.59 |  | 38.84 |  | extracted columns | met |
+| read_split | at least 200 | mV |  | 214.5 to 217.4 |  |  |  | extracted columns | met |
+| model_split | at most 10 | % | 2.36 | 0.9579 | 7.034 | 0.6699 | 8.103 | model against extracted column | met |
 | sequencer_routed_bench | at most 0 |  | 0 |  |  |  |  | routed gate level | met |
 | sequencer_routed_reset | at most 0 |  | 0 |  |  |  |  | routed gate level | met |
 | sleep_modes | at least 3, at most 3 | modes | 3 | 3 | 3 | 3 | 3 | extracted columns | met |
+| sleep_inputs_high | at most 10 | nA | 0.1516 | 0.01115 | 2.102 | 0.03378 | 0.9088 | extracted columns | met |
 | retention_share | at most 65 | % |  |  | 64.5 |  |  | model against extracted column | met |
-| sleep_leakage_aim | at most 0.6 | uA |  |  | 0.6921 |  |  | extracted columns | missed (stretch) |
+| sleep_leakage_aim | at most 0.6 | uA |  |  | 0.6897 |  |  | extracted columns | missed (stretch) |
 | retention_hold_mean | at least 0 | mV | 428 | 367.2 | 412.2 | 352.3 | 434.1 | extracted column, schematic cell | met |
 | retention_hold_sigma | no limit | mV | 7.6 | 9.56 | 8.174 | 11.63 | 8.215 | extracted column, schematic cell | measured (stretch) |
-| footer_drop | at most 10 | mV |  | 5.316 to 5.976 |  |  |  | extracted column | met |
-| rail_return | at most 5 | ns | 0.4315 | 0.6227 | 0.3305 | 0.5139 | 0.387 | extracted columns | met |
+| footer_drop | at most 10 | mV |  | 5.321 to 5.964 |  |  |  | extracted column | met |
+| rail_return | at most 5 | ns | 0.4316 | 0.6227 | 0.3307 | 0.5139 | 0.3874 | extracted columns | met |
 | header_off_current | at most 200 | nA |  |  | 188.4 |  |  | schematic header | met |
 | header_wake_ramp | at most 20 | ns | 7.095 | 11.6 | 5.129 | 9.615 | 5.937 | schematic header | met |
 | read_yield_hot | at least 2, at most 2 | bits |  | 2 |  |  |  | extracted columns | met |
-| read_yield_offset_hot | at least 33 | mV |  | 34.39 |  |  |  | extracted columns | met |
+| read_yield_offset_hot | at least 33 | mV |  | 34.41 |  |  |  | extracted columns | met |
 
 Configuration column, verdict OPEN. Other figures: sense_amp.area_um2 77.46, column.area_um2 378.9, column_array.area_um2 1032, sense_amp.wiring_fF 17.36, column.wiring_fF 123.1, column_array.wiring_fF 358.7.
 
@@ -248,10 +270,10 @@ Mismatch runs use the kit's mismatch models with fixed seeds, 100 samples each.
 
 Every one of the 100 write-margin samples flips within its wordline pulse (write_flip). A cell
 4 sigma weak in read current is read right against an offset of the amplifier's mean plus 4 sigma
-held from SAE until precharge returns (37.2 mV at ss and 38.4 mV at sf at -40 C,
+held from SAE until precharge returns (37.6 mV at ss and 38.8 mV at sf at -40 C,
 34.4 mV at ss 85 C, against the 33 mV that the row holds; the redrawn amplifier's mean plus 4
 sigma is 27.4 mV at ss and 27.3 mV at sf) with the control's own SAE, SAI and QLE
-timing and the footers in place, with 112.3, 106.3 and 119.3 mV of split
+timing and the footers in place, with 112.6, 106.6 and 119.8 mV of split
 at SAE (readyield bench, extracted columns, CI).
 
 ![write margin distribution](wmargin.png)
@@ -260,11 +282,11 @@ at SAE (readyield bench, extracted columns, CI).
 
 | figure | value | condition and source |
 |---|---|---|
-| supply current, 50 MHz, alternating reads and writes, every write flipping its word | 148.85 uA (limit 150) | tt; power bench, extracted columns, CI |
+| supply current, 50 MHz, alternating reads and writes, every write flipping its word | 149.39 uA (limit 150) | tt, each Q on a kit sg13g2_inv_1 with no wire; power bench, extracted columns, CI |
 | energy per read | 2.97 pJ (control 1.56, column periphery 0.94, latches 0.28, decoder 0.19) | tt; energy bench, extracted columns, ngspice on the deck of commit e3a2302 with the options of e271f66 (doc/notes/flipping_writes.md) |
 | energy per write | 4.04 pJ (column periphery 1.87, control 1.84, decoder 0.25, array 0.08) | the same run |
 | current between cycles | 0.70 uA | the same run |
-| supply current in retention | 692 nA (stretch limit 1 uA, met; aim 0.6 uA, not met) | ff, 1.32 V, 85 C; sleep bench, extracted columns, CI |
+| supply current in retention | 689.7 nA with every input low, 692.5 nA with WE, A and D high (stretch limit 1 uA, met; aim 0.6 uA, not met) | ff, 1.32 V, 85 C; sleep bench, extracted columns, CI |
 
 The energy figures are of the column before it was drawn for abutment. In retention the header's own
 off-current is 188 nA at ff (header bench, schematic, CI), and the other modes are under Power modes.
@@ -286,7 +308,7 @@ bench, extracted column, CI).
 | DRC, LVS | 0 errors, match, on the column and on three abutted columns (column configuration, CI) |
 | bitline capacitance, amplifier isolated | 25.76 fF (BL) and 25.35 fF (BLB) at tt (column_loads bench, extracted, working tree of 2026-12-25) |
 | boost capacitor | cap_cmim 1.67 x 1.67 um, 4.45 fF (drawn; 1.5 fF/um2 and 40 aF/um of edge) |
-| footer and clamp | 5 um and 0.3 um at L 0.13 um; VSSA 5.32 and 5.98 mV at the column's pin while a cell reads, ss -40 and 85 C (column bench, extracted, CI, limit 10 mV) |
+| footer and clamp | 5 um and 0.3 um at L 0.13 um; VSSA 5.32 and 5.96 mV at the column's pin while a cell reads, ss -40 and 85 C (column bench, extracted, CI, limit 10 mV) |
 
 ![drawn column](column.png)
 
@@ -311,18 +333,19 @@ other fifteen as line charge, so they are shorter than the read bench's whole ma
 
 | corner | model tacc | transistor tacc | error | split at SAE, model / transistors |
 |---|---|---|---|---|
-| tt | 1.605 ns | 1.602 ns | +0.18 % | 252.5 / 247.2 mV |
-| ss | 2.574 ns | 2.573 ns | +0.05 % | 213.7 / 215.3 mV |
-| ff | 1.140 ns | 1.136 ns | +0.34 % | 261.7 / 245.4 mV |
-| sf | 2.062 ns | 2.060 ns | +0.07 % | 209.8 / 207.8 mV |
-| fs | 1.382 ns | 1.379 ns | +0.19 % | 290.9 / 269.4 mV |
+| tt | 1.595 ns | 1.593 ns | +0.16 % | 253.2 / 247.4 mV |
+| ss | 2.559 ns | 2.558 ns | +0.05 % | 212.8 / 214.8 mV |
+| ff | 1.134 ns | 1.130 ns | +0.35 % | 261.9 / 244.7 mV |
+| sf | 2.050 ns | 2.048 ns | +0.08 % | 209.6 / 208.2 mV |
+| fs | 1.376 ns | 1.374 ns | +0.18 % | 290.8 / 269.0 mV |
 
 Model bench, model against the extracted column with the schematic periphery, CI. The rows
 model_read_access and model_split allow 10 % each. At every corner the output latch enable, not
 the amplifier, sets the time of Q, so the access time checks the replica loop and the latch more
-than the split, which model_split holds on its own: the model's split is within 8.0 %
+than the split, which model_split holds on its own: the model's split is within 8.1 %
 of the transistors' at every corner. The model also carries RET, VSSA and the current of each
-power mode, from the model bench's own block runs (doc/notes/model.md).
+power mode, from the model bench's own block runs, within 5 % of the sleep bench's at tt, ff and fs
+and within 31 % at the cold corners, where the currents are below 20 nA (doc/notes/model.md).
 
 ![read access over supply and temperature, model against transistors](model_tacc.png)
 
@@ -334,16 +357,18 @@ process with errors of 0.05 to 0.26 % against the transistors (`make model-pvt`,
 ## Not met or not built
 
 Every limit of the specification is met at every corner, the stretch limit on leakage in
-power-down included, and one row of the column's own configuration stays open. signoff/pending
+power-down included with the inputs at either level, and one row of the column's own
+configuration stays open. signoff/pending
 lists what is not met, with reasons.
 
 | item | state | reason |
 |---|---|---|
-| sleep_leakage_aim (own stretch row) | 692 nA in retention at ff against the aim of 0.6 uA (sleep bench, extracted columns, CI) | in retention the periphery on VDD draws about as much as the array; the header alone leaks 188 nA |
+| sleep_leakage_aim (own stretch row) | 690 nA in retention at ff against the aim of 0.6 uA (sleep bench, extracted columns, CI) | in retention the periphery on VDD draws about as much as the array; the header alone leaks 188 nA |
 | header on-resistance | 15.0 ohm at ss 85 C against the plan's 10 ohm (header bench, schematic) | no single header size meets both 0.2 uA off at ff and 10 ohm; the droop at each corner's measured peak current stays within 60 mV (doc/notes/header_size.md) |
-| footer drop at ff 1.32 V 85 C | 10.8 mV against the 10 mV that the row holds at ss (`make crossings`) | the cell reads with about twice its ss current there, and the split at SAE is 267 mV or more (doc/notes/crossings.md) |
+| footer drop at ff 1.32 V 85 C | 10.6 mV against the 10 mV that the row holds at ss (`make crossings`, commit ff1411f) | the cell reads with about twice its ss current there, and the split at SAE is 243 mV or more (doc/notes/crossings.md) |
+| split at SAE at sf 1.08 V 85 C | 195.2 mV against the plan's 200 mV that read_split holds at ss (column bench, `make crossings`, commit ff1411f) | both reads are right; the split fell from 206.6 mV when the wordline enable's pull-ups were cut to 8 um for the supply current (doc/notes/crossings.md) |
 | column_write_read (column configuration) | 4 bits at every corner, open | the bench runs the extracted column with the schematic control, decoder, header and output latch, and signoff counts a row on blocks without layout as met on the schematic only |
-| supply current against the plan's budget | 148.85 uA against 100 uA (power bench, extracted columns, CI) | the limit of 150 uA is met; the control block and the column periphery take most of each cycle's energy (doc/notes/supply_current.md) |
+| supply current against the plan's budget | 149.39 uA against 100 uA (power bench, extracted columns, CI) | the limit of 150 uA is met; the control block and the column periphery take most of each cycle's energy (doc/notes/supply_current.md) |
 | setup and hold of the inputs | not characterised | no bench moves the inputs closer to the edge than 5 ns |
 | skew of the replica row under mismatch | in no bench | the decoder's rows and the replica row differ in their select gate; the review found a failure only with every device at 4 sigma at once (doc/design_review.rst, V1) |
 | wiring corner | not run | the extraction is nominal; the replica timing follows its MOS capacitor more than the bitline wire (V3) |
@@ -353,4 +378,4 @@ lists what is not met, with reasons.
 | write mask and read timing trim | not built | later work |
 | views for a user (timing, pin capacitances, Liberty) | not built | later work with the assembled macro (G5) |
 
-The CI run itself takes more CPU time than the budget of 200 CPU minutes (243.3 in the CI run at 25.9 ms an iteration of the checkerboard), which is on the pending list too (doc/notes/cpu_time.md).
+The CI run itself takes more CPU time than the budget of 200 CPU minutes (261.1 in the CI run at 27.2 to 28.2 ms an iteration of the checkerboard), which is on the pending list too (doc/notes/cpu_time.md).

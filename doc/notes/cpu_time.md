@@ -45,6 +45,8 @@ logs (iterations, and analysis seconds over iterations).
 | beef5ee | 232.0 | 39.3 min | the same as e271f66 | 27.0 to 27.3 | nothing else |
 | 70d328c | 251.9 | 42.1 min | the same as e271f66 | 29.0 to 29.7 | nothing else |
 | b81ac43 | 243.3 | 40.2 min | 65,611 to 69,849, retention at the tail | 25.9 | nothing else |
+| f3327fe | 213.6 | 35.5 min | 65,611 to 69,849 | 23.0 | nothing else |
+| ff1411f | 261.1 | 43.0 min | 64,944 to 70,062 | 27.2 to 28.2 | the power bench at ff in the last 8 minutes |
 
 The two runs of 5c0bdb2 were made for the review of the repaired macro and are taken from its
 record. Between e271f66 and 5c0bdb2 only documentation and one comment changed, so the 93 CPU minutes
@@ -421,3 +423,43 @@ other simulations beside them:
 | DRC and LVS of three abutted columns | 1 | a few seconds |
 
 cpu_budget stays on the pending list with this run's figure.
+
+## Input registers on gates and inputs high in power-down
+
+The sleep bench takes light sleep and retention a second time with WE, A and D high, each from one
+more operating point and a 2 ns transient, and its VDDP searches now take their second start point
+first, with retention's starting where light sleep settled (doc/notes/retention.md). Operating
+points of the searches, transients and CPU seconds of the bench before (commit f3327fe's bench) and
+after (commit 4ce36e4's), both decks run by hand with ngspice at each corner on the registers of
+commit 123e977, all ten side by side with five other simulations on the machine, so the seconds
+compare with each other and not with the runs above:
+
+| corner | search operating points, before / after | transients, before / after | CPU s, before / after |
+|---|---|---|---|
+| tt | 18 / 12 | 3 / 5 | 173 / 139 |
+| ss | 4 / 2 | 3 / 5 | 119 / 137 |
+| ff | 14 / 10 | 3 / 5 | 111 / 115 |
+| sf | 7 / 4 | 3 / 5 | 145 / 136 |
+| fs | 14 / 9 | 3 / 5 | 124 / 111 |
+| all five | 57 / 37 | 15 / 25 | 673 / 638 |
+
+The shorter searches pay for the two new modes. `.ci/run` on a clean clone of commit ff1411f took
+43.0 minutes of wall time on 8 cores and 261.1 CPU minutes (259.3 user and 1.8 system, from the
+script's own `times` line), with one other simulation (the power bench at ff) on the machine in its
+last 8 minutes, after the checkerboards had ended. Both configurations ran every check, sram16x16
+ended SIGNOFF PASS with its five planted faults caught, and the column SIGNOFF OPEN. Figures from
+each run's log:
+
+| bench | runs | time points | iterations | analysis s | ms an iteration |
+|---|---|---|---|---|---|
+| checkerboard with the wake-up | 5 | 14,419 to 16,202 a corner | 64,944 to 70,062 a corner, 336,705 in all | 9,301 (1,764 to 1,929 a corner) | 27.2 to 28.2 |
+| power | 1 | 3,140 | 13,442 | 338 | 25.2 |
+| read | 2 | 3,010 | 11,509 | 292 | 25.3 |
+| readyield | 3 | 3,202 | 12,129 | 320 | 26.4 |
+| model | 5 | | | 505 (cpu_s 95 to 105 a corner) | |
+
+The checkerboard took 64,944 to 70,062 iterations a corner against 65,611 to 69,849 in the run of
+b81ac43, so the new registers cost it nothing measurable, and an iteration took 27.2 to 28.2 ms
+against 25.9 ms there. Scaled to 25.9 ms an iteration (an estimate,
+not a run) the whole run would be about 245 CPU minutes, against 243.3 for b81ac43. cpu_budget stays
+on the pending list.

@@ -21,13 +21,17 @@ the column and the amplifier extracted. A run that fails is logged and the loop 
 ## Results
 
 Every block works at every crossing. One row misses: the footer's drop, which its row holds to
-10 mV at ss only, is 10.8 mV at ff 1.32 V 85 C (10.1 mV at -40 C) with the large capacitor and
-9.9 mV at fs cold, since the cell reads with about twice its ss current at 1.32 V. The 10 mV budget
+10 mV at ss only, is 10.6 mV at ff 1.32 V 85 C (10.0 mV at -40 C) with the large capacitor and
+9.6 mV at fs cold, since the cell reads with about twice its ss current at 1.32 V. The 10 mV budget
 is set at ss, where the read current that the drop takes away is smallest; at 1.32 V the split at
-SAE is 267 mV or more in the same runs. It is listed in signoff/pending (crossing_footer_drop). The
-boost level stays inside -100 to -200 mV, from -118.1 mV with the small capacitor at ss to -174.1
-mV with the large one at ff (column bench). The smallest split at SAE is 206.6 mV at sf hot and the
-smallest time from the output latch's flip to QLE closing 320.7 ps at fs cold (column bench). The
+SAE is 243 mV or more in the same runs. It is listed in signoff/pending (crossing_footer_drop). One
+budget misses too: the split at SAE, which read_split holds to the plan's 200 mV at ss, is 195.2 mV
+at sf hot (196.1 mV in the control bench), and both reads are right there. The split was 206.6 mV
+before the wordline enable's pull-ups were cut to 8 um (doc/notes/supply_current.md) and 194.6 mV
+with them on the input registers of commit f3327fe (column bench at sf hot); it is listed in
+signoff/pending (crossing_read_split). The boost level stays inside -100 to -200 mV, from
+-119.0 mV with the small capacitor at ss to -174.2 mV with the large one at ff (column bench). The
+smallest time from the output latch's flip to QLE closing is 325.7 ps at fs cold (column bench). The
 header meets its off-current row at every crossing (188.4 nA at ff 85 C) and ramps VDDP within
 11.6 ns; its droop at the bench's 6 mA reaches 76.4 mV at sf hot, above the plan's 60 mV, while the
 droop at each corner's measured peak current stays within it (doc/notes/header_size.md). The
@@ -46,26 +50,29 @@ run after the change; its split at ss is then 234.4 mV.
 
 ## Runs
 
-The table below was written by tools/crossings_table.py from the logs of `make crossings` on the
+The table below was written by tools/crossings_table.py from the logs of `make crossings`,
+extracted column and amplifier, schematic control, decoder, header and output latch. Its column and
+control rows are from those two benches at every crossing on commit ff1411f, the others from the
 working tree of 2026-12-25 (commit 11ed6ef: column redrawn with its retention rail, header at 450 um
-and L 0.30 um), extracted column and amplifier, schematic control, decoder, header and output latch.
+and L 0.30 um), whose circuits under those benches are those of ff1411f; only the wordline enable
+and the input registers, which the column and control benches run, changed in between.
 The column bench runs at -40 and 85 C at each crossing, since the footer_drop row carries both
 temperatures.
 
 | bench | crossing | figures | rows |
 |---|---|---|---|
-| column | ss | split_mv 224.4 to 224.9; tacc_ns 2.662 to 2.67; t_qle_margin_ps 433.2 to 667.8; vneg_mv -136.2 to -135.6; vssa_read_mv 5.332 to 6.007; bits_ok 4 | footer_drop met (6.00669 mV) |
-| column | ff_low | split_mv 221.1 to 239.4; tacc_ns 1.692 to 1.699; t_qle_margin_ps 386.4 to 570.3; vneg_mv -124 to -123.5; vssa_read_mv 7.283 to 8.07; bits_ok 4 | footer_drop met (8.06968 mV) |
-| column | sf_hot | split_mv 206.6 to 215.8; tacc_ns 2.11 to 2.141; t_qle_margin_ps 435 to 637.8; vneg_mv -123.2 to -122.8; vssa_read_mv 5.804 to 6.522; bits_ok 4 | footer_drop met (6.52154 mV) |
-| column | fs_cold | split_mv 295.2 to 315.4; tacc_ns 1.338 to 1.438; t_qle_margin_ps 320.7 to 480.4; vneg_mv -169.9 to -169.1; vssa_read_mv 9.161 to 9.864; bits_ok 4 | footer_drop met (9.86411 mV) |
-| column | ff_cap_high | split_mv 267.3 to 293.9; tacc_ns 1.114 to 1.189; t_qle_margin_ps 321.9 to 474; vneg_mv -174.1 to -173.3; vssa_read_mv 10.11 to 10.82; bits_ok 4 | footer_drop missed (10.8217 mV) |
-| column | ss_cap_low | split_mv 224.4 to 224.9; tacc_ns 2.662 to 2.67; t_qle_margin_ps 433.4 to 667.8; vneg_mv -118.8 to -118.1; vssa_read_mv 5.333 to 6.007; bits_ok 4 | footer_drop met (6.00693 mV) |
-| control | ss | t_sae_ns 1.984; split_mv 227.3; split_back_mv -226; bl_swing_mv 245.3; bl_swing_back_mv 252.6; rbl_past_trip_mv 207.8; t_wl_after_sae_ps 27.55; t_sai_after_sae_ps 168.3; t_qle_ns 0.6865; t_so_after_qle_ps -161.6; t_wl_high_ns 1.647; t_wl_boost_ns 0.8853; bl_at_boost_mv 0.2302; vneg_mv -139.8; t_cycle_ns 4.896; seq_ok 1; iso_ok 1; write_ok 1; reg_ok 1; q_ok 1 | none |
-| control | ff_low | t_sae_ns 1.266; split_mv 222; split_back_mv -222.7; bl_swing_mv 255.5; bl_swing_back_mv 262.8; rbl_past_trip_mv 380.5; t_wl_after_sae_ps 17.02; t_sai_after_sae_ps 101.4; t_qle_ns 0.7167; t_so_after_qle_ps -108.2; t_wl_high_ns 1.359; t_wl_boost_ns 0.7036; bl_at_boost_mv -0.1106; vneg_mv -129.5; t_cycle_ns 3.428; seq_ok 1; iso_ok 1; write_ok 1; reg_ok 1; q_ok 1 | none |
-| control | sf_hot | t_sae_ns 1.576; split_mv 208.1; split_back_mv -209.4; bl_swing_mv 240.7; bl_swing_back_mv 248; rbl_past_trip_mv 388.7; t_wl_after_sae_ps 27.27; t_sai_after_sae_ps 126.3; t_qle_ns 0.8228; t_so_after_qle_ps -124.5; t_wl_high_ns 1.594; t_wl_boost_ns 0.8292; bl_at_boost_mv 0.1577; vneg_mv -128.4; t_cycle_ns 4.156; seq_ok 1; iso_ok 1; write_ok 1; reg_ok 1; q_ok 1 | none |
-| control | fs_cold | t_sae_ns 1.004; split_mv 318.4; split_back_mv -317.1; bl_swing_mv 343.9; bl_swing_back_mv 351.2; rbl_past_trip_mv 373.2; t_wl_after_sae_ps 10.32; t_sai_after_sae_ps 84.33; t_qle_ns 0.4352; t_so_after_qle_ps -93.76; t_wl_high_ns 0.9485; t_wl_boost_ns 0.504; bl_at_boost_mv -0.3585; vneg_mv -174.1; t_cycle_ns 2.6; seq_ok 1; iso_ok 1; write_ok 1; reg_ok 1; q_ok 1 | none |
-| control | ff_cap_high | t_sae_ns 0.8955; split_mv 267.2; split_back_mv -268.9; bl_swing_mv 314.2; bl_swing_back_mv 324.4; rbl_past_trip_mv 498.2; t_wl_after_sae_ps 11.01; t_sai_after_sae_ps 70.9; t_qle_ns 0.5731; t_so_after_qle_ps -78.01; t_wl_high_ns 1.029; t_wl_boost_ns 0.5254; bl_at_boost_mv -0.5572; vneg_mv -180.2; t_cycle_ns 2.504; seq_ok 1; iso_ok 1; write_ok 1; reg_ok 1; q_ok 1 | none |
-| control | ss_cap_low | t_sae_ns 1.983; split_mv 227; split_back_mv -226; bl_swing_mv 245.3; bl_swing_back_mv 252.6; rbl_past_trip_mv 206.9; t_wl_after_sae_ps 27.62; t_sai_after_sae_ps 168.2; t_qle_ns 0.6882; t_so_after_qle_ps -161.3; t_wl_high_ns 1.646; t_wl_boost_ns 0.8852; bl_at_boost_mv 0.2281; vneg_mv -123.4; t_cycle_ns 4.896; seq_ok 1; iso_ok 1; write_ok 1; reg_ok 1; q_ok 1 | none |
+| column | ss | split_mv 209.9 to 212.5; tacc_ns 2.672 to 2.679; t_qle_margin_ps 445.5 to 677.2; vneg_mv -135.7 to -135.4; vssa_read_mv 5.321 to 5.964; bits_ok 4 | footer_drop met (5.96375 mV) |
+| column | ff_low | split_mv 204.3 to 225.5; tacc_ns 1.69 to 1.699; t_qle_margin_ps 392.7 to 578.4; vneg_mv -124.3 to -123.7; vssa_read_mv 7.256 to 7.966; bits_ok 4 | footer_drop met (7.96562 mV) |
+| column | sf_hot | split_mv 195.2 to 206.2; tacc_ns 2.105 to 2.137; t_qle_margin_ps 443.9 to 646.6; vneg_mv -124 to -122; vssa_read_mv 5.794 to 6.481; bits_ok 4 | footer_drop met (6.48079 mV) |
+| column | fs_cold | split_mv 267.5 to 291.7; tacc_ns 1.346 to 1.445; t_qle_margin_ps 325.7 to 486.8; vneg_mv -169.4 to -168.3; vssa_read_mv 9.052 to 9.642; bits_ok 4 | footer_drop met (9.64155 mV) |
+| column | ff_cap_high | split_mv 243.7 to 273.1; tacc_ns 1.115 to 1.188; t_qle_margin_ps 326.9 to 480.2; vneg_mv -174.2 to -173.3; vssa_read_mv 10 to 10.6; bits_ok 4 | footer_drop missed (10.5994 mV) |
+| column | ss_cap_low | split_mv 209.9 to 212.5; tacc_ns 2.673 to 2.679; t_qle_margin_ps 445.6 to 676; vneg_mv -119.4 to -119; vssa_read_mv 5.321 to 5.974; bits_ok 4 | footer_drop met (5.97418 mV) |
+| control | ss | t_sae_ns 1.989; split_mv 215.9; split_back_mv -214.9; bl_swing_mv 233.6; bl_swing_back_mv 240.2; rbl_past_trip_mv 210.2; t_wl_after_sae_ps 23.86; t_sai_after_sae_ps 168.4; t_qle_ns 0.6964; t_so_after_qle_ps -159.3; t_wl_high_ns 1.588; t_wl_boost_ns 0.8849; bl_at_boost_mv 0.238; vneg_mv -139.5; t_cycle_ns 4.865; seq_ok 1; iso_ok 1; write_ok 1; reg_ok 1; q_ok 1 | none |
+| control | ff_low | t_sae_ns 1.265; split_mv 205.1; split_back_mv -205.5; bl_swing_mv 238.9; bl_swing_back_mv 246.1; rbl_past_trip_mv 380; t_wl_after_sae_ps 13.9; t_sai_after_sae_ps 101.5; t_qle_ns 0.7244; t_so_after_qle_ps -105.6; t_wl_high_ns 1.318; t_wl_boost_ns 0.7001; bl_at_boost_mv -0.119; vneg_mv -129.1; t_cycle_ns 3.396; seq_ok 1; iso_ok 1; write_ok 1; reg_ok 1; q_ok 1 | none |
+| control | sf_hot | t_sae_ns 1.573; split_mv 196.1; split_back_mv -196.5; bl_swing_mv 227.7; bl_swing_back_mv 235.5; rbl_past_trip_mv 390; t_wl_after_sae_ps 23.84; t_sai_after_sae_ps 126.3; t_qle_ns 0.8312; t_so_after_qle_ps -122.1; t_wl_high_ns 1.547; t_wl_boost_ns 0.8276; bl_at_boost_mv 0.1517; vneg_mv -127.9; t_cycle_ns 4.119; seq_ok 1; iso_ok 1; write_ok 1; reg_ok 1; q_ok 1 | none |
+| control | fs_cold | t_sae_ns 1.01; split_mv 294.4; split_back_mv -292.7; bl_swing_mv 319.2; bl_swing_back_mv 327.8; rbl_past_trip_mv 375.1; t_wl_after_sae_ps 7.95; t_sai_after_sae_ps 84.39; t_qle_ns 0.4407; t_so_after_qle_ps -91.92; t_wl_high_ns 0.9131; t_wl_boost_ns 0.5013; bl_at_boost_mv -0.3628; vneg_mv -174.1; t_cycle_ns 2.584; seq_ok 1; iso_ok 1; write_ok 1; reg_ok 1; q_ok 1 | none |
+| control | ff_cap_high | t_sae_ns 0.8955; split_mv 243.9; split_back_mv -245.2; bl_swing_mv 290.6; bl_swing_back_mv 299.8; rbl_past_trip_mv 496.2; t_wl_after_sae_ps 8.25; t_sai_after_sae_ps 70.98; t_qle_ns 0.5787; t_so_after_qle_ps -75.88; t_wl_high_ns 0.9985; t_wl_boost_ns 0.5217; bl_at_boost_mv -0.4881; vneg_mv -180.5; t_cycle_ns 2.483; seq_ok 1; iso_ok 1; write_ok 1; reg_ok 1; q_ok 1 | none |
+| control | ss_cap_low | t_sae_ns 1.989; split_mv 216.1; split_back_mv -214.9; bl_swing_mv 233.4; bl_swing_back_mv 240.7; rbl_past_trip_mv 210.1; t_wl_after_sae_ps 23.87; t_sai_after_sae_ps 168.4; t_qle_ns 0.697; t_so_after_qle_ps -159.3; t_wl_high_ns 1.588; t_wl_boost_ns 0.8849; bl_at_boost_mv 0.2327; vneg_mv -122.6; t_cycle_ns 4.865; seq_ok 1; iso_ok 1; write_ok 1; reg_ok 1; q_ok 1 | none |
 | decoder | ss | bits_ok 16; rwl_ok 16; t_wl_ps 365.3; t_rwl_skew_ps -156.4; iso_ok 1; wl_iso_max_mv 5.774 | none |
 | decoder | ff_low | bits_ok 16; rwl_ok 16; t_wl_ps 253.1; t_rwl_skew_ps -113.5; iso_ok 1; wl_iso_max_mv 6.673 | none |
 | decoder | sf_hot | bits_ok 16; rwl_ok 16; t_wl_ps 302.8; t_rwl_skew_ps -130.4; iso_ok 1; wl_iso_max_mv 6.28 | none |

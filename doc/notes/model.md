@@ -296,9 +296,8 @@ With the retention rail and the column drawn again for abutment, the model bench
 corner, `signoff sim signoff/sram16x16.toml model --corner C` with its own `--out` for each, on the
 working tree of 2026-12-25 (commit e50405a, the power header of that tree, and the retention
 step's model bench). model/sram16x16_tt.svh was written again by `make model-defaults` on commit
-688657c, after the column's line loads were measured again and the wordline enable's pull-ups were
-cut to 8 um; the CI run of b81ac43 gives the model against the transistors at every corner
-(doc/datasheet.md).
+4ce36e4, whose input registers take D on gates only (doc/notes/input_registers.md); the CI run of
+ff1411f gives the model against the transistors at every corner (doc/datasheet.md).
 Model against the extracted column and amplifier with the schematic periphery:
 
 | corner | tacc, model / transistors (ns) | error (%) | split at SAE, model / transistors (mV) | error (%) | cpu_s |
@@ -479,4 +478,24 @@ mV and 261.7 against 245.4 mV), against 2.4 % at most before, and within 2.2 % a
 (model bench, CI of commit b81ac43). model_split allows 10 %. The transistor read's wordline now
 rises later against SAE, which takes more of the split off at the fast corners, where the cell's
 current is largest; the model's block runs were not changed to follow it, and the cause was not
-traced further than that.
+traced further than that. With the input registers on gates (doc/notes/input_registers.md) the
+split errors are 7.0 % at ff and 8.1 % at fs, and 2.4 % or less at tt, ss and sf (model bench, CI of
+commit ff1411f).
+
+## Power-mode currents against the sleep bench
+
+The model's mode currents come from its own block runs (the periphery and one extracted column),
+and no row holds them to the whole macro. Against the sleep bench, in the same CI run of commit
+ff1411f (currents from VDD, every input low, nA, model / sleep bench):
+
+| corner | standby | light sleep | retention |
+|---|---|---|---|
+| tt | 57.1 / 57.2 | 14.8 / 14.7 | 9.03 / 8.95 |
+| ss | 5.71 / 4.38 | 0.603 / 0.566 | 0.192 / 0.155 |
+| ff | 2165 / 2192 | 878 / 872 | 695 / 690 |
+| sf | 19.6 / 19.7 | 1.93 / 1.77 | 1.04 / 0.876 |
+| fs | 478 / 476 | 192 / 186 | 124 / 119 |
+
+They agree within 5 % at tt, ff and fs. At ss and sf the model is up to 31 % high, on currents of a
+few nanoamperes and less, in standby as well as in the sleep modes; the difference was not
+traced.

@@ -100,3 +100,10 @@ enable's NOR gate has 8 um pull-ups in place of 12 um. Its two inputs switch eve
 smaller gates took the current to 148.85 uA (power bench at tt, working tree of 2026-12-25). WLEN
 then rises later, so the read's split at SAE fell from 226.0 to 214.2 mV at ss 85 C and the read
 access rose from 2.611 to 2.635 ns at ss -40 C (read bench), both inside their limits.
+
+## Input registers on gates
+
+With every input register taking D through a clocked inverter (doc/notes/input_registers.md), each
+data register's master node is charged from VDDP as D moves between writes, and the macro draws
+149.39 uA at tt (power bench, CI of commit ff1411f, extracted columns, each Q on a kit
+sg13g2_inv_1 with no wire) and 180.1 uA at ff (`signoff sim` of the power bench on the same commit).
